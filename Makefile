@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------------
+# Makefile    views of every drawable kit, tests and sign-off
+# ----------------------------------------------------------------------------
+
+KITS     := sky130
+PISGEN   := target/debug/pisgen
+PYTHON   ?= python3
+
+.PHONY: all views test test-rust test-python signoff $(PISGEN)
+
+all: views
+
+$(PISGEN):
+	cargo build --quiet
+
+views: $(PISGEN)
+	@for kit in $(KITS); do $(PISGEN) build --kit $$kit --out build || exit 1; done
+
+# ============================================================================
+# Tests
+# ============================================================================
+
+test: test-rust test-python signoff
+
+test-rust:
+	@start=$$(date +%s); cargo test; status=$$?; \
+	echo "time  cargo test $$(( $$(date +%s) - start )) s"; exit $$status
+
+test-python: views
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests/python; status=$$?; \
+	echo "time  python tests $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff: views
+	@for kit in $(KITS); do \
+	    start=$$(date +%s); \
+	    signoff run signoff/nsq.toml -D kit=$$kit; status=$$?; \
+	    echo "time  signoff run $$kit $$(( $$(date +%s) - start )) s"; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done

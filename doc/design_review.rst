@@ -1,0 +1,107 @@
+Design review findings
+======================
+
+1. Findings on the plan
+-----------------------
+
+The findings R1 to R12 of "Design review of the plan", section 1, are listed in the next table. Each row gives the case that fails without the fix, its severity, the fix taken into the plan, and the test or run that covers it. A finding whose cover is not built yet is marked open, with the issue that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The noise penalty of the 4:1 pair is taken as 2.5 times in rms, where it is 25 times in power, and an NMOS-only input stage needs at least 0.92 pJ at ss_hot on sky130A.
+     - high
+     - Sizing at ss_hot from the charge floor, with three input stages compared for noise, energy and gain. The noise row has priority.
+     - Open, issue 5
+   * - R2
+     - A 10 mV integrator step compresses the signal pair in weak inversion, and the gain ratio reads 4.56 to 5.16.
+     - high
+     - A ±2 mV integrator step, with the ratio taken from the difference of two bisections.
+     - Open, issue 5
+   * - R3
+     - One probability at one input mistakes offset for noise (333 µV or 143 µV read for 200 µV).
+     - high
+     - Trip point found first, two inputs on each side, mean and sigma fitted together from 2,000 decisions or more.
+     - Open, issue 5
+   * - R4
+     - A 1 mV overdrive against 1 mV of offset is metastable or wrong, and the winning output is not checked.
+     - medium
+     - Overdrive applied from the trip point, and the bench fails when the wrong output wins.
+     - Open, issue 2 (decision bench with its trip-point reference and wrong-winner failure)
+   * - R5
+     - The direct capacitance from a bit to the top plate gives the bridged LSBs almost no weight, and a correct DAC reads about 3 LSB of DNL.
+     - high
+     - The extracted capacitance network is solved with the bridge node floating, and coupling into the C_int node is scaled by g.
+     - Open, not yet in an issue
+   * - R6
+     - A budget of 45 minutes on eight cores grows to as much as 180 minutes on a two-core machine.
+     - high
+     - The whole CI run is timed on two cores and held within 50 minutes.
+     - Open, issue 2 (timed run in "CI budget", section 2)
+   * - R7
+     - C_int (about 645 Cu a side) is missing from the unit count, and in 2 µm units it would triple the cell.
+     - medium
+     - C_int is drawn from 4 × 4 µm units in its own array with one dummy ring, and the nsq extraction time is measured first.
+     - Open, not yet in an issue
+   * - R8
+     - The two MIM mismatch models of sky130A give 0.15 LSB and 0.89 LSB of MSB DNL sigma.
+     - medium
+     - Both figures are reported, with the LMS foreground calibration as the remedy for the larger one.
+     - Open, not yet in an issue
+   * - R9
+     - C_R1 rounded to 11 Cu gives 31.0 dB of suppression against the 36 dB stretch row.
+     - medium
+     - C_R1 and C_R2 drawn as exactly 12 Cu and 6 Cu, K_EF trimmed through G_RA, and the suppression computed from the drawn capacitances.
+     - Open, issue 3
+   * - R10
+     - The MSB short drawn in Metal3 touches no plate on ihp-sg13g2, where the cap_cmim bottom plate is Metal5.
+     - medium
+     - The bar is drawn on the MIM bottom-plate layer taken from ``Kit``.
+     - Open, issue 4
+   * - R11
+     - The gain fault asks the matched pair for a 1:3 ratio that it does not offer, and a crash is no catch.
+     - medium
+     - The matched pair accepts any 1:N ratio.
+     - Open, issue 2 (any 1:N in the matched pair, unit test for 1:3) and issue 5 (the fault)
+   * - R12
+     - A single dither port moves both top plates together, and the two calibration conversions return the same code.
+     - medium
+     - Separate ports dithp and dithn, driven in opposite directions.
+     - Open, not yet in an issue
+
+2. Cases of the second review
+-----------------------------
+
+A second reading of the plan and the specification, made without simulation, gave three cases, and each holds for the plan as written. The parts that they concern (the nsq cell, its benches and the noise bench) are not built yet. Each case is therefore kept as a rule that the part must follow, and as a row on the pending list. The next table lists the three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 40 16
+
+   * - Case
+     - Failing case
+     - Status
+     - Rule for the part
+     - Pending row
+   * - 1
+     - No bench runs a conversion on nsq. If vintp and vintn reach the wrong integrator inputs, LVS and every row still pass, while g becomes -4 and the loop pole moves to +1.73. A sampling or integration switch that does not settle, or is driven in the wrong sense, escapes in the same way.
+     - not built yet
+     - A transient conversion bench runs on the extracted nsq with SAR logic in the deck. It samples, converts ten bits, integrates and converts again, and checks the codes and the sign and size of the C_int step.
+     - ``nsq:spec:conversion``
+   * - 2
+     - One two-level line per bit and side cannot select vcm, vrefp and vrefn. Undecided bits held low move the comparator common mode by nearly Vref/2, where the comparator is not characterised, and the DNL row still passes because it drives the plates directly.
+     - not built yet
+     - The three-way reference switches are placed inside nsq. Each bp[i], bn[i] pair is coded 10 and 01 for the two opposite reference connections and 00 for vcm on both sides. The DNL solver drives the internal plates.
+     - ``nsq:spec:reference_switching``
+   * - 3
+     - A trnoise source sized from ``.noise`` at the starting current keeps its size while the current of a dynamic input stage falls. With the current falling to a quarter, the bench reads about 0.74 of the real rms noise (250 µV for 340 µV).
+     - not built yet
+     - The trnoise source of each device scales with its instantaneous current or gm. The method is checked on a clocked integrator with falling current, whose noise charge is calculated in closed form.
+     - ``nsq:spec:input_noise`` (the noise row stays pending)

@@ -1,0 +1,21 @@
+// ----------------------------------------------------------------------------
+// mod.rs    blocks built from primitives
+// ----------------------------------------------------------------------------
+
+pub mod comparator;
+
+use crate::cell::Cell;
+use crate::kit::Kit;
+use crate::prim::{guard_ring, matched_pair, switch};
+use crate::Result;
+
+// Every cell that sign-off lists, at its test size.
+pub fn all(kit: &dyn Kit) -> Result<Vec<Cell>> {
+    kit.rules()?;
+    Ok(vec![
+        matched_pair::test_cell(kit, "matched_pair", &matched_pair::test_pair(4, 4))?,
+        switch::cell(kit, "switch", &switch::test_switch())?,
+        guard_ring::test_cell(kit)?,
+        comparator::comparator(kit, &comparator::first_cut())?,
+    ])
+}

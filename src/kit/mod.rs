@@ -1,0 +1,195 @@
+// ----------------------------------------------------------------------------
+// mod.rs    Kit trait, layers, rules and kit lookup
+// ----------------------------------------------------------------------------
+
+pub mod sg13g2;
+pub mod sky130;
+
+use crate::{Error, Result};
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Diff,
+    Tap,
+    Nwell,
+    Poly,
+    Npc,
+    Nimplant,
+    Pimplant,
+    Licon,
+    Li,
+    Mcon,
+    Met1,
+    Via1,
+    Met2,
+    Via2,
+    Met3,
+    Via3,
+    Met4,
+    Via4,
+    Met5,
+    MimTop,
+    Boundary,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum Purpose {
+    Drawing,
+    Pin,
+    Label,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum MosKind {
+    N,
+    P,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Rule {
+    pub value: i64,
+    pub name: &'static str,
+}
+
+const fn rule(value: i64, name: &'static str) -> Rule {
+    Rule { value, name }
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Rules {
+    pub grid: Rule,
+    pub mos_width: Rule,
+    pub mos_length: Rule,
+    pub diff_width: Rule,
+    pub diff_space: Rule,
+    pub poly_width: Rule,
+    pub poly_space: Rule,
+    pub poly_diff_space: Rule,
+    pub poly_endcap: Rule,
+    pub diff_extension: Rule,
+    pub licon: Rule,
+    pub licon_space: Rule,
+    pub licon_diff_enclosure: Rule,
+    pub licon_diff_enclosure_end: Rule,
+    pub licon_tap_enclosure_end: Rule,
+    pub licon_gate_space: Rule,
+    pub licon_poly_enclosure: Rule,
+    pub licon_poly_enclosure_end: Rule,
+    pub poly_licon_diff_space: Rule,
+    pub npc_licon_enclosure: Rule,
+    pub implant_poly_licon_space: Rule,
+    pub li_width: Rule,
+    pub li_space: Rule,
+    pub li_licon_enclosure: Rule,
+    pub mcon: Rule,
+    pub mcon_space: Rule,
+    pub met1_width: Rule,
+    pub met1_space: Rule,
+    pub met1_mcon_enclosure_end: Rule,
+    pub via1: Rule,
+    pub via1_space: Rule,
+    pub met1_via1_enclosure_end: Rule,
+    pub met2_width: Rule,
+    pub met2_space: Rule,
+    pub met2_via1_enclosure_end: Rule,
+    pub via2: Rule,
+    pub via2_space: Rule,
+    pub met2_via2_enclosure_end: Rule,
+    pub met3_width: Rule,
+    pub met3_space: Rule,
+    pub met3_via2_enclosure: Rule,
+    pub implant_diff_enclosure: Rule,
+    pub implant_width: Rule,
+    pub implant_space: Rule,
+    pub nwell_width: Rule,
+    pub nwell_space: Rule,
+    pub nwell_pdiff_enclosure: Rule,
+    pub nwell_ndiff_space: Rule,
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct DeviceNames {
+    pub nmos: &'static str,
+    pub pmos: &'static str,
+    pub mim: &'static str,
+}
+
+pub trait Kit {
+    fn name(&self) -> &'static str;
+
+    fn supply_volts(&self) -> f64;
+
+    fn devices(&self) -> DeviceNames;
+
+    fn layer(&self, layer: Layer, purpose: Purpose) -> Option<(i16, i16)>;
+
+    fn rules(&self) -> Result<&Rules>;
+
+    fn mim_bottom_plate(&self) -> Layer;
+
+    // Widths and lengths of sky130 device lines are in microns under the kit's
+    // scale option, those of ihp-sg13g2 carry the unit suffix.
+    fn spice_length(&self, nanometres: i64) -> String;
+
+    fn mos_model(&self, kind: MosKind) -> &'static str {
+        match kind {
+            MosKind::N => self.devices().nmos,
+            MosKind::P => self.devices().pmos,
+        }
+    }
+
+    fn metal_above(&self, metal: Layer) -> Option<Layer> {
+        match metal {
+            Layer::Li => Some(Layer::Met1),
+            Layer::Met1 => Some(Layer::Met2),
+            Layer::Met2 => Some(Layer::Met3),
+            Layer::Met3 => Some(Layer::Met4),
+            Layer::Met4 => Some(Layer::Met5),
+            _ => None,
+        }
+    }
+}
+
+pub const ACCEPTED: [&str; 4] = ["sky130A", "sky130", "ihp-sg13g2", "sg13g2"];
+
+pub fn by_name(name: &str) -> Result<Box<dyn Kit>> {
+    match name {
+        "sky130A" | "sky130" => Ok(Box::new(sky130::Sky130)),
+        "ihp-sg13g2" | "sg13g2" => Ok(Box::new(sg13g2::Sg13g2)),
+        _ => Err(Error::UnknownKit { name: name.to_string(), accepted: ACCEPTED.to_vec() }),
+    }
+}
+
+pub fn short_name(kit: &dyn Kit) -> &'static str {
+    match kit.name() {
+        "sky130A" => "sky130",
+        _ => "sg13g2",
+    }
+}
+
+// LEF names of the routing layers, where the kit has them.
+pub fn lef_layer(kit: &dyn Kit, layer: Layer) -> Option<&'static str> {
+    let sky130 = kit.name() == "sky130A";
+    Some(match (layer, sky130) {
+        (Layer::Li, true) => "li1",
+        (Layer::Met1, true) => "met1",
+        (Layer::Met2, true) => "met2",
+        (Layer::Met3, true) => "met3",
+        (Layer::Met4, true) => "met4",
+        (Layer::Met5, true) => "met5",
+        (Layer::Met1, false) => "Metal1",
+        (Layer::Met2, false) => "Metal2",
+        (Layer::Met3, false) => "Metal3",
+        (Layer::Met4, false) => "Metal4",
+        (Layer::Met5, false) => "Metal5",
+        _ => return None,
+    })
+}
+
+pub fn finger_keyword(kit: &dyn Kit) -> &'static str {
+    if kit.name() == "sky130A" {
+        "nf"
+    } else {
+        "ng"
+    }
+}

@@ -1,0 +1,56 @@
+# pisgen
+
+## 1. Description
+
+pisgen is a Rust crate of typed layout primitives for analogue cells. A cell is described once in Rust, and the crate writes four views from that one description: the SPICE netlist, the GDS (through the gds21 crate), the LEF (through the lef21 crate) and the xschem symbol. Every transistor is drawn from the rules of the kit, so no PDK macro or PCell is copied.
+
+Two kits are registered. sky130A is drawn now. ihp-sg13g2 carries its device names and layer map only, and a request to draw on it fails with a clear error until its drawing rules are added.
+
+The gds21 and lef21 crates are used at version 0.2.0. The newest versions served are 3.0.0 pre-releases, and 0.2.0 is the newest release that is not a pre-release and builds.
+
+## 2. Commands
+
+The project is built and tested with two commands, run from the repository root.
+
+| command     | effect |
+|-------------|--------|
+| `make`      | builds every layout, netlist, LEF and symbol of every kit that can draw, into `build/KIT/{gds,spice,lef,sym}/` |
+| `make test` | runs `cargo test`, the Python tests (pytest) and `signoff run signoff/nsq.toml -D kit=sky130` |
+
+Only a sign-off run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures left, and every one of them is listed in `signoff/pending`.
+
+## 3. Tools
+
+The following tools must be installed.
+
+| tool      | use |
+|-----------|-----|
+| Rust      | `cargo` builds the crate and runs its tests |
+| Python 3  | Python tests, with the pytest and klayout modules |
+| ngspice   | bench simulation (run by signoff) |
+| Magic     | DRC and extraction (run by signoff) |
+| Netgen    | LVS (run by signoff) |
+| KLayout   | layout viewer and GDS reader |
+| signoff   | the installed sign-off command, which judges the built views |
+
+CI runs `bash .ci/run`, which installs what is missing, runs `make test` and prints `signoff/pending`.
+
+## 4. Folders
+
+The folders follow the flow from description to sign-off.
+
+| path                | contents |
+|---------------------|----------|
+| `src/kit/`          | `Kit` trait, layer maps, rules and device names of each kit |
+| `src/geom.rs`       | integer-nanometre points, rectangles, transforms and grid snapping |
+| `src/cell.rs`       | cell with its shapes, instances, pins, nets and devices |
+| `src/device/`       | multi-finger MOS transistors drawn from `Rules` |
+| `src/prim/`         | matched pair, switch and guard ring |
+| `src/block/`        | comparator |
+| `src/netlist.rs`    | SPICE writer |
+| `src/export/`       | GDS, LEF and xschem symbol writers |
+| `src/bin/pisgen.rs` | command line |
+| `benches/`          | ngspice decks of the sign-off benches |
+| `signoff/`          | sign-off configuration, copies of the locked limits, pending list |
+| `doc/`              | design review findings and CI budget |
+| `tests/`            | Rust integration tests, own inputs, fixtures and planted faults |
