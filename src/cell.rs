@@ -64,11 +64,17 @@ pub struct Cell {
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub devices: Vec<Mos>,
+    pub pairs: Vec<(String, String)>,
 }
 
 impl Cell {
     pub fn new(name: &str) -> Cell {
         Cell { name: name.to_string(), ..Cell::default() }
+    }
+
+    // Nets of a differential pair get mirrored columns and equal tracks.
+    pub fn pair(&mut self, left: &str, right: &str) {
+        self.pairs.push((left.to_string(), right.to_string()));
     }
 
     pub fn port(&mut self, net: &str, direction: Direction) {

@@ -45,8 +45,8 @@ pub fn first_cut() -> Sizes {
         reset:         (1000, 150, 1),
         output_n:      (1000, 150, 1),
         output_p:      (1000, 150, 2),
-        clock_n:       (1000, 150, 1),
-        clock_p:       (1000, 150, 2),
+        clock_n:       (1000, 150, 2),
+        clock_p:       (1000, 150, 4),
         driver_n:      (1000, 150, 2),
         driver_p:      (1000, 150, 4),
     }
@@ -59,6 +59,23 @@ pub fn first_cut() -> Sizes {
 struct Part {
     device: Mos,
     stack: Stack,
+}
+
+impl Part {
+    fn mirrored(mut self) -> Part {
+        self.stack = self.stack.mirrored();
+        self
+    }
+
+    // Two units of half the fingers each, one at each end of the row.
+    fn halved(mut self) -> Part {
+        let fingers = self.device.fingers / 2;
+        self.device.fingers = fingers;
+        self.device.units = 2;
+        self.stack.gates.truncate(fingers as usize);
+        self.stack.diffusions.truncate(fingers as usize + 1);
+        self
+    }
 }
 
 fn part(name: &str, kind: MosKind, drain: &str, gate: &str, source: &str, size: (i64, i64, u32)) -> Part {
@@ -119,38 +136,47 @@ pub fn comparator(kit: &dyn Kit, sizes: &Sizes) -> Result<Cell> {
     ] {
         cell.port(net, direction);
     }
+    for (left, right) in [("p", "q"), ("lp", "lq"), ("outp", "outn"), ("vsp", "vsn"), ("vip", "vin")] {
+        cell.pair(left, right);
+    }
     use MosKind::{N, P};
 
-    // lower row: tail, NMOS latch, output and clock inverters
+    // The clock buffer is split in halves at the two ends of each row, so
+    // that its wiring passes both sides of the latch alike.
+    let clock_n = part("MCLKN", N, "clkb", "clk", "vss", sizes.clock_n).halved();
+    let driver_n = part("MDRVN", N, "clki", "clkb", "vss", sizes.driver_n).halved();
+    let clock_p = part("MCLKP", P, "clkb", "clk", "vdd", sizes.clock_p).halved();
+    let driver_p = part("MDRVP", P, "clki", "clkb", "vdd", sizes.driver_p).halved();
+
+    // lower row: tail, NMOS latch and output inverters
     let lower = vec![
-        part("MCLKN", N, "clkb", "clk", "vss", sizes.clock_n),
-        part("MDRVN", N, "clki", "clkb", "vss", sizes.driver_n),
-        part("MTAIL", N, "tail", "clki", "vss", sizes.tail),
-        part("MLATNP", N, "lp", "lq", "p", sizes.latch_n),
-        part("MLATNQ", N, "lq", "lp", "q", sizes.latch_n),
         part("MOUTNP", N, "outp", "lp", "vss", sizes.output_n),
-        part("MOUTNQ", N, "outn", "lq", "vss", sizes.output_n),
+        part("MLATNP", N, "lp", "lq", "p", sizes.latch_n),
+        part("MTAIL", N, "tail", "clki", "vss", sizes.tail),
+        part("MLATNQ", N, "lq", "lp", "q", sizes.latch_n).mirrored(),
+        part("MOUTNQ", N, "outn", "lq", "vss", sizes.output_n).mirrored(),
     ];
 
-    // upper row: PMOS latch, reset devices, output and clock inverters
+    // upper row: PMOS latch, reset devices and output inverters
     let upper = vec![
-        part("MCLKP", P, "clkb", "clk", "vdd", sizes.clock_p),
-        part("MDRVP", P, "clki", "clkb", "vdd", sizes.driver_p),
-        part("MRSTP", P, "p", "clki", "vdd", sizes.reset),
+        part("MOUTPP", P, "outp", "lp", "vdd", sizes.output_p),
         part("MRSTLP", P, "lp", "clki", "vdd", sizes.reset),
         part("MLATPP", P, "lp", "lq", "vdd", sizes.latch_p),
-        part("MLATPQ", P, "lq", "lp", "vdd", sizes.latch_p),
-        part("MRSTLQ", P, "lq", "clki", "vdd", sizes.reset),
-        part("MRSTQ", P, "q", "clki", "vdd", sizes.reset),
-        part("MOUTPP", P, "outp", "lp", "vdd", sizes.output_p),
-        part("MOUTPQ", P, "outn", "lq", "vdd", sizes.output_p),
+        part("MRSTP", P, "p", "clki", "vdd", sizes.reset),
+        part("MRSTQ", P, "q", "clki", "vdd", sizes.reset).mirrored(),
+        part("MLATPQ", P, "lq", "lp", "vdd", sizes.latch_p).mirrored(),
+        part("MRSTLQ", P, "lq", "clki", "vdd", sizes.reset).mirrored(),
+        part("MOUTPQ", P, "outn", "lq", "vdd", sizes.output_p).mirrored(),
     ];
 
     let pair = input_pair(sizes);
     let mut rows = vec![pair.row()?];
     cell.devices.extend(pair.devices());
-    for (kind, parts, ring) in [(N, lower, "vss"), (P, upper, "vdd")] {
-        let stacks = parts.iter().map(|part| part.stack.clone()).collect();
+    for (kind, parts, halves, ring) in [(N, lower, [clock_n, driver_n], "vss"), (P, upper, [clock_p, driver_p], "vdd")] {
+        let mut stacks: Vec<Stack> = halves.iter().map(|half| half.stack.clone()).collect();
+        stacks.extend(parts.iter().map(|part| part.stack.clone()));
+        stacks.extend(halves.iter().rev().map(|half| half.stack.mirrored()));
+        cell.devices.extend(halves.into_iter().map(|half| half.device));
         cell.devices.extend(parts.into_iter().map(|part| part.device));
         rows.push(Row { kind, stacks, ring_net: ring.into() });
     }

@@ -20,7 +20,7 @@ pub struct Ring {
 #[derive(Debug, Clone, Copy)]
 pub struct DrawnRing {
     pub outer: Rect,
-    pub contact: Point,
+    pub line: Rect,
 }
 
 fn frame(cell: &mut Cell, layer: Layer, outer: Rect, width: i64) {
@@ -90,8 +90,7 @@ pub fn draw(cell: &mut Cell, rules: &Rules, ring: &Ring) -> DrawnRing {
         cell.add(Layer::Nwell, well);
         outer = outer.union(&well);
     }
-    let contact = Point::new(ring.inner.x1 - 2 * width, line.y0);
-    DrawnRing { outer, contact }
+    DrawnRing { outer, line }
 }
 
 // ============================================================================

@@ -159,6 +159,9 @@ pub fn test_cell(kit: &dyn Kit, name: &str, pair: &MatchedPair) -> Result<Cell> 
     ] {
         cell.port(net, direction);
     }
+    cell.pair(&nets.drain_p, &nets.drain_n);
+    cell.pair(&nets.first_p, &nets.first_n);
+    cell.pair(&nets.second_p, &nets.second_n);
     let row = pair.row()?;
     cell.devices = pair.devices();
     route::assemble(&mut cell, kit, &[row])?;

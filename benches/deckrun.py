@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# deckrun.py    bench decks under plain ngspice, and their outputs
+# ----------------------------------------------------------------------------
+
+import bisect
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "sky130" / "spice" / "comparator.spice"
+CORNERS = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set numdgt=10
+"""
+
+ERROR  = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|^warning from checkvalid|simulation\(s\) aborted|"
+                    r"timestep too small|undefined parameter|unable to open|failed!\s*$", re.I)
+VALUE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class BenchFailure(Exception):
+    pass
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+def model_library():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def compose(deck, netlist=NETLIST, corner="tt", temp=None, vdd=1.8, extra=(), core=None, overrides=()):
+    """The deck as ngspice runs it on its own. With core, the cell is renamed so
+    that a wrapper in extra can stand in for comparator. Overrides follow the
+    deck, where a .param replaces the deck's own value."""
+    netlist, deck = Path(netlist), Path(deck)
+    if not netlist.is_file():
+        raise BenchFailure(f"no netlist at {netlist}")
+    if corner not in CORNERS:
+        raise BenchFailure(f"corner {corner} is not one of {', '.join(CORNERS)}")
+    temp = CORNERS[corner] if temp is None else temp
+
+    cells = netlist.read_text()
+    if core:
+        cells, count = re.subn(r"(?im)^(\.subckt\s+)comparator(?=\s)", rf"\g<1>{core}", cells)
+        if count != 1:
+            raise BenchFailure(f"{netlist} defines comparator {count} times")
+        cells = re.sub(r"(?im)^(\.ends\s+)comparator(?=\s|$)", rf"\g<1>{core}", cells)
+    body = deck.read_text().split("\n")[1:]
+    body = [line for line in body if line.strip().lower() != ".end"]
+
+    lines = [f"* {deck.name} at {corner}, {vdd:g} V, {temp:g} C",
+             f".lib {model_library()} {corner}",
+             ".option seed=1",
+             f".temp {temp:g}",
+             f".param vdd={vdd:g}",
+             cells,
+             *extra,
+             *body,
+             *overrides,
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(text, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(text)
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise BenchFailure("ngspice is not installed") from None
+    log = done.stdout.decode(errors="replace")
+    (folder / "run.log").write_text(log)
+    return done.returncode, log
+
+
+# ============================================================================
+# Log
+# ============================================================================
+
+def errors(log):
+    return [line.strip() for line in log.split("\n") if ERROR.search(line)]
+
+
+def figures(log):
+    """{name: [values]} of every 'name = value' line; a value that is not one
+    finite number reads as nan."""
+    found = {}
+    for line in log.split("\n"):
+        match = VALUE.match(line)
+        if not match:
+            continue
+        text = match[2]
+        number = float(text) if NUMBER.fullmatch(text) else math.nan
+        found.setdefault(match[1].lower(), []).append(number)
+    return found
+
+
+def figure(log, name):
+    """The one value printed under name, from a log with no error."""
+    if problems := errors(log):
+        raise BenchFailure(f"the run failed: {problems[0]}")
+    values = figures(log).get(name.lower())
+    if not values:
+        raise BenchFailure(f"no line '{name} = number' was printed")
+    if len(values) > 1:
+        raise BenchFailure(f"{name} was printed {len(values)} times")
+    if not math.isfinite(values[0]):
+        raise BenchFailure(f"{name} is not a finite number")
+    return values[0]
+
+
+def simulate(deck, folder, **options):
+    """Run the deck and return its log, raising on any failure."""
+    code, log = run(compose(deck, **options), folder)
+    if code != 0:
+        raise BenchFailure(f"ngspice exited with {code}: {(errors(log) or ['no message'])[0]}")
+    if problems := errors(log):
+        raise BenchFailure(f"the run failed: {problems[0]}")
+    return log
+
+
+# ============================================================================
+# Waveforms
+# ============================================================================
+
+def read_waveform(path, columns):
+    """The columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchFailure(f"no waveform at {path}")
+    lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if not lines:
+        raise BenchFailure(f"{path} is empty")
+    header = lines[0].split()
+    if absent := [name for name in ("time", *columns) if name not in header]:
+        raise BenchFailure(f"{path} has no column {absent[0]}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(header) or not all(NUMBER.fullmatch(word) for word in words):
+            raise BenchFailure(f"{path}, line {number} is garbled")
+        rows.append([float(word) for word in words])
+    if len(rows) < 2:
+        raise BenchFailure(f"{path} holds fewer than two time points")
+    if any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise BenchFailure(f"{path} runs backwards in time")
+    return {name: [row[index] for row in rows] for index, name in enumerate(header)}
+
+
+def crossings(time, value, level, rising):
+    """Times at which value passes level in one direction, interpolated linearly."""
+    found = []
+    for k in range(1, len(time)):
+        before, after = value[k - 1] - level, value[k] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            found.append(time[k - 1] + (time[k] - time[k - 1]) * before / (before - after))
+    return found
+
+
+def sample(time, value, at):
+    """value at the time at, interpolated linearly."""
+    if not time[0] <= at <= time[-1]:
+        raise BenchFailure(f"{at:.4g} s is outside the record")
+    k = max(1, bisect.bisect_left(time, at))
+    span = time[k] - time[k - 1]
+    return value[k] if span == 0 else value[k - 1] + (value[k] - value[k - 1]) * (at - time[k - 1]) / span
