@@ -3,14 +3,11 @@
 # crosscheck_energy.py    energy per decision integrated again from the waveform
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from deckrun import NETLIST, ROOT, BenchFailure, crossings, figure, read_waveform, sample, simulate  # noqa: E402
+from deckrun import ROOT, BenchFailure, command_line, crossings, figure, read_waveform, sample, simulate  # noqa: E402
 
 DECK      = ROOT / "benches" / "energy.sp"
 WAVE      = "energy.txt"
@@ -110,23 +107,11 @@ def check_folder(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="energy of the deck against the waveform")
-    parser.add_argument("folder", nargs="?", help="a finished run (default $SIGNOFF_DIR)")
-    parser.add_argument("--simulate", action="store_true", help="run the deck first, into the folder")
-    parser.add_argument("--netlist", default=NETLIST)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--temp", type=float)
-    arguments = parser.parse_args()
-
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder and not arguments.simulate:
-        parser.error("name a folder, or give --simulate")
-    folder = folder or tempfile.mkdtemp(prefix="energy_")
+    arguments, folder, options = command_line("energy of the deck against the waveform", "energy_")
 
     try:
         if arguments.simulate:
-            simulate(DECK, folder, netlist=arguments.netlist, corner=arguments.corner, vdd=arguments.vdd, temp=arguments.temp)
+            simulate(DECK, folder, **options)
         deck, own = check_folder(folder)
     except BenchFailure as error:
         print(f"crosscheck_energy: FAIL: {error}")

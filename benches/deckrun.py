@@ -3,11 +3,13 @@
 # deckrun.py    bench decks under plain ngspice, and their outputs
 # ----------------------------------------------------------------------------
 
+import argparse
 import bisect
 import math
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -180,3 +182,26 @@ def sample(time, value, at):
     k = max(1, bisect.bisect_left(time, at))
     span = time[k] - time[k - 1]
     return value[k] if span == 0 else value[k - 1] + (value[k] - value[k - 1]) * (at - time[k - 1]) / span
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def command_line(description, prefix):
+    """(arguments, run folder, simulation options) of a cross-check script."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", nargs="?", help="a finished run (default $SIGNOFF_DIR)")
+    parser.add_argument("--simulate", action="store_true", help="run the deck first, into the folder")
+    parser.add_argument("--netlist", default=NETLIST)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temp", type=float)
+    arguments = parser.parse_args()
+
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder and not arguments.simulate:
+        parser.error("name a folder, or give --simulate")
+    folder = Path(folder or tempfile.mkdtemp(prefix=prefix))
+    options = {"netlist": arguments.netlist, "corner": arguments.corner, "vdd": arguments.vdd, "temp": arguments.temp}
+    return arguments, folder, options

@@ -34,7 +34,7 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
      - A 1 mV overdrive against 1 mV of offset is metastable or wrong, and the winning output is not checked.
      - medium
      - Overdrive applied from the trip point, and the bench fails when the wrong output wins.
-     - Open, issue 2 (decision bench with its trip-point reference and wrong-winner failure)
+     - ``benches/decision.sp`` finds the trip point on the same netlist and corner and voids the run when the wrong output wins. The tests ``test_series_offset_moves_only_the_trip_point`` (2 mV in series with the signal input) and ``test_wrong_winner_voids_the_run`` (overdrive of the wrong sign) cover it.
    * - R5
      - The direct capacitance from a bit to the top plate gives the bridged LSBs almost no weight, and a correct DAC reads about 3 LSB of DNL.
      - high
@@ -44,7 +44,7 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
      - A budget of 45 minutes on eight cores grows to as much as 180 minutes on a two-core machine.
      - high
      - The whole CI run is timed on two cores and held within 50 minutes.
-     - Open, issue 2 (timed run in "CI budget", section 2)
+     - The timed two-core run of ``.ci/run`` in "CI budget", section 2.
    * - R7
      - C_int (about 645 Cu a side) is missing from the unit count, and in 2 µm units it would triple the cell.
      - medium
@@ -69,7 +69,7 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
      - The gain fault asks the matched pair for a 1:3 ratio that it does not offer, and a crash is no catch.
      - medium
      - The matched pair accepts any 1:N ratio.
-     - Open, issue 2 (any 1:N in the matched pair, unit test for 1:3) and issue 5 (the fault)
+     - The matched pair takes any 1:N (unit test ``ratios_one_three_and_four_build`` builds 1:1, 1:3 and 1:4). The fault itself is open until the gain bench exists (issue 5).
    * - R12
      - A single dither port moves both top plates together, and the two calibration conversions return the same code.
      - medium

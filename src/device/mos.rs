@@ -94,25 +94,13 @@ pub fn gate_offset(rules: &Rules) -> i64 {
 // ============================================================================
 
 pub fn check_size(rules: &Rules, finger_width: i64, length: i64) -> Result<()> {
-    if finger_width < rules.mos_width.value {
-        return Err(Error::TooSmall {
-            what: "finger width".into(),
-            value_nm: finger_width,
-            minimum_nm: rules.mos_width.value,
-            rule: rules.mos_width.name,
-        });
-    }
-    if length < rules.mos_length.value {
-        return Err(Error::TooSmall {
-            what: "gate length".into(),
-            value_nm: length,
-            minimum_nm: rules.mos_length.value,
-            rule: rules.mos_length.name,
-        });
-    }
-    for (what, value) in [("finger width", finger_width), ("gate length", length)] {
-        if value % (2 * rules.grid.value) != 0 {
-            return Err(Error::OffGrid { what: what.into(), value_nm: value, grid_nm: 2 * rules.grid.value });
+    let grid = 2 * rules.grid.value;
+    for (what, value, minimum) in [("finger width", finger_width, &rules.mos_width), ("gate length", length, &rules.mos_length)] {
+        if value < minimum.value {
+            return Err(Error::TooSmall { what: what.into(), value_nm: value, minimum_nm: minimum.value, rule: minimum.name });
+        }
+        if value % grid != 0 {
+            return Err(Error::OffGrid { what: what.into(), value_nm: value, grid_nm: grid });
         }
     }
     Ok(())

@@ -1,0 +1,172 @@
+Comparator
+==========
+
+1. Design
+---------
+
+The comparator is a StrongARM latch with four inputs. The signal pair (vsp, vsn) and the integrator pair (vip, vin) are NMOS, share the tail node and the integration nodes p and q, and come from one matched-pair instance in which the integrator pair has four units a side and the signal pair one. The differential input seen by the latch is therefore (vsp − vsn) + 4 (vip − vin). The cell contains its own two-inverter clock buffer, so the supply charge covers the clock load, and an inverter on each latch node drives the outputs.
+
+The ports are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground
+   * - clk
+     - input
+     - clock, evaluation while high, reset while low
+   * - vsp, vsn
+     - input
+     - signal inputs
+   * - vip, vin
+     - input
+     - integrator inputs, four times the gain of the signal inputs
+   * - outp, outn
+     - output
+     - decision, with outp high when the weighted input is positive and both low during reset
+
+Node lp lies on the side of p. A positive input discharges p first, lp follows, and the inverter on lp raises outp.
+
+2. Devices
+----------
+
+All sizes live in ``first_cut()`` of ``src/block/comparator.rs``, where the comparator study will change them. The next table gives the first cut on sky130A. Widths are per unit, and every finger is 1 µm wide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 15 15 20
+
+   * - Device
+     - Type
+     - W (µm)
+     - L (µm)
+     - Units
+   * - signal pair (MFP, MFN)
+     - nfet_01v8
+     - 4
+     - 0.5
+     - 1 a side
+   * - integrator pair (MSP, MSN)
+     - nfet_01v8
+     - 4
+     - 0.5
+     - 4 a side
+   * - end dummies (MDUMMY)
+     - nfet_01v8
+     - 1
+     - 0.5
+     - 2
+   * - tail (MTAIL)
+     - nfet_01v8
+     - 8
+     - 0.15
+     - 1
+   * - NMOS latch (MLATNP, MLATNQ)
+     - nfet_01v8
+     - 2
+     - 0.15
+     - 1 each
+   * - PMOS latch (MLATPP, MLATPQ)
+     - pfet_01v8
+     - 2
+     - 0.15
+     - 1 each
+   * - reset (MRSTP, MRSTQ, MRSTLP, MRSTLQ)
+     - pfet_01v8
+     - 1
+     - 0.15
+     - 1 each
+   * - output inverters (MOUTNP, MOUTNQ, MOUTPP, MOUTPQ)
+     - nfet_01v8, pfet_01v8
+     - 1, 2
+     - 0.15
+     - 1 each
+   * - clock buffer, first stage (MCLKN, MCLKP)
+     - nfet_01v8, pfet_01v8
+     - 1, 2
+     - 0.15
+     - 2 each
+   * - clock buffer, second stage (MDRVN, MDRVP)
+     - nfet_01v8, pfet_01v8
+     - 1, 2
+     - 0.15
+     - 2 each
+
+3. Layout
+---------
+
+The cell is drawn in three rows, each inside its own guard ring: the matched pair at the bottom in a p-tap ring, the tail, NMOS latch and NMOS inverters above it, and the PMOS devices at the top in an n-tap ring inside an n-well. The matched pair is one ABBA row in which each device is mirrored about the centre of the row, with one dummy finger at each end. The other two rows are mirror images about the same centre line with the nets of each pair exchanged. Each clock-buffer device is split into two units, one at each end of its row, so that its wiring passes both halves of the latch alike.
+
+Each row has horizontal Metal2 lanes above the gate contacts and below the diffusions, reached by Metal1 strips, and vertical Metal3 columns above the rows join the lanes of different rows. The two nets of a differential pair (p and q, lp and lq, outp and outn, vsp and vsn, vip and vin) have mirrored columns. Where their pins lie on opposite halves of a row they share a lane. Where their pins interleave, as on the matched pair, each net takes two lanes in the order A B shield B A, both lanes run the same length, and every strip of either net reaches the farthest of the four lanes. A supply shield lies between every two columns.
+
+The symmetry was needed. The first extraction of a layout routed without it, on one channel to the right of the rows, found a trip point of −32.9 mV, and a later mirrored layout whose overlapping lanes were one net longer than the other still found 14.9 mV. Both were measured at tt with ``signoff sim signoff/nsq.toml decision -D kit=sky130 --corner tt`` on 2026-12-20. The schematic trip point is below 0.01 mV, and the layout now drawn gives 1.53 mV at tt (section 4).
+
+4. Results
+----------
+
+The figures below come from ``signoff run signoff/nsq.toml -D kit=sky130`` on commit 699ece1, run on 2026-12-20 at 18:55 UTC, on the netlist that sign-off extracts with Magic (capacitance only). DRC, LVS, extraction and LEF passed for the comparator and the three primitive test cells. The next table gives the two rows that have benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 18 24
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - decision_time (ns)
+     - 1.087
+     - 1.301
+     - 0.904
+     - at most 5
+   * - energy (pJ)
+     - 1.121
+     - 1.194
+     - 1.081
+     - at most 0.5
+
+The decision time is met at every corner. The energy row is missed by more than a factor of two, and stays on the pending list with these figures. The schematic of the same sizes draws 0.376 pJ at tt ("Comparator benches", section 9), so the wiring adds about 0.75 pJ. The extraction gives the wiring capacitances in the next table, from ``signoff extract signoff/nsq.toml comparator -D kit=sky130`` on the same layout. Each counts every capacitor of the extracted netlist that touches the net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - Wiring (fF)
+     - Mirror (fF)
+   * - p, q
+     - 38.3
+     - 38.1
+   * - lp, lq
+     - 29.6
+     - 29.5
+   * - outp, outn
+     - 5.75
+     - 5.75
+   * - clki
+     - 29.7
+     -
+   * - clkb
+     - 30.6
+     -
+   * - tail
+     - 25.3
+     -
+
+The comparator occupies 1742 µm² (sign-off figure ``comparator.area_um2``).
+
+5. Open items
+-------------
+
+The following items are open:
+
+* the energy row, which depends on the input stage chosen in the comparator study and on the wiring load given above,
+* offset, noise and gain-ratio benches, which enter with the same study,
+* the comparator on ihp-sg13g2, which has no drawing rules yet.

@@ -42,15 +42,16 @@ The folders follow the flow from description to sign-off.
 | path                | contents |
 |---------------------|----------|
 | `src/kit/`          | `Kit` trait, layer maps, rules and device names of each kit |
-| `src/geom.rs`       | integer-nanometre points, rectangles, transforms and grid snapping |
-| `src/cell.rs`       | cell with its shapes, instances, pins, nets and devices |
+| `src/geom.rs`       | integer-nanometre points, rectangles and grid snapping |
+| `src/cell.rs`       | cell with its shapes, pins, ports, differential pairs and devices |
+| `src/route.rs`      | device rows, guard rings, shielded track lanes and mirrored Metal3 columns |
 | `src/device/`       | multi-finger MOS transistors drawn from `Rules` |
 | `src/prim/`         | matched pair, switch and guard ring |
 | `src/block/`        | comparator |
 | `src/netlist.rs`    | SPICE writer |
 | `src/export/`       | GDS, LEF and xschem symbol writers |
 | `src/bin/pisgen.rs` | command line |
-| `benches/`          | ngspice decks of the sign-off benches |
+| `benches/`          | ngspice decks of the sign-off benches and their cross-check scripts |
 | `signoff/`          | sign-off configuration, copies of the locked limits, pending list |
-| `doc/`              | design review findings and CI budget |
-| `tests/`            | Rust integration tests, own inputs, fixtures and planted faults |
+| `doc/`              | comparator report, bench report, design review findings and CI budget |
+| `tests/`            | Rust integration tests, Python tests (`tests/python`), own inputs (`tests/cases`) |
