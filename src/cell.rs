@@ -2,7 +2,7 @@
 // cell.rs    cell of shapes, pins, ports and devices
 // ----------------------------------------------------------------------------
 
-use crate::geom::{bounding, Point, Rect};
+use crate::geom::{bounding, Rect};
 use crate::kit::{Layer, MosKind};
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -99,10 +99,6 @@ impl Cell {
 
     pub fn port_names(&self) -> Vec<String> {
         self.ports.iter().map(|port| port.net.clone()).collect()
-    }
-
-    pub fn label_point(pin: &Pin) -> Point {
-        pin.rect.centre()
     }
 
     // Shifts every shape and pin so that the lower-left corner of the

@@ -60,17 +60,6 @@ impl Rect {
         )
     }
 
-    pub fn overlaps(&self, other: &Rect) -> bool {
-        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
-    }
-
-    pub fn contains(&self, point: Point) -> bool {
-        self.x0 <= point.x && point.x <= self.x1 && self.y0 <= point.y && point.y <= self.y1
-    }
-
-    pub fn on_grid(&self, grid: i64) -> bool {
-        [self.x0, self.y0, self.x1, self.y1].iter().all(|value| value % grid == 0)
-    }
 }
 
 pub fn bounding(rects: impl IntoIterator<Item = Rect>) -> Option<Rect> {

@@ -13,9 +13,7 @@ pub fn text(cell: &Cell) -> String {
     let height = (rows + 1) * PITCH;
     let mut out = String::from("v {xschem version=3.4.5 file_version=1.2}\n");
     out += "G {}\n";
-    out += &format!(
-        "K {{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}}\n"
-    );
+    out += "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n";
     out += "V {}\nS {}\nE {}\n";
     out += &format!("B 4 -80 -{} 80 {} {{}}\n", height / 2, height / 2);
     for (side, ports, sign) in [("in", &left, -1i64), ("out", &right, 1i64)] {

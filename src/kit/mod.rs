@@ -137,17 +137,6 @@ pub trait Kit {
             MosKind::P => self.devices().pmos,
         }
     }
-
-    fn metal_above(&self, metal: Layer) -> Option<Layer> {
-        match metal {
-            Layer::Li => Some(Layer::Met1),
-            Layer::Met1 => Some(Layer::Met2),
-            Layer::Met2 => Some(Layer::Met3),
-            Layer::Met3 => Some(Layer::Met4),
-            Layer::Met4 => Some(Layer::Met5),
-            _ => None,
-        }
-    }
 }
 
 pub const ACCEPTED: [&str; 4] = ["sky130A", "sky130", "ihp-sg13g2", "sg13g2"];

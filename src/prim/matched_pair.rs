@@ -44,10 +44,10 @@ impl MatchedPair {
         if self.ratio == 0 {
             return Err(fail("the ratio must be 1:1 or more"));
         }
-        if self.fingers == 0 || self.fingers % 2 != 0 {
+        if self.fingers == 0 || !self.fingers.is_multiple_of(2) {
             return Err(fail("a unit needs an even number of fingers, half on each side of the centre"));
         }
-        if ((1 + self.ratio) * self.fingers / 2) % 2 != 0 {
+        if !((1 + self.ratio) * self.fingers / 2).is_multiple_of(2) {
             return Err(fail("each half of the row must hold whole drain-sharing finger pairs, so (1 + N) x fingers must be a multiple of 4"));
         }
         Ok(())
