@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# test_symmetry.py    pair balance of the extracted comparator
+# ----------------------------------------------------------------------------
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "checks"))
+
+from symmetry import CheckFailure, check, mismatch, wiring  # noqa: E402
+
+PAIRS = [("p", "q"), ("lp", "lq"), ("outp", "outn")]
+LIMIT = 1.0
+
+
+def netlist(folder, lines):
+    path = Path(folder) / "cell.spice"
+    path.write_text("* cell\n.subckt cell p q\n" + "\n".join(lines) + "\n.ends cell\n")
+    return path
+
+
+# ============================================================================
+# Written cases
+# ============================================================================
+
+def test_hand_value(tmp_path):
+    path = netlist(tmp_path, ["C1 p vss 10f", "C2 q vss 9.9e-15", "C3 p q 1f"])
+    total = wiring(path)
+    assert total["p"] == pytest.approx(11e-15)
+    assert mismatch(total, "p", "q") == pytest.approx(0.1 / 10.95 * 100)
+
+
+@pytest.mark.parametrize("left, right", [("10.099f", "10f"), ("10f", "10.099f")])
+def test_just_inside_the_limit_in_both_orders(tmp_path, left, right):
+    check(netlist(tmp_path, [f"C1 p vss {left}", f"C2 q vss {right}"]), [("p", "q")], LIMIT)
+
+
+@pytest.mark.parametrize("left, right", [("10.102f", "10f"), ("10f", "10.102f")])
+def test_just_past_the_limit_in_both_orders(tmp_path, left, right):
+    with pytest.raises(CheckFailure, match="differ by"):
+        check(netlist(tmp_path, [f"C1 p vss {left}", f"C2 q vss {right}"]), [("p", "q")], LIMIT)
+
+
+@pytest.mark.parametrize("lines", [
+    ["C1 p vss 10f", "C2 q vss ten"],
+    ["C1 p vss 10f", "C2 q vss"],
+    ["C1 p vss 10f"],
+    ["X1 p q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15"],
+    ["C1 p vss -1f", "C2 q vss 1f"],
+])
+def test_garbled_or_missing_input_fails(tmp_path, lines):
+    with pytest.raises(CheckFailure):
+        check(netlist(tmp_path, lines), [("p", "q")], LIMIT)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CheckFailure, match="no extracted netlist"):
+        check(tmp_path / "absent.spice", [("p", "q")], LIMIT)
+
+
+# ============================================================================
+# Extracted comparator
+# ============================================================================
+
+def test_extracted_comparator_is_balanced(tmp_path):
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    folder = tmp_path / "extracted"
+    run = subprocess.run(["signoff", "extract", "signoff/nsq.toml", "comparator", "-D", "kit=sky130", "--to", str(folder)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    for left, right, share in check(folder / "comparator.spice", PAIRS, LIMIT):
+        assert share <= LIMIT, (left, right, share)

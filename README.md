@@ -52,6 +52,7 @@ The folders follow the flow from description to sign-off.
 | `src/export/`       | GDS, LEF and xschem symbol writers |
 | `src/bin/pisgen.rs` | command line |
 | `benches/`          | ngspice decks of the sign-off benches and their cross-check scripts |
+| `checks/`           | own layout checks (wiring balance of differential pairs) |
 | `signoff/`          | sign-off configuration, copies of the locked limits, pending list |
 | `doc/`              | comparator report, bench report, design review findings and CI budget |
 | `tests/`            | Rust integration tests, Python tests (`tests/python`), own inputs (`tests/cases`) |
