@@ -105,7 +105,7 @@ The cell is drawn in three rows, each inside its own guard ring: the matched pai
 
 Each row has horizontal Metal2 lanes above the gate contacts and below the diffusions, reached by Metal1 strips, and vertical Metal3 columns above the rows join the lanes of different rows. The two nets of a differential pair (p and q, lp and lq, outp and outn, vsp and vsn, vip and vin) have mirrored columns. Where their pins lie on opposite halves of a row they share a lane. Where their pins interleave, as on the matched pair, each net takes two lanes in the order A B shield B A, both lanes run the same length, and every strip of either net reaches the farthest of the four lanes. A supply shield lies between every two columns.
 
-The balance is guarded by ``checks/symmetry.py``, which the Python tests run on a fresh extraction. It fails when the wiring capacitance of p and q, lp and lq, or outp and outn differs by more than 1 %. On the layout now drawn the differences are 0.455 %, 0.199 % and 0.014 %, from ``python3 checks/symmetry.py build/extracted/comparator.spice p:q lp:lq outp:outn`` after ``signoff extract`` on 2026-12-20 at 19:40 UTC.
+The balance is guarded by ``checks/symmetry.py``, which the Python tests run on a fresh extraction. It fails when the wiring capacitance of p and q, lp and lq, or outp and outn differs by more than 1 %. On the layout now drawn the differences are 0.427 %, 0.329 % and 0.120 %, from ``python3 checks/symmetry.py build/extracted/comparator.spice p:q lp:lq outp:outn`` after ``signoff extract`` on 2026-12-20 at 19:30 UTC.
 
 The symmetry was needed. The first extraction of a layout routed without it, on one channel to the right of the rows, found a trip point of −32.9 mV, and a later mirrored layout whose overlapping lanes were one net longer than the other still found 14.9 mV. Both were measured at tt with ``signoff sim signoff/nsq.toml decision -D kit=sky130 --corner tt`` on 2026-12-20. The schematic trip point is below 0.01 mV, and the layout now drawn gives 1.53 mV at tt (section 4).
 
