@@ -48,15 +48,6 @@ struct Track {
     reach: Reach,
 }
 
-impl Stack {
-    // The same devices drawn right to left.
-    pub fn mirrored(&self) -> Stack {
-        let mut stack = self.clone();
-        stack.gates.reverse();
-        stack.diffusions.reverse();
-        stack
-    }
-}
 
 // ============================================================================
 // Rows
@@ -317,11 +308,12 @@ fn slots(cell: &Cell, signals: &[(String, i64)], supplies: &[String]) -> Vec<(i6
     let mut single: Vec<&(String, i64)> =
         signals.iter().filter(|(net, _)| !paired.iter().any(|(left, right)| left == net || right == net)).collect();
     single.sort_by_key(|(net, width)| (*width, net.clone()));
+    // Slot 0 stays empty when no single net needs it, so that the first pair
+    // never lands on one slot from both sides.
     let mut placed = Vec::new();
-    let mut next = 0;
+    let mut next = 2;
     if let Some((net, _)) = single.first() {
         placed.push((0, net.clone()));
-        next = 2;
     }
     for (left, right) in paired {
         placed.push((-next, left.clone()));
@@ -458,4 +450,39 @@ pub fn assemble(cell: &mut Cell, kit: &dyn Kit, rows: &[Row]) -> Result<()> {
     }
     cell.normalise();
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn signals(names: &[&str]) -> Vec<(String, i64)> {
+        names.iter().map(|name| (name.to_string(), 1000)).collect()
+    }
+
+    fn no_slot_twice(placed: &[(i64, String)]) {
+        let mut slots: Vec<i64> = placed.iter().map(|(slot, _)| *slot).collect();
+        slots.sort();
+        let count = slots.len();
+        slots.dedup();
+        assert_eq!(slots.len(), count, "{placed:?}");
+    }
+
+    #[test]
+    fn pairs_alone_take_two_slots_each() {
+        let mut cell = Cell::new("pairs");
+        cell.pair("a", "b");
+        let placed = slots(&cell, &signals(&["a", "b"]), &["vss".to_string()]);
+        no_slot_twice(&placed);
+        assert!(placed.contains(&(-2, "a".to_string())) && placed.contains(&(2, "b".to_string())));
+    }
+
+    #[test]
+    fn single_nets_and_pairs_never_share_a_slot() {
+        let mut cell = Cell::new("mixed");
+        cell.pair("p", "q");
+        let placed = slots(&cell, &signals(&["p", "q", "tail", "clk", "clkb"]), &["vss".to_string(), "vdd".to_string()]);
+        no_slot_twice(&placed);
+        assert!(placed.iter().all(|(slot, net)| (slot % 2 == 0) != (net == "vss" || net == "vdd")));
+    }
 }

@@ -144,3 +144,12 @@ fn written_views_leave_no_temporary_file() {
     }
     std::fs::remove_dir_all(&scratch).unwrap();
 }
+
+#[test]
+fn odd_clock_buffer_fingers_are_refused() {
+    let kit = sky130();
+    let mut sizes = pisgen::block::comparator::first_cut();
+    sizes.clock_n.2 = 3;
+    let error = pisgen::block::comparator::comparator(kit.as_ref(), &sizes).err().expect("3 fingers cannot be split in two");
+    assert!(error.to_string().contains("MCLKN"), "{error}");
+}

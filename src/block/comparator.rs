@@ -7,7 +7,7 @@ use crate::device::mos::Stack;
 use crate::kit::{Kit, MosKind};
 use crate::prim::matched_pair::{MatchedPair, PairNets};
 use crate::route::{self, Row};
-use crate::Result;
+use crate::{Error, Result};
 
 // ============================================================================
 // Sizes
@@ -68,13 +68,19 @@ impl Part {
     }
 
     // Two units of half the fingers each, one at each end of the row.
-    fn halved(mut self) -> Part {
+    fn halved(mut self) -> Result<Part> {
+        if self.device.fingers == 0 || !self.device.fingers.is_multiple_of(2) {
+            return Err(Error::Invalid(format!(
+                "{} is split between the two ends of its row, so its {} fingers must be an even count",
+                self.device.name, self.device.fingers
+            )));
+        }
         let fingers = self.device.fingers / 2;
         self.device.fingers = fingers;
         self.device.units = 2;
         self.stack.gates.truncate(fingers as usize);
         self.stack.diffusions.truncate(fingers as usize + 1);
-        self
+        Ok(self)
     }
 }
 
@@ -143,10 +149,10 @@ pub fn comparator(kit: &dyn Kit, sizes: &Sizes) -> Result<Cell> {
 
     // The clock buffer is split in halves at the two ends of each row, so
     // that its wiring passes both sides of the latch alike.
-    let clock_n = part("MCLKN", N, "clkb", "clk", "vss", sizes.clock_n).halved();
-    let driver_n = part("MDRVN", N, "clki", "clkb", "vss", sizes.driver_n).halved();
-    let clock_p = part("MCLKP", P, "clkb", "clk", "vdd", sizes.clock_p).halved();
-    let driver_p = part("MDRVP", P, "clki", "clkb", "vdd", sizes.driver_p).halved();
+    let clock_n = part("MCLKN", N, "clkb", "clk", "vss", sizes.clock_n).halved()?;
+    let driver_n = part("MDRVN", N, "clki", "clkb", "vss", sizes.driver_n).halved()?;
+    let clock_p = part("MCLKP", P, "clkb", "clk", "vdd", sizes.clock_p).halved()?;
+    let driver_p = part("MDRVP", P, "clki", "clkb", "vdd", sizes.driver_p).halved()?;
 
     // lower row: tail, NMOS latch and output inverters
     let lower = vec![

@@ -17,6 +17,16 @@ pub struct Stack {
     pub diffusions: Vec<String>,
 }
 
+impl Stack {
+    // The same devices drawn right to left.
+    pub fn mirrored(&self) -> Stack {
+        let mut stack = self.clone();
+        stack.gates.reverse();
+        stack.diffusions.reverse();
+        stack
+    }
+}
+
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Contact {
     pub x: i64,
