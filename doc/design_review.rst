@@ -49,7 +49,7 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
      - C_int (about 645 Cu a side) is missing from the unit count, and in 2 µm units it would triple the cell.
      - medium
      - C_int is drawn from 4 × 4 µm units in its own array with one dummy ring, and the nsq extraction time is measured first.
-     - Open, not yet in an issue
+     - Open. The unit count is fixed by ``pisgen ntf`` (185 units a side on sky130A and 259 on ihp-sg13g2, "NTF sizing", section 4). The array and the timed extraction come with the DAC (issue 12).
    * - R8
      - The two MIM mismatch models of sky130A give 0.15 LSB and 0.89 LSB of MSB DNL sigma.
      - medium
@@ -59,7 +59,7 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
      - C_R1 rounded to 11 Cu gives 31.0 dB of suppression against the 36 dB stretch row.
      - medium
      - C_R1 and C_R2 drawn as exactly 12 Cu and 6 Cu, K_EF trimmed through G_RA, and the suppression computed from the drawn capacitances.
-     - Open, issue 3
+     - ``pisgen ntf --kit K`` takes C_R1, C_R2, A_CS, G_RA and the suppression from the drawn capacitor plan ("NTF sizing", sections 4 and 5). The Rust test ``a_rounded_c_r1_drops_the_suppression_below_the_stretch_row`` reads 31.0 dB with C_R1 at 11 Cu, and ``test_drawn_plan_matches_sympy`` compares the drawn plan of both kits with a sympy derivation to 1e-9.
    * - R10
      - The MSB short drawn in Metal3 touches no plate on ihp-sg13g2, where the cap_cmim bottom plate is Metal5.
      - medium

@@ -11,6 +11,7 @@ pub mod kit;
 pub mod netlist;
 pub mod prim;
 pub mod route;
+pub mod sizing;
 
 use std::fmt;
 

@@ -5,9 +5,10 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
+use pisgen::sizing::report;
 use pisgen::{block, export, kit};
 
-const USAGE: &str = "usage: pisgen build --kit KIT [--out DIR]\n       pisgen list --kit KIT";
+const USAGE: &str = "usage: pisgen build --kit KIT [--out DIR]\n       pisgen list --kit KIT\n       pisgen ntf [options]";
 
 fn option(arguments: &[String], name: &str) -> Option<String> {
     arguments.iter().position(|argument| argument == name).and_then(|index| arguments.get(index + 1).cloned())
@@ -15,6 +16,12 @@ fn option(arguments: &[String], name: &str) -> Option<String> {
 
 fn run(arguments: &[String]) -> Result<(), String> {
     let command = arguments.first().ok_or(USAGE)?;
+    if command == "ntf" {
+        let request = report::Request::parse(&arguments[1..]).map_err(|error| error.to_string())?;
+        let figures = report::figures(&request).map_err(|error| error.to_string())?;
+        print!("{}", report::text(&figures));
+        return Ok(());
+    }
     let kit_name = option(arguments, "--kit").ok_or(USAGE)?;
     let kit = kit::by_name(&kit_name).map_err(|error| error.to_string())?;
     match command.as_str() {

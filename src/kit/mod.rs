@@ -107,6 +107,57 @@ pub struct Rules {
     pub nwell_ndiff_space: Rule,
 }
 
+// ============================================================================
+// MIM capacitor model
+// ============================================================================
+
+// Passive corner of the kit's capacitor models. Low is sky130A's low and
+// ihp-sg13g2's bcs, high is sky130A's high and ihp-sg13g2's wcs.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum CapCorner {
+    Low,
+    Nominal,
+    High,
+}
+
+impl CapCorner {
+    pub const ALL: [CapCorner; 3] = [CapCorner::Nominal, CapCorner::Low, CapCorner::High];
+
+    pub fn by_name(name: &str) -> Result<CapCorner> {
+        match name {
+            "nominal" => Ok(CapCorner::Nominal),
+            "low" => Ok(CapCorner::Low),
+            "high" => Ok(CapCorner::High),
+            _ => Err(Error::Invalid(format!("unknown capacitor corner '{name}'; accepted corners are nominal, low, high"))),
+        }
+    }
+
+    pub fn name(&self) -> &'static str {
+        match self {
+            CapCorner::Low => "low",
+            CapCorner::Nominal => "nominal",
+            CapCorner::High => "high",
+        }
+    }
+}
+
+// C = area (W + bias) (L + bias) + perimeter 2 (W + L), in fF with W and L in µm.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct MimModel {
+    pub area_ff_per_um2: f64,
+    pub perimeter_ff_per_um: f64,
+    pub bias_um: f64,
+}
+
+impl MimModel {
+    pub fn capacitance_ff(&self, width_nm: i64, length_nm: i64) -> f64 {
+        let width = width_nm as f64 / 1000.0;
+        let length = length_nm as f64 / 1000.0;
+        self.area_ff_per_um2 * (width + self.bias_um) * (length + self.bias_um)
+            + self.perimeter_ff_per_um * 2.0 * (width + length)
+    }
+}
+
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct DeviceNames {
     pub nmos: &'static str,
@@ -126,6 +177,11 @@ pub trait Kit {
     fn rules(&self) -> Result<&Rules>;
 
     fn mim_bottom_plate(&self) -> Layer;
+
+    fn mim_model(&self, corner: CapCorner) -> MimModel;
+
+    // The kit's own word for a capacitor corner, as sign-off's corner table uses it.
+    fn cap_corner_label(&self, corner: CapCorner) -> &'static str;
 
     // Widths and lengths of sky130 device lines are in microns under the kit's
     // scale option, those of ihp-sg13g2 carry the unit suffix.

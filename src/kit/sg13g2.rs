@@ -2,7 +2,7 @@
 // sg13g2.rs    ihp-sg13g2 layer map and device names
 // ----------------------------------------------------------------------------
 
-use super::{DeviceNames, Kit, Layer, Purpose, Rules};
+use super::{CapCorner, DeviceNames, Kit, Layer, MimModel, Purpose, Rules};
 use crate::{Error, Result};
 
 pub struct Sg13g2;
@@ -58,6 +58,25 @@ impl Kit for Sg13g2 {
 
     fn mim_bottom_plate(&self) -> Layer {
         Layer::Met5
+    }
+
+    // cap_carea of the cap_typ, cap_bcs and cap_wcs corners, and CJSW of the
+    // cmim_core model card, which no corner changes.
+    fn mim_model(&self, corner: CapCorner) -> MimModel {
+        let area = match corner {
+            CapCorner::Nominal => 1.50,
+            CapCorner::Low     => 0.9 * 1.50,
+            CapCorner::High    => 1.1 * 1.50,
+        };
+        MimModel { area_ff_per_um2: area, perimeter_ff_per_um: 0.04, bias_um: 0.0 }
+    }
+
+    fn cap_corner_label(&self, corner: CapCorner) -> &'static str {
+        match corner {
+            CapCorner::Nominal => "typ",
+            CapCorner::Low => "bcs",
+            CapCorner::High => "wcs",
+        }
     }
 
     fn spice_length(&self, nanometres: i64) -> String {

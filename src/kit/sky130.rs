@@ -2,7 +2,7 @@
 // sky130.rs    sky130A layer map, rules and device names
 // ----------------------------------------------------------------------------
 
-use super::{rule, DeviceNames, Kit, Layer, Purpose, Rules};
+use super::{rule, CapCorner, DeviceNames, Kit, Layer, MimModel, Purpose, Rules};
 use crate::Result;
 
 pub struct Sky130;
@@ -127,6 +127,25 @@ impl Kit for Sky130 {
 
     fn mim_bottom_plate(&self) -> Layer {
         Layer::Met3
+    }
+
+    // sw_cap_mim_ca and sw_cap_mim_dw of the combined model library, at the
+    // nom, low and high capacitor corners that sign-off loads.
+    fn mim_model(&self, corner: CapCorner) -> MimModel {
+        let (area, bias) = match corner {
+            CapCorner::Nominal => (2.00, 0.150),
+            CapCorner::Low     => (1.78, 0.055),
+            CapCorner::High    => (2.23, 0.245),
+        };
+        MimModel { area_ff_per_um2: area, perimeter_ff_per_um: 0.0, bias_um: bias }
+    }
+
+    fn cap_corner_label(&self, corner: CapCorner) -> &'static str {
+        match corner {
+            CapCorner::Nominal => "nom",
+            CapCorner::Low => "low",
+            CapCorner::High => "high",
+        }
     }
 
     fn spice_length(&self, nanometres: i64) -> String {

@@ -1,0 +1,7 @@
+// ----------------------------------------------------------------------------
+// mod.rs    noise transfer function and capacitor sizing
+// ----------------------------------------------------------------------------
+
+pub mod capacitors;
+pub mod ntf;
+pub mod report;

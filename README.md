@@ -17,6 +17,8 @@ The project is built and tested with two commands, run from the repository root.
 | `make`      | builds every layout, netlist, LEF and symbol of every kit that can draw, into `build/KIT/{gds,spice,lef,sym}/` |
 | `make test` | runs `cargo test`, the Python tests (pytest) and `signoff run signoff/nsq.toml -D kit=sky130` |
 
+The loop parameters and the drawn capacitor plan of the quantiser are printed by `pisgen ntf`, as `name = value` lines (`pisgen ntf --kit sky130` for the plan of one kit, `pisgen ntf --g 3.8` for the suppression at another gain ratio). `python3 doc/ntf_sizing.py` writes `doc/ntf_sizing.rst` and its plot from that output, and `make test` fails when the committed report differs from a fresh one.
+
 Only a sign-off run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures left, and every one of them is listed in `signoff/pending`.
 
 ## 3. Tools
@@ -26,7 +28,7 @@ The following tools must be installed.
 | tool      | use |
 |-----------|-----|
 | Rust      | `cargo` builds the crate and runs its tests |
-| Python 3  | Python tests, with the pytest and klayout modules |
+| Python 3  | Python tests, with the pytest, klayout, numpy and sympy modules; matplotlib only to redraw the NTF plot |
 | ngspice   | bench simulation (run by signoff) |
 | Magic     | DRC and extraction (run by signoff) |
 | Netgen    | LVS (run by signoff) |
@@ -48,11 +50,12 @@ The folders follow the flow from description to sign-off.
 | `src/device/`       | multi-finger MOS transistors drawn from `Rules` |
 | `src/prim/`         | matched pair, switch and guard ring |
 | `src/block/`        | comparator |
+| `src/sizing/`       | noise transfer function, pole and zero placement, drawn capacitor plan, `pisgen ntf` |
 | `src/netlist.rs`    | SPICE writer |
 | `src/export/`       | GDS, LEF and xschem symbol writers |
 | `src/bin/pisgen.rs` | command line |
-| `benches/`          | ngspice decks of the sign-off benches and their cross-check scripts |
+| `benches/`          | ngspice decks of the sign-off benches, their cross-check scripts and the behavioural loop run |
 | `checks/`           | own layout checks (wiring balance of differential pairs) |
 | `signoff/`          | sign-off configuration, copies of the locked limits, pending list |
-| `doc/`              | comparator report, bench report, design review findings and CI budget |
+| `doc/`              | comparator report, bench report, NTF sizing report and its generator, design review findings and CI budget |
 | `tests/`            | Rust integration tests, Python tests (`tests/python`), own inputs (`tests/cases`) |
