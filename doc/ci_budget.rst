@@ -37,4 +37,4 @@ CI must end within 60 minutes on every machine that it may run on, and the small
      - wall-clock time of the whole of ``.ci/run``
      - 492
 
-The whole run took 8 minutes 12 seconds, well within the 50-minute budget. The sign-off run is the largest part, and most of it is the spec check, which simulates the decision and energy benches at three corners on the extracted netlist. The NTF tests add about 25 seconds to the Python tests, of which 15 seconds are the three loads of the sky130A model library.
+The whole run took 8 minutes 12 seconds, well within the 50-minute budget. The sign-off run is the largest part, and most of it is the spec check, which simulates the decision and energy benches at three corners on the extracted netlist. In a separate pytest run of ``tests/python/test_ntf.py`` alone, on all eight cores, the NTF tests took 21 seconds, of which 15 seconds were the three loads of the sky130A model library.
