@@ -185,7 +185,6 @@ fn capacitor_corners_follow_the_kit_models() {
     let ihp = kit::by_name("ihp-sg13g2").unwrap();
     let low = plan("ihp-sg13g2").at_corner(ihp.as_ref(), CapCorner::Low).unwrap();
     close(low.int_unit_ff, 1.35 * 16.0 + 0.04 * 16.0, 1e-12);
-    assert_eq!(ihp.cap_corner_label(CapCorner::High), "wcs");
     assert!(plan("sky130A").at_corner(ihp.as_ref(), CapCorner::Low).is_err());
 }
 

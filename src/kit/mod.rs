@@ -121,22 +121,12 @@ pub enum CapCorner {
 }
 
 impl CapCorner {
-    pub const ALL: [CapCorner; 3] = [CapCorner::Nominal, CapCorner::Low, CapCorner::High];
-
     pub fn by_name(name: &str) -> Result<CapCorner> {
         match name {
             "nominal" => Ok(CapCorner::Nominal),
             "low" => Ok(CapCorner::Low),
             "high" => Ok(CapCorner::High),
             _ => Err(Error::Invalid(format!("unknown capacitor corner '{name}'; accepted corners are nominal, low, high"))),
-        }
-    }
-
-    pub fn name(&self) -> &'static str {
-        match self {
-            CapCorner::Low => "low",
-            CapCorner::Nominal => "nominal",
-            CapCorner::High => "high",
         }
     }
 }
@@ -179,9 +169,6 @@ pub trait Kit {
     fn mim_bottom_plate(&self) -> Layer;
 
     fn mim_model(&self, corner: CapCorner) -> MimModel;
-
-    // The kit's own word for a capacitor corner, as sign-off's corner table uses it.
-    fn cap_corner_label(&self, corner: CapCorner) -> &'static str;
 
     // Widths and lengths of sky130 device lines are in microns under the kit's
     // scale option, those of ihp-sg13g2 carry the unit suffix.

@@ -71,14 +71,6 @@ impl Kit for Sg13g2 {
         MimModel { area_ff_per_um2: area, perimeter_ff_per_um: 0.04, bias_um: 0.0 }
     }
 
-    fn cap_corner_label(&self, corner: CapCorner) -> &'static str {
-        match corner {
-            CapCorner::Nominal => "typ",
-            CapCorner::Low => "bcs",
-            CapCorner::High => "wcs",
-        }
-    }
-
     fn spice_length(&self, nanometres: i64) -> String {
         format!("{}u", super::sky130::microns(nanometres))
     }

@@ -140,14 +140,6 @@ impl Kit for Sky130 {
         MimModel { area_ff_per_um2: area, perimeter_ff_per_um: 0.0, bias_um: bias }
     }
 
-    fn cap_corner_label(&self, corner: CapCorner) -> &'static str {
-        match corner {
-            CapCorner::Nominal => "nom",
-            CapCorner::Low => "low",
-            CapCorner::High => "high",
-        }
-    }
-
     fn spice_length(&self, nanometres: i64) -> String {
         microns(nanometres)
     }
