@@ -43,11 +43,11 @@ def ntf(*arguments, pisgen=PISGEN):
     for line in done.stdout.splitlines():
         name, separator, value = line.partition(" = ")
         try:
+            if not separator:
+                raise ValueError
             figures[name] = float(value)
         except ValueError:
             raise ReportError(f"pisgen ntf printed '{line}', which is not name = number") from None
-        if not separator:
-            raise ReportError(f"pisgen ntf printed '{line}', which is not name = number")
     return figures
 
 

@@ -120,11 +120,10 @@ impl CapacitorPlan {
         self.lsb_units.iter().sum()
     }
 
-    // The LSB section and the bridge in series, as seen from the top plate.
+    // The LSB section and the bridge in series, as seen from the top plate,
+    // which is the sum of the two bridged weights.
     pub fn bridged_units(&self) -> f64 {
-        let section = self.lsb_section_units() as f64;
-        let bridge = self.bridge_units as f64;
-        section * bridge / (section + bridge)
+        self.bit_weights_units()[8..].iter().sum()
     }
 
     pub fn top_plate_units(&self) -> f64 {

@@ -156,11 +156,6 @@ impl Loop {
         (ef * ciff_zero).divide(pole)
     }
 
-    pub fn ntf_db(&self, frequency_fs: f64) -> f64 {
-        let magnitude = self.ntf(Complex::unit(2.0 * PI * frequency_fs)).abs();
-        20.0 * magnitude.log10()
-    }
-
     // Mean |NTF|^2 over the band from DC to fs / (2 OSR), against the flat
     // spectrum of an unshaped quantiser, in dB.
     pub fn suppression_db(&self, osr: f64) -> Result<f64> {

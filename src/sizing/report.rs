@@ -145,7 +145,8 @@ pub fn figures(request: &Request) -> Result<Figures> {
         Some(a_rs) => a_rs,
         None => ntf::a_rs_for_pole(nominal_beta, capacitors::GAIN, request.pole.unwrap_or(capacitors::POLE))?,
     };
-    let tap_ratio = plan.as_ref().map_or(0.5, CapacitorPlan::tap_ratio);
+    let drawn_ratio = capacitors::R2_UNITS as f64 / capacitors::R1_UNITS as f64;
+    let tap_ratio = plan.as_ref().map_or(drawn_ratio, CapacitorPlan::tap_ratio);
     let shaping = Loop::new(
         beta,
         a_rs,

@@ -95,9 +95,14 @@ def test_wrong_closed_form_is_told_apart():
 # Figures of the derivation
 # ============================================================================
 
+@functools.cache
+def factored():
+    return sp.fraction(sp.factor(derivation()[0]))
+
+
+@functools.cache
 def pole_expression():
-    noise, _, _ = derivation()
-    numerator, denominator = sp.fraction(sp.factor(noise))
+    _, denominator = factored()
     loop = sp.Poly(sp.cancel(denominator / z ** 2), z)
     assert loop.degree() == 1, "the denominator is not z^2 times one loop pole"
     return sp.solve(loop.as_expr(), z)[0]
@@ -106,7 +111,7 @@ def pole_expression():
 def symbolic_figures(values, osr):
     """Pole, zeros and suppression of the derived NTF at numeric values."""
     noise, _, _ = derivation()
-    numerator, _ = sp.fraction(sp.factor(noise))
+    numerator, _ = factored()
     numeric = noise.subs(values)
     pole = complex(pole_expression().subs(values))
     zeros = [complex(root) for root in sp.Poly(numerator.subs(values), z).nroots(n=30)]
