@@ -2,7 +2,7 @@
 # Makefile    views of every drawable kit, tests and sign-off
 # ----------------------------------------------------------------------------
 
-KITS     := sky130
+KITS     := sky130 sg13g2
 PISGEN   := target/debug/pisgen
 PYTHON   ?= python3
 

@@ -44,6 +44,7 @@ let period    = pulse[6]
 let stop      = 2*period
 let tstep     = period/2000
 let read_time = 1.95*period
+let second    = period + pulse[2]
 
 * Vectors made after the first analysis belong to its plot and vanish at the
 * next one, so every value that crosses a run is declared here.
@@ -57,6 +58,8 @@ let time_outn = 0
 
 * Every trial runs two cycles with the same input and reads the second
 * decision, so the trip point and the overdrive runs see the same history.
+* The loser is watched from the second rising clock edge, because the first
+* decision starts from the operating point and may still be resetting there.
 
 * bracket
 alterparam vd = $&low
@@ -103,7 +106,7 @@ reset
 tran $&tstep $&stop
 wrdata decision_outp.txt v(vdd) v(clk) v(outp) v(outn)
 meas tran win_outp  find v(outp) at=$&read_time
-meas tran lose_outn max v(outn) from=$&period to=$&stop
+meas tran lose_outn max v(outn) from=$&second to=$&stop
 if win_outp < half
   echo Error: outp did not win at the positive overdrive
   let valid = 0
@@ -123,7 +126,7 @@ reset
 tran $&tstep $&stop
 wrdata decision_outn.txt v(vdd) v(clk) v(outp) v(outn)
 meas tran win_outn  find v(outn) at=$&read_time
-meas tran lose_outp max v(outp) from=$&period to=$&stop
+meas tran lose_outp max v(outp) from=$&second to=$&stop
 if win_outn < half
   echo Error: outn did not win at the negative overdrive
   let valid = 0

@@ -37,7 +37,7 @@ Each deck first finds the trip point of the signal input with the netlist and co
 3. Decision time
 ----------------
 
-The decision deck runs two cycles at trip + vod and two cycles at trip − vod. In the second cycle of each run the time is taken from the rising clock crossing vdd/2 to the winning output crossing vdd/2. The outp output must win at the positive overdrive and outn at the negative one. If the winner is below vdd/2 at the end of evaluation, or the other output reaches vdd/2 during it, the deck prints an ngspice error line and no ``tdec_ns``, and the run is void. The figure is the larger of the two times.
+The decision deck runs two cycles at trip + vod and two cycles at trip − vod. In the second cycle of each run the time is taken from the rising clock crossing vdd/2 to the winning output crossing vdd/2. The outp output must win at the positive overdrive and outn at the negative one. If the winner is below vdd/2 at the end of evaluation, or the other output reaches vdd/2 during it, the deck prints an ngspice error line and no ``tdec_ns``, and the run is void. The other output is watched from the second rising clock edge to the end of the run. The first decision starts from the operating point, where the tail sits at its DC level rather than where a reset phase leaves it, so it may go the other way and may still be resetting when the second reset phase begins. The figure is the larger of the two times.
 
 4. Energy
 ---------
@@ -115,6 +115,8 @@ The script checks a finished energy run folder (a sign-off run folder, or ``$SIG
      - each deck's figure agrees with its cross-check on the netlist
    * - Series offset
      - a 2 mV source in series with vsp moves the trip point by −2.00 mV within 0.01 mV and the decision time by less than 5 %, with the correct winner
+   * - First decision
+     - a 5 mV source in series with vsp during the first cycle only leaves the trip point within 0.01 mV and the decision time within 5 %, and the run is not void
    * - Wrong winner
      - with ``vod`` set to −1 mV the run ends in error lines and prints no ``tdec_ns``
    * - Slower side in the deck

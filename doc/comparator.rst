@@ -36,7 +36,7 @@ Node lp lies on the side of p. A positive input discharges p first, lp follows, 
 2. Devices
 ----------
 
-All sizes live in ``first_cut()`` of ``src/block/comparator.rs``, where the comparator study will change them. The next table gives the first cut on sky130A. Widths are per unit, and every finger is 1 µm wide.
+All sizes live in ``first_cut()`` of ``src/block/comparator.rs``, where the comparator study will change them. The same sizes are drawn on both kits. At 1.2 V on ihp-sg13g2 they decide within 1.32 ns at every corner on the extracted layout (section 4), so the lower supply needed no resizing. The next table gives the first cut. Widths are per unit, and every finger is 1 µm wide.
 
 .. list-table::
    :header-rows: 1
@@ -164,11 +164,82 @@ The decision time is met at every corner. The energy row is missed by more than 
 
 The comparator occupies 1742 µm² (sign-off figure ``comparator.area_um2``).
 
+4.1 ihp-sg13g2
+~~~~~~~~~~~~~~
+
+The same description is drawn on ihp-sg13g2 from its own rules, and runs at 1.2 V. The figures below come from ``signoff run signoff/nsq.toml -D kit=sg13g2`` through ``make signoff``, started on 2026-12-20 at 21:52 UTC on the working tree of this change (based on commit c3bc82e), on the netlist that sign-off extracts with Magic and the kit's own Magic technology (capacitance only). DRC (the kit's KLayout decks), LVS, extraction and LEF passed for the comparator and the three primitive test cells. The next table gives the two rows that have benches, with the schematic figures of ``signoff sim signoff/nsq.toml decision energy -D kit=sg13g2 --schematic`` from the same tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Row
+     - Netlist
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - decision_time (ns)
+     - extracted
+     - 1.021
+     - 1.318
+     - 0.778
+     - at most 5
+   * - decision_time (ns)
+     - schematic
+     - 0.399
+     - 0.504
+     - 0.317
+     - at most 5
+   * - energy (pJ)
+     - extracted
+     - 0.689
+     - 0.709
+     - 0.696
+     - at most 0.5
+   * - energy (pJ)
+     - schematic
+     - 0.277
+     - 0.278
+     - 0.289
+     - at most 0.5
+
+The decision time is met at every corner. The energy row is met by the schematic and missed by the extracted layout, whose wiring adds about 0.41 pJ, so it stays on the pending list with these figures. The wiring capacitances are given in the next table, from ``signoff extract signoff/nsq.toml comparator -D kit=sg13g2`` on the same layout and counted as on sky130A. They are 37 % to 52 % above those of sky130A on p, q, lp, lq and clkb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - Wiring (fF)
+     - Mirror (fF)
+   * - p, q
+     - 54.5
+     - 54.3
+   * - lp, lq
+     - 40.5
+     - 40.2
+   * - outp, outn
+     - 6.11
+     - 6.10
+   * - clki
+     - 32.0
+     -
+   * - clkb
+     - 46.4
+     -
+   * - tail
+     - 27.4
+     -
+
+``checks/symmetry.py`` on this extraction gives 0.313 % for p and q, 0.633 % for lp and lq and 0.167 % for outp and outn. The trip point of the extracted layout is 0.568 mV at tt. The comparator occupies 1936 µm².
+
+The decision deck was changed for this kit. Its first runs on the extracted layout were void at every corner, because the losing output was watched from the first falling clock edge, where the first decision, which starts from the operating point, had gone the other way and was still resetting. The loser is now watched from the second rising edge ("Comparator benches", section 3), as the cross-check script already did. The sky130A figures above did not change.
+
 5. Open items
 -------------
 
 The following items are open:
 
-* the energy row, which depends on the input stage chosen in the comparator study and on the wiring load given above,
-* offset, noise and gain-ratio benches, which enter with the same study,
-* the comparator on ihp-sg13g2, which has no drawing rules yet.
+* the energy row on both kits, which depends on the input stage chosen in the comparator study and on the wiring load given above,
+* offset, noise and gain-ratio benches, which enter with the same study.

@@ -64,7 +64,7 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
      - The MSB short drawn in Metal3 touches no plate on ihp-sg13g2, where the cap_cmim bottom plate is Metal5.
      - medium
      - The bar is drawn on the MIM bottom-plate layer taken from ``Kit``.
-     - Open, issue 4
+     - Open. ``Kit::mim_bottom_plate`` gives Metal3 on sky130A and Metal5 on ihp-sg13g2, and the Rust test ``mim_bottom_plate_differs_between_kits`` checks that they differ. The fault and its run on both kits come with the DAC layout (issue 12).
    * - R11
      - The gain fault asks the matched pair for a 1:3 ratio that it does not offer, and a crash is no catch.
      - medium

@@ -18,7 +18,6 @@ use std::fmt;
 #[derive(Debug, Clone, PartialEq)]
 pub enum Error {
     UnknownKit { name: String, accepted: Vec<&'static str> },
-    NoRules { kit: &'static str },
     TooSmall { what: String, value_nm: i64, minimum_nm: i64, rule: &'static str },
     Fingers { fingers: u32, ratio: u32, reason: String },
     OffGrid { what: String, value_nm: i64, grid_nm: i64 },
@@ -32,11 +31,6 @@ impl fmt::Display for Error {
             Error::UnknownKit { name, accepted } => {
                 write!(out, "unknown kit '{}'; accepted kits are {}", name, accepted.join(", "))
             }
-            Error::NoRules { kit } => write!(
-                out,
-                "kit {} has no drawing rules yet, so nothing can be drawn on it",
-                kit
-            ),
             Error::TooSmall { what, value_nm, minimum_nm, rule } => write!(
                 out,
                 "{} of {} nm is under the kit minimum of {} nm ({})",

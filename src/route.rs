@@ -207,24 +207,22 @@ fn draw_row(cell: &mut Cell, rules: &Rules, row: &Row, plan: &Plan, base: i64) -
     let via = rules.via1.value;
     let yc = top + mos::gate_offset(rules);
 
-    // implant and poly-contact block
+    // implant and poly-contact block, where the kit draws them
     let enclosure = rules.implant_diff_enclosure.value;
-    let implant = match row.kind {
-        MosKind::N => Layer::Nimplant,
-        MosKind::P => Layer::Pimplant,
-    };
-    part.add(implant, Rect::new(left - enclosure, -enclosure, right + enclosure, top + enclosure));
-    let npc = rules.licon.value / 2 + rules.npc_licon_enclosure.value;
+    if let Some(implant) = rules.implants.over(row.kind == MosKind::N) {
+        part.add(implant, Rect::new(left - enclosure, -enclosure, right + enclosure, top + enclosure));
+    }
     let first = gates.iter().map(|gate| gate.x).min().unwrap_or(0);
     let last = gates.iter().map(|gate| gate.x).max().unwrap_or(0);
-    part.add(Layer::Npc, Rect::new(first - npc, yc - npc, last + npc, yc + npc));
+    mos::draw_poly_contact_block(&mut part, rules, first, last, yc);
 
     // Gate lanes count upwards from the contact line, diffusion lanes
     // downwards.
     let mut tracks: Vec<Track> = Vec::new();
-    let gate_base = snap_up(yc + rules.mcon.value / 2 + rules.met1_mcon_enclosure_end.value + TRACK_PITCH / 2 - strip / 2, 10);
+    let cut_reach = mos::metal1_cut(rules) / 2 + rules.met1_cut_enclosure_end.value;
+    let gate_base = snap_up(yc + cut_reach + TRACK_PITCH / 2 - strip / 2, 10);
     let diffusion_base = mos::poly_bottom(rules) - TRACK_PITCH / 2 + strip / 2;
-    let mcon_bottom = yc - rules.mcon.value / 2 - rules.met1_mcon_enclosure_end.value;
+    let cut_bottom = yc - cut_reach;
     for (contacts, upward) in [(&gates, true), (&diffusions, false)] {
         let items = lanes(plan, contacts);
         let depth = depths(plan, &items);
@@ -236,7 +234,7 @@ fn draw_row(cell: &mut Cell, rules: &Rules, row: &Row, plan: &Plan, base: i64) -
             let (own, reach) = &depth[&contact.net];
             let end = lane_y(*reach);
             let strip_rect = if upward {
-                Rect::new(contact.x - strip / 2, mcon_bottom, contact.x + strip / 2, end + strip / 2)
+                Rect::new(contact.x - strip / 2, cut_bottom, contact.x + strip / 2, end + strip / 2)
             } else {
                 Rect::new(contact.x - strip / 2, end - strip / 2, contact.x + strip / 2, contact.top)
             };
@@ -340,7 +338,7 @@ fn slots(cell: &Cell, signals: &[(String, i64)], supplies: &[String]) -> Vec<(i6
 // Places the rows bottom to top on one centre line, then joins each net that
 // has more than one track, and every port, by Metal3 columns above the rows.
 pub fn assemble(cell: &mut Cell, kit: &dyn Kit, rows: &[Row]) -> Result<()> {
-    let rules = kit.rules()?;
+    let rules = kit.rules();
     let strip = mos::metal_strip(rules);
 
     // nets that need columns: those in more than one group of tracks, and ports
@@ -403,6 +401,14 @@ pub fn assemble(cell: &mut Cell, kit: &dyn Kit, rows: &[Row]) -> Result<()> {
                 let margin = if columns.iter().any(|(_, net)| *net == track.net) { reach.max(strip / 2) } else { strip / 2 };
                 track.x0 -= margin;
                 track.x1 += margin;
+                // A track to a single pin grows about its centre to the
+                // kit's least Metal2 area.
+                let least = snap_up((rules.met2_area.value + strip - 1) / strip, 10);
+                let short = snap_up(least - (track.x1 - track.x0), 10) / 2;
+                if short > 0 {
+                    track.x0 -= short;
+                    track.x1 += short;
+                }
             }
         }
         cell.add(Layer::Met2, Rect::new(track.x0, track.y - strip / 2, track.x1, track.y + strip / 2));

@@ -1,16 +1,20 @@
 // ----------------------------------------------------------------------------
-// kit.rs    kit lookup and bad-input errors
+// kit.rs    kit lookup, rule tables and bad-input errors
 // ----------------------------------------------------------------------------
 
 use pisgen::block;
 use pisgen::device::mos;
 use pisgen::export;
-use pisgen::kit::{self, Kit, Layer};
+use pisgen::kit::{self, Kit, Layer, Local, PolyContactBlock, Rule, Rules};
 use pisgen::prim::matched_pair;
 use pisgen::Error;
 
 fn sky130() -> Box<dyn Kit> {
     kit::by_name("sky130A").unwrap()
+}
+
+fn sg13g2() -> Box<dyn Kit> {
+    kit::by_name("ihp-sg13g2").unwrap()
 }
 
 // ============================================================================
@@ -19,7 +23,7 @@ fn sky130() -> Box<dyn Kit> {
 
 #[test]
 fn unknown_kit_is_rejected_with_the_accepted_names() {
-    let error = kit::by_name("nokit").err().expect("nokit must be rejected");
+    let Err(error) = kit::by_name("nokit") else { panic!("nokit must be rejected") };
     let text = error.to_string();
     assert!(matches!(error, Error::UnknownKit { .. }));
     assert!(text.contains("nokit"), "{text}");
@@ -35,57 +39,218 @@ fn long_and_short_names_give_the_same_kit() {
 }
 
 #[test]
-fn ihp_names_its_devices_but_refuses_to_draw() {
-    let ihp = kit::by_name("ihp-sg13g2").unwrap();
+fn ihp_names_its_devices_and_draws_every_cell() {
+    let ihp = sg13g2();
     let names = ihp.devices();
     assert_eq!((names.nmos, names.pmos, names.mim), ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"));
     assert_eq!(ihp.layer(Layer::Met1, kit::Purpose::Drawing), Some((8, 0)));
-    let error = block::all(ihp.as_ref()).err().expect("drawing on ihp-sg13g2 must fail");
-    assert!(error.to_string().contains("no drawing rules"), "{error}");
+    let cells = block::all(ihp.as_ref()).unwrap_or_else(|error| panic!("ihp-sg13g2 must draw every cell: {error}"));
+    let drawn: Vec<&str> = cells.iter().map(|cell| cell.name.as_str()).collect();
+    assert_eq!(drawn, ["matched_pair", "switch", "guard_ring", "comparator"]);
 }
 
 #[test]
 fn mim_bottom_plate_differs_between_kits() {
-    let ihp = kit::by_name("ihp-sg13g2").unwrap();
-    assert_eq!(sky130().mim_bottom_plate(), Layer::Met3);
+    let (sky130, ihp) = (sky130(), sg13g2());
+    assert_eq!(sky130.mim_bottom_plate(), Layer::Met3);
     assert_eq!(ihp.mim_bottom_plate(), Layer::Met5);
-    assert_eq!(sky130().devices().mim, "sky130_fd_pr__cap_mim_m3_1");
+    assert_ne!(sky130.mim_bottom_plate(), ihp.mim_bottom_plate());
+    assert_eq!(sky130.devices().mim, "sky130_fd_pr__cap_mim_m3_1");
+}
+
+// ============================================================================
+// Rule tables
+// ============================================================================
+
+// Every field is listed, so that a rule added to Rules without a place here
+// stops the build instead of going unchecked.
+fn named_rules(rules: &Rules) -> Vec<(&'static str, Rule)> {
+    let Rules {
+        grid,
+        mos_width,
+        mos_length,
+        diff_width,
+        diff_space,
+        poly_width,
+        poly_space,
+        poly_diff_space,
+        poly_endcap,
+        diff_extension,
+        contact,
+        contact_space,
+        contact_diff_enclosure,
+        contact_diff_enclosure_end,
+        contact_tap_enclosure_end,
+        contact_gate_space,
+        contact_poly_enclosure,
+        contact_poly_enclosure_end,
+        poly_contact_diff_space,
+        local,
+        poly_contact_block,
+        met1_width,
+        met1_space,
+        met1_cut_enclosure_end,
+        via1,
+        via1_space,
+        met1_via1_enclosure_end,
+        met2_width,
+        met2_space,
+        met2_via1_enclosure_end,
+        met2_area,
+        via2,
+        via2_space,
+        met2_via2_enclosure_end,
+        met3_width,
+        met3_space,
+        met3_via2_enclosure,
+        implants: _,
+        implant_diff_enclosure,
+        implant_width,
+        implant_space,
+        nwell_width,
+        nwell_space,
+        nwell_pdiff_enclosure,
+        nwell_ndiff_space,
+    } = rules.clone();
+    let mut named = vec![
+        ("grid",                       grid),
+        ("mos_width",                  mos_width),
+        ("mos_length",                 mos_length),
+        ("diff_width",                 diff_width),
+        ("diff_space",                 diff_space),
+        ("poly_width",                 poly_width),
+        ("poly_space",                 poly_space),
+        ("poly_diff_space",            poly_diff_space),
+        ("poly_endcap",                poly_endcap),
+        ("diff_extension",             diff_extension),
+        ("contact",                    contact),
+        ("contact_space",              contact_space),
+        ("contact_diff_enclosure",     contact_diff_enclosure),
+        ("contact_diff_enclosure_end", contact_diff_enclosure_end),
+        ("contact_tap_enclosure_end",  contact_tap_enclosure_end),
+        ("contact_gate_space",         contact_gate_space),
+        ("contact_poly_enclosure",     contact_poly_enclosure),
+        ("contact_poly_enclosure_end", contact_poly_enclosure_end),
+        ("poly_contact_diff_space",    poly_contact_diff_space),
+        ("met1_width",                 met1_width),
+        ("met1_space",                 met1_space),
+        ("met1_cut_enclosure_end",     met1_cut_enclosure_end),
+        ("via1",                       via1),
+        ("via1_space",                 via1_space),
+        ("met1_via1_enclosure_end",    met1_via1_enclosure_end),
+        ("met2_width",                 met2_width),
+        ("met2_space",                 met2_space),
+        ("met2_via1_enclosure_end",    met2_via1_enclosure_end),
+        ("met2_area",                  met2_area),
+        ("via2",                       via2),
+        ("via2_space",                 via2_space),
+        ("met2_via2_enclosure_end",    met2_via2_enclosure_end),
+        ("met3_width",                 met3_width),
+        ("met3_space",                 met3_space),
+        ("met3_via2_enclosure",        met3_via2_enclosure),
+        ("implant_diff_enclosure",     implant_diff_enclosure),
+        ("implant_width",              implant_width),
+        ("implant_space",              implant_space),
+        ("nwell_width",                nwell_width),
+        ("nwell_space",                nwell_space),
+        ("nwell_pdiff_enclosure",      nwell_pdiff_enclosure),
+        ("nwell_ndiff_space",          nwell_ndiff_space),
+    ];
+
+    // optional layers
+    if let Some(Local { width, space, contact_enclosure, cut, cut_space }) = local {
+        named.extend([
+            ("local.width",             width),
+            ("local.space",             space),
+            ("local.contact_enclosure", contact_enclosure),
+            ("local.cut",               cut),
+            ("local.cut_space",         cut_space),
+        ]);
+    }
+    if let Some(PolyContactBlock { enclosure, implant_space }) = poly_contact_block {
+        named.extend([
+            ("poly_contact_block.enclosure",     enclosure),
+            ("poly_contact_block.implant_space", implant_space),
+        ]);
+    }
+    named
+}
+
+#[test]
+fn every_rule_is_named_positive_and_on_grid() {
+    for kit in [sky130(), sg13g2()] {
+        let rules = kit.rules();
+        assert_eq!(rules.grid.value, 5, "{} grid", kit.name());
+        for (field, rule) in named_rules(rules) {
+            assert!(!rule.name.trim().is_empty(), "{} {field} has no rule name", kit.name());
+            assert!(rule.value > 0, "{} {field} ({}) is {} nm", kit.name(), rule.name, rule.value);
+
+            // met2_area is in square nanometres
+            if field.ends_with("_area") {
+                continue;
+            }
+            assert_eq!(rule.value % rules.grid.value, 0, "{} {field} ({}) of {} nm is off grid", kit.name(), rule.name, rule.value);
+        }
+    }
 }
 
 // ============================================================================
 // Sizes under the kit minimum
 // ============================================================================
 
+fn too_small(kit: &dyn Kit, width: i64, length: i64) -> (i64, &'static str) {
+    match mos::check_size(kit.rules(), width, length) {
+        Err(Error::TooSmall { minimum_nm, rule, .. }) => (minimum_nm, rule),
+        other => panic!("{} {width} x {length} nm must be too small, got {other:?}", kit.name()),
+    }
+}
+
 #[test]
 fn width_just_under_the_minimum_fails() {
-    let rules = sky130().rules().unwrap().clone();
-    let minimum = rules.mos_width.value;
-    assert!(mos::check_size(&rules, minimum, 150).is_ok());
-    let error = mos::check_size(&rules, minimum - 10, 150).unwrap_err();
-    assert!(matches!(error, Error::TooSmall { minimum_nm: 420, .. }), "{error}");
+    let kit = sky130();
+    assert!(mos::check_size(kit.rules(), 420, 150).is_ok());
+    assert_eq!(too_small(kit.as_ref(), 410, 150).0, 420);
+}
+
+// The contacted finger (Cnt.a plus Cnt.c at both ends) is wider than Act.a.
+#[test]
+fn width_just_under_the_contacted_minimum_fails_on_ihp() {
+    let kit = sg13g2();
+    assert!(mos::check_size(kit.rules(), 300, 130).is_ok());
+    assert_eq!(too_small(kit.as_ref(), 290, 130), (300, "Cnt.c"));
+    assert_eq!(too_small(kit.as_ref(), 140, 130), (150, "Act.a"));
 }
 
 #[test]
 fn length_just_under_the_minimum_fails() {
-    let rules = sky130().rules().unwrap().clone();
-    assert!(mos::check_size(&rules, 1000, 150).is_ok());
-    let error = mos::check_size(&rules, 1000, 140).unwrap_err();
-    assert!(error.to_string().contains("poly.1a"), "{error}");
+    let kit = sky130();
+    assert!(mos::check_size(kit.rules(), 1000, 150).is_ok());
+    assert_eq!(too_small(kit.as_ref(), 1000, 140), (150, "poly.1a"));
+}
+
+#[test]
+fn length_just_under_the_minimum_fails_on_ihp() {
+    let kit = sg13g2();
+    assert!(mos::check_size(kit.rules(), 1000, 130).is_ok());
+    assert_eq!(too_small(kit.as_ref(), 1000, 120), (130, "Gat.a1"));
 }
 
 #[test]
 fn pair_under_the_minimum_width_draws_nothing() {
-    let kit = sky130();
-    let mut pair = matched_pair::test_pair(4, 4);
-    pair.finger_width = 400;
-    let error = matched_pair::test_cell(kit.as_ref(), "small", &pair).err().expect("a 400 nm finger must fail");
-    assert!(matches!(error, Error::TooSmall { .. }), "{error}");
+    for (kit, width) in [(sky130(), 400), (sg13g2(), 290)] {
+        let mut pair = matched_pair::test_pair(4, 4);
+        pair.finger_width = width;
+        let error = matched_pair::test_cell(kit.as_ref(), "small", &pair).expect_err("a finger under the minimum must fail");
+        assert!(matches!(error, Error::TooSmall { .. }), "{}: {error}", kit.name());
+    }
 }
 
 #[test]
 fn off_grid_length_fails() {
-    let rules = sky130().rules().unwrap().clone();
-    assert!(matches!(mos::check_size(&rules, 1000, 155), Err(Error::OffGrid { .. })));
+    for kit in [sky130(), sg13g2()] {
+        let result = mos::check_size(kit.rules(), 1000, 155);
+        assert!(matches!(result, Err(Error::OffGrid { .. })), "{}: {result:?}", kit.name());
+    }
 }
 
 // ============================================================================
@@ -123,7 +288,7 @@ fn unwritable_output_folder_fails_and_writes_nothing() {
     let blocker = scratch.join("blocker");
     std::fs::write(&blocker, b"a file where a folder is wanted").unwrap();
     let cells = block::all(kit.as_ref()).unwrap();
-    let error = export::write_views(kit.as_ref(), &cells, &blocker.join("out")).err().expect("writing below a file must fail");
+    let error = export::write_views(kit.as_ref(), &cells, &blocker.join("out")).expect_err("writing below a file must fail");
     assert!(matches!(error, Error::Output { .. }), "{error}");
     let left: Vec<_> = std::fs::read_dir(&scratch).unwrap().map(|entry| entry.unwrap().file_name()).collect();
     assert_eq!(left, vec![std::ffi::OsString::from("blocker")]);
@@ -150,6 +315,6 @@ fn odd_clock_buffer_fingers_are_refused() {
     let kit = sky130();
     let mut sizes = pisgen::block::comparator::first_cut();
     sizes.clock_n.2 = 3;
-    let error = pisgen::block::comparator::comparator(kit.as_ref(), &sizes).err().expect("3 fingers cannot be split in two");
+    let error = pisgen::block::comparator::comparator(kit.as_ref(), &sizes).expect_err("3 fingers cannot be split in two");
     assert!(error.to_string().contains("MCLKN"), "{error}");
 }

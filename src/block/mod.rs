@@ -11,7 +11,6 @@ use crate::Result;
 
 // Every cell that sign-off lists, at its test size.
 pub fn all(kit: &dyn Kit) -> Result<Vec<Cell>> {
-    kit.rules()?;
     Ok(vec![
         matched_pair::test_cell(kit, "matched_pair", &matched_pair::test_pair(4, 4))?,
         switch::cell(kit, "switch", &switch::test_switch())?,

@@ -42,6 +42,64 @@ pub struct StackPins {
 }
 
 // ============================================================================
+// Contacts
+// ============================================================================
+
+// A contact is the cut from diffusion or poly to the first conductor, which
+// is the local interconnect where the kit has one and Metal1 elsewhere. The
+// cut under Metal1 is then the local interconnect's own (mcon) or the contact
+// itself.
+pub fn metal1_cut(rules: &Rules) -> i64 {
+    rules.local.as_ref().map_or(rules.contact.value, |local| local.cut.value)
+}
+
+// Enclosure and square pad of the first conductor over a contact.
+fn pad_enclosure(rules: &Rules) -> i64 {
+    rules.local.as_ref().map_or(rules.met1_cut_enclosure_end.value, |local| local.contact_enclosure.value)
+}
+
+pub fn contact_pad(rules: &Rules) -> i64 {
+    rules.contact.value + 2 * pad_enclosure(rules)
+}
+
+fn pad_space(rules: &Rules) -> i64 {
+    rules.local.as_ref().map_or(rules.met1_space.value, |local| local.space.value)
+}
+
+// Centre-to-centre step of contacts in a column or along a ring.
+pub fn contact_pitch(rules: &Rules) -> i64 {
+    let cut_space = rules.local.as_ref().map_or(0, |local| local.cut_space.value);
+    rules.contact.value + rules.contact_space.value.max(cut_space)
+}
+
+// One contact with the cut above it up to Metal1 where the kit has local
+// interconnect.
+pub fn draw_contact(cell: &mut Cell, rules: &Rules, x: i64, y: i64) {
+    let contact = rules.contact.value;
+    cell.add(Layer::Contact, Rect::centred(x, y, contact, contact));
+    if let Some(local) = &rules.local {
+        cell.add(Layer::Mcon, Rect::centred(x, y, local.cut.value, local.cut.value));
+    }
+}
+
+// Local interconnect over contacts. A kit without it gets its Metal1 from
+// the router.
+pub fn draw_local(cell: &mut Cell, rules: &Rules, rect: Rect) {
+    if rules.local.is_some() {
+        cell.add(Layer::Li, rect);
+    }
+}
+
+// The block layer over a line of poly contacts from x0 to x1 at height yc,
+// where the kit has one.
+pub fn draw_poly_contact_block(cell: &mut Cell, rules: &Rules, x0: i64, x1: i64, yc: i64) {
+    if let Some(block) = &rules.poly_contact_block {
+        let half = rules.contact.value / 2 + block.enclosure.value;
+        cell.add(Layer::Npc, Rect::new(x0 - half, yc - half, x1 + half, yc + half));
+    }
+}
+
+// ============================================================================
 // Derived pitches
 // ============================================================================
 
@@ -49,14 +107,10 @@ pub fn metal_strip(rules: &Rules) -> i64 {
     rules.via1.value + 2 * rules.met1_via1_enclosure_end.value
 }
 
-pub fn li_pad(rules: &Rules) -> i64 {
-    rules.licon.value + 2 * rules.li_licon_enclosure.value
-}
-
 fn poly_pad(rules: &Rules) -> (i64, i64) {
     (
-        rules.licon.value + 2 * rules.licon_poly_enclosure.value,
-        rules.licon.value + 2 * rules.licon_poly_enclosure_end.value,
+        rules.contact.value + 2 * rules.contact_poly_enclosure.value,
+        rules.contact.value + 2 * rules.contact_poly_enclosure_end.value,
     )
 }
 
@@ -64,9 +118,9 @@ fn poly_pad(rules: &Rules) -> (i64, i64) {
 // neighbour's gate contact.
 pub fn diffusion_width(rules: &Rules, length: i64) -> i64 {
     let need = [
-        rules.licon.value + 2 * rules.licon_gate_space.value,
+        rules.contact.value + 2 * rules.contact_gate_space.value,
         poly_pad(rules).0 + rules.poly_space.value - length,
-        li_pad(rules) + rules.li_space.value - length,
+        contact_pad(rules) + pad_space(rules) - length,
         metal_strip(rules) + rules.met1_space.value - length,
         rules.diff_extension.value,
     ];
@@ -87,14 +141,22 @@ pub fn poly_bottom(rules: &Rules) -> i64 {
 }
 
 // Height of the gate-contact line above the top of the tallest diffusion.
+// The pads and Metal1 over the top diffusion contacts reach above the
+// diffusion by their enclosure less the contact's.
 pub fn gate_offset(rules: &Rules) -> i64 {
-    let half = rules.licon.value / 2;
-    let li_top = rules.li_licon_enclosure.value - rules.licon_diff_enclosure_end.value;
+    let half = rules.contact.value / 2;
+    let end = rules.contact_diff_enclosure_end.value;
+    let pad_top = pad_enclosure(rules) - end;
+    let metal_top = (rules.met1_cut_enclosure_end.value - end).max(0);
+    let implant = rules
+        .poly_contact_block
+        .as_ref()
+        .map_or(0, |block| rules.implant_diff_enclosure.value + block.implant_space.value + half);
     let need = [
-        rules.poly_licon_diff_space.value + half,
-        rules.implant_diff_enclosure.value + rules.implant_poly_licon_space.value + half,
-        li_top + rules.li_space.value + li_pad(rules) / 2,
-        rules.met1_space.value + half + rules.met1_mcon_enclosure_end.value,
+        rules.poly_contact_diff_space.value + half,
+        implant,
+        pad_top + pad_space(rules) + contact_pad(rules) / 2,
+        metal_top + rules.met1_space.value + metal1_cut(rules) / 2 + rules.met1_cut_enclosure_end.value,
     ];
     snap_up(need.iter().copied().max().unwrap_or(0), 10)
 }
@@ -103,12 +165,22 @@ pub fn gate_offset(rules: &Rules) -> i64 {
 // Checks
 // ============================================================================
 
+// A finger must also hold one contact with its enclosure at both ends, which
+// on ihp-sg13g2 is wider than the device minimum.
 pub fn check_size(rules: &Rules, finger_width: i64, length: i64) -> Result<()> {
     let grid = 2 * rules.grid.value;
-    for (what, value, minimum) in [("finger width", finger_width, &rules.mos_width), ("gate length", length, &rules.mos_length)] {
-        if value < minimum.value {
-            return Err(Error::TooSmall { what: what.into(), value_nm: value, minimum_nm: minimum.value, rule: minimum.name });
+    let contacted = rules.contact.value + 2 * rules.contact_diff_enclosure_end.value;
+    let checks = [
+        ("finger width", finger_width, rules.mos_width.value, rules.mos_width.name),
+        ("finger width", finger_width, contacted, rules.contact_diff_enclosure_end.name),
+        ("gate length", length, rules.mos_length.value, rules.mos_length.name),
+    ];
+    for (what, value, minimum, rule) in checks {
+        if value < minimum {
+            return Err(Error::TooSmall { what: what.into(), value_nm: value, minimum_nm: minimum, rule });
         }
+    }
+    for (what, value) in [("finger width", finger_width), ("gate length", length)] {
         if value % grid != 0 {
             return Err(Error::OffGrid { what: what.into(), value_nm: value, grid_nm: grid });
         }
@@ -139,37 +211,35 @@ pub fn draw(cell: &mut Cell, rules: &Rules, stack: &Stack, x0: i64, top: i64) ->
     // gates
     let yc = top + gate_offset(rules);
     let (pad_x, pad_y) = poly_pad(rules);
-    let licon = rules.licon.value;
+    let pad = contact_pad(rules);
     let mut gates = Vec::new();
     for (index, net) in stack.gates.iter().enumerate() {
         let left = x0 + sd + index as i64 * step;
         let x = left + stack.length / 2;
         cell.add(Layer::Poly, Rect::new(left, poly_bottom(rules), left + stack.length, yc));
         cell.add(Layer::Poly, Rect::centred(x, yc, pad_x, pad_y));
-        cell.add(Layer::Licon, Rect::centred(x, yc, licon, licon));
-        cell.add(Layer::Li, Rect::centred(x, yc, li_pad(rules), li_pad(rules)));
-        cell.add(Layer::Mcon, Rect::centred(x, yc, rules.mcon.value, rules.mcon.value));
-        let top = yc + rules.mcon.value / 2 + rules.met1_mcon_enclosure_end.value;
+        draw_contact(cell, rules, x, yc);
+        draw_local(cell, rules, Rect::centred(x, yc, pad, pad));
+        let top = yc + metal1_cut(rules) / 2 + rules.met1_cut_enclosure_end.value;
         gates.push(Contact { x, net: net.clone(), top });
     }
 
     // source and drain columns
-    let pitch_y = licon + rules.licon_space.value.max(rules.mcon_space.value);
-    let room = stack.finger_width - 2 * rules.licon_diff_enclosure_end.value - licon;
+    let contact = rules.contact.value;
+    let pitch_y = contact_pitch(rules);
+    let room = stack.finger_width - 2 * rules.contact_diff_enclosure_end.value - contact;
     let count = (room / pitch_y + 1).max(1);
-    let span = (count - 1) * pitch_y + licon;
+    let span = (count - 1) * pitch_y + contact;
     let start = (stack.finger_width - span) / 2 / rules.grid.value * rules.grid.value;
     let mut diffusions = Vec::new();
     for (index, net) in stack.diffusions.iter().enumerate() {
         let x = x0 + sd / 2 + index as i64 * step;
         for row in 0..count {
-            let y = start + row * pitch_y + licon / 2;
-            cell.add(Layer::Licon, Rect::centred(x, y, licon, licon));
-            cell.add(Layer::Mcon, Rect::centred(x, y, rules.mcon.value, rules.mcon.value));
+            draw_contact(cell, rules, x, start + row * pitch_y + contact / 2);
         }
-        let enclosure = rules.li_licon_enclosure.value;
-        cell.add(Layer::Li, Rect::new(x - li_pad(rules) / 2, start - enclosure, x + li_pad(rules) / 2, start + span + enclosure));
-        let top = start + span + rules.met1_mcon_enclosure_end.value;
+        let enclosure = pad_enclosure(rules);
+        draw_local(cell, rules, Rect::new(x - pad / 2, start - enclosure, x + pad / 2, start + span + enclosure));
+        let top = start + span - contact / 2 + metal1_cut(rules) / 2 + rules.met1_cut_enclosure_end.value;
         diffusions.push(Contact { x, net: net.clone(), top });
     }
     Ok(StackPins { gates, diffusions, diff })

@@ -16,7 +16,7 @@ pub enum Layer {
     Npc,
     Nimplant,
     Pimplant,
-    Licon,
+    Contact,
     Li,
     Mcon,
     Met1,
@@ -45,6 +45,7 @@ pub enum MosKind {
     P,
 }
 
+// A rule's value is in nanometres, or in square nanometres for an area.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Rule {
     pub value: i64,
@@ -55,6 +56,10 @@ const fn rule(value: i64, name: &'static str) -> Rule {
     Rule { value, name }
 }
 
+// The rules that the drawing code uses, each with the kit's own rule name.
+// The contact is the cut from diffusion or poly to the first conductor: licon
+// on sky130A, under its local interconnect, and Cont on ihp-sg13g2, under
+// Metal1.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Rules {
     pub grid: Rule,
@@ -67,37 +72,34 @@ pub struct Rules {
     pub poly_diff_space: Rule,
     pub poly_endcap: Rule,
     pub diff_extension: Rule,
-    pub licon: Rule,
-    pub licon_space: Rule,
-    pub licon_diff_enclosure: Rule,
-    pub licon_diff_enclosure_end: Rule,
-    pub licon_tap_enclosure_end: Rule,
-    pub licon_gate_space: Rule,
-    pub licon_poly_enclosure: Rule,
-    pub licon_poly_enclosure_end: Rule,
-    pub poly_licon_diff_space: Rule,
-    pub npc_licon_enclosure: Rule,
-    pub implant_poly_licon_space: Rule,
-    pub li_width: Rule,
-    pub li_space: Rule,
-    pub li_licon_enclosure: Rule,
-    pub mcon: Rule,
-    pub mcon_space: Rule,
+    pub contact: Rule,
+    pub contact_space: Rule,
+    pub contact_diff_enclosure: Rule,
+    pub contact_diff_enclosure_end: Rule,
+    pub contact_tap_enclosure_end: Rule,
+    pub contact_gate_space: Rule,
+    pub contact_poly_enclosure: Rule,
+    pub contact_poly_enclosure_end: Rule,
+    pub poly_contact_diff_space: Rule,
+    pub local: Option<Local>,
+    pub poly_contact_block: Option<PolyContactBlock>,
     pub met1_width: Rule,
     pub met1_space: Rule,
-    pub met1_mcon_enclosure_end: Rule,
+    pub met1_cut_enclosure_end: Rule,
     pub via1: Rule,
     pub via1_space: Rule,
     pub met1_via1_enclosure_end: Rule,
     pub met2_width: Rule,
     pub met2_space: Rule,
     pub met2_via1_enclosure_end: Rule,
+    pub met2_area: Rule,
     pub via2: Rule,
     pub via2_space: Rule,
     pub met2_via2_enclosure_end: Rule,
     pub met3_width: Rule,
     pub met3_space: Rule,
     pub met3_via2_enclosure: Rule,
+    pub implants: Implants,
     pub implant_diff_enclosure: Rule,
     pub implant_width: Rule,
     pub implant_space: Rule,
@@ -105,6 +107,45 @@ pub struct Rules {
     pub nwell_space: Rule,
     pub nwell_pdiff_enclosure: Rule,
     pub nwell_ndiff_space: Rule,
+}
+
+// Local interconnect between the contacts and Metal1, with its own cut
+// (mcon) up to Metal1. sky130A has it; ihp-sg13g2 contacts Metal1 directly.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Local {
+    pub width: Rule,
+    pub space: Rule,
+    pub contact_enclosure: Rule,
+    pub cut: Rule,
+    pub cut_space: Rule,
+}
+
+// A layer that must cover every poly contact (sky130A's npc), with its
+// enclosure of the contact and the space that a diffusion implant keeps from
+// a poly contact.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct PolyContactBlock {
+    pub enclosure: Rule,
+    pub implant_space: Rule,
+}
+
+// Implant layers drawn over diffusion of each type. ihp-sg13g2 makes n+
+// wherever its pSD layer is absent, so it draws no n implant.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Implants {
+    pub n: Option<Layer>,
+    pub p: Option<Layer>,
+}
+
+impl Implants {
+    // The implant of n diffusion (NMOS and n-tap) or of p diffusion.
+    pub fn over(&self, n_type: bool) -> Option<Layer> {
+        if n_type {
+            self.n
+        } else {
+            self.p
+        }
+    }
 }
 
 // ============================================================================
@@ -164,7 +205,7 @@ pub trait Kit {
 
     fn layer(&self, layer: Layer, purpose: Purpose) -> Option<(i16, i16)>;
 
-    fn rules(&self) -> Result<&Rules>;
+    fn rules(&self) -> &Rules;
 
     fn mim_bottom_plate(&self) -> Layer;
 

@@ -1,11 +1,72 @@
 // ----------------------------------------------------------------------------
-// sg13g2.rs    ihp-sg13g2 layer map and device names
+// sg13g2.rs    ihp-sg13g2 layer map, rules and device names
 // ----------------------------------------------------------------------------
 
-use super::{CapCorner, DeviceNames, Kit, Layer, MimModel, Purpose, Rules};
-use crate::{Error, Result};
+use super::{rule, CapCorner, DeviceNames, Implants, Kit, Layer, MimModel, Purpose, Rules};
 
 pub struct Sg13g2;
+
+// ============================================================================
+// Rules
+// ============================================================================
+
+// Values and names are those of the kit's layout rules, as its KLayout deck
+// gives them (rule_decks/sg13g2_tech_default.json and the rule texts of
+// sg13g2_maximal.drc). Cont lands on Metal1 directly, and n+ is every Activ
+// outside pSD. The implant enclosure is pSD.i, the enclosure of a PFET gate,
+// which is wider than pSD.c and so also keeps pSD.j at NMOS gates beside a
+// substrate tie.
+pub const RULES: Rules = Rules {
+    grid:                       rule(5,   "OffGrid"),
+    mos_width:                  rule(150, "Act.a"),
+    mos_length:                 rule(130, "Gat.a1"),
+    diff_width:                 rule(150, "Act.a"),
+    diff_space:                 rule(210, "Act.b"),
+    poly_width:                 rule(130, "Gat.a"),
+    poly_space:                 rule(180, "Gat.b"),
+    poly_diff_space:            rule(70,  "Gat.d"),
+    poly_endcap:                rule(180, "Gat.c"),
+    diff_extension:             rule(230, "Act.c"),
+    contact:                    rule(160, "Cnt.a"),
+    contact_space:              rule(180, "Cnt.b"),
+    contact_diff_enclosure:     rule(70,  "Cnt.c"),
+    contact_diff_enclosure_end: rule(70,  "Cnt.c"),
+    contact_tap_enclosure_end:  rule(70,  "Cnt.c"),
+    contact_gate_space:         rule(110, "Cnt.f"),
+    contact_poly_enclosure:     rule(70,  "Cnt.d"),
+    contact_poly_enclosure_end: rule(70,  "Cnt.d"),
+    poly_contact_diff_space:    rule(140, "Cnt.e"),
+    local:                      None,
+    poly_contact_block:         None,
+    met1_width:                 rule(160, "M1.a"),
+    met1_space:                 rule(180, "M1.b"),
+    met1_cut_enclosure_end:     rule(50,  "M1.c1"),
+    via1:                       rule(190, "V1.a"),
+    via1_space:                 rule(220, "V1.b"),
+    met1_via1_enclosure_end:    rule(50,  "V1.c1"),
+    met2_width:                 rule(200, "M2.a"),
+    met2_space:                 rule(210, "M2.b"),
+    met2_via1_enclosure_end:    rule(50,  "M2.c1"),
+    met2_area:                  rule(144000, "M2.d"),
+    via2:                       rule(190, "V2.a"),
+    via2_space:                 rule(220, "V2.b"),
+    met2_via2_enclosure_end:    rule(50,  "V2.c1"),
+    met3_width:                 rule(200, "M3.a"),
+    met3_space:                 rule(210, "M3.b"),
+    met3_via2_enclosure:        rule(50,  "M3.c1"),
+    implants:                   Implants { n: None, p: Some(Layer::Pimplant) },
+    implant_diff_enclosure:     rule(300, "pSD.i"),
+    implant_width:              rule(310, "pSD.a"),
+    implant_space:              rule(310, "pSD.b"),
+    nwell_width:                rule(620, "NW.a"),
+    nwell_space:                rule(620, "NW.b"),
+    nwell_pdiff_enclosure:      rule(310, "NW.c"),
+    nwell_ndiff_space:          rule(310, "NW.d"),
+};
+
+// ============================================================================
+// Layer map
+// ============================================================================
 
 impl Kit for Sg13g2 {
     fn name(&self) -> &'static str {
@@ -29,7 +90,7 @@ impl Kit for Sg13g2 {
             Poly       => 5,
             Nimplant   => 7,
             Pimplant   => 14,
-            Licon      => 6,
+            Contact    => 6,
             Met1       => 8,
             Via1       => 19,
             Met2       => 10,
@@ -52,8 +113,8 @@ impl Kit for Sg13g2 {
         }
     }
 
-    fn rules(&self) -> Result<&Rules> {
-        Err(Error::NoRules { kit: "ihp-sg13g2" })
+    fn rules(&self) -> &Rules {
+        &RULES
     }
 
     fn mim_bottom_plate(&self) -> Layer {

@@ -2,8 +2,7 @@
 // sky130.rs    sky130A layer map, rules and device names
 // ----------------------------------------------------------------------------
 
-use super::{rule, CapCorner, DeviceNames, Kit, Layer, MimModel, Purpose, Rules};
-use crate::Result;
+use super::{rule, CapCorner, DeviceNames, Implants, Kit, Layer, Local, MimModel, PolyContactBlock, Purpose, Rules};
 
 pub struct Sky130;
 
@@ -12,54 +11,60 @@ pub struct Sky130;
 // ============================================================================
 
 pub const RULES: Rules = Rules {
-    grid:                     rule(5,   "x.1b"),
-    mos_width:                rule(420, "nfet_01v8 model bins"),
-    mos_length:               rule(150, "poly.1a"),
-    diff_width:               rule(150, "difftap.1"),
-    diff_space:               rule(270, "difftap.3"),
-    poly_width:               rule(150, "poly.1a"),
-    poly_space:               rule(210, "poly.2"),
-    poly_diff_space:          rule(75,  "poly.4"),
-    poly_endcap:              rule(130, "poly.8"),
-    diff_extension:           rule(250, "poly.7"),
-    licon:                    rule(170, "licon.1"),
-    licon_space:              rule(170, "licon.2"),
-    licon_diff_enclosure:     rule(40,  "licon.5a"),
-    licon_diff_enclosure_end: rule(60,  "licon.5c"),
-    licon_tap_enclosure_end:  rule(120, "licon.7"),
-    licon_gate_space:         rule(55,  "licon.11"),
-    licon_poly_enclosure:     rule(50,  "licon.8"),
-    licon_poly_enclosure_end: rule(80,  "licon.8a"),
-    poly_licon_diff_space:    rule(190, "licon.14"),
-    npc_licon_enclosure:      rule(100, "licon.15"),
-    implant_poly_licon_space: rule(110, "licon.9"),
-    li_width:                 rule(170, "li.1"),
-    li_space:                 rule(170, "li.3"),
-    li_licon_enclosure:       rule(80,  "li.5"),
-    mcon:                     rule(170, "ct.1"),
-    mcon_space:               rule(190, "ct.2"),
-    met1_width:               rule(140, "m1.1"),
-    met1_space:               rule(140, "m1.2"),
-    met1_mcon_enclosure_end:  rule(60,  "m1.5"),
-    via1:                     rule(150, "via.1a"),
-    via1_space:               rule(170, "via.2"),
-    met1_via1_enclosure_end:  rule(85,  "via.5a"),
-    met2_width:               rule(140, "m2.1"),
-    met2_space:               rule(140, "m2.2"),
-    met2_via1_enclosure_end:  rule(85,  "m2.5"),
-    via2:                     rule(200, "via2.1a"),
-    via2_space:               rule(200, "via2.2"),
-    met2_via2_enclosure_end:  rule(85,  "via2.5"),
-    met3_width:               rule(300, "m3.1"),
-    met3_space:               rule(300, "m3.2"),
-    met3_via2_enclosure:      rule(65,  "m3.4"),
-    implant_diff_enclosure:   rule(125, "nsd.5a"),
-    implant_width:            rule(380, "nsdm.2"),
-    implant_space:            rule(380, "nsdm.1"),
-    nwell_width:              rule(840, "nwell.1"),
-    nwell_space:              rule(1270, "nwell.2a"),
-    nwell_pdiff_enclosure:    rule(180, "difftap.8"),
-    nwell_ndiff_space:        rule(340, "difftap.9"),
+    grid:                       rule(5,   "x.1b"),
+    mos_width:                  rule(420, "nfet_01v8 model bins"),
+    mos_length:                 rule(150, "poly.1a"),
+    diff_width:                 rule(150, "difftap.1"),
+    diff_space:                 rule(270, "difftap.3"),
+    poly_width:                 rule(150, "poly.1a"),
+    poly_space:                 rule(210, "poly.2"),
+    poly_diff_space:            rule(75,  "poly.4"),
+    poly_endcap:                rule(130, "poly.8"),
+    diff_extension:             rule(250, "poly.7"),
+    contact:                    rule(170, "licon.1"),
+    contact_space:              rule(170, "licon.2"),
+    contact_diff_enclosure:     rule(40,  "licon.5a"),
+    contact_diff_enclosure_end: rule(60,  "licon.5c"),
+    contact_tap_enclosure_end:  rule(120, "licon.7"),
+    contact_gate_space:         rule(55,  "licon.11"),
+    contact_poly_enclosure:     rule(50,  "licon.8"),
+    contact_poly_enclosure_end: rule(80,  "licon.8a"),
+    poly_contact_diff_space:    rule(190, "licon.14"),
+    local: Some(Local {
+        width:             rule(170, "li.1"),
+        space:             rule(170, "li.3"),
+        contact_enclosure: rule(80,  "li.5"),
+        cut:               rule(170, "ct.1"),
+        cut_space:         rule(190, "ct.2"),
+    }),
+    poly_contact_block: Some(PolyContactBlock {
+        enclosure:     rule(100, "licon.15"),
+        implant_space: rule(110, "licon.9"),
+    }),
+    met1_width:                 rule(140, "m1.1"),
+    met1_space:                 rule(140, "m1.2"),
+    met1_cut_enclosure_end:     rule(60,  "m1.5"),
+    via1:                       rule(150, "via.1a"),
+    via1_space:                 rule(170, "via.2"),
+    met1_via1_enclosure_end:    rule(85,  "via.5a"),
+    met2_width:                 rule(140, "m2.1"),
+    met2_space:                 rule(140, "m2.2"),
+    met2_via1_enclosure_end:    rule(85,  "m2.5"),
+    met2_area:                  rule(67600, "m2.6"),
+    via2:                       rule(200, "via2.1a"),
+    via2_space:                 rule(200, "via2.2"),
+    met2_via2_enclosure_end:    rule(85,  "via2.5"),
+    met3_width:                 rule(300, "m3.1"),
+    met3_space:                 rule(300, "m3.2"),
+    met3_via2_enclosure:        rule(65,  "m3.4"),
+    implants:                   Implants { n: Some(Layer::Nimplant), p: Some(Layer::Pimplant) },
+    implant_diff_enclosure:     rule(125, "nsd.5a"),
+    implant_width:              rule(380, "nsdm.2"),
+    implant_space:              rule(380, "nsdm.1"),
+    nwell_width:                rule(840, "nwell.1"),
+    nwell_space:                rule(1270, "nwell.2a"),
+    nwell_pdiff_enclosure:      rule(180, "difftap.8"),
+    nwell_ndiff_space:          rule(340, "difftap.9"),
 };
 
 // ============================================================================
@@ -94,7 +99,7 @@ impl Kit for Sky130 {
             Npc      => (95, 20),
             Nimplant => (93, 44),
             Pimplant => (94, 20),
-            Licon    => (66, 44),
+            Contact  => (66, 44),
             Li       => (67, 20),
             Mcon     => (67, 44),
             Met1     => (68, 20),
@@ -121,8 +126,8 @@ impl Kit for Sky130 {
         }
     }
 
-    fn rules(&self) -> Result<&Rules> {
-        Ok(&RULES)
+    fn rules(&self) -> &Rules {
+        &RULES
     }
 
     fn mim_bottom_plate(&self) -> Layer {

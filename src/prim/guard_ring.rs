@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 
 use crate::cell::{Cell, Direction, Mos};
-use crate::device::mos::Stack;
+use crate::device::mos::{self, Stack};
 use crate::geom::{Point, Rect};
 use crate::kit::{Kit, Layer, MosKind, Rules};
 use crate::route::{self, Row};
@@ -23,11 +23,19 @@ pub struct DrawnRing {
     pub line: Rect,
 }
 
+fn frame_sides(outer: Rect, width: i64) -> [Rect; 4] {
+    [
+        Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + width),
+        Rect::new(outer.x0, outer.y1 - width, outer.x1, outer.y1),
+        Rect::new(outer.x0, outer.y0 + width, outer.x0 + width, outer.y1 - width),
+        Rect::new(outer.x1 - width, outer.y0 + width, outer.x1, outer.y1 - width),
+    ]
+}
+
 fn frame(cell: &mut Cell, layer: Layer, outer: Rect, width: i64) {
-    cell.add(layer, Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + width));
-    cell.add(layer, Rect::new(outer.x0, outer.y1 - width, outer.x1, outer.y1));
-    cell.add(layer, Rect::new(outer.x0, outer.y0 + width, outer.x0 + width, outer.y1 - width));
-    cell.add(layer, Rect::new(outer.x1 - width, outer.y0 + width, outer.x1, outer.y1 - width));
+    for side in frame_sides(outer, width) {
+        cell.add(layer, side);
+    }
 }
 
 fn positions(from: i64, to: i64, step: i64) -> Vec<i64> {
@@ -42,7 +50,7 @@ fn positions(from: i64, to: i64, step: i64) -> Vec<i64> {
 }
 
 pub fn tap_width(rules: &Rules) -> i64 {
-    rules.licon.value + 2 * rules.licon_tap_enclosure_end.value
+    rules.contact.value + 2 * rules.contact_tap_enclosure_end.value
 }
 
 pub fn draw(cell: &mut Cell, rules: &Rules, ring: &Ring) -> DrawnRing {
@@ -53,8 +61,7 @@ pub fn draw(cell: &mut Cell, rules: &Rules, ring: &Ring) -> DrawnRing {
     frame(cell, Layer::Tap, tap, width);
 
     // contacts
-    let licon = rules.licon.value;
-    let step = licon + rules.licon_space.value.max(rules.mcon_space.value);
+    let step = mos::contact_pitch(rules);
     let mut points = Vec::new();
     for x in positions(line.x0, line.x1, step) {
         points.push(Point::new(x, line.y0));
@@ -69,21 +76,20 @@ pub fn draw(cell: &mut Cell, rules: &Rules, ring: &Ring) -> DrawnRing {
         points.push(Point::new(line.x1, *y));
     }
     for point in &points {
-        cell.add(Layer::Licon, Rect::centred(point.x, point.y, licon, licon));
-        cell.add(Layer::Mcon, Rect::centred(point.x, point.y, rules.mcon.value, rules.mcon.value));
+        mos::draw_contact(cell, rules, point.x, point.y);
     }
-    let li = licon + 2 * rules.li_licon_enclosure.value;
-    frame(cell, Layer::Li, line.grown(li / 2), li);
-    let metal = rules.via1.value + 2 * rules.met1_via1_enclosure_end.value;
+    let pad = mos::contact_pad(rules);
+    for side in frame_sides(line.grown(pad / 2), pad) {
+        mos::draw_local(cell, rules, side);
+    }
+    let metal = mos::metal_strip(rules);
     frame(cell, Layer::Met1, line.grown(metal / 2), metal);
 
     // implant and well
     let enclosure = rules.implant_diff_enclosure.value;
-    let implant = match ring.well {
-        MosKind::N => Layer::Pimplant,
-        MosKind::P => Layer::Nimplant,
-    };
-    frame(cell, implant, tap.grown(enclosure), width + 2 * enclosure);
+    if let Some(implant) = rules.implants.over(ring.well == MosKind::P) {
+        frame(cell, implant, tap.grown(enclosure), width + 2 * enclosure);
+    }
     let mut outer = tap.grown(enclosure);
     if ring.well == MosKind::P {
         let well = tap.grown(rules.nwell_pdiff_enclosure.value);

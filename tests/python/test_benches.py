@@ -214,6 +214,14 @@ def test_series_offset_moves_only_the_trip_point(nominal, tmp_path):
     assert deck == pytest.approx(reference, rel=0.05)
 
 
+def test_first_decision_is_not_judged(nominal, tmp_path):
+    simulate(decision.DECK, tmp_path, corner="tt", **wrapped("comparator_first_cycle_5mv.spice"))
+    assert printed(tmp_path, "trip_mv")[0] == pytest.approx(printed(nominal, "trip_mv")[0], abs=0.01)
+    deck, _, _ = decision.check_folder(tmp_path)
+    reference, _, _ = decision.check_folder(nominal)
+    assert deck == pytest.approx(reference, rel=0.05)
+
+
 def test_wrong_winner_voids_the_run(tmp_path):
     with pytest.raises(BenchFailure, match="did not win|crossed vdd/2"):
         simulate(decision.DECK, tmp_path, corner="tt", overrides=[".param vod=-1m"])

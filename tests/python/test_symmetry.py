@@ -68,10 +68,11 @@ def test_missing_netlist_fails(tmp_path):
 # Extracted comparator
 # ============================================================================
 
-def test_extracted_comparator_is_balanced(tmp_path):
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_extracted_comparator_is_balanced(tmp_path, kit):
     assert shutil.which("signoff"), "signoff is not on PATH"
     folder = tmp_path / "extracted"
-    run = subprocess.run(["signoff", "extract", "signoff/nsq.toml", "comparator", "-D", "kit=sky130", "--to", str(folder)],
+    run = subprocess.run(["signoff", "extract", "signoff/nsq.toml", "comparator", "-D", f"kit={kit}", "--to", str(folder)],
                          cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
     for left, right, share in check(folder / "comparator.spice", PAIRS, LIMIT):
