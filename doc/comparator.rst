@@ -167,7 +167,7 @@ The comparator occupies 1742 µm² (sign-off figure ``comparator.area_um2``).
 4.1 ihp-sg13g2
 ~~~~~~~~~~~~~~
 
-The same description is drawn on ihp-sg13g2 from its own rules, and runs at 1.2 V. The figures below come from ``signoff run signoff/nsq.toml -D kit=sg13g2`` through ``make signoff``, started on 2026-12-20 at 21:52 UTC on the working tree of this change (based on commit c3bc82e), on the netlist that sign-off extracts with Magic and the kit's own Magic technology (capacitance only). DRC (the kit's KLayout decks), LVS, extraction and LEF passed for the comparator and the three primitive test cells. The next table gives the two rows that have benches, with the schematic figures of ``signoff sim signoff/nsq.toml decision energy -D kit=sg13g2 --schematic`` from the same tree.
+The same description is drawn on ihp-sg13g2 from its own rules, and runs at 1.2 V. The figures below come from ``signoff run signoff/nsq.toml -D kit=sg13g2`` in the two-core run of ``.ci/run`` on commit b5f6e94, started on 2026-12-20 at 22:01 UTC, on the netlist that sign-off extracts with Magic and the kit's own Magic technology (capacitance only). DRC (the kit's KLayout decks), LVS, extraction and LEF passed for the comparator and the three primitive test cells. The next table gives the two rows that have benches, with the schematic figures of ``signoff sim signoff/nsq.toml decision energy -D kit=sg13g2 --schematic``, run at 21:49 UTC on the working tree before that commit. The edits made after it touched only drawing code, left every netlist as it was, and gave GDS with no difference in a KLayout XOR.
 
 .. list-table::
    :header-rows: 1
