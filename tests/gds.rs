@@ -137,7 +137,8 @@ fn comparator_reads_back() {
 // Layers of each kit
 // ============================================================================
 
-// n+ on ihp-sg13g2 is every Activ outside pSD, so no nSD is drawn.
+// n+ on ihp-sg13g2 is every Activ outside pSD, so nSD (Nimplant) is left out
+// of the accepted layers.
 #[test]
 fn ihp_draws_only_its_own_layers_and_no_nsd() {
     use pisgen::kit::{Layer::*, Purpose};
@@ -151,8 +152,7 @@ fn ihp_draws_only_its_own_layers_and_no_nsd() {
     for name in CELLS {
         let read = read_back(kit.as_ref(), name);
         for found in read.layers() {
-            assert_ne!(found, (7, 0), "{} draws nSD", read.name);
-            assert!(own.contains(&found), "{} draws layer {found:?}, which ihp-sg13g2 does not map", read.name);
+            assert!(own.contains(&found), "{} draws layer {found:?}, which is neither mapped nor drawn on ihp-sg13g2", read.name);
         }
     }
 }

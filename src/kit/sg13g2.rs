@@ -10,9 +10,8 @@ pub struct Sg13g2;
 // Rules
 // ============================================================================
 
-// Values and names are those of the kit's layout rules, as its KLayout deck
-// gives them (rule_decks/sg13g2_tech_default.json and the rule texts of
-// sg13g2_maximal.drc). Cont lands on Metal1 directly, and n+ is every Activ
+// Values and names are those of the kit's layout rules, as its KLayout DRC
+// deck gives them. Cont lands on Metal1 directly, and n+ is every Activ
 // outside pSD. The implant enclosure is pSD.i, the enclosure of a PFET gate,
 // which is wider than pSD.c and so also keeps pSD.j at NMOS gates beside a
 // substrate tie.
