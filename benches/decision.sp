@@ -42,7 +42,7 @@ let pulse     = @vclock[pulse]
 let half      = pulse[1]/2
 let period    = pulse[6]
 let stop      = 2*period
-let tstep     = period/2000
+let tstep     = period/500
 let read_time = 1.95*period
 let second    = period + pulse[2]
 

@@ -41,10 +41,35 @@ def model_library():
     return Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
-def compose(deck, netlist=NETLIST, corner="tt", temp=None, vdd=1.8, extra=(), core=None, overrides=()):
+def library_lines(section):
+    """The lines of one section of the sky130A library, with its includes made
+    absolute. ngspice reads a section about four times faster through them
+    than through .lib."""
+    library = model_library()
+    if not library.is_file():
+        raise BenchFailure(f"no model library at {library}")
+    lines = library.read_text().split("\n")
+    if f".lib {section}" not in lines or f".endl {section}" not in lines:
+        raise BenchFailure(f"the model library has no section {section}")
+    start, end = lines.index(f".lib {section}"), lines.index(f".endl {section}")
+    body = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".include":
+            body.append(f".include {library.parent / words[1]}")
+        elif keyword == ".param":
+            body.append(line)
+        elif keyword == ".lib":
+            raise BenchFailure(f"section {section} loads another section: {line}")
+    return body
+
+
+def compose(deck, netlist=NETLIST, corner="tt", temp=None, vdd=1.8, extra=(), core=None, overrides=(), section=None):
     """The deck as ngspice runs it on its own. With core, the cell is renamed so
     that a wrapper in extra can stand in for comparator. Overrides follow the
-    deck, where a .param replaces the deck's own value."""
+    deck, where a .param replaces the deck's own value. The models come from the
+    library section of the corner unless another section is named."""
     netlist, deck = Path(netlist), Path(deck)
     if not netlist.is_file():
         raise BenchFailure(f"no netlist at {netlist}")
@@ -62,7 +87,7 @@ def compose(deck, netlist=NETLIST, corner="tt", temp=None, vdd=1.8, extra=(), co
     body = [line for line in body if line.strip().lower() != ".end"]
 
     lines = [f"* {deck.name} at {corner}, {vdd:g} V, {temp:g} C",
-             f".lib {model_library()} {corner}",
+             *library_lines(section or corner),
              ".option seed=1",
              f".temp {temp:g}",
              f".param vdd={vdd:g}",

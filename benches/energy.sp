@@ -44,7 +44,7 @@ let pulse     = @vclock[pulse]
 let supply    = @vsupply[dc]
 let period    = pulse[6]
 let stop      = 2*period
-let tstep     = period/2000
+let tstep     = period/500
 let read_time = 1.95*period
 
 * Two warm-up decisions precede the 64 counted ones. The window runs from the

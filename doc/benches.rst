@@ -4,9 +4,32 @@ Comparator benches
 1. Design
 ---------
 
-Two ngspice decks judge the comparator cell. ``benches/decision.sp`` prints the decision time ``tdec_ns`` and ``benches/energy.sp`` prints the energy per decision ``e_pj``. Both instantiate ``comparator`` by name and take the supply from the parameter ``vdd``. Models, temperature, seed and the cell netlist are supplied by the caller, so the decks are the same for both kits.
+Five benches judge the comparator cell, as listed in the next table. The four decks instantiate ``comparator`` by name and take the supply from the parameter ``vdd``. Models, temperature, seed and the cell netlist are supplied by the caller, so the decks are the same for both kits. The noise bench is a script that writes and runs its own decks (section 15).
 
-The cell is driven from ideal sources. The next table gives the conditions that the two decks share.
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Bench
+     - Figure
+     - Sections
+   * - ``benches/decision.sp``
+     - ``tdec_ns``
+     - 2, 3, 5, 6
+   * - ``benches/energy.sp``
+     - ``e_pj``
+     - 4 to 7
+   * - ``benches/offset.sp``
+     - ``vos_mv``
+     - 11
+   * - ``benches/gain.sp``
+     - ``ratio``
+     - 12
+   * - ``benches/noise.py``
+     - ``vn_uv``
+     - 15
+
+The cell is driven from ideal sources. The next table gives the conditions that the decision and energy decks share.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +50,7 @@ The cell is driven from ideal sources. The next table gives the conditions that 
    * - Overdrive (``vod``)
      - 1 mV from the trip point
    * - Maximum timestep
-     - tclk/2000
+     - tclk/500
 
 2. Trip point
 -------------
@@ -83,7 +106,7 @@ Each deck prints the figure of its row and a few figures for diagnosis, as liste
 
 Two scripts compute each figure again from the waveforms that the decks write (``decision_outp.txt``, ``decision_outn.txt`` and ``energy.txt`` in the run folder) and fail when the two values differ by more than 1 %. ``benches/crosscheck_decision.py`` finds the last rising clock edge of each waveform, the crossing of the winning output and the peak of the losing output by linear interpolation, and takes the slower side. ``benches/crosscheck_energy.py`` finds its window from the clock edges, integrates the two source currents by the trapezoidal rule, and checks that each of the 64 decisions went to the side of its input and that the input alternates.
 
-Either script checks a finished run folder (a sign-off run folder, or ``$SIGNOFF_DIR`` when no folder is named). With ``--simulate`` it first runs the deck through ``benches/deckrun.py``, which places the kit's model library, the netlist, one ngspice thread and seed 1 in front of the deck.
+Either script checks a finished run folder (a sign-off run folder, or ``$SIGNOFF_DIR`` when no folder is named). With ``--simulate`` it first runs the deck through ``benches/deckrun.py``, which places the lines of the sky130A model library section, the netlist, one ngspice thread and seed 1 in front of the deck. The section is loaded through its own ``.include`` lines, which ngspice reads about four times faster than the same section through ``.lib``.
 
 7. Switched-charge estimate
 ---------------------------
@@ -250,3 +273,467 @@ The following were not run:
 * the supply range of 1.62 V to 1.98 V,
 * mismatch samples through sign-off,
 * the cross-check scripts at ss_hot and ff_cold on the current netlist (the tests run them at tt on every run).
+
+11. Offset
+----------
+
+11.1 Method
+~~~~~~~~~~~
+
+``benches/offset.sp`` prints the offset ``vos_mv``, which is the differential signal input (vsp − vsn) at which the decision changes, in mV. A positive figure means that the signal input must exceed that value before outp wins. The integrator inputs are held at vcm, the signal inputs are placed symmetrically about vcm, and each output carries ``cload``.
+
+The whole search runs in one transient, so a run costs one model load and 15 clock periods. The transient is stopped with ``stop when time`` at the end of every evaluation phase, where the clock starts to fall. The sign of v(outp) − v(outn) at that point is the decision. The signal sources are then changed with ``alter`` and the transient is resumed, so the new input is applied from the start of the next reset phase. Only the sources are altered and the circuit is not reset, which keeps one mismatch sample for the whole search.
+
+The periods are used as follows:
+
+* the first period holds the low end of the range, and its decision is not read, because it starts from the operating point,
+* the second period holds the low end again, and outn must win,
+* the third period holds the high end, and outp must win,
+* twelve bisection periods follow, each halving the interval that contains the trip point.
+
+If either end decides the wrong way, the deck prints a line that starts with ``Error:``, runs no bisection and prints no figure, so the run is void. The figure is the middle of the last interval.
+
+The next table gives the conditions. They are ``.param`` values of the deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - Condition
+     - Value
+     - Parameter
+   * - Reset phase, clock low
+     - 3 ns
+     - ``treset``
+   * - Evaluation phase, clock high
+     - 2 ns
+     - ``tevaluate``
+   * - Clock edges
+     - 80 ps
+     - ``tedge``
+   * - Largest time step
+     - 40 ps
+     - ``tmax``
+   * - Range of the signal input
+     - ±128 mV
+     - ``span``
+   * - Bisection steps
+     - 12
+     - ``steps``
+   * - Width of the last interval
+     - 62.5 µV
+     -
+   * - Output load
+     - 5 fF on each output
+     - ``cload``
+
+Sign-off runs the deck once for each of 30 mismatch samples at tt, ss_hot and ff_cold, each with its own fixed seed, and judges the sigma of the 30 figures against the row ``offset_sigma`` (at most 5 mV).
+
+11.2 Clock and resolution
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock was chosen from measurements on the extracted ihp-sg13g2 layout at ss_hot. That layout has the most wiring capacitance on p and q (54.5 fF), the lowest supply and the slowest decision of the two kits (1.318 ns at 1 mV, "Comparator", section 4.1). The reset was measured there alone. The measurements were made on 2026-12-20 with plain ngspice, with the model lines and extracted netlists of the sign-off run folders, and with variants of the deck that are not kept in the project.
+
+The reset phase must clear the last decision from p, q, lp and lq. The memory of the comparator was measured as the difference between two trip points. One bisection put a decision of +10 mV before every trial, and the other a decision of −10 mV. The next table gives the result for a 3 ns evaluation phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Reset phase
+     - Steps
+     - Last interval
+     - Memory
+   * - 2 ns
+     - 16
+     - 3.9 µV
+     - 164 µV
+   * - 3 ns
+     - 16
+     - 3.9 µV
+     - 23.4 µV
+   * - 3.5 ns
+     - 14
+     - 15.6 µV
+     - below 15.6 µV
+   * - 4 ns
+     - 18
+     - 0.98 µV
+     - 2.0 µV
+
+The 3 ns reset phase of the deck leaves a memory of 23.4 µV, which is 37 % of the last interval and 0.1 % of the smallest sample sigma of section 11.3. The clock was shortened from 4 ns and 3 ns to 3 ns and 2 ns to hold the CI time (section 11.3 gives the runs of the shorter clock).
+
+The evaluation phase must hold the slowest decision of a bisection. With a 3.5 ns reset phase, the winning output crossed vdd/2 1.33 ns after the middle of the rising clock edge at 1 mV from the trip point, 1.43 ns at 100 µV and 30 µV, and 1.45 ns at 10 µV and 3 µV, read on a 20 ps grid. The 2 ns evaluation phase holds that time with 0.47 ns to spare before the falling edge starts. A trial that lies within a few µV of the trip point and is still undecided at the read moves the figure by less than the last interval.
+
+The time step was checked on the extracted layouts without mismatch, with 20 bisection steps (last interval 0.24 µV) in place of 12. The next table gives the figure against the largest time step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Largest time step
+     - sky130A, tt (mV)
+     - ihp-sg13g2, ss_hot (mV)
+   * - 10 ps
+     - 1.546997
+     - 0.316772
+   * - 20 ps
+     - 1.546997
+     - 0.316284
+   * - 40 ps
+     - 1.553101
+     - 0.321411
+   * - 80 ps
+     -
+     - 0.316528
+
+Halving the 20 ps step moves the figure by 0.5 µV at most. Doubling it moves the figure by 6.1 µV and 5.1 µV, which is a tenth of the last interval of the 12-step deck, so the deck uses 40 ps.
+
+The range of ±128 mV is 4.5 times the largest sample sigma of section 11.3. A range of ±64 mV would have voided the sky130A sample that reached +64.8 mV at ss_hot.
+
+The trip point of the extracted layout depends on the clock, because the tail is charged through the input pair during the reset phase and does not settle (section 7). On ihp-sg13g2 at ss_hot without mismatch, 12-step runs gave 0.656, 0.469, 0.219 and 0.031 mV with reset and evaluation phases of 2 and 3 ns, 3 and 3 ns, 5 and 5 ns, and 8 and 4 ns. The 2 ns case also contains the memory of the table above. The chosen clock gives 0.316 mV with 20 steps. The spread is about 2 % of the sample sigma of that layout.
+
+11.3 Results
+~~~~~~~~~~~~
+
+The figures below were measured on the netlists that sign-off extracts with Magic from the layouts of commit cf94629 (the views in ``build/`` were found equal to those that the binary of that commit writes). The sky130A figures come from ``signoff sim signoff/nsq.toml offset -D kit=sky130 -j 3``, started on 2026-12-20 at 23:49 UTC, and the ihp-sg13g2 figures from the same command with ``-D kit=sg13g2``, started at 23:51 UTC. The next table gives the sigma, mean, least and greatest of the 30 samples at each corner, in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Kit and corner
+     - Sigma
+     - Mean
+     - Least
+     - Greatest
+     - Limit
+   * - sky130A, tt
+     - 18.92
+     - 2.78
+     - −36.22
+     - 59.72
+     - 5
+   * - sky130A, ss_hot
+     - 20.54
+     - 2.66
+     - −39.47
+     - 64.84
+     - 5
+   * - sky130A, ff_cold
+     - 17.65
+     - 2.84
+     - −33.78
+     - 55.34
+     - 5
+   * - ihp-sg13g2, tt
+     - 25.53
+     - 0.56
+     - −49.16
+     - 44.41
+     - 5
+   * - ihp-sg13g2, ss_hot
+     - 28.53
+     - 0.40
+     - −54.72
+     - 50.72
+     - 5
+   * - ihp-sg13g2, ff_cold
+     - 25.03
+     - 0.62
+     - −47.47
+     - 43.47
+     - 5
+
+The row is missed by a factor of 3.5 to 5.7 on both kits. The bench took 127 s on sky130A and 251 s on ihp-sg13g2 for its 90 runs, with three simulations at a time.
+
+The schematics were run with ``--schematic`` added, on 2026-12-21 at 00:18 UTC (sky130A, 46 s) and 00:19 UTC (ihp-sg13g2, 83 s). The next table gives the same statistics in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Kit and corner
+     - Sigma
+     - Mean
+     - Least
+     - Greatest
+   * - sky130A, tt
+     - 19.34
+     - 2.61
+     - −41.47
+     - 36.34
+   * - sky130A, ss_hot
+     - 19.78
+     - 2.60
+     - −42.72
+     - 36.66
+   * - sky130A, ff_cold
+     - 19.11
+     - 2.61
+     - −40.66
+     - 36.41
+   * - ihp-sg13g2, tt
+     - 15.43
+     - 0.35
+     - −25.47
+     - 30.41
+   * - ihp-sg13g2, ss_hot
+     - 16.97
+     - 0.88
+     - −27.78
+     - 32.78
+   * - ihp-sg13g2, ff_cold
+     - 15.32
+     - 0.10
+     - −25.53
+     - 29.84
+
+The sky130A schematic figure is inflated by the integrator pair, whose mismatch the schematic netlist does not average (section 11.5).
+
+11.4 Agreement with the other benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without mismatch at tt, the offset deck gave 1.531 mV on the extracted sky130A layout and 0.656 mV on the extracted ihp-sg13g2 layout. The mean of the two cancelling inputs of the gain bench (section 12), which ran the same 4 ns and 3 ns clock as the offset deck then did, gave 1.549 mV and 0.639 mV, within the last interval of the offset deck. The decision deck, whose 10 ns clock has a 5 ns reset phase, found 1.53 mV and 0.568 mV ("Comparator", sections 3 and 4.1).
+
+11.5 Threshold mismatch against Pelgrom's law
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sky130A library switches mismatch on in its sections named ``*_mm`` (``MC_MM_SWITCH``). Each nfet_01v8 instance then draws its threshold offset from a normal distribution of sigma A k / sqrt(W L mult), with W and L in µm. A is ``sw_mm_vth0_sky130_fd_pr__nfet_01v8`` in ``continuous/models_global.spice``, 3.356 mV µm. The factor k comes from the ``delvto`` expression of the device, which scales the mismatch term with W and L, and is 1.180 for the 4 µm by 0.5 µm unit. A unit therefore has a threshold sigma of 2.80 mV. The models carry no current-factor mismatch, because their mobility and oxide terms are commented out.
+
+The offset at the signal input is ΔV_s + 4 ΔV_i, where ΔV_s and ΔV_i are the threshold differences of the signal pair and the integrator pair. The integrator device of four units averages their mismatch, so its sigma is half that of a unit. The hand calculation is therefore
+
+sigma = sqrt(2) × 2.80 mV × sqrt(1 + 4² / 4) = 8.86 mV.
+
+With the shares swapped, the same calculation gives 15.97 mV, which is 1.80 times the hand value.
+
+The deck was run on the schematic at tt with the section ``tt_mm`` and seeds 1 to 30. The mismatch of every device outside the input pairs was switched off with ``mult=1e6``, which divides only the mismatch term. In the schematic netlist, each integrator device is one instance with ``m=4``. ngspice multiplies the device by m but leaves the model parameter mult at 1, so each integrator device draws the mismatch of a single unit. Two netlists were therefore run. In the first, each integrator device also carries ``mult=4``, as its four drawn units would average. The second is the netlist as written. The next table gives the result, computed with the functions of ``tests/python/test_offset_gain.py`` on 2026-12-21 at 00:00 UTC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Netlist
+     - Hand (mV)
+     - Deck (mV)
+     - Deck / hand
+   * - integrator devices averaged, 30 seeds
+     - 8.86
+     - 10.31
+     - 1.163
+   * - integrator devices averaged, 150 seeds
+     - 8.86
+     - 9.51
+     - 1.074
+   * - as written, 30 seeds
+     - 8.86
+     - 18.48
+     - 2.086
+
+The sigma of 30 samples spreads by 13 %, so the test accepts 0.75 to 1.33 times the hand value. That band shuts out half and twice the hand value and the swapped share. The averaged netlist passes, and the netlist as written fails, by the factor sqrt(17/5) = 1.84 that the single-unit mismatch of the integrator devices predicts (16.33 mV).
+
+The latch was judged separately, on the schematic at tt without mismatch, on 2026-12-20. A 10 mV source was placed in series with the gate of one device on the p side, and the offset deck was run with 16 steps. The next table gives the shift of the figure divided by the gate shift.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Device
+     - Function
+     - Shift / gate shift
+   * - MFP
+     - signal input
+     - −1.000
+   * - MSP
+     - integrator input
+     - −4.107
+   * - MLATNP
+     - latch NMOS
+     - −0.426
+   * - MLATPP
+     - latch PMOS
+     - −0.011
+   * - MRSTP
+     - reset of p
+     - +0.016
+   * - MRSTLP
+     - reset of lp
+     - −0.008
+   * - MOUTNP
+     - output inverter NMOS
+     - +0.001
+   * - MOUTPP
+     - output inverter PMOS
+     - −0.021
+
+The figure of MSP exceeds 4 because a 41 mV signal input is compressed. The latch NMOS is the only other device that matters. Its threshold sigma is 11.2 mV at 2 µm by 0.15 µm, so the pair adds sqrt(2) × 0.426 × 11.2 mV = 6.75 mV at the signal input. The test leaves it out by construction. On the sky130A schematic as written, the two terms give sqrt(16.33² + 6.75²) = 17.7 mV against the 19.34 mV of section 11.3. The extracted sky130A layout draws every finger as its own device, so the integrator pair is averaged there. Its input pairs give 11.3 mV by the same calculation with 1 µm fingers, and the remainder of its 18.92 mV at tt, about 15 mV, is left to the latch. The latch NMOS fingers of the layout are 1 µm wide, which raises their threshold sigma from 11.2 mV to 14.4 mV a device. That remainder was inferred, not measured.
+
+12. Gain ratio
+--------------
+
+12.1 Method
+~~~~~~~~~~~
+
+``benches/gain.sp`` prints the ratio ``ratio`` of the gain of the integrator inputs to that of the signal inputs. Two bisections find the signal input that cancels an integrator input (vip − vin) of +2 mV and of −2 mV, and the ratio is the difference of the two cancelling inputs divided by 4 mV. The sign is kept, so crossed integrator inputs read about −4. The offset of the comparator cancels in the difference, and the small step keeps the signal pair linear.
+
+The deck uses the load of the offset deck (section 11.1) with a 4 ns reset phase, a 3 ns evaluation phase and a largest time step of 20 ps, in one transient of 35 periods. The first period is a warm-up. For each integrator input, the two ends of the range are checked as in the offset deck, and 15 bisection steps follow. The range is ±64 mV, so each last interval is 3.9 µV and the ratio is resolved to 0.001 (0.024 %).
+
+The next table lists the printed figures. Sign-off judges ``ratio`` against the row ``gain_ratio`` (3.6 to 4.4) and ``suppression_db`` against the stretch row ``ntf_suppression`` (at least 36 dB).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Name
+     - Unit
+     - Meaning
+   * - ``cancel_pos_mv``
+     - mV
+     - signal input that cancels +2 mV at the integrator input
+   * - ``cancel_neg_mv``
+     - mV
+     - signal input that cancels −2 mV at the integrator input
+   * - ``ratio``
+     -
+     - (``cancel_neg_mv`` − ``cancel_pos_mv``) / 4 mV
+   * - ``suppression_db``
+     - dB
+     - in-band NTF suppression at OSR 8 for that ratio, from the post script
+
+12.2 NTF suppression
+~~~~~~~~~~~~~~~~~~~~
+
+``benches/gain_ntf.py`` runs after each gain run (``post`` of the bench). It reads the one ``ratio`` line of ``$SIGNOFF_DIR/run.log``, takes the kit from the model paths of ``$SIGNOFF_DIR/run.sp``, and runs ``target/debug/pisgen ntf --kit KIT --corner CORNER --g RATIO``, which computes the suppression from the drawn capacitor plan of that kit. The environment variable ``PISGEN`` names another binary. The capacitor corner is taken from ``SIGNOFF_CAP`` as given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - ``SIGNOFF_CAP``
+     - ``--corner``
+   * - high, wcs
+     - high
+   * - low, bcs
+     - low
+   * - any other value, or unset
+     - nominal
+
+The script prints ``suppression_db`` once. It exits with a non-zero code and prints no figure when run.log is missing, holds no ratio, holds it twice or holds one that is not a finite number, when run.sp is missing or its model paths name neither kit or both, and when pisgen cannot be run, fails (as it does for a ratio that is not positive) or prints no single suppression.
+
+12.3 Results
+~~~~~~~~~~~~
+
+The figures below were measured on the extracted layouts of section 11.3. The sky130A figures come from ``signoff sim signoff/nsq.toml gain -D kit=sky130 -j 3``, started on 2026-12-20 at 23:55 UTC (17 s), and the ihp-sg13g2 figures from the same command with ``-D kit=sg13g2``, started at 23:56 UTC (23 s). The next table gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Kit and corner
+     - ``cancel_pos_mv``
+     - ``cancel_neg_mv``
+     - ``ratio``
+     - ``suppression_db``
+   * - sky130A, tt
+     - −6.4512
+     - 9.5488
+     - 4.000
+     - 37.308
+   * - sky130A, ss_hot
+     - −6.4121
+     - 9.5879
+     - 4.000
+     - 37.381
+   * - sky130A, ff_cold
+     - −6.5254
+     - 9.4746
+     - 4.000
+     - 37.226
+   * - ihp-sg13g2, tt
+     - −7.3613
+     - 8.6387
+     - 4.000
+     - 37.314
+   * - ihp-sg13g2, ss_hot
+     - −7.6855
+     - 8.3145
+     - 4.000
+     - 37.311
+   * - ihp-sg13g2, ff_cold
+     - −7.2520
+     - 8.7441
+     - 3.999
+     - 37.315
+
+Both rows are met at every corner. The schematics, run with ``--schematic`` added on 2026-12-21 at 00:20 UTC, gave 4.001 on sky130A and 3.999 on ihp-sg13g2 at all three corners.
+
+12.4 Method checks
+~~~~~~~~~~~~~~~~~~
+
+The ratio was compared with the transconductances of the two pairs on the sky130A schematic at tt. A transient was stopped 50 ps after the rising clock edge with all four inputs at vcm, where the tail had fallen to 0.138 V and p stood at 2.40 V, so both pairs integrated in saturation. There ngspice gave 199.09 µS for MFP and 796.36 µS for MSP, a ratio of 4.0000. The gain deck gave 4.0010 on the same netlist, and −4.0010 with vip and vin exchanged at the cell. Both pairs see the same gate, source and drain voltages at vcm, so their transconductance ratio is the unit ratio at every corner, and the check shows the scaling and sign of the deck rather than a property of the sizing.
+
+12.5 Planted fault
+~~~~~~~~~~~~~~~~~~
+
+The fault ``gain_pair_shrunk`` applies ``tests/faults/gain_pair_shrunk.patch``, which sets the ratio of ``first_cut()`` in ``src/block/comparator.rs`` to 3, remakes the views with ``make views`` and runs the row ``gain_ratio`` on the extracted layout. The next table gives the runs of ``signoff run signoff/nsq.toml -D kit=sky130 --only faults -j 3`` and of the same command with ``-D kit=sg13g2``, started on 2026-12-21 at 00:01 UTC (sky130A) and 00:07 UTC (ihp-sg13g2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Kit
+     - Clean ratio
+     - Planted ratio
+     - Time
+   * - sky130A
+     - 4.000 at every corner
+     - 3.000 at every corner
+     - 320 s
+   * - ihp-sg13g2
+     - 3.999 to 4.000
+     - 3.000 at every corner
+     - 654 s
+
+The fault was caught by ``spec:gain_ratio`` on both kits. Most of the time is the clean run of every row, which includes the 90 offset runs.
+
+13. Tests of the offset and gain benches
+----------------------------------------
+
+``tests/python/test_offset_gain.py`` runs with pytest on ``build/sky130/spice/comparator.spice`` with plain ngspice, three simulations at a time. Each deck is composed by ``benches/deckrun.py`` (section 6). Every random run has a fixed seed. The netlist wrappers, the transconductance deck and the written logs and model headers of the post-script tests are in ``tests/cases/`` under names that start with ``offset_`` and ``gain_``. The next table lists what the tests show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Test
+     - Shown
+   * - Series offset
+     - a 3 mV source in series with vsp moves the figure by −3.000 mV within the last interval of 62.5 µV
+   * - Range
+     - a series source of +150 mV or −150 mV gives the error line of the failing end and no ``vos_mv``
+   * - Pelgrom, averaged
+     - the sigma over seeds 1 to 30 lies within 0.75 to 1.33 times the hand value (section 11.5)
+   * - Pelgrom, as written
+     - the same check on the netlist as written, an expected failure (strict) that records the single-unit mismatch of the integrator devices
+   * - Transconductance
+     - the gain ratio lies within 2 % of the transconductance ratio of the two pairs
+   * - Resolution
+     - the ratio equals the difference of the cancelling inputs divided by 4 mV, and its last interval is below 0.2 % of it
+   * - Crossed inputs
+     - with vip and vin exchanged, the ratio lies within 2 % of minus the transconductance ratio
+   * - Post script
+     - a written log with a ratio of 3.8994 gives the suppression that ``pisgen ntf`` gives, for both kits and every capacitor corner of section 12.2
+   * - Bad post input
+     - a missing run.log, a log without a ratio, a garbled or repeated ratio, a missing run.sp, model paths of the made-up kit nokit or of both kits, a negative ratio, a missing pisgen, a pisgen that exits with 1, and a pisgen that prints no single suppression all exit non-zero with no figure
+
+``python3 -m pytest -q tests/python/test_offset_gain.py`` was run on 2026-12-21 at 00:23 UTC and gave 27 passed and 1 expected failure in 31 s.
+
+14. Offset and gain items not run
+---------------------------------
+
+The following were not run:
+
+* the Pelgrom check on ihp-sg13g2, whose mismatch models were not read,
+* the gain bench on a weak-inversion sizing at ss_hot and ff_cold,
+* the supply ranges of either kit,
+* a sign-off run of every check with the two new benches, which would give their share of the CI time.

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# gain_ntf.py    NTF suppression from the measured gain ratio
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT   = Path(__file__).resolve().parent.parent
+PISGEN = ROOT / "target" / "debug" / "pisgen"
+KITS   = ("sky130A", "ihp-sg13g2")
+
+VALUE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+MODEL  = re.compile(r"^\s*\.(lib|include|inc)\s+(\S+)", re.I)
+
+CORNERS = {"high": "high", "wcs": "high", "low": "low", "bcs": "low"}
+
+
+class Failure(Exception):
+    pass
+
+
+# ============================================================================
+# Run folder
+# ============================================================================
+
+def printed(text, name):
+    """The one finite value printed as 'name = value' in text."""
+    values = []
+    for line in text.split("\n"):
+        match = VALUE.match(line)
+        if match and match[1].lower() == name:
+            values.append(match[2])
+    if not values:
+        raise Failure(f"no line '{name} = number' was printed")
+    if len(values) > 1:
+        raise Failure(f"{name} was printed {len(values)} times")
+    if not NUMBER.fullmatch(values[0]) or not math.isfinite(float(values[0])):
+        raise Failure(f"{name} = {values[0]} is not a finite number")
+    return float(values[0])
+
+
+def ratio(folder):
+    path = folder / "run.log"
+    if not path.is_file():
+        raise Failure(f"no log at {path}")
+    return printed(path.read_text(errors="replace"), "ratio")
+
+
+def kit(folder):
+    """The kit whose models run.sp loads, from the folder names of its paths."""
+    path = folder / "run.sp"
+    if not path.is_file():
+        raise Failure(f"no deck at {path}")
+    found = set()
+    for line in path.read_text(errors="replace").split("\n"):
+        if match := MODEL.match(line):
+            found |= set(Path(match[2]).parts) & set(KITS)
+    if len(found) != 1:
+        named = ", ".join(sorted(found)) or "none"
+        raise Failure(f"the model paths of {path} name one of {', '.join(KITS)} exactly once (found {named})")
+    return found.pop()
+
+
+def corner():
+    return CORNERS.get(os.environ.get("SIGNOFF_CAP", "").strip().lower(), "nominal")
+
+
+# ============================================================================
+# Suppression
+# ============================================================================
+
+def suppression(kit_name, gain, capacitor_corner, program):
+    command = [str(program), "ntf", "--kit", kit_name, "--corner", capacitor_corner, "--g", repr(gain)]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise Failure(f"{program} did not run: {error}") from None
+    if done.returncode != 0:
+        message = (done.stderr.strip() or done.stdout.strip() or "no message").split("\n")[-1]
+        raise Failure(f"pisgen ntf exited with {done.returncode}: {message}")
+    return printed(done.stdout, "suppression_db")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("gain_ntf.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    program = os.environ.get("PISGEN", str(PISGEN))
+    try:
+        folder = Path(folder)
+        value = suppression(kit(folder), ratio(folder), corner(), program)
+    except Failure as error:
+        print(f"gain_ntf.py: {error}", file=sys.stderr)
+        return 1
+    print(f"suppression_db = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

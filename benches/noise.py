@@ -1,0 +1,737 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# noise.py    comparator input noise from counted decisions
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import random
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ============================================================================
+# Method settings
+# ============================================================================
+
+CELL            = "comparator"
+PORTS           = "vdd 0 clk vsp vsn vip vin outp outn"
+SEED            = 1220
+NOISE_STEP      = 30e-12
+MAX_STEP        = 30e-12
+PERIOD          = 5.4e-9
+EVALUATION      = 2.2e-9
+WINDOW_BEFORE   = 1.5e-9
+EDGE            = 80e-12
+READ_BEFORE     = 50e-12
+CLOAD           = 5e-15
+TRIP_STEPS      = 16
+TRIP_RANGE      = 128e-3
+MEMORY_STEPS    = 12
+MEMORY_RANGE    = 8e-3
+MEMORY_SHARE    = 0.1
+PILOT_CYCLES    = 100
+PILOT_START     = 1e-3
+PILOT_TRIES     = 5
+LEVELS          = (-1.5, -0.5, 0.5, 1.5)
+CYCLES          = 500
+DECISIONS_LEAST = 2000
+UNDECIDED_MAX   = 0.01
+SETTLED         = 0.1
+SWEEP_POINTS    = 17
+FREQUENCY       = 1e9
+
+# The sensed drain current holds the displacement current that a device's own
+# noise source drives through its junctions. Where the amplitude rises
+# steeply with current, that loop gains more than one and the transient stops,
+# so every source keeps the amplitude of FLOOR below it.
+FLOOR           = 100e-9
+
+# A channel with no drain bias carries no current but still has the thermal
+# noise of its conductance, which sets the kT/C left on a node that a switch
+# resets. That density is taken over the gate drive from the middle of the
+# channel and fades out linearly up to ROLL of drain bias, where the density
+# over current takes over.
+ROLL            = 0.2
+
+# Transistors of both kits, with their polarity
+DEVICES = {
+    "sky130_fd_pr__nfet_01v8": "n",
+    "sky130_fd_pr__pfet_01v8": "p",
+    "sg13_lv_nmos":            "n",
+    "sg13_lv_pmos":            "p",
+}
+
+# flicker generators of BSIM4 (sky130A) and PSP (ihp-sg13g2)
+FLICKER = re.compile(r"onoise[._].*xdev.*[._](1overf|flicker)", re.I)
+
+# Gear integration, because the trapezoidal rule rings in the drain currents
+# after an edge and the current-following sources turn that ringing into
+# noise. The filesource would otherwise cut the truncation tolerance to 1.
+OPTIONS = ".option method=gear xtrtol=7"
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set numdgt=10
+"""
+
+ERROR  = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|^warning from checkvalid|simulation\(s\) aborted|"
+                    r"timestep too small|undefined parameter|unable to open|failed!\s*$|"
+                    r"no such vector|could not find a valid modelname", re.I)
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class NoiseFailure(Exception):
+    pass
+
+
+# ============================================================================
+# Netlist
+# ============================================================================
+
+class Device:
+    def __init__(self, name, nodes, model, parameters):
+        self.name = name
+        self.nodes = nodes
+        self.model = model
+        self.parameters = parameters
+
+    @property
+    def kind(self):
+        """Model and channel size; the junction areas change no channel noise."""
+        kept = [word for word in self.parameters
+                if word.split("=")[0].lower() not in ("ad", "as", "pd", "ps")]
+        return " ".join([self.model, *kept])
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def read_cell(text, cell=CELL):
+    """Lines of the cell's subcircuit and its transistors."""
+    lines = joined_lines(text)
+    opened = [k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.I)]
+    if len(opened) != 1:
+        raise NoiseFailure(f"the netlist defines {cell} {len(opened)} times")
+    start = opened[0]
+    end = next((k for k in range(start, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
+    if end is None:
+        raise NoiseFailure(f"{cell} has no .ends")
+
+    devices = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or not words[0][0] in "xX":
+            continue
+        model = next((word for word in words[1:] if word in DEVICES), None)
+        if model is None:
+            continue
+        at = words.index(model)
+        if at != 5:
+            raise NoiseFailure(f"{words[0]} has {at - 1} nodes, not four")
+        devices.append(Device(words[0], words[1:5], model, words[6:]))
+    if not devices:
+        raise NoiseFailure(f"{cell} holds no transistor of a known kind")
+    return lines, start, end, devices
+
+
+def merged_cell(text, cell=CELL):
+    """The cell with the parallel fingers of each transistor merged into one
+    device of m fingers, junction areas averaged. Magic extracts every finger
+    as a device, and the merged netlist simulates about three times faster."""
+    lines, start, end, devices = read_cell(text, cell)
+    swapped = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+    groups = {}
+    for device in devices:
+        drain, gate, source, bulk = device.nodes
+        turn = source < drain
+        multiplier = 1
+        kept = []
+        for word in device.parameters:
+            key, _, value = word.partition("=")
+            if key.lower() == "m":
+                multiplier = int(float(value))
+            elif turn and key.lower() in swapped:
+                kept.append(f"{swapped[key.lower()]}={value}")
+            else:
+                kept.append(word)
+        nodes = (source, gate, drain, bulk) if turn else (drain, gate, source, bulk)
+        kind = Device(device.name, list(nodes), device.model, kept).kind
+        groups.setdefault((device.model, nodes, kind), []).append((device, kept, multiplier))
+    merged = []
+    for (model, nodes, _), members in groups.items():
+        device, kept, _ = members[0]
+        kept = sorted(kept, key=lambda word: word.split("=")[0].lower() not in swapped)
+        total = sum(multiplier for *_, multiplier in members)
+        averaged = []
+        for word in kept:
+            key, _, value = word.partition("=")
+            if key.lower() in ("ad", "as", "pd", "ps"):
+                values = [dict(w.partition("=")[::2] for w in other)[key] for _, other, _ in members]
+                if len(values) != len(members):
+                    raise NoiseFailure(f"{device.name}: a finger has no {key}")
+                numbers = [spice_number(value) for value in values]
+                averaged.append(f"{key}={sum(number * m for number, (*_, m) in zip(numbers, members)) / total:.6g}")
+            else:
+                averaged.append(word)
+        merged.append(" ".join([device.name, *nodes, model, *averaged, f"m={total}"]))
+    names = {device.name for device in devices}
+    body = [line for line in lines[start + 1:end] if not (line.split() and line.split()[0] in names)]
+    return "\n".join([*lines[:start + 1], *merged, *body, *lines[end:]]) + "\n"
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip(), re.I)
+    if not match:
+        raise NoiseFailure(f"{text} is not a number")
+    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+
+
+def noisy_cell(text, tables, step=None, cell=CELL, source="noise.txt"):
+    """The cell with a channel-noise current source across every transistor.
+    Each source is a unit white sequence, read from a file, scaled by the
+    square root of the device's .noise density at its instantaneous drain
+    current. The table holds the root, because the root of an interpolated
+    density has an unbounded slope at zero current, where the transient then
+    fails to converge."""
+    step = step or NOISE_STEP
+    lines, start, end, devices = read_cell(text, cell)
+    by_name = {device.name: device for device in devices}
+    body = []
+    index = -1
+    for line in lines[start + 1:end]:
+        words = line.split()
+        device = by_name.get(words[0]) if words else None
+        if device is None:
+            body.append(line)
+            continue
+        index += 1
+        drain, gate, source_node, bulk = device.nodes
+        inner = f"noise_drain_{index}"
+        scale = 1 / (2 * step)
+        saturated = ", ".join(f"{current:.6e}, {density * scale:.6e}" for current, density in tables[device.kind].current)
+        unbiased = ", ".join(f"{drive:.6g}, {density * scale:.6e}" for drive, density in tables[device.kind].gate)
+        middle = f"0.5 * (v({drain}) + v({source_node}))"
+        if DEVICES[device.model] == "n":
+            drive = f"v({gate}) - {middle}"
+        else:
+            drive = f"{middle} - v({gate})"
+        relief = f"pwl(v({drain}) - v({source_node}), {-ROLL:g}, 0, 0, 1, {ROLL:g}, 0)"
+        body += [" ".join([device.name, inner, gate, source_node, bulk, device.model, *device.parameters]),
+                 f"Vnoise_sense_{index} {drain} {inner} 0",
+                 f"Bnoise_{index} {drain} {source_node} I = v(noise_unit_{index}) * "
+                 f"sqrt(max(pwl(abs(i(Vnoise_sense_{index})), {saturated}), "
+                 f"pwl({drive}, {unbiased}) * {relief}))"]
+    count = len(devices)
+    outputs = " ".join(f"noise_unit_{index} 0" for index in range(count))
+    zeros, ones = " ".join(["0"] * count), " ".join(["1"] * count)
+    body += [f"Anoise %vd([{outputs}]) noise_file",
+             f".model noise_file filesource (file=\"{source}\" amploffset=[{zeros}] amplscale=[{ones}] "
+             "timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
+    return "\n".join([*lines[:start + 1], *body, *lines[end:]]) + "\n"
+
+
+def noise_file(path, sources, windows, seed, step=None):
+    """Unit white sequences, one column a source, sampled every step inside
+    each (opening, closing) window and zero between windows."""
+    step = step or NOISE_STEP
+    generator = random.Random(seed)
+    rows = [" ".join(["0"] * (sources + 1))]
+    last = 0.0
+    for opening, closing in windows:
+        if not last + step / 2 < opening < closing:
+            raise NoiseFailure("the noise windows must open after time zero and neither overlap nor touch")
+        points = max(2, round((closing - opening) / step))
+        last = opening + points * step
+        rows.append(" ".join([f"{opening:.9e}", *["0"] * sources]))
+        for k in range(1, points):
+            values = (f"{generator.gauss(0, 1):.4f}" for _ in range(sources))
+            rows.append(" ".join([f"{opening + k * step:.9e}", *values]))
+        rows.append(" ".join([f"{opening + points * step:.9e}", *["0"] * sources]))
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def windows(cycles):
+    """The noise window of every cycle, from late in its reset phase to the
+    end of its evaluation phase."""
+    start = PERIOD / 2
+    return [(start + cycle * PERIOD - WINDOW_BEFORE, start + cycle * PERIOD + EDGE + EVALUATION)
+            for cycle in range(cycles)]
+
+
+# ============================================================================
+# Simulation
+# ============================================================================
+
+def ngspice(text, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if not environment.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise NoiseFailure("ngspice is not installed") from None
+    log = done.stdout.decode(errors="replace")
+    (folder / "run.log").write_text(log)
+    problems = [line.strip() for line in log.split("\n") if ERROR.search(line)]
+    if done.returncode != 0 or problems:
+        raise NoiseFailure(f"ngspice failed in {folder}: {(problems or [f'exit {done.returncode}'])[0]}")
+    return log
+
+
+def read_columns(path, count):
+    """Rows of a wrdata file without a header, count numbers a row."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseFailure(f"no output at {path}")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").split("\n"), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != count or not all(NUMBER.fullmatch(word) for word in words):
+            raise NoiseFailure(f"{path}, line {number} is garbled")
+        rows.append([float(word) for word in words])
+    if not rows:
+        raise NoiseFailure(f"{path} is empty")
+    return rows
+
+
+# ============================================================================
+# Device noise
+# ============================================================================
+
+class Table:
+    """Channel noise of one device kind: the density over drain current in
+    saturation, and the density over gate drive with no drain bias."""
+
+    def __init__(self, current, gate):
+        self.current = current
+        self.gate = gate
+
+
+def sweep(device, header, vdd, drain, folder):
+    """(gate drive, drain current, white density) over the gate voltage of the
+    device alone, with its drain at the given voltage."""
+    polarity = DEVICES[device.model]
+    sign = 1 if polarity == "n" else -1
+    rail = 0 if polarity == "n" else vdd
+    drives = [vdd * k / (SWEEP_POINTS - 1) for k in range(SWEEP_POINTS)]
+    lines = [f"* {device.kind}",
+             header,
+             f"Vdrain drain_source 0 {drain:.6g}",
+             "Vsense drain_source drain 0",
+             f"Vgate gate 0 dc {rail + sign * drives[0]:.6g} ac 1",
+             f"Vrail rail 0 {rail:.6g}",
+             " ".join(["Xdev drain gate rail rail", device.model, *device.parameters]),
+             "Hsense sensed 0 Vsense 1",
+             ".control",
+             "set filetype=ascii",
+             *[line for index, drive in enumerate(drives) for line in (
+                 f"alter vgate dc = {rail + sign * drive:.6g}",
+                 "op",
+                 "let current = abs(i(vsense))",
+                 f"noise v(sensed) vgate lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
+                 "setplot noise1",
+                 f"write noise_{index}.raw",
+                 "setplot previous",
+                 f"echo current {index} = \"$&current\"",
+                 "destroy all")],
+             ".endc",
+             ".end"]
+    log = ngspice("\n".join(lines) + "\n", folder)
+    found = []
+    for index, drive in enumerate(drives):
+        match = re.search(rf"^current {index} = (\S+)", log, re.M)
+        if not match or not NUMBER.fullmatch(match[1]):
+            raise NoiseFailure(f"{device.kind}: no drain current at a gate drive of {drive:.6g} V")
+        found.append((drive, float(match[1]), white_density(Path(folder) / f"noise_{index}.raw")))
+    return found
+
+
+def characterise(devices, header, vdd, folder):
+    """{kind: Table} from .noise on each device kind alone, in saturation at
+    |vds| = vdd/2 and at vds = 0."""
+    tables = {}
+    kinds = {}
+    for device in devices:
+        kinds.setdefault(device.kind, device)
+    for number, (kind, device) in enumerate(sorted(kinds.items())):
+        rail = 0 if DEVICES[device.model] == "n" else vdd
+        saturated = sweep(device, header, vdd, vdd / 2, Path(folder) / f"device_{number}_saturated")
+        unbiased = sweep(device, header, vdd, rail, Path(folder) / f"device_{number}_unbiased")
+        current = monotonic([(current, density) for _, current, density in saturated], kind)
+        gate = [(-vdd, unbiased[0][2]), *[(drive, density) for drive, _, density in unbiased],
+                (2 * vdd, unbiased[-1][2])]
+        tables[kind] = Table(current, gate)
+    return tables
+
+
+def read_raw(path):
+    """(vector name, first value) pairs of an ASCII raw file, in its order."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseFailure(f"no noise output at {path}")
+    lines = path.read_text(errors="replace").split("\n")
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        top = next(k for k, line in enumerate(lines) if line.startswith("Variables:"))
+        values = next(k for k, line in enumerate(lines) if line.startswith("Values:"))
+        names = [lines[top + 1 + k].split()[1] for k in range(count)]
+    except (StopIteration, ValueError, IndexError):
+        raise NoiseFailure(f"{path} is not an ASCII raw file") from None
+    numbers = " ".join(lines[values + 1:]).split()
+    if len(numbers) < count + 1:
+        raise NoiseFailure(f"{path} holds too few values")
+    found = []
+    for name, word in zip(names, numbers[1:count + 1]):
+        word = word.split(",")[0]
+        if not NUMBER.fullmatch(word):
+            raise NoiseFailure(f"{path}: {name} is garbled")
+        found.append((name, float(word)))
+    return found
+
+
+def white_density(path):
+    """One-sided drain-current density of the device without its flicker
+    generators, which still add about 8 % at 1 GHz in strong inversion."""
+    vectors = read_raw(path)
+    total = [value for name, value in vectors if name == "onoise_spectrum"]
+    flicker = [value for name, value in vectors if FLICKER.fullmatch(name)]
+    if len(total) != 1:
+        raise NoiseFailure(f"{path}: no output noise density")
+    if not flicker:
+        raise NoiseFailure(f"{path}: no flicker generator to leave out")
+    density = total[0] ** 2 - sum(value ** 2 for value in flicker)
+    if not density > 0:
+        raise NoiseFailure(f"{path}: no white noise")
+    return density
+
+
+def monotonic(table, kind):
+    """The sweep as a table of rising current, level up to FLOOR (or up to its
+    first point, where a leaky device passes FLOOR with no gate drive) and
+    rising linearly past its last point."""
+    table = sorted(table)
+    if any(later[0] <= earlier[0] for earlier, later in zip(table, table[1:])):
+        raise NoiseFailure(f"{kind}: the drain current does not rise with the gate voltage")
+    if not FLOOR < table[-1][0]:
+        raise NoiseFailure(f"{kind}: the sweep stays below {FLOOR * 1e9:g} nA")
+    last_current, last_density = table[-1]
+    if table[0][0] >= FLOOR:
+        return [(0.0, table[0][1]), *table, (100 * last_current, 100 * last_density)]
+    k = next(k for k, (current, _) in enumerate(table) if current > FLOOR)
+    (low_current, low_density), (high_current, high_density) = table[k - 1], table[k]
+    floor = low_density + (high_density - low_density) * (FLOOR - low_current) / (high_current - low_current)
+    return [(0.0, floor), (FLOOR, floor), *table[k:], (100 * last_current, 100 * last_density)]
+
+
+# ============================================================================
+# Testbench
+# ============================================================================
+
+def cycled(levels, start):
+    """B-source expression of an input that takes levels[k mod n] in cycle k,
+    ramping during the reset phase before the cycle."""
+    count = len(levels)
+    change = 2 * EDGE + EVALUATION
+    table = ", ".join(f"{index}, {level:.9g}" for index, level in enumerate(levels))
+    index = f"floor((time - {start + change:.6e}) / {PERIOD:.6e}) + 1"
+    before = f"({index} - 1 - {count} * floor(({index} - 1) / {count}))"
+    after = f"({index} - {count} * floor(({index}) / {count}))"
+    ramp = (f"max(0, min(1, (time - {start + change:.6e} - ({index} - 1) * {PERIOD:.6e}) / {EDGE:.6e}))")
+    if count == 1:
+        return f"{levels[0]:.9g}"
+    return (f"(pwl({before}, {table}) + (pwl({after}, {table}) - pwl({before}, {table})) * {ramp})")
+
+
+def transient(stop):
+    return f"tran {MAX_STEP / 2:.4g} {stop:.9e} 0 {MAX_STEP:.4g}"
+
+
+def testbench(title, header, cells, vdd, levels, stop, tail):
+    """A deck with the clocked cell and the inputs changing in each reset
+    phase."""
+    vcm = vdd / 2
+    start = PERIOD / 2
+    signal = cycled(levels, start)
+    return "\n".join([
+        f"* {title}",
+        header,
+        cells,
+        OPTIONS,
+        f"Vsupply vdd 0 {vdd:.6g}",
+        f"Vclock clk 0 PULSE(0 {vdd:.6g} {start:.6e} {EDGE:.3e} {EDGE:.3e} {EVALUATION:.6e} {PERIOD:.6e})",
+        f"Bsp vsp 0 V = {vcm:.9g} + {signal} / 2",
+        f"Bsn vsn 0 V = {vcm:.9g} - {signal} / 2",
+        f"Vip vip 0 {vcm:.9g}",
+        f"Vin vin 0 {vcm:.9g}",
+        f"Xdut {PORTS} {CELL}",
+        f"Cloadp outp 0 {CLOAD:.3e}",
+        f"Cloadn outn 0 {CLOAD:.3e}",
+        ".control",
+        *tail,
+        ".endc",
+        ".end"]) + "\n"
+
+
+def read_times(cycles):
+    start = PERIOD / 2
+    return [start + cycle * PERIOD + EDGE + EVALUATION - READ_BEFORE for cycle in range(cycles)]
+
+
+def decisions(header, cells, vdd, levels, cycles, folder, noise=None):
+    """Output difference at the end of every evaluation phase after the first,
+    with levels[k mod n] at the input of cycle k. With noise as (sources,
+    seed), the noise file of the cells is written first."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if noise is not None:
+        noise_file(folder / "noise.txt", noise[0], windows(cycles), noise[1])
+    stop = PERIOD / 2 + cycles * PERIOD
+    tail = ["save v(outp) v(outn)",
+            transient(stop),
+            "wrdata decisions.txt v(outp)-v(outn)"]
+    ngspice(testbench("decisions", header, cells, vdd, levels, stop, tail), folder)
+    rows = read_columns(folder / "decisions.txt", 2)
+    values, k = [], 0
+    for moment in read_times(cycles):
+        while k + 1 < len(rows) and rows[k + 1][0] < moment:
+            k += 1
+        if k + 1 >= len(rows):
+            raise NoiseFailure("the record ends before the last decision")
+        (t0, v0), (t1, v1) = rows[k], rows[k + 1]
+        values.append(v0 + (v1 - v0) * (moment - t0) / (t1 - t0))
+    return values[1:]
+
+
+# ============================================================================
+# Trip point and counts
+# ============================================================================
+
+def trip_point(header, cells, vdd, folder):
+    """Signal input that flips the decision, by bisection without noise,
+    every trial in its own cycle after a first cycle that is not judged."""
+    low, high = -TRIP_RANGE, TRIP_RANGE
+    bracket = decisions(header, cells, vdd, [high, low, high], 3, Path(folder) / "bracket")
+    if not (bracket[0] < 0 < bracket[1]):
+        raise NoiseFailure(f"the trip point lies outside +-{TRIP_RANGE * 1e3:g} mV")
+    for step in range(TRIP_STEPS):
+        middle = (low + high) / 2
+        value = decisions(header, cells, vdd, [middle], 2, Path(folder) / f"trip_{step}")[0]
+        if value > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def hysteresis(header, cells, vdd, trip, folder):
+    """Trip point after a decision for outp less the one after a decision for
+    outn, which is left over from an incomplete reset."""
+    found = []
+    for before in (TRIP_RANGE / 4, -TRIP_RANGE / 4):
+        low, high = trip - MEMORY_RANGE, trip + MEMORY_RANGE
+        for step in range(MEMORY_STEPS):
+            middle = (low + high) / 2
+            value = decisions(header, cells, vdd, [before, middle], 4,
+                              Path(folder) / f"after_{'outp' if before > 0 else 'outn'}_{step}")[2]
+            if value > 0:
+                high = middle
+            else:
+                low = middle
+        if min(abs(low - trip), abs(high - trip)) > MEMORY_RANGE * 0.99:
+            raise NoiseFailure(f"the previous decision moves the trip point by more than {MEMORY_RANGE * 1e3:g} mV")
+        found.append((low + high) / 2)
+    return found[0] - found[1]
+
+
+def count(values, vdd):
+    """Decisions for outp, and decisions whose outputs are still within
+    SETTLED of the supply of each other at the read time."""
+    ones = sum(1 for value in values if value > 0)
+    undecided = sum(1 for value in values if abs(value) < SETTLED * vdd)
+    return ones, undecided
+
+
+def counted(header, cells, sources, vdd, trip, offsets, cycles, folder, seed):
+    """(input, ones, decisions, undecided) a level, from one run that cycles
+    through the levels."""
+    levels = [trip + offset for offset in offsets]
+    values = decisions(header, cells, vdd, levels, cycles * len(offsets) + 1, folder, (sources, seed))
+    found = []
+    for index, offset in enumerate(offsets):
+        picked = [value for k, value in enumerate(values, 1) if k % len(offsets) == index]
+        ones, undecided = count(picked, vdd)
+        found.append((offset, ones, len(picked), undecided))
+    return found
+
+
+# ============================================================================
+# Fit
+# ============================================================================
+
+def normal(z):
+    return 0.5 * math.erfc(-z / math.sqrt(2))
+
+
+def likelihood(counts, mean, sigma):
+    total = 0.0
+    for value, ones, trials, _ in counts:
+        p = min(max(normal((value - mean) / sigma), 1e-300), 1 - 1e-16)
+        total += ones * math.log(p) + (trials - ones) * math.log(1 - p)
+    return total
+
+
+def fit(counts):
+    """Mean and sigma of the probit law that best explains the counts."""
+    values = [value for value, *_ in counts]
+    if len(set(values)) < 2:
+        raise NoiseFailure("the fit needs two inputs or more")
+    if sum(ones for _, ones, *_ in counts) == 0 or all(ones == trials for _, ones, trials, _ in counts):
+        raise NoiseFailure("every decision went the same way")
+    if sum(1 for _, ones, trials, _ in counts if 0 < ones < trials) < 2:
+        raise NoiseFailure("the counts do not fix sigma, because fewer than two inputs gave both decisions")
+    spread = max(values) - min(values)
+    mean, sigma = sum(values) / len(values), spread / 2
+    best = likelihood(counts, mean, sigma)
+    step_mean, step_sigma = spread / 4, sigma / 2
+    while step_mean > spread * 1e-7 or step_sigma > sigma * 1e-7:
+        moved = False
+        for trial_mean, trial_sigma in ((mean + step_mean, sigma), (mean - step_mean, sigma),
+                                        (mean, sigma * (1 + step_sigma / sigma)),
+                                        (mean, sigma / (1 + step_sigma / sigma))):
+            value = likelihood(counts, trial_mean, trial_sigma)
+            if value > best:
+                mean, sigma, best, moved = trial_mean, trial_sigma, value, True
+                break
+        if not moved:
+            step_mean /= 2
+            step_sigma /= 2
+    if sigma > 100 * spread:
+        raise NoiseFailure("the counts do not fix sigma")
+    return mean, sigma
+
+
+def pilot_sigma(header, cells, sources, vdd, trip, folder):
+    """A first sigma from the share of right decisions at +-spread."""
+    spread = PILOT_START
+    for attempt in range(PILOT_TRIES):
+        found = counted(header, cells, sources, vdd, trip, (-spread, spread), PILOT_CYCLES // 2,
+                        Path(folder) / f"pilot_{attempt}", SEED + attempt + 1)
+        right = found[1][1] + (found[0][2] - found[0][1])
+        share = right / (found[0][2] + found[1][2])
+        if share > 0.99:
+            spread /= 4
+        elif share < 0.6:
+            spread *= 4
+        else:
+            return spread / probit(share)
+    raise NoiseFailure("the pilot found no spread between 60 and 99 % right decisions")
+
+
+def probit(share):
+    low, high = 0.0, 10.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if normal(middle) < share:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+def measure(header, netlist_text, vdd, folder):
+    folder = Path(folder)
+    merged = merged_cell(netlist_text)
+    _, _, _, devices = read_cell(merged)
+    tables = characterise(devices, header, vdd, folder / "devices")
+    noisy = noisy_cell(merged, tables)
+    (folder / "noisy.spice").write_text(noisy)
+
+    trip = trip_point(header, merged, vdd, folder / "trip")
+    memory = hysteresis(header, merged, vdd, trip, folder / "memory")
+    sigma = pilot_sigma(header, noisy, len(devices), vdd, trip, folder / "pilot")
+    offsets = [level * sigma for level in LEVELS]
+    counts = counted(header, noisy, len(devices), vdd, trip, offsets, CYCLES, folder / "count", SEED)
+    mean, sigma = judged([(trip + offset, ones, trials, u) for offset, ones, trials, u in counts], memory)
+    return {"trip": trip, "memory": memory, "counts": counts, "mean": mean, "sigma": sigma,
+            "decisions": sum(row[2] for row in counts), "undecided": sum(row[3] for row in counts)}
+
+
+def judged(counts, memory):
+    """Mean and sigma of the counts, refused when too many decisions were
+    unsettled or when the last decision moves the trip point too far."""
+    undecided = sum(row[3] for row in counts)
+    total = sum(row[2] for row in counts)
+    if total < DECISIONS_LEAST:
+        raise NoiseFailure(f"{total} decisions are fewer than {DECISIONS_LEAST}")
+    if undecided > UNDECIDED_MAX * total:
+        raise NoiseFailure(f"{undecided} of {total} decisions were not settled at the read time")
+    mean, sigma = fit(counts)
+    if abs(memory) > MEMORY_SHARE * sigma:
+        raise NoiseFailure(f"the previous decision moves the trip point by {memory * 1e6:.1f} uV, "
+                           f"more than {MEMORY_SHARE:g} of the noise")
+    return mean, sigma
+
+
+def main():
+    parser = argparse.ArgumentParser(description="comparator input noise from counted decisions")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    arguments = parser.parse_args()
+    try:
+        for name in ("header", "netlist", "folder"):
+            if not getattr(arguments, name):
+                raise NoiseFailure(f"no {name} given")
+        vdd = float(arguments.vdd) if arguments.vdd and NUMBER.fullmatch(arguments.vdd.strip()) else math.nan
+        if not math.isfinite(vdd) or vdd <= 0:
+            raise NoiseFailure(f"no supply voltage given ({arguments.vdd})")
+        for name in ("header", "netlist"):
+            if not Path(getattr(arguments, name)).is_file():
+                raise NoiseFailure(f"no {name} at {getattr(arguments, name)}")
+        header = Path(arguments.header).read_text()
+        netlist = Path(arguments.netlist).read_text()
+        result = measure(header, netlist, vdd, arguments.folder)
+    except NoiseFailure as failure:
+        print(f"Error: {failure}")
+        return 1
+    print(f"seed = {SEED}")
+    for offset, ones, trials, undecided in result["counts"]:
+        print(f"level {offset * 1e6:+.1f} uV: {ones} ones in {trials} decisions, {undecided} unsettled")
+    print(f"trip_uv = {result['trip'] * 1e6:.3f}")
+    print(f"memory_uv = {result['memory'] * 1e6:.3f}")
+    print(f"mean_uv = {result['mean'] * 1e6:.3f}")
+    print(f"decisions = {result['decisions']}")
+    print(f"vn_uv = {result['sigma'] * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

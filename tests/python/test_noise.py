@@ -1,0 +1,606 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# test_noise.py    noise bench method checks and script tests
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches"
+CASES   = ROOT / "tests" / "cases"
+BENCH   = BENCHES / "noise.py"
+sys.path.insert(0, str(BENCHES))
+
+import noise  # noqa: E402
+from deckrun import NETLIST, library_lines, model_library  # noqa: E402
+from noise import NoiseFailure  # noqa: E402
+
+VDD         = 1.8
+TEMPERATURE = 27.0
+BOLTZMANN   = 1.380649e-23
+
+# input stage with the latch opened
+STAGE        = ("XMFP", "XMFN", "XMSP", "XMSN", "XMTAIL")
+STAGE_LOAD   = 2e3
+STAGE_OPEN   = 1e-9
+STAGE_SETTLE = 20e-9
+STAGE_SEED   = 11
+
+# clocked integrator with falling current, window timing in noise steps
+FOLLOWER        = ("sky130_fd_pr__nfet_01v8", "L=0.5 W=4 nf=4 m=1")
+START_CURRENT   = 1e-6
+WINDOW_STEPS    = 200
+GAP_STEPS       = 20
+FIRST_STEPS     = 40
+WINDOWS         = 2000
+INTEGRATOR_CAP  = 1e-12
+DYNAMIC_SEED    = 12
+
+# reset switch
+SWITCH          = ("sky130_fd_pr__pfet_01v8", "L=0.15 W=1 nf=1 m=1")
+RESET_CAP       = 50e-15
+RESET_PERIOD    = 3e-9
+RESET_ON        = 2e-9
+RESET_EDGE      = 50e-12
+RESET_READ      = 0.8e-9
+RESET_CYCLES    = 1000
+RESET_SEED      = 13
+
+# offset separation
+SERIES            = 300e-6
+SEPARATION_CYCLES = 100
+SEPARATION_PILOT  = 40
+
+
+# ============================================================================
+# Helpers
+# ============================================================================
+
+def library_header(section="tt"):
+    return "\n".join([*library_lines(section), f".temp {TEMPERATURE:g}"])
+
+
+@pytest.fixture(scope="module")
+def header():
+    return library_header()
+
+
+def deck(title, header, cells, lines, control, options=None):
+    """A deck with the integration options of the bench unless others are given."""
+    options = noise.OPTIONS if options is None else options
+    return "\n".join([f"* {title}", header, cells, options, *lines, ".control", *control, ".endc", ".end"]) + "\n"
+
+
+def transient(stop, step=None):
+    """The transient line of the bench's decisions(), with its maximum step."""
+    return f"tran {step or noise.MAX_STEP / 2:.4g} {stop:.9e} 0 {noise.MAX_STEP:.4g}"
+
+
+def values_at(rows, moments, column=1):
+    """Column of wrdata rows interpolated linearly at ascending moments."""
+    found, k = [], 0
+    for moment in moments:
+        assert rows[0][0] <= moment <= rows[-1][0], f"{moment:.4g} s is outside the record"
+        while k + 2 < len(rows) and rows[k + 1][0] < moment:
+            k += 1
+        (t0, v0), (t1, v1) = (rows[k][0], rows[k][column]), (rows[k + 1][0], rows[k + 1][column])
+        found.append(v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0))
+    return found
+
+
+def single_device(name, model):
+    kind, parameters = model
+    return f".subckt {name} d g s\nXdev d g s s {kind} {parameters}\n.ends {name}\n"
+
+
+def report(name, value):
+    print(f"{name} = {value:.4f}")
+
+
+# ============================================================================
+# Static input stage
+# ============================================================================
+
+def input_stage():
+    """The comparator's own input pairs and tail, tail switch on and the
+    latch and reset devices left out, as a subcircuit with outputs p and q."""
+    _, _, _, devices = noise.read_cell(NETLIST.read_text())
+    kept = [device for device in devices if device.name in STAGE]
+    assert sorted(device.name for device in kept) == sorted(STAGE)
+    lines = [".subckt stage vdd vss vsp vsn vip vin p q"]
+    for device in kept:
+        nodes = ["vdd" if node == "clki" else node for node in device.nodes]
+        lines.append(" ".join([device.name, *nodes, device.model, *device.parameters]))
+    return "\n".join([*lines, ".ends stage"]) + "\n"
+
+
+def stage_deck(title, header, cells, capacitance, control):
+    vcm = VDD / 2
+    return deck(title, header, cells, [
+        f"Vsupply vdd 0 {VDD:g}",
+        f"Vsp vsp 0 {vcm:g} ac 1",
+        f"Vsn vsn 0 {vcm:g}",
+        f"Vip vip 0 {vcm:g}",
+        f"Vin vin 0 {vcm:g}",
+        "Xstage vdd 0 vsp vsn vip vin p q stage",
+        f"Rp vdd p {STAGE_LOAD:g} noisy=0",
+        f"Rq vdd q {STAGE_LOAD:g} noisy=0",
+        f"Cp p 0 {capacitance:.4g}",
+        f"Cq q 0 {capacitance:.4g}"], control)
+
+
+def thermal_integral(log):
+    """Integrated output noise in V^2 of every generator except flicker, from
+    the per-generator rms totals that pts_per_summary makes ngspice print."""
+    totals = {name: float(value) for name, value in re.findall(r"(?m)^(onoise_total\S*) = (\S+)\s*$", log)}
+    assert "onoise_total" in totals, "no integrated output noise was printed"
+    generators = [name for name in totals if name != "onoise_total"
+                  and not any(other.startswith(name + ".") for other in totals)]
+    assert any(name.endswith(".1overf") for name in generators), "no flicker generator was printed"
+    assert sum(totals[name] ** 2 for name in generators) == pytest.approx(totals["onoise_total"] ** 2, rel=0.01)
+    return sum(totals[name] ** 2 for name in generators if not name.endswith(".1overf"))
+
+
+# The load poles sit at 82 MHz (1 pF), 400 MHz (200 fF) and 1.6 GHz (50 fF).
+# Each run holds about 2,500 output time constants or more, for a scatter of
+# about 3 % in variance.
+@pytest.mark.parametrize("capacitance, stop", [
+    pytest.param(1e-12, 5e-6, id="1pF"),
+    pytest.param(200e-15, 1e-6, id="200fF"),
+    pytest.param(50e-15, 1e-6, id="50fF", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "the unit sequences are interpolated linearly between samples, which loses about "
+        "2.9 times the pole frequency times NOISE_STEP of the variance of a single pole"))),
+])
+def test_static_stage_matches_noise_analysis(tmp_path, header, capacitance, stop):
+    cells = input_stage()
+    reference = noise.ngspice(stage_deck("stage noise", header, cells, capacitance, [
+        "noise v(p,q) vsp dec 20 1e3 1e12 1",
+        "setplot noise2",
+        "print all"]), tmp_path / "reference")
+    expected = thermal_integral(reference)
+
+    _, _, _, devices = noise.read_cell(cells, "stage")
+    tables = noise.characterise(devices, header, VDD, tmp_path / "devices")
+    folder = tmp_path / "method"
+    folder.mkdir()
+    noise.noise_file(folder / "noise.txt", len(devices), [(STAGE_OPEN, stop)], STAGE_SEED)
+    noise.ngspice(stage_deck("stage transient", header, noise.noisy_cell(cells, tables, cell="stage"), capacitance, [
+        "save v(p) v(q)",
+        transient(stop),
+        "wrdata difference.txt v(p)-v(q)"]), folder)
+
+    rows = noise.read_columns(folder / "difference.txt", 2)
+    spacing = noise.NOISE_STEP / 4
+    moments = [STAGE_SETTLE + k * spacing for k in range(int((stop - STAGE_SETTLE) / spacing))]
+    ratio = statistics.pvariance(values_at(rows, moments)) / expected
+    report("static_ratio", ratio)
+    assert ratio == pytest.approx(1, abs=0.1), f"transient variance is {ratio:.3f} of the .noise integral"
+
+
+# ============================================================================
+# Clocked integrator with falling current
+# ============================================================================
+
+class Follower:
+    """The follower device from a DC sweep of its gate, drain at vdd/2."""
+
+    def __init__(self, header, folder):
+        kind, parameters = FOLLOWER
+        text = deck("follower sweep", header, "", [
+            f"Vdrain d 0 {VDD / 2:g}",
+            "Vsense d inner 0",
+            "Vgate g 0 0",
+            f"Xdev inner g 0 0 {kind} {parameters}"], [
+            "dc vgate 0.2 0.9 0.002",
+            "wrdata sweep.txt i(vsense)"])
+        noise.ngspice(text, folder)
+        self.table = [(gate, abs(current)) for gate, current in noise.read_columns(Path(folder) / "sweep.txt", 2)]
+
+    def current(self, gate):
+        for (low, below), (high, above) in zip(self.table, self.table[1:]):
+            if low <= gate <= high:
+                return below * (above / below) ** ((gate - low) / (high - low))
+        raise AssertionError(f"{gate:.4g} V is outside the sweep")
+
+    def gate(self, current):
+        for (low, below), (high, above) in zip(self.table, self.table[1:]):
+            if below <= current <= above:
+                return low + (high - low) * math.log(current / below) / math.log(above / below)
+        raise AssertionError(f"{current:.4g} A is outside the sweep")
+
+
+def start_density(header, gate, folder):
+    """White drain-current density of the follower at its starting point."""
+    kind, parameters = FOLLOWER
+    noise.ngspice(deck("follower start", header, "", [
+        f"Vdrain d 0 {VDD / 2:g}",
+        "Vsense d inner 0",
+        f"Vgate g 0 {gate:.6f} ac 1",
+        f"Xdev inner g 0 0 {kind} {parameters}",
+        "Hsense sensed 0 Vsense 1"], [
+        "set filetype=ascii",
+        f"noise v(sensed) vgate lin 1 {noise.FREQUENCY:g} {noise.FREQUENCY:g} 1",
+        "setplot noise1",
+        "write start.raw"]), folder)
+    return noise.white_density(Path(folder) / "start.raw")
+
+
+@pytest.fixture(scope="module")
+def integrator(tmp_path_factory, header):
+    """Window charges of a current-following and a fixed-source follower that
+    read the same unit sequence, with the hand figures of the same shape."""
+    folder = tmp_path_factory.mktemp("integrator")
+    step = noise.NOISE_STEP
+    width, gap, first = WINDOW_STEPS * step, GAP_STEPS * step, FIRST_STEPS * step
+    period = width + gap
+    tau = width / 3
+
+    # starting point and gate law
+    follower = Follower(header, folder / "sweep")
+    start, end = follower.gate(START_CURRENT), follower.gate(START_CURRENT / 4)
+    slope = (start - end) / math.log(4)
+    density = start_density(header, start, folder / "start")
+    delta = 2e-3
+    gm = (follower.current(start + delta) - follower.current(start - delta)) / (2 * delta)
+
+    # The falling gate draws about 4 % of the channel current through the
+    # gate-drain capacitance. The method senses it with the channel current,
+    # while the hand figures use the channel current alone.
+    points = 4000
+    currents = [follower.current(start - slope * math.log(1 + (k + 0.5) / points * 3)) for k in range(points)]
+    charge = sum(currents) * width / points
+    square = sum(current ** 2 for current in currents) * width / points
+
+    # current-following and fixed-source devices on one gate
+    cell = single_device("follower", FOLLOWER)
+    _, _, _, devices = noise.read_cell(cell, "follower")
+    tables = noise.characterise(devices, header, VDD, folder / "devices")
+    windows = [(first + k * period, first + k * period + width) for k in range(WINDOWS)]
+    run = folder / "run"
+    run.mkdir()
+    noise.noise_file(run / "noise.txt", 1, windows, DYNAMIC_SEED)
+
+    phase = f"(time - {first:.9e} - {period:.9e} * floor((time - {first:.9e}) / {period:.9e}))"
+    gate = (f"time < {first:.9e} ? {start:.6f} : ({phase} < {width:.9e} ? "
+            f"{start:.6f} - {slope:.6f} * ln(1 + {phase} / {tau:.9e}) : "
+            f"{end:.6f} + {start - end:.6f} * ({phase} - {width:.9e}) / {gap:.9e})")
+    # The fixed source reads the same file, so both devices see one unit
+    # sequence and their ratio scatters little. Every window closes on a zero
+    # sample, so the charge that the gate noise moves through the gate-drain
+    # capacitance cancels over the window.
+    amplitude = math.sqrt(density / gm ** 2 / (2 * step))
+    kind, parameters = FOLLOWER
+    stop = first + WINDOWS * period
+    noise.ngspice(deck("falling current", header, noise.noisy_cell(cell, tables, cell="follower"), [
+        f"Bgate g 0 V = {gate}",
+        f"Vfollow dfollow 0 {VDD / 2:g}",
+        "Xfollow dfollow g 0 follower",
+        f"Vfixed dfixed 0 {VDD / 2:g}",
+        f"Bfixed gfixed 0 V = v(g) + {amplitude:.6e} * v(unit)",
+        f"Xfixed dfixed gfixed 0 0 {kind} {parameters}",
+        "Afixed %vd([unit 0]) fixed_file",
+        ".model fixed_file filesource (file=\"noise.txt\" amploffset=[0] amplscale=[1] "
+        "timeoffset=0 timescale=1 timerelative=false amplstep=false)",
+        "Ffollow 0 qfollow Vfollow 1",
+        f"Cfollow qfollow 0 {INTEGRATOR_CAP:g}",
+        "Ffixed 0 qfixed Vfixed 1",
+        f"Cfixed qfixed 0 {INTEGRATOR_CAP:g}",
+        ".option interp"], [
+        "save v(qfollow) v(qfixed)",
+        transient(stop, gap),
+        "wrdata charge.txt v(qfollow) v(qfixed)"]), run)
+
+    # window charges from the free-running integrators
+    rows = noise.read_columns(run / "charge.txt", 4)
+    edges = [moment for window in windows for moment in window]
+    results = {}
+    for name, column in (("follow", 1), ("fixed", 3)):
+        values = values_at(rows, edges, column)
+        results[name] = [(values[2 * k + 1] - values[2 * k]) * INTEGRATOR_CAP for k in range(WINDOWS)]
+    results["hand"] = density / (2 * START_CURRENT) * charge
+    results["predicted"] = math.sqrt(square / (START_CURRENT * charge))
+    return results
+
+
+def test_current_following_source_matches_hand_calculation(integrator):
+    ratio = statistics.pvariance(integrator["follow"]) / integrator["hand"]
+    report("dynamic_ratio", ratio)
+    assert ratio == pytest.approx(1, abs=0.1), f"window charge variance is {ratio:.3f} of the hand calculation"
+
+
+def test_fixed_source_reads_low_by_the_predicted_factor(integrator):
+    ratio = math.sqrt(statistics.pvariance(integrator["fixed"]) / integrator["hand"])
+    report("fixed_ratio", ratio)
+    report("fixed_predicted", integrator["predicted"])
+    assert ratio == pytest.approx(integrator["predicted"], rel=0.1), \
+        f"the fixed source reads {ratio:.3f} of the hand rms, predicted {integrator['predicted']:.3f}"
+
+
+# ============================================================================
+# Reset switch
+# ============================================================================
+
+def reset_spread(header, folder, gate_source, options=None):
+    """Rms over cycles of the node a pfet switch leaves at vdd, divided by
+    sqrt(kT/C)."""
+    cell = single_device("switch", SWITCH)
+    _, _, _, devices = noise.read_cell(cell, "switch")
+    tables = noise.characterise(devices, header, VDD, folder / "devices")
+    run = folder / "run"
+    run.mkdir()
+    stop = RESET_CYCLES * RESET_PERIOD + RESET_ON
+    noise.noise_file(run / "noise.txt", 1, [(RESET_EDGE, stop)], RESET_SEED)
+    noise.ngspice(deck("reset switch", header, noise.noisy_cell(cell, tables, cell="switch"), [
+        f"Vsupply vdd 0 {VDD:g}",
+        gate_source,
+        "Xswitch x g vdd switch",
+        f"Cx x 0 {RESET_CAP:.4g}"], [
+        "save v(x)",
+        transient(stop),
+        "wrdata node.txt v(x)"], options), run)
+
+    rows = noise.read_columns(run / "node.txt", 2)
+    moments = [cycle * RESET_PERIOD + RESET_ON + RESET_EDGE + RESET_READ for cycle in range(1, RESET_CYCLES)]
+    thermal = BOLTZMANN * (TEMPERATURE + 273.15) / RESET_CAP
+    return statistics.pstdev(values_at(rows, moments)) / math.sqrt(thermal)
+
+
+def test_reset_leaves_kt_over_c(tmp_path, header):
+    off = RESET_PERIOD - RESET_ON - 2 * RESET_EDGE
+    gate = (f"Vgate g 0 PULSE(0 {VDD:g} {RESET_ON:.4e} {RESET_EDGE:.4e} {RESET_EDGE:.4e} "
+            f"{off:.4e} {RESET_PERIOD:.4e})")
+    ratio = reset_spread(header, tmp_path, gate)
+    report("reset_ratio", ratio)
+    assert ratio == pytest.approx(1, abs=0.1), f"reset noise is {ratio:.3f} of sqrt(kT/C)"
+
+
+def behavioural_gate():
+    phase = f"(time - {RESET_PERIOD:.4e} * floor(time / {RESET_PERIOD:.4e}))"
+    return (f"Bgate g 0 V = {VDD:g} * max(0, min(1, min(({phase} - {RESET_ON:.4e}) / {RESET_EDGE:.4e}, "
+            f"({RESET_PERIOD:.4e} - {phase}) / {RESET_EDGE:.4e})))")
+
+
+# The current term takes the drain current of the switch for channel current.
+# Behind a behavioural gate edge without breakpoints that current rings under
+# the trapezoidal rule, which is why the bench integrates with gear.
+def test_trapezoidal_rule_inflates_reset_noise_behind_a_behavioural_edge(tmp_path, header):
+    ratio = reset_spread(header, tmp_path, behavioural_gate(), options="")
+    report("reset_trapezoidal_ratio", ratio)
+    assert ratio > 1.3, f"reset noise is {ratio:.3f} of sqrt(kT/C) under the trapezoidal rule"
+
+
+def test_gear_leaves_kt_over_c_behind_a_behavioural_edge(tmp_path, header):
+    ratio = reset_spread(header, tmp_path, behavioural_gate())
+    report("reset_behavioural_ratio", ratio)
+    assert ratio == pytest.approx(1, abs=0.1), f"reset noise is {ratio:.3f} of sqrt(kT/C)"
+
+
+# ============================================================================
+# Offset separation
+# ============================================================================
+
+def with_series_source(text, series):
+    """The comparator with a source in series with the gate on vsp. The
+    source sits inside the cell, because the bench reads the transistors
+    from the comparator subcircuit itself and cannot measure a wrapper."""
+    lines, start, end, devices = noise.read_cell(text)
+    (device,) = [device for device in devices if device.nodes[1] == "vsp"]
+    body = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words and words[0] == device.name:
+            words[2] = "vsp_series"
+            line = " ".join(words)
+        body.append(line)
+    body.append(f"Vseries vsp_series vsp {series:.6g}")
+    return "\n".join([*lines[:start + 1], *body, *lines[end:]]) + "\n"
+
+
+def test_series_offset_moves_the_trip_point_and_not_sigma(tmp_path, header, monkeypatch):
+    monkeypatch.setattr(noise, "CYCLES", SEPARATION_CYCLES)
+    monkeypatch.setattr(noise, "PILOT_CYCLES", SEPARATION_PILOT)
+    monkeypatch.setattr(noise, "DECISIONS_LEAST", SEPARATION_CYCLES * len(noise.LEVELS))
+    text = NETLIST.read_text()
+    jobs = [(text, tmp_path / "plain"), (with_series_source(text, SERIES), tmp_path / "series")]
+    with ThreadPoolExecutor(2) as pool:
+        plain, series = pool.map(lambda job: noise.measure(header, job[0], VDD, job[1]), jobs)
+
+    # The source raises the gate on vsp, so the signal at the trip point falls by SERIES.
+    resolution = 2 * noise.TRIP_RANGE / 2 ** noise.TRIP_STEPS
+    shift = series["trip"] - plain["trip"]
+    difference = series["sigma"] / plain["sigma"] - 1
+    report("separation_shift_uv", shift * 1e6)
+    report("separation_sigma_percent", difference * 100)
+    assert shift == pytest.approx(-SERIES, abs=resolution)
+    assert abs(difference) <= 0.05, f"sigma moved by {difference * 100:.1f} %"
+
+
+# ============================================================================
+# Fit and judgement
+# ============================================================================
+
+MEAN   = 120e-6
+SIGMA  = 350e-6
+INPUTS = (-600e-6, -200e-6, 200e-6, 600e-6)
+
+
+def exact_counts(trials=500):
+    return [(value, trials * noise.normal((value - MEAN) / SIGMA), trials, 0) for value in INPUTS]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_fit_recovers_mean_and_sigma(order):
+    mean, sigma = noise.fit(exact_counts()[::order])
+    assert mean == pytest.approx(MEAN, abs=1e-3 * SIGMA)
+    assert sigma == pytest.approx(SIGMA, rel=1e-3)
+
+
+def test_fit_is_independent_of_level_order():
+    assert noise.fit(exact_counts()) == pytest.approx(noise.fit(exact_counts()[::-1]), rel=1e-9)
+
+
+def test_fit_refuses_counts_with_no_mixed_level():
+    with pytest.raises(NoiseFailure):
+        noise.fit([(-2e-3, 0, 500, 0), (-1e-3, 0, 500, 0), (1e-3, 500, 500, 0), (2e-3, 500, 500, 0)])
+
+
+def spread_counts(total, undecided):
+    """Exact counts of total decisions over the four inputs."""
+    shares = [total // len(INPUTS) + (1 if k < total % len(INPUTS) else 0) for k in range(len(INPUTS))]
+    waiting = [undecided // len(INPUTS) + (1 if k < undecided % len(INPUTS) else 0) for k in range(len(INPUTS))]
+    return [(value, trials * noise.normal((value - MEAN) / SIGMA), trials, left)
+            for value, trials, left in zip(INPUTS, shares, waiting)]
+
+
+def judged_case(case):
+    least = noise.DECISIONS_LEAST
+    limit = math.floor(noise.UNDECIDED_MAX * least)
+    memory = noise.MEMORY_SHARE * noise.fit(spread_counts(least, 0))[1]
+    return {
+        "decisions at the least":   (spread_counts(least, 0), 0.0),
+        "one decision short":       (spread_counts(least - 1, 0), 0.0),
+        "unsettled at the limit":   (spread_counts(least, limit), 0.0),
+        "one unsettled past":       (spread_counts(least, limit + 1), 0.0),
+        "memory just inside":       (spread_counts(least, 0), 0.99 * memory),
+        "memory just past":         (spread_counts(least, 0), 1.01 * memory),
+        "negative memory past":     (spread_counts(least, 0), -1.01 * memory),
+    }[case]
+
+
+@pytest.mark.parametrize("case", ["decisions at the least", "unsettled at the limit", "memory just inside"])
+def test_judged_passes_inside_its_limits(case):
+    counts, memory = judged_case(case)
+    mean, sigma = noise.judged(counts, memory)
+    assert sigma == pytest.approx(SIGMA, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("one decision short",   "fewer than"),
+    ("one unsettled past",   "not settled"),
+    ("memory just past",     "previous decision"),
+    ("negative memory past", "previous decision"),
+])
+def test_judged_refuses_past_its_limits(case, message):
+    counts, memory = judged_case(case)
+    with pytest.raises(NoiseFailure, match=message):
+        noise.judged(counts, memory)
+
+
+# ============================================================================
+# Noise file
+# ============================================================================
+
+def test_noise_file_is_zero_outside_its_windows(tmp_path):
+    step = noise.NOISE_STEP
+    windows = [(10 * step, 20 * step), (30 * step, 35 * step)]
+    noise.noise_file(tmp_path / "noise.txt", 3, windows, 1, step)
+    rows = noise.read_columns(tmp_path / "noise.txt", 4)
+    assert len(rows) == 1 + 11 + 6
+    edges = {round(moment / step) for window in windows for moment in window} | {0}
+    for row in rows:
+        inside = any(opening < row[0] < closing for opening, closing in windows)
+        assert inside or (round(row[0] / step) in edges and row[1:] == [0, 0, 0])
+
+
+@pytest.mark.parametrize("windows", [
+    [(0.0, 1e-9)],
+    [(-1e-9, 1e-9)],
+    [(2e-9, 1e-9)],
+    [(1e-9, 3e-9), (2e-9, 4e-9)],
+    [(1e-9, 2e-9), (2e-9, 3e-9)],
+    [(3e-9, 4e-9), (1e-9, 2e-9)],
+], ids=["at zero", "before zero", "reversed", "overlapping", "touching", "out of order"])
+def test_noise_file_refuses_bad_windows(tmp_path, windows):
+    with pytest.raises(NoiseFailure, match="noise windows"):
+        noise.noise_file(tmp_path / "noise.txt", 2, windows, 1)
+
+
+# ============================================================================
+# Output files
+# ============================================================================
+
+def test_white_density_leaves_flicker_out():
+    assert noise.white_density(CASES / "noise_density.raw") == pytest.approx(5e-12 ** 2 - 3e-12 ** 2)
+
+
+@pytest.mark.parametrize("reader", [noise.read_raw, noise.white_density], ids=["read_raw", "white_density"])
+@pytest.mark.parametrize("name, message", [
+    ("noise_garbled.raw",   "is garbled"),
+    ("noise_truncated.raw", "too few values"),
+    ("noise_not_raw.raw",   "not an ASCII raw file"),
+    ("noise_absent.raw",    "no noise output"),
+])
+def test_raw_readers_refuse_bad_files(reader, name, message):
+    with pytest.raises(NoiseFailure, match=message):
+        reader(CASES / name)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("noise_no_flicker.raw",   "no flicker generator"),
+    ("noise_flicker_only.raw", "no white noise"),
+])
+def test_white_density_refuses_incomplete_spectra(name, message):
+    with pytest.raises(NoiseFailure, match=message):
+        noise.white_density(CASES / name)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("noise_columns_garbled.txt", "line 3 is garbled"),
+    ("noise_columns_short.txt",   "line 3 is garbled"),
+    ("noise_columns_absent.txt",  "no output"),
+])
+def test_read_columns_refuses_bad_files(name, message):
+    with pytest.raises(NoiseFailure, match=message):
+        noise.read_columns(CASES / name, 2)
+
+
+def test_read_columns_refuses_an_empty_file(tmp_path):
+    (tmp_path / "empty.txt").write_text("\n")
+    with pytest.raises(NoiseFailure, match="empty"):
+        noise.read_columns(tmp_path / "empty.txt", 2)
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def command(tmp_path, arguments, environment=None):
+    (tmp_path / "header.spice").write_text(f".lib {model_library()} tt\n.temp {TEMPERATURE:g}\n")
+    clean = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(BENCH), *arguments], cwd=tmp_path,
+                          env=clean | (environment or {}), capture_output=True, text=True, timeout=120)
+    return done.returncode, done.stdout + done.stderr
+
+
+def refused(code, output):
+    lines = output.split("\n")
+    return (code != 0 and any(line.startswith("Error:") for line in lines)
+            and not any(line.startswith("vn_uv =") for line in lines))
+
+
+@pytest.mark.parametrize("netlist, supply, message", [
+    ("absent.spice",             ["--vdd", "1.8"], "no netlist at"),
+    ("noise_no_comparator.spice", ["--vdd", "1.8"], "defines comparator 0 times"),
+    (str(NETLIST),               [],               "no supply voltage"),
+], ids=["missing netlist", "no comparator", "missing supply"])
+def test_command_line_refuses_bad_input(tmp_path, netlist, supply, message):
+    path = CASES / netlist if netlist.startswith("noise_") else tmp_path / netlist
+    code, output = command(tmp_path, ["--header", "header.spice", "--netlist", str(path),
+                                      "--folder", str(tmp_path / "run"), *supply])
+    assert refused(code, output), output
+    assert message in output
+
+
+def test_command_line_refuses_a_garbled_supply(tmp_path):
+    code, output = command(tmp_path, ["--header", "header.spice", "--netlist", str(NETLIST),
+                                      "--folder", str(tmp_path / "run")], {"SIGNOFF_VDD": "1.8V"})
+    assert refused(code, output), output
