@@ -23,7 +23,8 @@ set numdgt=10
 """
 
 ERROR  = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|^warning from checkvalid|simulation\(s\) aborted|"
-                    r"timestep too small|undefined parameter|unable to open|failed!\s*$", re.I)
+                    r"timestep too small|undefined parameter|unable to open|failed!\s*$|"
+                    r"no such vector|could not find a valid modelname", re.I)
 VALUE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -100,11 +101,16 @@ def compose(deck, netlist=NETLIST, corner="tt", temp=None, vdd=1.8, extra=(), co
 
 
 def run(text, folder):
+    """Exit code and log of ngspice on the deck in its own folder. Under
+    sign-off the init folder that sign-off gives is kept, because it loads the
+    compiled models of ihp-sg13g2."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(text)
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    if not environment.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)

@@ -8,11 +8,11 @@ import math
 import os
 import random
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from deckrun import NUMBER, BenchFailure, errors, run  # noqa: E402
 
 # ============================================================================
 # Method settings
@@ -34,11 +34,12 @@ TRIP_RANGE      = 128e-3
 MEMORY_STEPS    = 12
 MEMORY_RANGE    = 8e-3
 MEMORY_SHARE    = 0.1
+STEP_SHARE      = 0.1
 PILOT_CYCLES    = 100
 PILOT_START     = 1e-3
 PILOT_TRIES     = 5
 LEVELS          = (-1.5, -0.5, 0.5, 1.5)
-CYCLES          = 500
+CYCLES          = 475
 DECISIONS_LEAST = 2000
 UNDECIDED_MAX   = 0.01
 SETTLED         = 0.1
@@ -73,17 +74,6 @@ FLICKER = re.compile(r"onoise[._].*xdev.*[._](1overf|flicker)", re.I)
 # after an edge and the current-following sources turn that ringing into
 # noise. The filesource would otherwise cut the truncation tolerance to 1.
 OPTIONS = ".option method=gear xtrtol=7"
-
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set numdgt=10
-"""
-
-ERROR  = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|^warning from checkvalid|simulation\(s\) aborted|"
-                    r"timestep too small|undefined parameter|unable to open|failed!\s*$|"
-                    r"no such vector|could not find a valid modelname", re.I)
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class NoiseFailure(Exception):
@@ -130,18 +120,17 @@ def read_cell(text, cell=CELL):
     if end is None:
         raise NoiseFailure(f"{cell} has no .ends")
 
+    # A resistor or an unknown device would carry no noise source, so the cell
+    # is refused rather than under-read. Capacitors and voltage sources are
+    # noiseless.
     devices = []
     for line in lines[start + 1:end]:
         words = line.split()
-        if not words or not words[0][0] in "xX":
+        if not words or words[0][0] in "*cCvV":
             continue
-        model = next((word for word in words[1:] if word in DEVICES), None)
-        if model is None:
-            continue
-        at = words.index(model)
-        if at != 5:
-            raise NoiseFailure(f"{words[0]} has {at - 1} nodes, not four")
-        devices.append(Device(words[0], words[1:5], model, words[6:]))
+        if words[0][0] not in "xX" or len(words) < 6 or words[5] not in DEVICES:
+            raise NoiseFailure(f"{words[0]} in {cell} is no transistor of a known kind")
+        devices.append(Device(words[0], words[1:5], words[5], words[6:]))
     if not devices:
         raise NoiseFailure(f"{cell} holds no transistor of a known kind")
     return lines, start, end, devices
@@ -179,8 +168,8 @@ def merged_cell(text, cell=CELL):
         for word in kept:
             key, _, value = word.partition("=")
             if key.lower() in ("ad", "as", "pd", "ps"):
-                values = [dict(w.partition("=")[::2] for w in other)[key] for _, other, _ in members]
-                if len(values) != len(members):
+                values = [dict(w.partition("=")[::2] for w in other).get(key) for _, other, _ in members]
+                if None in values:
                     raise NoiseFailure(f"{device.name}: a finger has no {key}")
                 numbers = [spice_number(value) for value in values]
                 averaged.append(f"{key}={sum(number * m for number, (*_, m) in zip(numbers, members)) / total:.6g}")
@@ -202,15 +191,43 @@ def spice_number(text):
     return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
 
 
-def noisy_cell(text, tables, step=None, cell=CELL, source="noise.txt"):
-    """The cell with a channel-noise current source across every transistor.
-    Each source is a unit white sequence, read from a file, scaled by the
-    square root of the device's .noise density at its instantaneous drain
-    current. The table holds the root, because the root of an interpolated
-    density has an unbounded slope at zero current, where the transient then
-    fails to converge."""
+def quiet_devices(text, cell=CELL):
+    """Names of the transistors whose channel touches only the supplies, the
+    outputs and the clock nets, or is shorted. Their noise moves the clock
+    edges of both sides together, reaches the outputs after the latch or
+    circulates in the channel, so it moves no decision, and they get no
+    source. A clock net is the clock port or a net whose every channel sits
+    under a gate on a clock net."""
+    lines, start, _, devices = read_cell(text, cell)
+    ports = lines[start].split()[2:]
+    if len(ports) != len(PORTS.split()):
+        raise NoiseFailure(f"{cell} has {len(ports)} ports, not {len(PORTS.split())}")
+    supplies, clock, outputs = set(ports[:2]), ports[2], set(ports[7:9])
+    clocks = {clock}
+    while True:
+        channels = {}
+        for device in devices:
+            drain, gate, source, _ = device.nodes
+            for node in (drain, source):
+                channels.setdefault(node, []).append(gate)
+        grown = {node for node, gates in channels.items()
+                 if node not in supplies | outputs and all(gate in clocks for gate in gates)} | clocks
+        if grown == clocks:
+            break
+        clocks = grown
+    still = supplies | outputs | clocks
+    return {device.name for device in devices
+            if {device.nodes[0], device.nodes[2]} <= still or device.nodes[0] == device.nodes[2]}
+
+
+def noisy_cell(text, tables, step=None, cell=CELL, source="noise.txt", quiet=()):
+    """The cell with a channel-noise current source across every transistor
+    not named in quiet. Each source is a unit white sequence, read from a
+    file, times the root of the larger of the device's two .noise densities,
+    the one at its sensed drain current and the one at its gate drive."""
     step = step or NOISE_STEP
     lines, start, end, devices = read_cell(text, cell)
+    devices = [device for device in devices if device.name not in quiet]
     by_name = {device.name: device for device in devices}
     body = []
     index = -1
@@ -279,23 +296,14 @@ def windows(cycles):
 # ============================================================================
 
 def ngspice(text, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if not environment.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        environment["SPICE_USERINIT_DIR"] = str(folder)
+    """The log of ngspice on the deck, raising on an exit code or an error line."""
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise NoiseFailure("ngspice is not installed") from None
-    log = done.stdout.decode(errors="replace")
-    (folder / "run.log").write_text(log)
-    problems = [line.strip() for line in log.split("\n") if ERROR.search(line)]
-    if done.returncode != 0 or problems:
-        raise NoiseFailure(f"ngspice failed in {folder}: {(problems or [f'exit {done.returncode}'])[0]}")
+        code, log = run(text, folder)
+    except BenchFailure as failure:
+        raise NoiseFailure(str(failure)) from None
+    problems = errors(log)
+    if code != 0 or problems:
+        raise NoiseFailure(f"ngspice failed in {folder}: {(problems or [f'exit {code}'])[0]}")
     return log
 
 
@@ -454,22 +462,23 @@ def cycled(levels, start):
     """B-source expression of an input that takes levels[k mod n] in cycle k,
     ramping during the reset phase before the cycle."""
     count = len(levels)
-    change = 2 * EDGE + EVALUATION
-    table = ", ".join(f"{index}, {level:.9g}" for index, level in enumerate(levels))
-    index = f"floor((time - {start + change:.6e}) / {PERIOD:.6e}) + 1"
-    before = f"({index} - 1 - {count} * floor(({index} - 1) / {count}))"
-    after = f"({index} - {count} * floor(({index}) / {count}))"
-    ramp = (f"max(0, min(1, (time - {start + change:.6e} - ({index} - 1) * {PERIOD:.6e}) / {EDGE:.6e}))")
     if count == 1:
         return f"{levels[0]:.9g}"
-    return (f"(pwl({before}, {table}) + (pwl({after}, {table}) - pwl({before}, {table})) * {ramp})")
+    change = start + 2 * EDGE + EVALUATION
+    table = ", ".join(f"{index}, {level:.9g}" for index, level in enumerate(levels))
+    index = f"floor((time - {change:.9e}) / {PERIOD:.9e}) + 1"
+    before = f"({index} - 1 - {count} * floor(({index} - 1) / {count}))"
+    after = f"({index} - {count} * floor(({index}) / {count}))"
+    ramp = f"max(0, min(1, (time - {change:.9e} - ({index} - 1) * {PERIOD:.9e}) / {EDGE:.6e}))"
+    return f"(pwl({before}, {table}) + (pwl({after}, {table}) - pwl({before}, {table})) * {ramp})"
 
 
-def transient(stop):
-    return f"tran {MAX_STEP / 2:.4g} {stop:.9e} 0 {MAX_STEP:.4g}"
+def transient(stop, largest=None):
+    largest = largest or MAX_STEP
+    return f"tran {largest / 2:.4g} {stop:.9e} 0 {largest:.4g}"
 
 
-def testbench(title, header, cells, vdd, levels, stop, tail):
+def testbench(title, header, cells, vdd, levels, tail):
     """A deck with the clocked cell and the inputs changing in each reset
     phase."""
     vcm = vdd / 2
@@ -500,7 +509,7 @@ def read_times(cycles):
     return [start + cycle * PERIOD + EDGE + EVALUATION - READ_BEFORE for cycle in range(cycles)]
 
 
-def decisions(header, cells, vdd, levels, cycles, folder, noise=None):
+def decisions(header, cells, vdd, levels, cycles, folder, noise=None, largest=None):
     """Output difference at the end of every evaluation phase after the first,
     with levels[k mod n] at the input of cycle k. With noise as (sources,
     seed), the noise file of the cells is written first."""
@@ -510,9 +519,9 @@ def decisions(header, cells, vdd, levels, cycles, folder, noise=None):
         noise_file(folder / "noise.txt", noise[0], windows(cycles), noise[1])
     stop = PERIOD / 2 + cycles * PERIOD
     tail = ["save v(outp) v(outn)",
-            transient(stop),
+            transient(stop, largest),
             "wrdata decisions.txt v(outp)-v(outn)"]
-    ngspice(testbench("decisions", header, cells, vdd, levels, stop, tail), folder)
+    ngspice(testbench("decisions", header, cells, vdd, levels, tail), folder)
     rows = read_columns(folder / "decisions.txt", 2)
     values, k = [], 0
     for moment in read_times(cycles):
@@ -529,16 +538,16 @@ def decisions(header, cells, vdd, levels, cycles, folder, noise=None):
 # Trip point and counts
 # ============================================================================
 
-def trip_point(header, cells, vdd, folder):
+def trip_point(header, cells, vdd, folder, largest=None):
     """Signal input that flips the decision, by bisection without noise,
     every trial in its own cycle after a first cycle that is not judged."""
     low, high = -TRIP_RANGE, TRIP_RANGE
-    bracket = decisions(header, cells, vdd, [high, low, high], 3, Path(folder) / "bracket")
+    bracket = decisions(header, cells, vdd, [high, low, high], 3, Path(folder) / "bracket", largest=largest)
     if not (bracket[0] < 0 < bracket[1]):
         raise NoiseFailure(f"the trip point lies outside +-{TRIP_RANGE * 1e3:g} mV")
     for step in range(TRIP_STEPS):
         middle = (low + high) / 2
-        value = decisions(header, cells, vdd, [middle], 2, Path(folder) / f"trip_{step}")[0]
+        value = decisions(header, cells, vdd, [middle], 2, Path(folder) / f"trip_{step}", largest=largest)[0]
         if value > 0:
             high = middle
         else:
@@ -634,7 +643,8 @@ def fit(counts):
 
 
 def pilot_sigma(header, cells, sources, vdd, trip, folder):
-    """A first sigma from the share of right decisions at +-spread."""
+    """A first sigma from the share of right decisions at +-spread, and the
+    counts that gave it."""
     spread = PILOT_START
     for attempt in range(PILOT_TRIES):
         found = counted(header, cells, sources, vdd, trip, (-spread, spread), PILOT_CYCLES // 2,
@@ -646,7 +656,7 @@ def pilot_sigma(header, cells, sources, vdd, trip, folder):
         elif share < 0.6:
             spread *= 4
         else:
-            return spread / probit(share)
+            return spread / probit(share), found
     raise NoiseFailure("the pilot found no spread between 60 and 99 % right decisions")
 
 
@@ -669,23 +679,27 @@ def measure(header, netlist_text, vdd, folder):
     folder = Path(folder)
     merged = merged_cell(netlist_text)
     _, _, _, devices = read_cell(merged)
+    quiet = quiet_devices(merged)
+    devices = [device for device in devices if device.name not in quiet]
     tables = characterise(devices, header, vdd, folder / "devices")
-    noisy = noisy_cell(merged, tables)
+    noisy = noisy_cell(merged, tables, quiet=quiet)
     (folder / "noisy.spice").write_text(noisy)
 
     trip = trip_point(header, merged, vdd, folder / "trip")
+    stepping = trip - trip_point(header, merged, vdd, folder / "trip_half_step", MAX_STEP / 2)
     memory = hysteresis(header, merged, vdd, trip, folder / "memory")
-    sigma = pilot_sigma(header, noisy, len(devices), vdd, trip, folder / "pilot")
+    sigma, pilot = pilot_sigma(header, noisy, len(devices), vdd, trip, folder / "pilot")
     offsets = [level * sigma for level in LEVELS]
-    counts = counted(header, noisy, len(devices), vdd, trip, offsets, CYCLES, folder / "count", SEED)
-    mean, sigma = judged([(trip + offset, ones, trials, u) for offset, ones, trials, u in counts], memory)
-    return {"trip": trip, "memory": memory, "counts": counts, "mean": mean, "sigma": sigma,
-            "decisions": sum(row[2] for row in counts), "undecided": sum(row[3] for row in counts)}
+    counts = pilot + counted(header, noisy, len(devices), vdd, trip, offsets, CYCLES, folder / "count", SEED)
+    mean, sigma = judged([(trip + offset, ones, trials, u) for offset, ones, trials, u in counts], memory, stepping)
+    return {"trip": trip, "memory": memory, "stepping": stepping, "counts": counts, "mean": mean,
+            "sigma": sigma, "decisions": sum(row[2] for row in counts), "undecided": sum(row[3] for row in counts)}
 
 
-def judged(counts, memory):
+def judged(counts, memory, stepping):
     """Mean and sigma of the counts, refused when too many decisions were
-    unsettled or when the last decision moves the trip point too far."""
+    unsettled, when the last decision moves the trip point too far, or when
+    halving the time step does."""
     undecided = sum(row[3] for row in counts)
     total = sum(row[2] for row in counts)
     if total < DECISIONS_LEAST:
@@ -696,6 +710,9 @@ def judged(counts, memory):
     if abs(memory) > MEMORY_SHARE * sigma:
         raise NoiseFailure(f"the previous decision moves the trip point by {memory * 1e6:.1f} uV, "
                            f"more than {MEMORY_SHARE:g} of the noise")
+    if abs(stepping) > STEP_SHARE * sigma:
+        raise NoiseFailure(f"halving the time step moves the trip point by {stepping * 1e6:.1f} uV, "
+                           f"more than {STEP_SHARE:g} of the noise")
     return mean, sigma
 
 
@@ -727,6 +744,7 @@ def main():
         print(f"level {offset * 1e6:+.1f} uV: {ones} ones in {trials} decisions, {undecided} unsettled")
     print(f"trip_uv = {result['trip'] * 1e6:.3f}")
     print(f"memory_uv = {result['memory'] * 1e6:.3f}")
+    print(f"stepping_uv = {result['stepping'] * 1e6:.3f}")
     print(f"mean_uv = {result['mean'] * 1e6:.3f}")
     print(f"decisions = {result['decisions']}")
     print(f"vn_uv = {result['sigma'] * 1e6:.3f}")

@@ -264,14 +264,45 @@ The losing latch node lq draws 5.5 fC in the evaluation phase and returns it in 
 
 ``python3 -m pytest -q tests/python`` was run on 2026-12-20 at 19:14 UTC and passed 44 tests in 121 s.
 
+9.1 Time step
+~~~~~~~~~~~~~
+
+The decision and energy decks took their largest time step as tclk/2000 (5 ps) until the offset, gain and noise benches entered sign-off, and the figures of section 9 and of "Comparator", section 4, were measured with it. To hold the CI time, the step is now tclk/500 (20 ps). Both decks were run with either step on the extracted sky130A layout at tt, with plain ngspice through ``benches/deckrun.py``, on 2026-12-21 at 01:05 UTC. The next table gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - 5 ps
+     - 20 ps
+     - Change
+   * - ``tdec_ns``
+     - 1.0867
+     - 1.0854
+     - −0.1 %
+   * - ``e_pj``
+     - 1.1210
+     - 1.1269
+     - +0.5 %
+   * - ``qclock_fc``
+     - 49.12
+     - 52.26
+     - +6.4 %
+   * - ``trip_mv``
+     - 1.5293
+     - 1.5332
+     - +3.9 µV
+
+The clock charge is integrated over the edges of the clock source, where the longer step adds charge, and it is about a tenth of the total. The runs took 41 s and 113 s with the 5 ps step, and 13 s and 34 s with the 20 ps step.
+
 10. Not run
 -----------
 
 The following were not run:
 
-* ihp-sg13g2,
-* the supply range of 1.62 V to 1.98 V,
-* mismatch samples through sign-off,
+* the cross-check scripts and the switched-charge estimate on ihp-sg13g2, because ``benches/deckrun.py`` loads only the sky130A library,
+* the supply ranges of either kit,
 * the cross-check scripts at ss_hot and ff_cold on the current netlist (the tests run them at tt on every run).
 
 11. Offset
@@ -396,7 +427,7 @@ The trip point of the extracted layout depends on the clock, because the tail is
 11.3 Results
 ~~~~~~~~~~~~
 
-The figures below were measured on the netlists that sign-off extracts with Magic from the layouts of commit cf94629 (the views in ``build/`` were found equal to those that the binary of that commit writes). The sky130A figures come from ``signoff sim signoff/nsq.toml offset -D kit=sky130 -j 3``, started on 2026-12-20 at 23:49 UTC, and the ihp-sg13g2 figures from the same command with ``-D kit=sg13g2``, started at 23:51 UTC. The next table gives the sigma, mean, least and greatest of the 30 samples at each corner, in mV.
+The figures below come from ``signoff run signoff/nsq.toml -D kit=sky130`` and the same command with ``-D kit=sg13g2``, both started on 2026-12-21 at 00:49 UTC on eight cores, with the offset deck as committed after them, on the netlists that sign-off extracts with Magic. The next table gives the sigma, mean, least and greatest of the 30 samples at each corner, in mV.
 
 .. list-table::
    :header-rows: 1
@@ -409,45 +440,45 @@ The figures below were measured on the netlists that sign-off extracts with Magi
      - Greatest
      - Limit
    * - sky130A, tt
-     - 18.92
-     - 2.78
-     - −36.22
+     - 18.91
+     - 2.80
+     - −36.16
      - 59.72
      - 5
    * - sky130A, ss_hot
-     - 20.54
-     - 2.66
-     - −39.47
+     - 20.52
+     - 2.69
+     - −39.41
      - 64.84
      - 5
    * - sky130A, ff_cold
-     - 17.65
-     - 2.84
-     - −33.78
-     - 55.34
+     - 17.62
+     - 2.86
+     - −33.72
+     - 55.28
      - 5
    * - ihp-sg13g2, tt
-     - 25.53
-     - 0.56
-     - −49.16
-     - 44.41
+     - 25.55
+     - 0.66
+     - −49.09
+     - 44.59
      - 5
    * - ihp-sg13g2, ss_hot
-     - 28.53
-     - 0.40
-     - −54.72
+     - 28.47
+     - 0.53
+     - −54.53
      - 50.72
      - 5
    * - ihp-sg13g2, ff_cold
-     - 25.03
-     - 0.62
-     - −47.47
-     - 43.47
+     - 25.28
+     - 0.70
+     - −47.84
+     - 44.09
      - 5
 
-The row is missed by a factor of 3.5 to 5.7 on both kits. The bench took 127 s on sky130A and 251 s on ihp-sg13g2 for its 90 runs, with three simulations at a time.
+The row is missed by a factor of 3.5 to 5.7 on both kits. With the earlier 4 ns and 3 ns clock (``signoff sim signoff/nsq.toml offset``, started on 2026-12-20 at 23:49 UTC for sky130A and 23:51 UTC for ihp-sg13g2), the sigma was 18.92, 20.54 and 17.65 mV on sky130A and 25.53, 28.53 and 25.03 mV on ihp-sg13g2, within 1 % of the figures above.
 
-The schematics were run with ``--schematic`` added, on 2026-12-21 at 00:18 UTC (sky130A, 46 s) and 00:19 UTC (ihp-sg13g2, 83 s). The next table gives the same statistics in mV.
+The schematics were run with ``--schematic`` added and the earlier clock, on 2026-12-21 at 00:18 UTC (sky130A, 46 s) and 00:19 UTC (ihp-sg13g2, 83 s). The next table gives the same statistics in mV.
 
 .. list-table::
    :header-rows: 1
@@ -735,5 +766,238 @@ The following were not run:
 
 * the Pelgrom check on ihp-sg13g2, whose mismatch models were not read,
 * the gain bench on a weak-inversion sizing at ss_hot and ff_cold,
-* the supply ranges of either kit,
-* a sign-off run of every check with the two new benches, which would give their share of the CI time.
+* the supply ranges of either kit.
+
+The share of the two benches in the CI time is given in "CI budget".
+
+15. Input noise
+---------------
+
+15.1 Method
+~~~~~~~~~~~
+
+``benches/noise.py`` prints the input-referred noise ``vn_uv``, in µV rms at the signal input. It is the ``command`` of the sign-off bench ``noise`` and runs once at each corner. It reads the cell netlist from ``SIGNOFF_NETLIST``, the model lines from ``SIGNOFF_HEADER`` and the supply from ``SIGNOFF_VDD``, and runs ngspice in ``SIGNOFF_DIR``. Every transistor of the cell carries a noise current source across its channel, whose power follows the operating point of that transistor at every time step. The trip point is found first with no noise. Decisions are then counted at four signal inputs about it, and the mean and sigma of a normal law are fitted together to the counts.
+
+The bench runs the following steps:
+
+1. The parallel fingers of each transistor are merged into one device with ``m`` set to their number and their junction areas averaged. Magic extracts every finger as a device, and the merged netlist simulates about three times faster.
+2. Each device kind is characterised alone with ``.noise`` (section 15.2).
+3. A copy of the cell gets the noise sources (section 15.2).
+4. The trip point is found without noise by 16 bisection steps over ±128 mV, after both ends of the range are checked. It is found again with half the largest time step, and the difference is the step error.
+5. The memory of the last decision is measured without noise. Two bisections of 12 steps over ±8 mV about the trip point each follow a decision of +32 mV or −32 mV, and their difference is the memory.
+6. A pilot of 100 decisions at the trip point ± 1 mV gives a first sigma from the share of right decisions. The spread is divided or multiplied by 4 until that share lies between 60 % and 99 %, at most five times.
+7. 475 decisions are counted at each of trip − 1.5 σ, − 0.5 σ, + 0.5 σ and + 1.5 σ of the pilot, with the four levels taken in turn from cycle to cycle.
+8. The mean and sigma are fitted by maximum likelihood to the counts of the last pilot and of the four levels, 2,000 decisions in all.
+
+The run fails with an ``Error:`` line and no figure when:
+
+* the cell holds an element other than a known transistor, a capacitor or a voltage source, because a resistor or another device would carry no noise source,
+* a device kind cannot be characterised,
+* the trip point lies outside the range,
+* the pilot finds no spread,
+* fewer than 2,000 decisions are counted,
+* more than 1 % of the counted decisions are unsettled, with outputs closer than 10 % of the supply at the read,
+* fewer than two levels gave both decisions,
+* the memory or the step error exceeds a tenth of the fitted sigma.
+
+15.2 Noise sources
+~~~~~~~~~~~~~~~~~~
+
+Each device kind (model, width, length and finger count) is simulated alone, with its source and bulk on the rail and its drain held by an ideal source through a 0 V sense source. A current-controlled voltage source turns the sensed drain current into the output of ``.noise``, which reports the drain-current density at 1 GHz generator by generator. The white density is the total less the flicker generators (``1overf`` in sky130A, ``flicker`` in ihp-sg13g2), which still add about 8 % at 1 GHz in strong inversion. The gate is swept over 17 points from no drive to the supply twice:
+
+* with |vds| = vdd/2, which gives the density in saturation against the drain current,
+* with vds = 0, which gives the density of the channel conductance against the gate drive.
+
+In the copy of the cell, each device gets a 0 V source in series with its drain and a behavioural current source from drain to source. Devices whose channel touches only the supplies, the outputs and the clock nets get none, because their noise moves the clock edges of both sides together or reaches the outputs after the latch, and neither does a device whose drain and source are one net. A clock net is the clock port, or a net whose every channel sits under a gate on a clock net. In the first cut these are the clock buffer, the output inverters and the tail dummy, 9 of 22 merged devices. The current of that source is a unit white sequence times the root of the larger of two densities, each divided by twice the sample time:
+
+* the saturation density at the sensed drain current,
+* the density of the conductance at the gate drive from the middle of the channel, fading linearly to zero at 0.2 V of drain bias.
+
+The first follows the current of an integrating input device, which "Design review of the plan", case S3, asks for. The second gives a reset switch the noise of its conductance when it carries no current, which sets the kT/C left on the node that it resets. Below 100 nA the saturation density is held at its 100 nA value. The sensed current includes the displacement current that a source drives through the junctions of its own device, and where the amplitude rises steeply with current that loop gains more than one and the transient stopped.
+
+The unit sequences are drawn from one random generator with the fixed and printed seed 1220, and each pilot run uses the next seed. They are written to ``noise.txt``, one column a device and one sample every 30 ps, and read by an XSPICE ``filesource``. They are zero outside a window from 1.5 ns before each rising clock edge to the end of its evaluation phase, which covers the end of the reset and the whole decision. The filesource sets no breakpoints. An earlier version with one trnoise source a device stopped with a time step of 1e-23 s wherever a trnoise sample point fell next to a clock corner.
+
+15.3 Testbench
+~~~~~~~~~~~~~~
+
+The signal inputs are behavioural sources that change during the reset phase. The next table gives the conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Clock period
+     - 5.4 ns, first rising edge at 2.7 ns
+   * - Clock edges
+     - 80 ps
+   * - Evaluation phase
+     - 2.2 ns between the edges
+   * - Read of the decision
+     - 50 ps before the falling edge starts
+   * - Signal input
+     - symmetric about vcm, ramped in 80 ps after the falling edge
+   * - Integrator inputs
+     - vcm
+   * - Output load
+     - 5 fF on each output
+   * - Noise sample time
+     - 30 ps
+   * - Largest time step
+     - 30 ps
+   * - Integration
+     - gear, truncation tolerance 7
+   * - First decision of every run
+     - not read
+
+The integration method and the time step were chosen from measurements. Under the trapezoidal rule, the drain current of a switch rings after an edge, and the current-following source turns the ringing into noise (section 15.6). Without noise on the sky130A schematic at tt, the trip point was −2.0 µV at a largest step of 30 ps, +2.0 µV at 15 ps, −5.9 µV at 40 ps, −2412 µV at 50 ps and +1205 µV at 60 ps. On the extracted sky130A layout it was 1564.5 µV at both 15 and 30 ps. These runs were made on 2026-12-21 between 00:38 and 00:45 UTC with the functions of the bench. With both the sample time and the largest step at 40 ps, the method checks of section 15.6 run at 01:44 UTC read 0.878 for the static check at 200 fF, and the series source moved the trip point of the schematic by 281.3 µV for 300 µV, so both stay at 30 ps. A 1.8 ns evaluation phase left 28 of 2,000 decisions unsettled on ihp-sg13g2 at ss_hot, and the 2.2 ns phase leaves 2 (section 15.7).
+
+15.4 Printed figures
+~~~~~~~~~~~~~~~~~~~~
+
+The next table lists the printed figures. Sign-off judges ``vn_uv`` against the row ``input_noise`` (at most 250 µV). The bench also prints the count of each level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Name
+     - Unit
+     - Meaning
+   * - ``seed``
+     -
+     - seed of the unit sequences of the counted decisions
+   * - ``trip_uv``
+     - µV
+     - trip point without noise
+   * - ``stepping_uv``
+     - µV
+     - trip point at the largest time step less the one at half that step
+   * - ``memory_uv``
+     - µV
+     - trip point after a decision for outp less the one after a decision for outn
+   * - ``mean_uv``
+     - µV
+     - fitted mean
+   * - ``decisions``
+     -
+     - number of counted decisions
+   * - ``vn_uv``
+     - µV
+     - fitted sigma
+
+15.5 Limits of the method
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sources are quasi-static and carry the white channel noise of the model. Flicker noise, induced gate noise and the noise of junctions and gate leakage are left out. The density of the conductance is taken at no body bias and meets the saturation density at a fixed 0.2 V of drain bias, so a device in mid-triode is modelled roughly. The sensed drain current includes displacement current, which adds noise at fast edges. The linear interpolation of the unit sequences loses about 2.9 times the pole frequency times the sample time of the variance of a single pole (section 15.6). None of these was measured on the comparator itself.
+
+15.6 Method checks
+~~~~~~~~~~~~~~~~~~
+
+Each check is a test in ``tests/python/test_noise.py`` on sky130A at tt (section 16). The next table gives the figures of ``python3 -m pytest -q -s tests/python/test_noise.py``, started on 2026-12-21 at 01:29 UTC on six cores, which passed 46 tests with 1 listed miss in 209 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Check
+     - Circuit and reference
+     - Figure
+   * - Static
+     - input pairs and tail of the schematic comparator, tail on, latch and reset devices left out, P and Q loaded by noiseless 2 kΩ and 1 pF, against the thermal part of the ``.noise`` integral of v(p, q)
+     - variance 0.952 of the reference
+   * - Static, 200 fF
+     - the same with 200 fF (400 MHz pole)
+     - 0.941
+   * - Static, 50 fF
+     - the same with 50 fF (1.6 GHz pole), a listed miss
+     - 0.756
+   * - Dynamic
+     - one NMOS in weak inversion whose current falls as I0/(1 + t/τ) to I0/4 over 3τ, 2,000 windows, against the hand value (S0/2I0) times the window charge
+     - variance 1.076 of the hand value
+   * - Fixed source
+     - the same with a fixed gate-referred source sized from S0/gm0², against the predicted rms ratio 0.738
+     - rms 0.795 of the hand value
+   * - Reset
+     - a pfet switch leaving a 50 fF node at vdd, PULSE gate, 1,000 cycles, against sqrt(kT/C)
+     - 1.038
+   * - Reset behind a behavioural edge, gear
+     - the same with a behavioural gate edge
+     - 1.077
+   * - Reset behind a behavioural edge, trapezoidal
+     - the same under the trapezoidal rule, which must read high
+     - 1.733
+   * - Offset separation
+     - the schematic comparator with and without 300 µV in series with the gate on vsp, same seed, 400 counted decisions
+     - trip point −300.8 µV, sigma 0.0 %
+
+The fixed source reads 7.8 % above its prediction, inside the 10 % of its test, because gm/I of the device rises as its current falls. With the same seed, the series source moves every level with the trip point, so the counts and the sigma are the same, and a bench that took the trip point as zero would fail this check.
+
+15.7 Results
+~~~~~~~~~~~~
+
+The figures below come from ``signoff sim signoff/nsq.toml noise -D kit=sky130`` and the same command with ``-D kit=sg13g2``, both started on 2026-12-21 at 02:01 UTC on eight cores, on the netlists that sign-off extracts with Magic, with the bench as committed after them. The next table gives the printed figures in µV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 12 12 16 20
+
+   * - Kit and corner
+     - ``trip_uv``
+     - ``memory_uv``
+     - ``stepping_uv``
+     - ``mean_uv``
+     - ``vn_uv``
+   * - sky130A, tt
+     - 1564.5
+     - 3.9
+     - 0.0
+     - 1596.5
+     - 1054.5
+   * - sky130A, ss_hot
+     - 1627.0
+     - 11.7
+     - 3.9
+     - 1597.0
+     - 1354.7
+   * - sky130A, ff_cold
+     - 1482.4
+     - 0.0
+     - −3.9
+     - 1519.4
+     - 847.3
+   * - ihp-sg13g2, tt
+     - 716.8
+     - 0.0
+     - 3.9
+     - 785.2
+     - 1280.3
+   * - ihp-sg13g2, ss_hot
+     - 451.2
+     - 11.7
+     - 3.9
+     - 481.9
+     - 1720.3
+   * - ihp-sg13g2, ff_cold
+     - 802.7
+     - 0.0
+     - 0.0
+     - 839.5
+     - 1108.3
+
+The row (at most 250 µV) is missed by a factor of 3.4 to 6.9. The memory and the step error stay below 12 µV, under a tenth of every sigma. On ihp-sg13g2 at ss_hot, 2 of the 2,000 decisions were unsettled at the read. Each run took 6 to 8 minutes with six runs at a time.
+
+16. Tests of the noise bench
+----------------------------
+
+``tests/python/test_noise.py`` runs with pytest on ``build/sky130/spice/comparator.spice`` and on single devices of sky130A with plain ngspice, two simulations at a time, with fixed seeds. The written raw files, columns and netlists of the script tests are in ``tests/cases/`` under names that start with ``noise_``. Besides the method checks of section 15.6, the tests show the following:
+
+* the fit recovers a known mean and sigma from exact counts, with the levels in either order,
+* the fit refuses counts in which fewer than two levels gave both decisions,
+* the judgement passes at 2,000 decisions, at 1 % unsettled and at a memory just inside a tenth of sigma, and fails just past each,
+* the noise file is zero outside its windows and refuses windows that start at zero, overlap or touch,
+* the readers of raw files and columns fail on missing, garbled, truncated and incomplete files, and a spectrum with no flicker generator fails,
+* the command line exits non-zero with an ``Error:`` line and no ``vn_uv`` for a missing netlist, a netlist with no comparator, a comparator that holds a resistor, and a missing or garbled supply.
+
+One test is a listed miss: the static check at 50 fF, which reads low by the interpolation loss of section 15.5.

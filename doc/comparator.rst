@@ -236,10 +236,64 @@ The decision time is met at every corner. The energy row is met by the schematic
 
 The decision deck was changed for this kit. Its first runs on the extracted layout were void at every corner, because the losing output was watched from the first falling clock edge, where the first decision, which starts from the operating point, had gone the other way and was still resetting. The loser is now watched from the second rising edge ("Comparator benches", section 3), as the cross-check script already did. The sky130A figures above did not change.
 
+4.2 Offset, noise and gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset, noise and gain benches ("Comparator benches", sections 11, 12 and 15) run on the extracted first cut of both kits. The offset and gain figures come from ``signoff run signoff/nsq.toml`` of each kit, started on 2026-12-21 at 00:49 UTC, and the noise figures from ``signoff sim signoff/nsq.toml noise`` of each kit, started at 02:01 UTC, on eight cores with the benches as committed after them. The offset is the sigma of 30 mismatch samples, and the noise is the fitted sigma of 2,000 counted decisions. The next table gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Row
+     - Kit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - offset_sigma (mV)
+     - sky130A
+     - 18.91
+     - 20.52
+     - 17.62
+     - at most 5
+   * - offset_sigma (mV)
+     - ihp-sg13g2
+     - 25.55
+     - 28.47
+     - 25.28
+     - at most 5
+   * - input_noise (µV)
+     - sky130A
+     - 1055
+     - 1355
+     - 847
+     - at most 250
+   * - input_noise (µV)
+     - ihp-sg13g2
+     - 1280
+     - 1720
+     - 1108
+     - at most 250
+   * - gain_ratio
+     - sky130A
+     - 4.000
+     - 4.000
+     - 4.000
+     - 3.6 to 4.4
+   * - gain_ratio
+     - ihp-sg13g2
+     - 4.000
+     - 4.000
+     - 3.999
+     - 3.6 to 4.4
+
+The gain ratio is met on both kits. The offset is missed by a factor of 3.5 to 5.7 and the noise by a factor of 3.4 to 6.9, so both rows stay on the pending list with these figures. After the input pairs, the latch NMOS is the largest term of the offset on the sky130A schematic ("Comparator benches", section 11.5). The plan's estimate for the same input devices, 1.29 mV at tt from fixed gate-referred sources on the schematic ("pisgen architecture", section 7.2), is of the same size as the 1.05 mV measured here on the extracted sky130A layout.
+
 5. Open items
 -------------
 
 The following items are open:
 
 * the energy row on both kits, which depends on the input stage chosen in the comparator study and on the wiring load given above,
-* offset, noise and gain-ratio benches, which enter with the same study.
+* the offset and noise rows on both kits, which the input stage of the comparator study must meet.

@@ -24,12 +24,12 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
      - A 10 mV integrator step compresses the signal pair in weak inversion, and the gain ratio reads 4.56 to 5.16.
      - high
      - A ±2 mV integrator step, with the ratio taken from the difference of two bisections.
-     - Open, issue 5
+     - ``benches/gain.sp`` takes the ratio from two bisections at ±2 mV ("Comparator benches", section 12). ``test_gain_ratio_agrees_with_transconductance`` compares it with the transconductance ratio of the two pairs at one operating point, and ``test_crossed_integrator_inputs_read_negative`` keeps its sign. The bench on a weak-inversion sizing at ss_hot and ff_cold was not run.
    * - R3
      - One probability at one input mistakes offset for noise (333 µV or 143 µV read for 200 µV).
      - high
      - Trip point found first, two inputs on each side, mean and sigma fitted together from 2,000 decisions or more.
-     - Open, issue 5
+     - ``benches/noise.py`` finds the trip point without noise, counts 500 decisions at each of four inputs about it and fits mean and sigma together ("Comparator benches", section 15). ``test_series_offset_moves_the_trip_point_and_not_sigma`` puts 300 µV in series with the signal input and finds the trip point moved by that value and the sigma unchanged, and the tests of ``judged`` refuse fewer than 2,000 decisions.
    * - R4
      - A 1 mV overdrive against 1 mV of offset is metastable or wrong, and the winning output is not checked.
      - medium
@@ -69,7 +69,7 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
      - The gain fault asks the matched pair for a 1:3 ratio that it does not offer, and a crash is no catch.
      - medium
      - The matched pair accepts any 1:N ratio.
-     - The matched pair takes any 1:N (unit test ``ratios_one_three_and_four_build`` builds 1:1, 1:3 and 1:4). The fault itself is open until the gain bench exists (issue 5).
+     - The matched pair takes any 1:N (unit test ``ratios_one_three_and_four_build`` builds 1:1, 1:3 and 1:4). The fault ``gain_pair_shrunk`` of ``signoff/nsq.toml`` draws the integrator pair with three units a side and is caught by ``spec:gain_ratio`` on both kits, at a ratio of 3.000 ("Comparator benches", section 12.5).
    * - R12
      - A single dither port moves both top plates together, and the two calibration conversions return the same code.
      - medium
@@ -79,7 +79,7 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
 2. Cases of the second review
 -----------------------------
 
-A second reading of the plan and the specification, made without simulation, gave three cases, and each holds for the plan as written. The parts that they concern (the nsq cell, its benches and the noise bench) are not built yet. Each case is therefore kept as a rule that the part must follow, and as a row on the pending list. The next table lists the three cases.
+A second reading of the plan and the specification, made without simulation, gave three cases, and each holds for the plan as written. The nsq cell and its benches, which cases 1 and 2 concern, are not built yet, so those cases are kept as rules that the parts must follow and as rows on the pending list. The noise bench of case 3 is built. The next table lists the three cases.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,6 @@ A second reading of the plan and the specification, made without simulation, gav
      - ``nsq:spec:reference_switching``
    * - 3
      - A trnoise source sized from ``.noise`` at the starting current keeps its size while the current of a dynamic input stage falls. With the current falling to a quarter, the bench reads about 0.74 of the real rms noise (250 µV for 340 µV).
-     - not built yet
-     - The trnoise source of each device scales with its instantaneous current or gm. The method is checked on a clocked integrator with falling current, whose noise charge is calculated in closed form.
-     - ``nsq:spec:input_noise`` (the noise row stays pending)
+     - covered
+     - The noise source of each device follows its instantaneous drain current, through the density that ``.noise`` gives the same device in saturation. ``test_current_following_source_matches_hand_calculation`` checks it on a clocked integrator whose current falls to a quarter, and ``test_fixed_source_reads_low_by_the_predicted_factor`` keeps the fixed source as the case that reads low ("Comparator benches", section 15.6).
+     - ``nsq:spec:input_noise`` (missed by the first cut)

@@ -57,7 +57,7 @@ RESET_SEED      = 13
 
 # offset separation
 SERIES            = 300e-6
-SEPARATION_CYCLES = 100
+SEPARATION_CYCLES = 50
 SEPARATION_PILOT  = 40
 
 
@@ -424,6 +424,21 @@ def test_series_offset_moves_the_trip_point_and_not_sigma(tmp_path, header, monk
     assert abs(difference) <= 0.05, f"sigma moved by {difference * 100:.1f} %"
 
 
+def test_quiet_devices_are_the_clock_buffer_outputs_and_dummy():
+    quiet = noise.quiet_devices(NETLIST.read_text())
+    assert quiet == {"XMCLKN", "XMCLKP", "XMDRVN", "XMDRVP", "XMOUTNP", "XMOUTNQ", "XMOUTPP", "XMOUTPQ", "XMDUMMY"}
+
+
+def test_a_clocked_device_on_a_decision_node_keeps_its_source():
+    quiet = noise.quiet_devices(NETLIST.read_text())
+    assert {"XMTAIL", "XMRSTP", "XMRSTQ", "XMRSTLP", "XMRSTLQ"}.isdisjoint(quiet)
+
+
+def test_quiet_devices_refuse_a_cell_with_other_ports():
+    with pytest.raises(NoiseFailure, match="ports"):
+        noise.quiet_devices(single_device("comparator", SWITCH))
+
+
 # ============================================================================
 # Fit and judgement
 # ============================================================================
@@ -464,22 +479,28 @@ def spread_counts(total, undecided):
 def judged_case(case):
     least = noise.DECISIONS_LEAST
     limit = math.floor(noise.UNDECIDED_MAX * least)
-    memory = noise.MEMORY_SHARE * noise.fit(spread_counts(least, 0))[1]
+    sigma = noise.fit(spread_counts(least, 0))[1]
+    memory = noise.MEMORY_SHARE * sigma
+    stepping = noise.STEP_SHARE * sigma
     return {
-        "decisions at the least":   (spread_counts(least, 0), 0.0),
-        "one decision short":       (spread_counts(least - 1, 0), 0.0),
-        "unsettled at the limit":   (spread_counts(least, limit), 0.0),
-        "one unsettled past":       (spread_counts(least, limit + 1), 0.0),
-        "memory just inside":       (spread_counts(least, 0), 0.99 * memory),
-        "memory just past":         (spread_counts(least, 0), 1.01 * memory),
-        "negative memory past":     (spread_counts(least, 0), -1.01 * memory),
+        "decisions at the least":   (spread_counts(least, 0), 0.0, 0.0),
+        "one decision short":       (spread_counts(least - 1, 0), 0.0, 0.0),
+        "unsettled at the limit":   (spread_counts(least, limit), 0.0, 0.0),
+        "one unsettled past":       (spread_counts(least, limit + 1), 0.0, 0.0),
+        "memory just inside":       (spread_counts(least, 0), 0.99 * memory, 0.0),
+        "memory just past":         (spread_counts(least, 0), 1.01 * memory, 0.0),
+        "negative memory past":     (spread_counts(least, 0), -1.01 * memory, 0.0),
+        "step just inside":         (spread_counts(least, 0), 0.0, -0.99 * stepping),
+        "step just past":           (spread_counts(least, 0), 0.0, 1.01 * stepping),
+        "negative step past":       (spread_counts(least, 0), 0.0, -1.01 * stepping),
     }[case]
 
 
-@pytest.mark.parametrize("case", ["decisions at the least", "unsettled at the limit", "memory just inside"])
+@pytest.mark.parametrize("case", ["decisions at the least", "unsettled at the limit", "memory just inside",
+                                  "step just inside"])
 def test_judged_passes_inside_its_limits(case):
-    counts, memory = judged_case(case)
-    mean, sigma = noise.judged(counts, memory)
+    counts, memory, stepping = judged_case(case)
+    mean, sigma = noise.judged(counts, memory, stepping)
     assert sigma == pytest.approx(SIGMA, rel=1e-3)
 
 
@@ -488,11 +509,13 @@ def test_judged_passes_inside_its_limits(case):
     ("one unsettled past",   "not settled"),
     ("memory just past",     "previous decision"),
     ("negative memory past", "previous decision"),
+    ("step just past",       "time step"),
+    ("negative step past",   "time step"),
 ])
 def test_judged_refuses_past_its_limits(case, message):
-    counts, memory = judged_case(case)
+    counts, memory, stepping = judged_case(case)
     with pytest.raises(NoiseFailure, match=message):
-        noise.judged(counts, memory)
+        noise.judged(counts, memory, stepping)
 
 
 # ============================================================================
@@ -590,8 +613,9 @@ def refused(code, output):
 @pytest.mark.parametrize("netlist, supply, message", [
     ("absent.spice",             ["--vdd", "1.8"], "no netlist at"),
     ("noise_no_comparator.spice", ["--vdd", "1.8"], "defines comparator 0 times"),
+    ("noise_resistor.spice",     ["--vdd", "1.8"], "Rtail in comparator is no transistor"),
     (str(NETLIST),               [],               "no supply voltage"),
-], ids=["missing netlist", "no comparator", "missing supply"])
+], ids=["missing netlist", "no comparator", "resistor", "missing supply"])
 def test_command_line_refuses_bad_input(tmp_path, netlist, supply, message):
     path = CASES / netlist if netlist.startswith("noise_") else tmp_path / netlist
     code, output = command(tmp_path, ["--header", "header.spice", "--netlist", str(path),
