@@ -157,14 +157,19 @@ def figure(log, name):
     return values[0]
 
 
-def simulate(deck, folder, **options):
-    """Run the deck and return its log, raising on any failure."""
-    code, log = run(compose(deck, **options), folder)
+def execute(text, folder):
+    """Run a composed deck and return its log, raising on any failure."""
+    code, log = run(text, folder)
     if code != 0:
         raise BenchFailure(f"ngspice exited with {code}: {(errors(log) or ['no message'])[0]}")
     if problems := errors(log):
         raise BenchFailure(f"the run failed: {problems[0]}")
     return log
+
+
+def simulate(deck, folder, **options):
+    """Run the deck and return its log, raising on any failure."""
+    return execute(compose(deck, **options), folder)
 
 
 # ============================================================================

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from deckrun import NUMBER, BenchFailure, errors, run  # noqa: E402
+from deckrun import NUMBER, BenchFailure, execute  # noqa: E402
 
 # ============================================================================
 # Method settings
@@ -298,13 +298,9 @@ def windows(cycles):
 def ngspice(text, folder):
     """The log of ngspice on the deck, raising on an exit code or an error line."""
     try:
-        code, log = run(text, folder)
+        return execute(text, folder)
     except BenchFailure as failure:
-        raise NoiseFailure(str(failure)) from None
-    problems = errors(log)
-    if code != 0 or problems:
-        raise NoiseFailure(f"ngspice failed in {folder}: {(problems or [f'exit {code}'])[0]}")
-    return log
+        raise NoiseFailure(f"ngspice failed in {folder}: {failure}") from None
 
 
 def read_columns(path, count):

@@ -476,7 +476,7 @@ The figures below come from ``signoff run signoff/nsq.toml -D kit=sky130`` and t
      - 44.09
      - 5
 
-The row is missed by a factor of 3.5 to 5.7 on both kits. With the earlier 4 ns and 3 ns clock (``signoff sim signoff/nsq.toml offset``, started on 2026-12-20 at 23:49 UTC for sky130A and 23:51 UTC for ihp-sg13g2), the sigma was 18.92, 20.54 and 17.65 mV on sky130A and 25.53, 28.53 and 25.03 mV on ihp-sg13g2, within 1 % of the figures above.
+The row is missed by a factor of 3.5 to 5.7 on both kits. The two-core run of ``.ci/run`` on commit 8e0488c, started on 2026-12-21 at 02:15 UTC, gave the same sigmas. With the earlier 4 ns and 3 ns clock (``signoff sim signoff/nsq.toml offset``, started on 2026-12-20 at 23:49 UTC for sky130A and 23:51 UTC for ihp-sg13g2), the sigma was 18.92, 20.54 and 17.65 mV on sky130A and 25.53, 28.53 and 25.03 mV on ihp-sg13g2, within 1 % of the figures above.
 
 The schematics were run with ``--schematic`` added and the earlier clock, on 2026-12-21 at 00:18 UTC (sky130A, 46 s) and 00:19 UTC (ihp-sg13g2, 83 s). The next table gives the same statistics in mV.
 
@@ -986,7 +986,7 @@ The figures below come from ``signoff sim signoff/nsq.toml noise -D kit=sky130``
      - 839.5
      - 1108.3
 
-The row (at most 250 µV) is missed by a factor of 3.4 to 6.9. The memory and the step error stay below 12 µV, under a tenth of every sigma. On ihp-sg13g2 at ss_hot, 2 of the 2,000 decisions were unsettled at the read. Each run took 6 to 8 minutes with six runs at a time.
+The row (at most 250 µV) is missed by a factor of 3.4 to 6.9. The two-core run of ``.ci/run`` on commit 8e0488c, started on 2026-12-21 at 02:15 UTC, gave the same figures. The memory and the step error stay below 12 µV, under a tenth of every sigma. On ihp-sg13g2 at ss_hot, 2 of the 2,000 decisions were unsettled at the read. Each run took 6 to 8 minutes with six runs at a time.
 
 16. Tests of the noise bench
 ----------------------------

@@ -239,7 +239,7 @@ The decision deck was changed for this kit. Its first runs on the extracted layo
 4.2 Offset, noise and gain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset, noise and gain benches ("Comparator benches", sections 11, 12 and 15) run on the extracted first cut of both kits. The offset and gain figures come from ``signoff run signoff/nsq.toml`` of each kit, started on 2026-12-21 at 00:49 UTC, and the noise figures from ``signoff sim signoff/nsq.toml noise`` of each kit, started at 02:01 UTC, on eight cores with the benches as committed after them. The offset is the sigma of 30 mismatch samples, and the noise is the fitted sigma of 2,000 counted decisions. The next table gives them.
+The offset, noise and gain benches ("Comparator benches", sections 11, 12 and 15) run on the extracted first cut of both kits. The offset and gain figures come from ``signoff run signoff/nsq.toml`` of each kit, started on 2026-12-21 at 00:49 UTC, and the noise figures from ``signoff sim signoff/nsq.toml noise`` of each kit, started at 02:01 UTC, on eight cores with the benches as committed after them. The two-core run of ``.ci/run`` on commit 8e0488c, started at 02:15 UTC, gave the same figures. The offset is the sigma of 30 mismatch samples, and the noise is the fitted sigma of 2,000 counted decisions. The next table gives them.
 
 .. list-table::
    :header-rows: 1
