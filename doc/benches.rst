@@ -995,7 +995,8 @@ The row (at most 250 µV) is missed by a factor of 3.4 to 6.9. The two-core run 
 
 * the fit recovers a known mean and sigma from exact counts, with the levels in either order,
 * the fit refuses counts in which fewer than two levels gave both decisions,
-* the judgement passes at 2,000 decisions, at 1 % unsettled and at a memory just inside a tenth of sigma, and fails just past each,
+* the judgement passes at 2,000 decisions, at 1 % unsettled and at a memory and a step error just inside a tenth of sigma, and fails just past each, with either sign,
+* the devices left without a source in the schematic comparator are exactly the clock buffer, the output inverters and the tail dummy, the tail switch and the reset devices keep theirs, and a cell with other ports is refused,
 * the noise file is zero outside its windows and refuses windows that start at zero, overlap or touch,
 * the readers of raw files and columns fail on missing, garbled, truncated and incomplete files, and a spectrum with no flicker generator fails,
 * the command line exits non-zero with an ``Error:`` line and no ``vn_uv`` for a missing netlist, a netlist with no comparator, a comparator that holds a resistor, and a missing or garbled supply.
