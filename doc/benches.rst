@@ -776,7 +776,7 @@ The share of the two benches in the CI time is given in "CI budget".
 15.1 Method
 ~~~~~~~~~~~
 
-``benches/noise.py`` prints the input-referred noise ``vn_uv``, in µV rms at the signal input. It is the ``command`` of the sign-off bench ``noise`` and runs once at each corner. It reads the cell netlist from ``SIGNOFF_NETLIST``, the model lines from ``SIGNOFF_HEADER`` and the supply from ``SIGNOFF_VDD``, and runs ngspice in ``SIGNOFF_DIR``. Every transistor of the cell carries a noise current source across its channel, whose power follows the operating point of that transistor at every time step. The trip point is found first with no noise. Decisions are then counted at four signal inputs about it, and the mean and sigma of a normal law are fitted together to the counts.
+``benches/noise.py`` prints the input-referred noise ``vn_uv``, in µV rms at the signal input. It is the ``command`` of the sign-off bench ``noise`` and runs once at each corner. It reads the cell netlist from ``SIGNOFF_NETLIST``, the model lines from ``SIGNOFF_HEADER`` and the supply from ``SIGNOFF_VDD``, and runs ngspice in ``SIGNOFF_DIR``. Every transistor that can move the decision carries a noise current source across its channel, whose power follows the operating point of that transistor at every time step. The trip point is found first with no noise. Decisions are then counted at four signal inputs about it, and the mean and sigma of a normal law are fitted together to the counts.
 
 The bench runs the following steps:
 
@@ -808,10 +808,12 @@ Each device kind (model, width, length and finger count) is simulated alone, wit
 * with |vds| = vdd/2, which gives the density in saturation against the drain current,
 * with vds = 0, which gives the density of the channel conductance against the gate drive.
 
-In the copy of the cell, each device gets a 0 V source in series with its drain and a behavioural current source from drain to source. Devices whose channel touches only the supplies, the outputs and the clock nets get none, because their noise moves the clock edges of both sides together or reaches the outputs after the latch, and neither does a device whose drain and source are one net. A clock net is the clock port, or a net whose every channel sits under a gate on a clock net. In the first cut these are the clock buffer, the output inverters and the tail dummy, 9 of 22 merged devices. The current of that source is a unit white sequence times the root of the larger of two densities, each divided by twice the sample time:
+In the copy of the cell, each device gets a 0 V source in series with its drain and a behavioural current source from drain to source. The current of that source is a unit white sequence times the root of the larger of two densities, each divided by twice the sample time:
 
 * the saturation density at the sensed drain current,
 * the density of the conductance at the gate drive from the middle of the channel, fading linearly to zero at 0.2 V of drain bias.
+
+Devices whose channel touches only the supplies, the outputs and the clock nets get no source, because their noise moves the clock edges of both sides together or reaches the outputs after the latch, and neither does a device whose drain and source are one net. A clock net is the clock port, or a net whose every channel sits under a gate on a clock net. In the first cut these are the clock buffer, the output inverters and the tail dummy, 9 of 22 merged devices.
 
 The first follows the current of an integrating input device, which "Design review of the plan", case S3, asks for. The second gives a reset switch the noise of its conductance when it carries no current, which sets the kT/C left on the node that it resets. Below 100 nA the saturation density is held at its 100 nA value. The sensed current includes the displacement current that a source drives through the junctions of its own device, and where the amplitude rises steeply with current that loop gains more than one and the transient stopped.
 
