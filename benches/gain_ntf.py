@@ -3,19 +3,19 @@
 # gain_ntf.py    NTF suppression from the measured gain ratio
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from deckrun import BenchFailure, figure  # noqa: E402
+
 ROOT   = Path(__file__).resolve().parent.parent
 PISGEN = ROOT / "target" / "debug" / "pisgen"
 KITS   = ("sky130A", "ihp-sg13g2")
 
-VALUE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 MODEL  = re.compile(r"^\s*\.(lib|include|inc)\s+(\S+)", re.I)
 
 CORNERS = {"high": "high", "wcs": "high", "low": "low", "bcs": "low"}
@@ -31,18 +31,10 @@ class Failure(Exception):
 
 def printed(text, name):
     """The one finite value printed as 'name = value' in text."""
-    values = []
-    for line in text.split("\n"):
-        match = VALUE.match(line)
-        if match and match[1].lower() == name:
-            values.append(match[2])
-    if not values:
-        raise Failure(f"no line '{name} = number' was printed")
-    if len(values) > 1:
-        raise Failure(f"{name} was printed {len(values)} times")
-    if not NUMBER.fullmatch(values[0]) or not math.isfinite(float(values[0])):
-        raise Failure(f"{name} = {values[0]} is not a finite number")
-    return float(values[0])
+    try:
+        return figure(text, name)
+    except BenchFailure as failure:
+        raise Failure(str(failure)) from None
 
 
 def ratio(folder):

@@ -649,7 +649,7 @@ The next table lists the printed figures. Sign-off judges ``ratio`` against the 
    * - any other value, or unset
      - nominal
 
-The script prints ``suppression_db`` once. It exits with a non-zero code and prints no figure when run.log is missing, holds no ratio, holds it twice or holds one that is not a finite number, when run.sp is missing or its model paths name neither kit or both, and when pisgen cannot be run, fails (as it does for a ratio that is not positive) or prints no single suppression.
+The script prints ``suppression_db`` once. It reads the ratio with ``deckrun.figure``, so it exits with a non-zero code and prints no figure when run.log is missing, holds an ngspice error line, holds no ratio, holds it twice or holds one that is not a finite number, when run.sp is missing or its model paths name neither kit or both, and when pisgen cannot be run, fails (as it does for a ratio that is not positive) or prints no single suppression.
 
 12.3 Results
 ~~~~~~~~~~~~
