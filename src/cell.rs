@@ -33,7 +33,22 @@ pub struct Port {
     pub direction: Direction,
 }
 
-#[derive(Debug, Clone, PartialEq, Eq)]
+// Drain or source junction, in square nanometres and nanometres.
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Junction {
+    pub area:      f64,
+    pub perimeter: f64,
+}
+
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Junctions {
+    pub drain:  Junction,
+    pub source: Junction,
+}
+
+// The junctions are those of one unit, taken from the drawn fingers when the
+// cell is assembled.
+#[derive(Debug, Clone, PartialEq)]
 pub struct Mos {
     pub name: String,
     pub kind: MosKind,
@@ -45,6 +60,7 @@ pub struct Mos {
     pub length: i64,
     pub fingers: u32,
     pub units: u32,
+    pub junctions: Option<Junctions>,
 }
 
 impl Mos {

@@ -341,6 +341,10 @@ pub fn assemble(cell: &mut Cell, kit: &dyn Kit, rows: &[Row]) -> Result<()> {
     let rules = kit.rules();
     let strip = mos::metal_strip(rules);
 
+    // junctions of the drawn fingers
+    let stacks: Vec<&Stack> = rows.iter().flat_map(|row| &row.stacks).collect();
+    mos::assign_junctions(rules, &stacks, &mut cell.devices)?;
+
     // nets that need columns: those in more than one group of tracks, and ports
     let mut supplies: Vec<String> = Vec::new();
     let mut count: BTreeMap<String, usize> = BTreeMap::new();

@@ -2,17 +2,25 @@
 // netlist.rs    netlister output of the primitives
 // ----------------------------------------------------------------------------
 
-use pisgen::kit::{self, Kit};
+use pisgen::block;
+use pisgen::cell::{Cell, Junction, Junctions, Mos};
+use pisgen::device::mos::{self, Stack};
+use pisgen::geom::Rect;
+use pisgen::kit::{self, Kit, Layer, MosKind};
 use pisgen::netlist;
 use pisgen::prim::{guard_ring, matched_pair, switch};
+use pisgen::Error;
 
-// Device names, finger keyword and length unit of one kit's device lines
+// Device names, finger keyword, units and multiplier keys of one kit's device
+// lines
 struct Style {
     kit: Box<dyn Kit>,
     nmos: &'static str,
     pmos: &'static str,
     fingers: &'static str,
     unit: &'static str,
+    area_unit: &'static str,
+    multipliers: &'static [&'static str],
 }
 
 impl Style {
@@ -23,24 +31,29 @@ impl Style {
     fn name(&self) -> &'static str {
         self.kit.name()
     }
+
+    // name, four nodes, model, L, W, fingers, ad, pd, as, ps and the multipliers
+    fn words(&self) -> usize {
+        13 + self.multipliers.len()
+    }
 }
 
 fn styles() -> [Style; 2] {
     [
-        Style { kit: kit::by_name("sky130A").unwrap(),    nmos: "sky130_fd_pr__nfet_01v8", pmos: "sky130_fd_pr__pfet_01v8", fingers: "nf", unit: ""  },
-        Style { kit: kit::by_name("ihp-sg13g2").unwrap(), nmos: "sg13_lv_nmos",            pmos: "sg13_lv_pmos",            fingers: "ng", unit: "u" },
+        Style { kit: kit::by_name("sky130A").unwrap(),    nmos: "sky130_fd_pr__nfet_01v8", pmos: "sky130_fd_pr__pfet_01v8", fingers: "nf", unit: "",  area_unit: "",  multipliers: &["mult", "m"] },
+        Style { kit: kit::by_name("ihp-sg13g2").unwrap(), nmos: "sg13_lv_nmos",            pmos: "sg13_lv_pmos",            fingers: "ng", unit: "u", area_unit: "p", multipliers: &["m"]         },
     ]
 }
 
-// (name, drain, gate, source, body, model, L, W, fingers, m) of each device line
-fn lines(text: &str) -> Vec<Vec<String>> {
+// The device lines of a subcircuit, split into words
+fn lines(style: &Style, text: &str) -> Vec<Vec<String>> {
     let devices: Vec<Vec<String>> = text
         .lines()
         .filter(|line| line.starts_with('X'))
         .map(|line| line.split_whitespace().map(String::from).collect())
         .collect();
     for line in &devices {
-        assert_eq!(line.len(), 10, "{line:?}");
+        assert_eq!(line.len(), style.words(), "{line:?}");
     }
     devices
 }
@@ -49,9 +62,18 @@ fn value<'a>(line: &'a [String], key: &str) -> &'a str {
     line.iter().find_map(|word| word.strip_prefix(&format!("{key}="))).unwrap_or_else(|| panic!("no {key} in {line:?}"))
 }
 
-// (L, W, fingers, m) of one device line
+// (L, W, fingers, m) of one device line, whose multipliers all agree
 fn sizes<'a>(style: &Style, line: &'a [String]) -> (&'a str, &'a str, &'a str, &'a str) {
-    (value(line, "L"), value(line, "W"), value(line, style.fingers), value(line, "m"))
+    let units = value(line, "m");
+    for key in style.multipliers {
+        assert_eq!(value(line, key), units, "{line:?}");
+    }
+    (value(line, "L"), value(line, "W"), value(line, style.fingers), units)
+}
+
+// (ad, pd, as, ps) of one device line
+fn junctions<'a>(line: &'a [String]) -> (&'a str, &'a str, &'a str, &'a str) {
+    (value(line, "ad"), value(line, "pd"), value(line, "as"), value(line, "ps"))
 }
 
 // ============================================================================
@@ -64,7 +86,7 @@ fn pair_at_one_to_one() {
         let kit = style.kit.as_ref();
         let cell = matched_pair::test_cell(kit, "pair", &matched_pair::test_pair(1, 2)).unwrap();
         let text = netlist::subcircuit(kit, &cell);
-        let devices = lines(&text);
+        let devices = lines(&style, &text);
         assert_eq!(devices.len(), 5, "{}", style.name());
         assert!(text.contains(".subckt pair g1p g1n g2p g2n dp dn s vss\n"), "{text}");
         let (length, width) = (style.length("0.15"), style.length("2"));
@@ -86,7 +108,7 @@ fn pair_at_one_to_four() {
     for style in styles() {
         let kit = style.kit.as_ref();
         let cell = matched_pair::test_cell(kit, "pair", &matched_pair::test_pair(4, 4)).unwrap();
-        let devices = lines(&netlist::subcircuit(kit, &cell));
+        let devices = lines(&style, &netlist::subcircuit(kit, &cell));
         assert_eq!(devices.len(), 5, "{}", style.name());
         let m: Vec<&str> = devices.iter().map(|line| value(line, "m")).collect();
         assert_eq!(m, ["1", "1", "4", "4", "2"], "{}", style.name());
@@ -130,7 +152,7 @@ fn switch_netlist() {
         let kit = style.kit.as_ref();
         let gate = switch::cell(kit, "switch", &switch::test_switch()).unwrap();
         let text = netlist::subcircuit(kit, &gate);
-        let devices = lines(&text);
+        let devices = lines(&style, &text);
         assert_eq!(devices.len(), 2, "{}", style.name());
         assert!(text.contains(".subckt switch a b en enb vss vdd\n"), "{text}");
         assert_eq!(&devices[0][..6], ["XMN", "a", "en", "b", "vss", style.nmos]);
@@ -148,10 +170,190 @@ fn guard_ring_netlist() {
         let kit = style.kit.as_ref();
         let ring = guard_ring::test_cell(kit).unwrap();
         let text = netlist::subcircuit(kit, &ring);
-        let devices = lines(&text);
+        let devices = lines(&style, &text);
         assert_eq!(devices.len(), 1, "{}", style.name());
         assert!(text.contains(".subckt guard_ring d g s vss\n"), "{text}");
-        let line = format!("XM0 d g s vss {} L={} W={} {}=2 m=1\n", style.nmos, style.length("0.15"), style.length("2"), style.fingers);
-        assert!(text.contains(&line), "{text}");
+        let line = &devices[0];
+        assert_eq!(&line[..6], ["XM0", "d", "g", "s", "vss", style.nmos]);
+        assert_eq!(sizes(&style, line), (style.length("0.15").as_str(), style.length("2").as_str(), "2", "1"), "{}", style.name());
+    }
+}
+
+// ============================================================================
+// Junctions
+// ============================================================================
+
+// Area and perimeter of one finger's half of a shared region, as Magic
+// extracts the 1 µm by 0.15 µm test fingers of each kit
+fn shared_half(style: &Style) -> (f64, f64) {
+    if style.name() == "sky130A" { (0.225, 1.45) } else { (0.24, 1.48) }
+}
+
+// The value of one junction word, which carries the kit's unit
+fn number(text: &str, unit: &str) -> f64 {
+    let digits = text.strip_suffix(unit).unwrap_or_else(|| panic!("{text} lacks the unit '{unit}'"));
+    digits.parse().unwrap_or_else(|_| panic!("{text} is no number"))
+}
+
+fn close(value: f64, expected: f64) -> bool {
+    (value - expected).abs() < 1e-9
+}
+
+#[test]
+fn pair_junctions_are_those_of_its_drawn_fingers() {
+    for style in styles() {
+        let kit = style.kit.as_ref();
+        let cell = matched_pair::test_cell(kit, "pair", &matched_pair::test_pair(4, 4)).unwrap();
+        let devices = lines(&style, &netlist::subcircuit(kit, &cell));
+        let (area, perimeter) = shared_half(&style);
+
+        // Every finger of a unit lies between two shared regions. A dummy
+        // has an end region, which counts twice a half, and half a shared
+        // one, split between its drain and source.
+        for (line, halves) in devices.iter().zip([4.0, 4.0, 4.0, 4.0, 1.5]) {
+            let (ad, pd, source_area, ps) = junctions(line);
+            for value in [ad, source_area] {
+                assert!(close(number(value, style.area_unit), halves * area), "{} {line:?}", style.name());
+            }
+            for value in [pd, ps] {
+                assert!(close(number(value, style.unit), halves * perimeter), "{} {line:?}", style.name());
+            }
+        }
+    }
+}
+
+fn overlap(a: &Rect, b: &Rect) -> (i64, i64) {
+    ((a.x1.min(b.x1) - a.x0.max(b.x0)).max(0), (a.y1.min(b.y1) - a.y0.max(b.y0)).max(0))
+}
+
+// Source and drain area and perimeter of a cell as drawn: each diffusion
+// strip less its gates, in nm² and nm. The perimeter of a region is its whole
+// outline, gate edges included.
+fn drawn_diffusion(cell: &Cell) -> (i64, i64) {
+    let mut area = 0;
+    let mut perimeter = 0;
+    for strip in cell.shapes_on(Layer::Diff) {
+        let gates: Vec<(i64, i64)> = cell
+            .shapes_on(Layer::Poly)
+            .map(|poly| overlap(strip, poly))
+            .filter(|(width, height)| *width > 0 && *height > 0)
+            .collect();
+        assert!(gates.iter().all(|(_, height)| *height == strip.height()), "a gate of {} stops inside its strip", cell.name);
+        let open = strip.width() - gates.iter().map(|(width, _)| width).sum::<i64>();
+        area += open * strip.height();
+        perimeter += 2 * open + 2 * strip.height() * (gates.len() as i64 + 1);
+    }
+    (area, perimeter)
+}
+
+fn written_diffusion(device: &Mos) -> (f64, f64) {
+    let junctions = device.junctions.unwrap_or_else(|| panic!("{} has no junctions", device.name));
+    let units = device.units as f64;
+    (
+        units * (junctions.drain.area + junctions.source.area),
+        units * (junctions.drain.perimeter + junctions.source.perimeter),
+    )
+}
+
+#[test]
+fn every_cell_writes_the_diffusion_it_draws() {
+    for style in styles() {
+        for cell in block::all(style.kit.as_ref()).unwrap() {
+            let (area, perimeter) = drawn_diffusion(&cell);
+            assert!(area > 0, "{} of {} draws no diffusion", cell.name, style.name());
+            let written = cell.devices.iter().map(written_diffusion).fold((0.0, 0.0), |sum, one| (sum.0 + one.0, sum.1 + one.1));
+            let name = format!("{} of {}", cell.name, style.name());
+            assert!(close(written.0, area as f64), "{name}: area {} written, {area} drawn", written.0);
+            assert!(close(written.1, perimeter as f64), "{name}: perimeter {} written, {perimeter} drawn", written.1);
+        }
+    }
+}
+
+// ============================================================================
+// Junction faults
+// ============================================================================
+
+fn lone_device(fingers: u32) -> Mos {
+    Mos {
+        name: "M0".into(),
+        kind: MosKind::N,
+        drain: "d".into(),
+        gate: "g".into(),
+        source: "s".into(),
+        body: "vss".into(),
+        finger_width: 1000,
+        length: 150,
+        fingers,
+        units: 1,
+        junctions: None,
+    }
+}
+
+fn lone_stack(gate: &str) -> Stack {
+    Stack {
+        kind: MosKind::N,
+        finger_width: 1000,
+        length: 150,
+        gates: vec![gate.into(); 2],
+        diffusions: vec!["s".into(), "d".into(), "s".into()],
+    }
+}
+
+#[test]
+fn a_finger_of_no_device_is_refused() {
+    let kit = kit::by_name("sky130A").unwrap();
+    let mut devices = vec![lone_device(2)];
+    let result = mos::assign_junctions(kit.rules(), &[&lone_stack("other")], &mut devices);
+    assert!(matches!(&result, Err(Error::Invalid(text)) if text.contains("belongs to no device")), "{result:?}");
+    assert_eq!(devices[0].junctions, None);
+}
+
+#[test]
+fn a_finger_of_two_devices_is_refused() {
+    let kit = kit::by_name("sky130A").unwrap();
+    let mut twin = lone_device(2);
+    twin.name = "M1".into();
+    let mut devices = vec![lone_device(2), twin];
+    let result = mos::assign_junctions(kit.rules(), &[&lone_stack("g")], &mut devices);
+    assert!(matches!(&result, Err(Error::Invalid(text)) if text.contains("M0 and M1")), "{result:?}");
+}
+
+#[test]
+fn a_device_with_fingers_not_drawn_is_refused() {
+    let kit = kit::by_name("ihp-sg13g2").unwrap();
+    let mut devices = vec![lone_device(4)];
+    let result = mos::assign_junctions(kit.rules(), &[&lone_stack("g")], &mut devices);
+    assert!(matches!(&result, Err(Error::Invalid(text)) if text.contains("4 fingers in the netlist but 2 drawn")), "{result:?}");
+}
+
+#[test]
+fn a_shared_region_is_halved_and_an_end_region_is_whole() {
+    for style in styles() {
+        let rules = style.kit.rules();
+        let stack = lone_stack("g");
+        let sd = mos::diffusion_width(rules, stack.length);
+        let pieces = mos::pieces(rules, &stack);
+        let sides: Vec<(i64, i64)> =
+            pieces.iter().flat_map(|(left, right)| [(left.area, left.perimeter), (right.area, right.perimeter)]).collect();
+        let (end, half) = ((sd * 1000, 2 * 1000 + 2 * sd), (sd / 2 * 1000, 1000 + sd));
+        assert_eq!(sides, [end, half, half, end], "{}", style.name());
+    }
+}
+
+#[test]
+fn written_junctions_carry_the_kit_units() {
+    for style in styles() {
+        let kit = style.kit.as_ref();
+        let mut cell = Cell::new("lone");
+        let mut device = lone_device(2);
+        device.junctions = Some(Junctions {
+            drain:  Junction { area: 225_000.0, perimeter: 1450.0 },
+            source: Junction { area: 450_000.0, perimeter: 2900.5 },
+        });
+        cell.devices.push(device);
+        let line = netlist::device_line(kit, &cell, 0);
+        let (area, length) = (style.area_unit, style.unit);
+        let expected = format!("ad=0.225{area} pd=1.45{length} as=0.45{area} ps=2.9005{length}");
+        assert!(line.contains(&expected), "{line}");
     }
 }

@@ -100,6 +100,7 @@ fn part(name: &str, kind: MosKind, drain: &str, gate: &str, source: &str, size: 
             length,
             fingers,
             units: 1,
+            junctions: None,
         },
         stack: Stack { kind, finger_width, length, gates: vec![gate.to_string(); fingers as usize], diffusions },
     }

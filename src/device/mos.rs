@@ -2,7 +2,7 @@
 // mos.rs    multi-finger MOS stack drawn from Rules
 // ----------------------------------------------------------------------------
 
-use crate::cell::Cell;
+use crate::cell::{Cell, Junction, Junctions, Mos};
 use crate::geom::{snap_up, Rect};
 use crate::kit::{Layer, MosKind, Rules};
 use crate::{Error, Result};
@@ -136,6 +136,14 @@ pub fn stack_width(rules: &Rules, stack: &Stack) -> i64 {
     (fingers + 1) * diffusion_width(rules, stack.length) + fingers * stack.length
 }
 
+// Left and right edge of each diffusion region of a stack that starts at x0.
+// The ends are as wide as the regions between gates.
+pub fn regions(rules: &Rules, stack: &Stack, x0: i64) -> Vec<(i64, i64)> {
+    let sd = diffusion_width(rules, stack.length);
+    let step = sd + stack.length;
+    (0..=stack.gates.len() as i64).map(|index| (x0 + index * step, x0 + index * step + sd)).collect()
+}
+
 pub fn poly_bottom(rules: &Rules) -> i64 {
     -snap_up(rules.poly_endcap.value + 20, 10)
 }
@@ -202,10 +210,8 @@ pub fn draw(cell: &mut Cell, rules: &Rules, stack: &Stack, x0: i64, top: i64) ->
             stack.diffusions.len()
         )));
     }
-    let sd = diffusion_width(rules, stack.length);
-    let step = sd + stack.length;
-    let width = stack_width(rules, stack);
-    let diff = Rect::new(x0, 0, x0 + width, stack.finger_width);
+    let regions = regions(rules, stack, x0);
+    let diff = Rect::new(regions[0].0, 0, regions[regions.len() - 1].1, stack.finger_width);
     cell.add(Layer::Diff, diff);
 
     // gates
@@ -213,8 +219,7 @@ pub fn draw(cell: &mut Cell, rules: &Rules, stack: &Stack, x0: i64, top: i64) ->
     let (pad_x, pad_y) = poly_pad(rules);
     let pad = contact_pad(rules);
     let mut gates = Vec::new();
-    for (index, net) in stack.gates.iter().enumerate() {
-        let left = x0 + sd + index as i64 * step;
+    for (net, &(_, left)) in stack.gates.iter().zip(&regions) {
         let x = left + stack.length / 2;
         cell.add(Layer::Poly, Rect::new(left, poly_bottom(rules), left + stack.length, yc));
         cell.add(Layer::Poly, Rect::centred(x, yc, pad_x, pad_y));
@@ -232,8 +237,8 @@ pub fn draw(cell: &mut Cell, rules: &Rules, stack: &Stack, x0: i64, top: i64) ->
     let span = (count - 1) * pitch_y + contact;
     let start = (stack.finger_width - span) / 2 / rules.grid.value * rules.grid.value;
     let mut diffusions = Vec::new();
-    for (index, net) in stack.diffusions.iter().enumerate() {
-        let x = x0 + sd / 2 + index as i64 * step;
+    for (net, &(left, right)) in stack.diffusions.iter().zip(&regions) {
+        let x = (left + right) / 2;
         for row in 0..count {
             draw_contact(cell, rules, x, start + row * pitch_y + contact / 2);
         }
@@ -243,4 +248,106 @@ pub fn draw(cell: &mut Cell, rules: &Rules, stack: &Stack, x0: i64, top: i64) ->
         diffusions.push(Contact { x, net: net.clone(), top });
     }
     Ok(StackPins { gates, diffusions, diff })
+}
+
+// ============================================================================
+// Junctions
+// ============================================================================
+
+// Diffusion that one side of a finger owns, in square nanometres and
+// nanometres.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Piece {
+    pub net: String,
+    pub area: i64,
+    pub perimeter: i64,
+}
+
+// The left and right diffusion of each finger. A region between two gates is
+// split between its fingers and an end region belongs wholly to its one
+// finger. A perimeter holds the gate edge and leaves out the line that
+// splits a shared region, as Magic extracts it and as both kits' models read
+// it (sky130A permod = 1, ihp-sg13g2 swjuncap = 3).
+pub fn pieces(rules: &Rules, stack: &Stack) -> Vec<(Piece, Piece)> {
+    let regions = regions(rules, stack, 0);
+    let last = regions.len() - 1;
+    let height = stack.finger_width;
+    let piece = |index: usize| {
+        let (left, right) = regions[index];
+        let end = index == 0 || index == last;
+        let (span, outer) = if end { (right - left, height) } else { ((right - left) / 2, 0) };
+        Piece { net: stack.diffusions[index].clone(), area: span * height, perimeter: height + 2 * span + outer }
+    };
+    (0..last).map(|index| (piece(index), piece(index + 1))).collect()
+}
+
+fn owns(device: &Mos, stack: &Stack, gate: &str, left: &str, right: &str) -> bool {
+    device.kind == stack.kind
+        && device.finger_width == stack.finger_width
+        && device.length == stack.length
+        && device.gate == gate
+        && ((device.drain == left && device.source == right) || (device.drain == right && device.source == left))
+}
+
+// Gives each device the junctions of one unit, the sum over its drawn fingers
+// divided by its units. Where drain and source are one net, as on a dummy,
+// each takes half of every piece.
+pub fn assign_junctions(rules: &Rules, stacks: &[&Stack], devices: &mut [Mos]) -> Result<()> {
+    let mut sums = vec![Junctions::default(); devices.len()];
+    let mut drawn = vec![0u32; devices.len()];
+    for stack in stacks {
+        for (gate, (left, right)) in stack.gates.iter().zip(pieces(rules, stack)) {
+            let owners: Vec<usize> =
+                (0..devices.len()).filter(|&index| owns(&devices[index], stack, gate, &left.net, &right.net)).collect();
+            let index = match owners[..] {
+                [index] => index,
+                [] => {
+                    return Err(Error::Invalid(format!(
+                        "a finger of gate {} between {} and {} belongs to no device",
+                        gate, left.net, right.net
+                    )))
+                }
+                _ => {
+                    let names: Vec<&str> = owners.iter().map(|&index| devices[index].name.as_str()).collect();
+                    return Err(Error::Invalid(format!(
+                        "a finger of gate {} between {} and {} fits {}",
+                        gate,
+                        left.net,
+                        right.net,
+                        names.join(" and ")
+                    )));
+                }
+            };
+            let device = &devices[index];
+            let sum = &mut sums[index];
+            for piece in [&left, &right] {
+                let share = if device.drain == device.source {
+                    0.5
+                } else if piece.net == device.drain {
+                    1.0
+                } else {
+                    0.0
+                };
+                for (junction, part) in [(&mut sum.drain, share), (&mut sum.source, 1.0 - share)] {
+                    junction.area += part * piece.area as f64;
+                    junction.perimeter += part * piece.perimeter as f64;
+                }
+            }
+            drawn[index] += 1;
+        }
+    }
+    for ((device, sum), count) in devices.iter_mut().zip(sums).zip(drawn) {
+        if count != device.total_fingers() {
+            return Err(Error::Invalid(format!(
+                "{} has {} fingers in the netlist but {} drawn",
+                device.name,
+                device.total_fingers(),
+                count
+            )));
+        }
+        let units = device.units as f64;
+        let unit = |junction: Junction| Junction { area: junction.area / units, perimeter: junction.perimeter / units };
+        device.junctions = Some(Junctions { drain: unit(sum.drain), source: unit(sum.source) });
+    }
+    Ok(())
 }

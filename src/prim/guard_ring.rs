@@ -120,6 +120,7 @@ pub fn test_cell(kit: &dyn Kit) -> Result<Cell> {
         length: 150,
         fingers: 2,
         units: 1,
+        junctions: None,
     };
     let stack = Stack {
         kind: MosKind::N,

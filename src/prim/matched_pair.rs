@@ -66,6 +66,7 @@ impl MatchedPair {
             length: self.length,
             fingers,
             units,
+            junctions: None,
         };
         vec![
             make("MFP", &nets.drain_p, &nets.first_p, &nets.source, self.fingers, 1),

@@ -58,6 +58,7 @@ impl Switch {
                 length: self.length,
                 fingers: self.fingers,
                 units: 1,
+                junctions: None,
             })
             .collect()
     }

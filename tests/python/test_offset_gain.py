@@ -137,8 +137,8 @@ def threshold_scale(width, length):
 def input_pair():
     """W and L of a unit in µm, and the units a side of the integrator pair."""
     text = NETLIST.read_text()
-    signal = re.search(r"(?m)^XMFP .* L=(\S+) W=(\S+) nf=\d+ m=1$", text)
-    integrator = re.search(r"(?m)^XMSP .* L=(\S+) W=(\S+) nf=\d+ m=(\d+)$", text)
+    signal = re.search(r"(?m)^XMFP .* L=(\S+) W=(\S+) nf=\d+ .*\bm=1$", text)
+    integrator = re.search(r"(?m)^XMSP .* L=(\S+) W=(\S+) nf=\d+ .*\bm=(\d+)$", text)
     assert signal and integrator, f"no input pair in {NETLIST}"
     assert signal.groups()[:2] == integrator.groups()[:2], "the two pairs use different units"
     return float(signal[2]), float(signal[1]), int(integrator[3])
@@ -155,6 +155,13 @@ def pelgrom_sigma_mv():
     return 1e3 * math.hypot(signal, units * integrator)
 
 
+def with_mult(line, value):
+    """The device line with mult set to value, in place of the one it has."""
+    if re.search(r"\bmult=\S+", line):
+        return re.sub(r"\bmult=\S+", f"mult={value}", line)
+    return f"{line} mult={value}"
+
+
 def pair_mismatch_netlist(folder, averaged):
     """The schematic with mismatch left on the input pairs alone. mult only
     divides the mismatch term of the model, so 1e6 switches it off. With
@@ -167,9 +174,9 @@ def pair_mismatch_netlist(folder, averaged):
             lines.append(line)
         elif words[0].upper() in ("XMSP", "XMSN"):
             units = re.search(r"\bm=(\d+)", line)[1]
-            lines.append(f"{line} mult={units}" if averaged else line)
+            lines.append(with_mult(line, units) if averaged else line)
         else:
-            lines.append(f"{line} mult=1e6")
+            lines.append(with_mult(line, "1e6"))
     path = folder / "comparator.spice"
     path.write_text("\n".join(lines))
     return path
@@ -193,9 +200,6 @@ def test_offset_sigma_follows_pelgrom(tmp_path):
     assert low < sigma / pelgrom_sigma_mv() < high
 
 
-@pytest.mark.xfail(strict=True, reason="the netlist writes each integrator device as one instance with m=4, and the "
-                                       "sky130A model divides its threshold mismatch by sqrt(mult), which m leaves "
-                                       "at 1, so each integrator device carries the mismatch of a single unit")
 def test_schematic_pair_mismatch_follows_pelgrom(tmp_path):
     sigma = offset_sigma(tmp_path, averaged=False)
     low, high = PELGROM_BAND
