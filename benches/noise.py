@@ -43,21 +43,24 @@ CYCLES          = 475
 DECISIONS_LEAST = 2000
 UNDECIDED_MAX   = 0.01
 SETTLED         = 0.1
-SWEEP_POINTS    = 17
 FREQUENCY       = 1e9
 
-# The sensed drain current holds the displacement current that a device's own
-# noise source drives through its junctions. Where the amplitude rises
-# steeply with current, that loop gains more than one and the transient stops,
-# so every source keeps the amplitude of FLOOR below it.
-FLOOR           = 100e-9
+# Grid of the density table of each device kind, in shares of the supply.
+# The gate and drain are taken from the source terminal as written, so the
+# drain axis runs negative where the device conducts the other way. The
+# logarithm of the density is interpolated linearly, so the gate steps by
+# 1/36 of the supply over forward drive, and the drain and body points crowd
+# where the density bends: the triode region and low body bias. Negative gate
+# values serve reverse conduction only and are coarse.
+GATE_SHARES  = (-1.0, -0.75, -0.5, -0.375, -0.25, -0.125, *(k / 36 for k in range(37)))
+DRAIN_SHARES = (-1.0, -0.5, -0.2, -0.1, -0.05, -0.02, 0.0, 0.02, 0.05, 0.08, 0.12, 0.17, 0.25, 0.35, 0.5,
+                0.75, 1.0)
+BODY_SHARES  = (-0.1, 0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.7, 1.0)
+MARGIN       = 0.2
 
-# A channel with no drain bias carries no current but still has the thermal
-# noise of its conductance, which sets the kT/C left on a node that a switch
-# resets. That density is taken over the gate drive from the middle of the
-# channel and fades out linearly up to ROLL of drain bias, where the density
-# over current takes over.
-ROLL            = 0.2
+# A point whose flicker-free density is not positive, in a device so far off
+# that its whole density lies below this, is read as this.
+DENSITY_FLOOR = 1e-36
 
 # Transistors of both kits, with their polarity
 DEVICES = {
@@ -70,9 +73,8 @@ DEVICES = {
 # flicker generators of BSIM4 (sky130A) and PSP (ihp-sg13g2)
 FLICKER = re.compile(r"onoise[._].*xdev.*[._](1overf|flicker)", re.I)
 
-# Gear integration, because the trapezoidal rule rings in the drain currents
-# after an edge and the current-following sources turn that ringing into
-# noise. The filesource would otherwise cut the truncation tolerance to 1.
+# Gear integration, with which the time step below was chosen. The
+# filesource would otherwise cut the truncation tolerance to 1.
 OPTIONS = ".option method=gear xtrtol=7"
 
 
@@ -223,40 +225,42 @@ def quiet_devices(text, cell=CELL):
 def noisy_cell(text, tables, step=None, cell=CELL, source="noise.txt", quiet=()):
     """The cell with a channel-noise current source across every transistor
     not named in quiet. Each source is a unit white sequence, read from a
-    file, times the root of the larger of the device's two .noise densities,
-    the one at its sensed drain current and the one at its gate drive."""
+    file, times the root of the density that .noise gives the device kind at
+    the present gate, drain and body voltages of its channel, looked up in
+    the table of that kind."""
     step = step or NOISE_STEP
     lines, start, end, devices = read_cell(text, cell)
     devices = [device for device in devices if device.name not in quiet]
     by_name = {device.name: device for device in devices}
+    scale = -0.5 * math.log(2 * step)
     body = []
     index = -1
     for line in lines[start + 1:end]:
         words = line.split()
         device = by_name.get(words[0]) if words else None
+        body.append(line)
         if device is None:
-            body.append(line)
             continue
         index += 1
         drain, gate, source_node, bulk = device.nodes
-        inner = f"noise_drain_{index}"
-        scale = 1 / (2 * step)
-        saturated = ", ".join(f"{current:.6e}, {density * scale:.6e}" for current, density in tables[device.kind].current)
-        unbiased = ", ".join(f"{drive:.6g}, {density * scale:.6e}" for drive, density in tables[device.kind].gate)
-        middle = f"0.5 * (v({drain}) + v({source_node}))"
         if DEVICES[device.model] == "n":
-            drive = f"v({gate}) - {middle}"
+            inputs = f"%vd({gate} {source_node}) %vd({drain} {source_node}) %vd({source_node} {bulk})"
         else:
-            drive = f"{middle} - v({gate})"
-        relief = f"pwl(v({drain}) - v({source_node}), {-ROLL:g}, 0, 0, 1, {ROLL:g}, 0)"
-        body += [" ".join([device.name, inner, gate, source_node, bulk, device.model, *device.parameters]),
-                 f"Vnoise_sense_{index} {drain} {inner} 0",
+            inputs = f"%vd({source_node} {gate}) %vd({source_node} {drain}) %vd({bulk} {source_node})"
+        # The level is a node of the Newton solution, and an iteration may carry
+        # it far past the table before it converges. Capping it at the largest
+        # level of the table keeps the exponential from running away, and the
+        # cap never binds on a converged point.
+        table = tables[device.kind]
+        largest = 0.5 * max(value for plane in table.levels for row in plane for value in row)
+        body += [f"Anoise_table_{index} {inputs} %v(noise_level_{index}) noise_kind_{table.number}",
                  f"Bnoise_{index} {drain} {source_node} I = v(noise_unit_{index}) * "
-                 f"sqrt(max(pwl(abs(i(Vnoise_sense_{index})), {saturated}), "
-                 f"pwl({drive}, {unbiased}) * {relief}))"]
+                 f"exp(min(0.5 * v(noise_level_{index}), {largest:.9g}) + {scale:.9g})"]
     count = len(devices)
     outputs = " ".join(f"noise_unit_{index} 0" for index in range(count))
     zeros, ones = " ".join(["0"] * count), " ".join(["1"] * count)
+    used = sorted({tables[device.kind].number: tables[device.kind] for device in devices}.items())
+    body += [f".model noise_kind_{number} table3d (file=\"{table.path}\")" for number, table in used]
     body += [f"Anoise %vd([{outputs}]) noise_file",
              f".model noise_file filesource (file=\"{source}\" amploffset=[{zeros}] amplscale=[{ones}] "
              "timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
@@ -326,68 +330,93 @@ def read_columns(path, count):
 # ============================================================================
 
 class Table:
-    """Channel noise of one device kind: the density over drain current in
-    saturation, and the density over gate drive with no drain bias."""
+    """Density table of one device kind, the file that the table3d model of
+    ngspice reads, with the natural logarithm of the density in A^2/Hz over
+    the gate, drain and body voltages of the channel."""
 
-    def __init__(self, current, gate):
-        self.current = current
-        self.gate = gate
+    def __init__(self, number, path, gates, drains, bodies, levels):
+        self.number = number
+        self.path = Path(path).resolve()
+        self.gates = gates
+        self.drains = drains
+        self.bodies = bodies
+        self.levels = levels
 
 
-def sweep(device, header, vdd, drain, folder):
-    """(gate drive, drain current, white density) over the gate voltage of the
-    device alone, with its drain at the given voltage."""
-    polarity = DEVICES[device.model]
-    sign = 1 if polarity == "n" else -1
-    rail = 0 if polarity == "n" else vdd
-    drives = [vdd * k / (SWEEP_POINTS - 1) for k in range(SWEEP_POINTS)]
+def write_table(path, title, gates, drains, bodies, levels):
+    """A table3d file: sizes, axes, and one block of drain rows a body
+    voltage, each row over the gate voltages."""
+    rows = [f"* {title}", str(len(gates)), str(len(drains)), str(len(bodies)),
+            " ".join(f"{value:.9g}" for value in gates),
+            " ".join(f"{value:.9g}" for value in drains),
+            " ".join(f"{value:.9g}" for value in bodies)]
+    for plane in levels:
+        if len(plane) != len(drains) or any(len(row) != len(gates) for row in plane):
+            raise NoiseFailure(f"{path}: the levels do not fill the grid")
+        rows += [" ".join(f"{value:.9g}" for value in row) for row in plane]
+    if len(levels) != len(bodies):
+        raise NoiseFailure(f"{path}: the levels do not fill the grid")
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def grid(device, header, vdd, folder):
+    """[body][drain][gate] white densities of the device alone over the grid,
+    with every voltage taken from its source terminal and signed so that the
+    channel conducts for positive gate and drain voltages."""
+    sign = 1 if DEVICES[device.model] == "n" else -1
+    rail = 0 if sign == 1 else vdd
+    gates = [vdd * share for share in GATE_SHARES]
+    drains = [vdd * share for share in DRAIN_SHARES]
+    bodies = [vdd * share for share in BODY_SHARES]
+    points = [(body, drain, gate) for body in bodies for drain in drains for gate in gates]
     lines = [f"* {device.kind}",
              header,
-             f"Vdrain drain_source 0 {drain:.6g}",
+             f"Vbody body 0 {rail:.6g}",
+             f"Vsource source 0 {rail:.6g}",
+             f"Vdrain drain_source 0 {rail:.6g}",
              "Vsense drain_source drain 0",
-             f"Vgate gate 0 dc {rail + sign * drives[0]:.6g} ac 1",
-             f"Vrail rail 0 {rail:.6g}",
-             " ".join(["Xdev drain gate rail rail", device.model, *device.parameters]),
+             f"Vgate gate 0 dc {rail:.6g} ac 1",
+             " ".join(["Xdev drain gate source body", device.model, *device.parameters]),
              "Hsense sensed 0 Vsense 1",
              ".control",
-             "set filetype=ascii",
-             *[line for index, drive in enumerate(drives) for line in (
-                 f"alter vgate dc = {rail + sign * drive:.6g}",
-                 "op",
-                 "let current = abs(i(vsense))",
-                 f"noise v(sensed) vgate lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
-                 "setplot noise1",
-                 f"write noise_{index}.raw",
-                 "setplot previous",
-                 f"echo current {index} = \"$&current\"",
-                 "destroy all")],
-             ".endc",
-             ".end"]
-    log = ngspice("\n".join(lines) + "\n", folder)
-    found = []
-    for index, drive in enumerate(drives):
-        match = re.search(rf"^current {index} = (\S+)", log, re.M)
-        if not match or not NUMBER.fullmatch(match[1]):
-            raise NoiseFailure(f"{device.kind}: no drain current at a gate drive of {drive:.6g} V")
-        found.append((drive, float(match[1]), white_density(Path(folder) / f"noise_{index}.raw")))
-    return found
+             "set filetype=ascii"]
+    # A grid point that puts a terminal past the supplies by more than a
+    # fifth of them is never visited, and the models may return nan there
+    # (the sky130A pfet at -40 C), so its terminals are held at that margin.
+    def held(voltage):
+        return min(max(voltage, -MARGIN * vdd), (1 + MARGIN) * vdd)
+
+    for index, (body, drain, gate) in enumerate(points):
+        source = rail + sign * body
+        lines += [f"alter vsource dc = {held(source):.6g}",
+                  f"alter vgate dc = {held(source + sign * gate):.6g}",
+                  f"alter vdrain dc = {held(source + sign * drain):.6g}",
+                  "op",
+                  f"noise v(sensed) vgate lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
+                  "setplot noise1",
+                  f"write noise_{index}.raw",
+                  "setplot previous",
+                  "destroy all"]
+    ngspice("\n".join([*lines, ".endc", ".end"]) + "\n", folder)
+    densities = iter([channel_density(Path(folder) / f"noise_{index}.raw") for index in range(len(points))])
+    levels = [[[next(densities) for _ in gates] for _ in drains] for _ in bodies]
+    return gates, drains, bodies, levels
 
 
 def characterise(devices, header, vdd, folder):
-    """{kind: Table} from .noise on each device kind alone, in saturation at
-    |vds| = vdd/2 and at vds = 0."""
+    """{kind: Table} from .noise on each device kind alone over the grid of
+    gate, drain and body voltages."""
     tables = {}
     kinds = {}
     for device in devices:
         kinds.setdefault(device.kind, device)
     for number, (kind, device) in enumerate(sorted(kinds.items())):
-        rail = 0 if DEVICES[device.model] == "n" else vdd
-        saturated = sweep(device, header, vdd, vdd / 2, Path(folder) / f"device_{number}_saturated")
-        unbiased = sweep(device, header, vdd, rail, Path(folder) / f"device_{number}_unbiased")
-        current = monotonic([(current, density) for _, current, density in saturated], kind)
-        gate = [(-vdd, unbiased[0][2]), *[(drive, density) for drive, _, density in unbiased],
-                (2 * vdd, unbiased[-1][2])]
-        tables[kind] = Table(current, gate)
+        place = Path(folder) / f"device_{number}"
+        gates, drains, bodies, densities = grid(device, header, vdd, place)
+        levels = [[[math.log(value) for value in row] for row in plane] for plane in densities]
+        path = Path(folder) / f"table_{number}.txt"
+        write_table(path, kind, gates, drains, bodies, levels)
+        tables[kind] = Table(number, path, gates, drains, bodies, levels)
     return tables
 
 
@@ -432,22 +461,15 @@ def white_density(path):
     return density
 
 
-def monotonic(table, kind):
-    """The sweep as a table of rising current, level up to FLOOR (or up to its
-    first point, where a leaky device passes FLOOR with no gate drive) and
-    rising linearly past its last point."""
-    table = sorted(table)
-    if any(later[0] <= earlier[0] for earlier, later in zip(table, table[1:])):
-        raise NoiseFailure(f"{kind}: the drain current does not rise with the gate voltage")
-    if not FLOOR < table[-1][0]:
-        raise NoiseFailure(f"{kind}: the sweep stays below {FLOOR * 1e9:g} nA")
-    last_current, last_density = table[-1]
-    if table[0][0] >= FLOOR:
-        return [(0.0, table[0][1]), *table, (100 * last_current, 100 * last_density)]
-    k = next(k for k, (current, _) in enumerate(table) if current > FLOOR)
-    (low_current, low_density), (high_current, high_density) = table[k - 1], table[k]
-    floor = low_density + (high_density - low_density) * (FLOOR - low_current) / (high_current - low_current)
-    return [(0.0, floor), (FLOOR, floor), *table[k:], (100 * last_current, 100 * last_density)]
+def channel_density(path):
+    """The white density of one grid point. A device so far off that its
+    whole density lies below DENSITY_FLOOR reads as DENSITY_FLOOR, because
+    its flicker part may then take all of it."""
+    vectors = read_raw(path)
+    total = [value for name, value in vectors if name == "onoise_spectrum"]
+    if len(total) == 1 and total[0] ** 2 < DENSITY_FLOOR:
+        return DENSITY_FLOOR
+    return white_density(path)
 
 
 # ============================================================================
@@ -579,17 +601,23 @@ def count(values, vdd):
     return ones, undecided
 
 
-def counted(header, cells, sources, vdd, trip, offsets, cycles, folder, seed):
-    """(input, ones, decisions, undecided) a level, from one run that cycles
-    through the levels."""
-    levels = [trip + offset for offset in offsets]
-    values = decisions(header, cells, vdd, levels, cycles * len(offsets) + 1, folder, (sources, seed))
+def tally(values, offsets, vdd):
+    """(input, ones, decisions, undecided) a level, from the decisions of a
+    run that cycles through the levels."""
     found = []
     for index, offset in enumerate(offsets):
         picked = [value for k, value in enumerate(values, 1) if k % len(offsets) == index]
         ones, undecided = count(picked, vdd)
         found.append((offset, ones, len(picked), undecided))
     return found
+
+
+def counted(header, cells, sources, vdd, trip, offsets, cycles, folder, seed):
+    """Decisions of one run that cycles through the levels about the trip
+    point, and their tally."""
+    levels = [trip + offset for offset in offsets]
+    values = decisions(header, cells, vdd, levels, cycles * len(offsets) + 1, folder, (sources, seed))
+    return tally(values, offsets, vdd), values
 
 
 # ============================================================================
@@ -639,12 +667,13 @@ def fit(counts):
 
 
 def pilot_sigma(header, cells, sources, vdd, trip, folder):
-    """A first sigma from the share of right decisions at +-spread, and the
-    counts that gave it."""
+    """A first sigma from the share of right decisions at +-spread, the
+    counts that gave it, and the spread and seed of that pilot."""
     spread = PILOT_START
     for attempt in range(PILOT_TRIES):
-        found = counted(header, cells, sources, vdd, trip, (-spread, spread), PILOT_CYCLES // 2,
-                        Path(folder) / f"pilot_{attempt}", SEED + attempt + 1)
+        seed = SEED + attempt + 1
+        found, _ = counted(header, cells, sources, vdd, trip, (-spread, spread), PILOT_CYCLES // 2,
+                           Path(folder) / f"pilot_{attempt}", seed)
         right = found[1][1] + (found[0][2] - found[0][1])
         share = right / (found[0][2] + found[1][2])
         if share > 0.99:
@@ -652,7 +681,7 @@ def pilot_sigma(header, cells, sources, vdd, trip, folder):
         elif share < 0.6:
             spread *= 4
         else:
-            return spread / probit(share), found
+            return spread / probit(share), found, spread, seed
     raise NoiseFailure("the pilot found no spread between 60 and 99 % right decisions")
 
 
@@ -671,7 +700,10 @@ def probit(share):
 # Bench
 # ============================================================================
 
-def measure(header, netlist_text, vdd, folder):
+def measure(header, netlist_text, vdd, folder, levels_of=None):
+    """Noise figures of the cell. With levels_of, the result of an earlier
+    run, its trip point, memory, step error, pilot and levels are used as
+    they are, so that a second cell is counted at exactly the same inputs."""
     folder = Path(folder)
     merged = merged_cell(netlist_text)
     _, _, _, devices = read_cell(merged)
@@ -681,15 +713,23 @@ def measure(header, netlist_text, vdd, folder):
     noisy = noisy_cell(merged, tables, quiet=quiet)
     (folder / "noisy.spice").write_text(noisy)
 
-    trip = trip_point(header, merged, vdd, folder / "trip")
-    stepping = trip - trip_point(header, merged, vdd, folder / "trip_half_step", MAX_STEP / 2)
-    memory = hysteresis(header, merged, vdd, trip, folder / "memory")
-    sigma, pilot = pilot_sigma(header, noisy, len(devices), vdd, trip, folder / "pilot")
-    offsets = [level * sigma for level in LEVELS]
-    counts = pilot + counted(header, noisy, len(devices), vdd, trip, offsets, CYCLES, folder / "count", SEED)
+    if levels_of is None:
+        trip = trip_point(header, merged, vdd, folder / "trip")
+        stepping = trip - trip_point(header, merged, vdd, folder / "trip_half_step", MAX_STEP / 2)
+        memory = hysteresis(header, merged, vdd, trip, folder / "memory")
+        sigma, pilot, spread, seed = pilot_sigma(header, noisy, len(devices), vdd, trip, folder / "pilot")
+        offsets = [level * sigma for level in LEVELS]
+    else:
+        trip, stepping, memory = levels_of["trip"], levels_of["stepping"], levels_of["memory"]
+        spread, seed, offsets = levels_of["spread"], levels_of["seed"], levels_of["offsets"]
+        pilot, _ = counted(header, noisy, len(devices), vdd, trip, (-spread, spread), PILOT_CYCLES // 2,
+                           folder / "pilot", seed)
+    found, values = counted(header, noisy, len(devices), vdd, trip, offsets, CYCLES, folder / "count", SEED)
+    counts = pilot + found
     mean, sigma = judged([(trip + offset, ones, trials, u) for offset, ones, trials, u in counts], memory, stepping)
-    return {"trip": trip, "memory": memory, "stepping": stepping, "counts": counts, "mean": mean,
-            "sigma": sigma, "decisions": sum(row[2] for row in counts), "undecided": sum(row[3] for row in counts)}
+    return {"trip": trip, "memory": memory, "stepping": stepping, "spread": spread, "seed": seed,
+            "offsets": offsets, "pilot": pilot, "values": values, "counts": counts, "mean": mean, "sigma": sigma,
+            "decisions": sum(row[2] for row in counts), "undecided": sum(row[3] for row in counts)}
 
 
 def judged(counts, memory, stepping):

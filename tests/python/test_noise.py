@@ -3,13 +3,15 @@
 # test_noise.py    noise bench method checks and script tests
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import math
 import os
+import random
 import re
+import shutil
 import statistics
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -55,10 +57,31 @@ RESET_READ      = 0.8e-9
 RESET_CYCLES    = 1000
 RESET_SEED      = 13
 
+# slewing drain, timing within one cycle
+SLEW_DEVICE     = "XMSP"
+SLEW_GATE       = 0.9
+SLEW_LOAD       = 1e-15
+SLEW_PERIOD     = 1.5e-9
+SLEW_EDGE       = 1e-9
+SLEW_RISE       = 20e-12
+SLEW_ON         = 0.38e-9
+SLEW_READ       = 0.6
+SLEW_BEFORE     = 200e-12
+SLEW_AFTER      = 400e-12
+SLEW_POINTS     = 24
+SLEW_LEAST      = 20e9
+SLEW_CYCLES     = 2000
+SLEW_SEED       = 14
+SLEW_STEP       = 7.5e-12
+
+# density table off its grid: gate, drain and body voltages of the device
+TABLE_DEVICE    = "XMSP"
+TABLE_POINTS    = 24
+TABLE_SEED      = 15
+TABLE_BAND      = 0.05
+
 # offset separation
-SERIES            = 300e-6
-SEPARATION_CYCLES = 50
-SEPARATION_PILOT  = 40
+SERIES          = 300e-6
 
 
 # ============================================================================
@@ -104,6 +127,84 @@ def single_device(name, model):
 
 def report(name, value):
     print(f"{name} = {value:.4f}")
+
+
+def patched_bench(folder, patch):
+    """A copy of the bench with a deliberate test bug from tests/faults applied."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(BENCH, folder / "noise.py")
+    done = subprocess.run(["patch", "--batch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch), "noise.py"],
+                          cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, f"{patch} does not apply: {done.stdout}{done.stderr}"
+    specification = importlib.util.spec_from_file_location(f"noise_{folder.name}", folder / "noise.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+# ============================================================================
+# Density table
+# ============================================================================
+
+def test_table_reads_the_noise_analysis_off_its_grid(tmp_path, header):
+    """The table of one device kind, read through table3d at random biases
+    between its grid points, against .noise run at exactly those biases."""
+    _, _, _, devices = noise.read_cell(NETLIST.read_text())
+    (device,) = [device for device in devices if device.name == TABLE_DEVICE]
+    (table,) = noise.characterise([device], header, VDD, tmp_path / "devices").values()
+    generator = random.Random(TABLE_SEED)
+    points = [(generator.uniform(0.3, 1.3), generator.uniform(-0.05, 1.6), generator.uniform(0, 0.6))
+              for _ in range(TABLE_POINTS)]
+    lines = []
+    for index, (gate, drain, body) in enumerate(points):
+        lines += [f"alter vsource dc = {body:.6f}", f"alter vgate dc = {body + gate:.6f}",
+                  f"alter vdrain dc = {body + drain:.6f}", "op", f"echo level {index} = \"$&v(level)\"",
+                  f"noise v(sensed) vgate lin 1 {noise.FREQUENCY:g} {noise.FREQUENCY:g} 1",
+                  "setplot noise1", f"write point_{index}.raw", "setplot previous", "destroy all"]
+    log = noise.ngspice(deck("table check", header, "", [
+        "Vsource source 0 0",
+        "Vdrain dd 0 0",
+        "Vsense dd drain 0",
+        "Vgate gate 0 dc 0 ac 1",
+        " ".join(["Xdev drain gate source 0", device.model, *device.parameters]),
+        "Hsense sensed 0 Vsense 1",
+        "Atable %vd(gate source) %vd(drain source) %vd(source 0) %v(level) table",
+        f".model table table3d (file=\"{table.path}\")"], ["set filetype=ascii", *lines]), tmp_path / "check")
+    ratios = []
+    for index in range(TABLE_POINTS):
+        level = float(re.search(rf"(?m)^level {index} = (\S+)$", log)[1])
+        ratios.append(math.exp(level) / noise.white_density(tmp_path / "check" / f"point_{index}.raw"))
+    report("table_least", min(ratios))
+    report("table_greatest", max(ratios))
+    assert all(abs(ratio - 1) <= TABLE_BAND for ratio in ratios), [f"{ratio:.3f}" for ratio in ratios]
+
+
+def test_table_file_holds_its_axes_in_order(tmp_path):
+    """A table of unequal axes written by the bench and read by table3d gives
+    back a function with a different weight on each axis."""
+    gates, drains, bodies = [0.0, 1.0, 2.0], [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0, 4.0]
+    levels = [[[gate + 10 * drain + 100 * body for gate in gates] for drain in drains] for body in bodies]
+    noise.write_table(tmp_path / "table.txt", "axes", gates, drains, bodies, levels)
+    log = noise.ngspice("\n".join([
+        "* table axes",
+        "Vgate gate 0 0.5",
+        "Vdrain drain 0 1.5",
+        "Vbody body 0 2.5",
+        "Atable %vd(gate 0) %vd(drain 0) %vd(body 0) %v(level) table",
+        f".model table table3d (file=\"{tmp_path / 'table.txt'}\")",
+        ".control", "op", "echo level = \"$&v(level)\"", ".endc", ".end"]) + "\n", tmp_path / "run")
+    assert float(re.search(r"(?m)^level = (\S+)$", log)[1]) == pytest.approx(265.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("cut", ["plane", "row"])
+def test_table_file_refuses_levels_that_do_not_fill_the_grid(tmp_path, cut):
+    levels = [[[0.0, 0.0], [0.0, 0.0]], [[0.0, 0.0], [0.0, 0.0]]]
+    if cut == "plane":
+        levels = levels[:1]
+    else:
+        levels[1][1] = [0.0]
+    with pytest.raises(NoiseFailure, match="do not fill the grid"):
+        noise.write_table(tmp_path / "table.txt", "short", [0.0, 1.0], [0.0, 1.0], [0.0, 1.0], levels)
 
 
 # ============================================================================
@@ -369,19 +470,153 @@ def behavioural_gate():
             f"({RESET_PERIOD:.4e} - {phase}) / {RESET_EDGE:.4e})))")
 
 
-# The current term takes the drain current of the switch for channel current.
-# Behind a behavioural gate edge without breakpoints that current rings under
-# the trapezoidal rule, which is why the bench integrates with gear.
-def test_trapezoidal_rule_inflates_reset_noise_behind_a_behavioural_edge(tmp_path, header):
+# Behind a behavioural gate edge without breakpoints the drain current of the
+# switch rings under the trapezoidal rule. The source law follows the channel
+# voltages, which do not ring, so the node keeps its kT/C. The law that
+# followed the drain current read 1.733 here.
+def test_trapezoidal_rule_leaves_kt_over_c_behind_a_behavioural_edge(tmp_path, header):
     ratio = reset_spread(header, tmp_path, behavioural_gate(), options="")
     report("reset_trapezoidal_ratio", ratio)
-    assert ratio > 1.3, f"reset noise is {ratio:.3f} of sqrt(kT/C) under the trapezoidal rule"
+    assert ratio == pytest.approx(1, abs=0.1), f"reset noise is {ratio:.3f} of sqrt(kT/C) under the trapezoidal rule"
 
 
 def test_gear_leaves_kt_over_c_behind_a_behavioural_edge(tmp_path, header):
     ratio = reset_spread(header, tmp_path, behavioural_gate())
     report("reset_behavioural_ratio", ratio)
     assert ratio == pytest.approx(1, abs=0.1), f"reset noise is {ratio:.3f} of sqrt(kT/C)"
+
+
+# ============================================================================
+# Slewing drain
+# ============================================================================
+
+def slewing_cell():
+    """The comparator's integrator device as the schematic writes it, with its
+    source and body grounded."""
+    _, _, _, devices = noise.read_cell(NETLIST.read_text())
+    (device,) = [device for device in devices if device.name == SLEW_DEVICE]
+    return f".subckt slewing d g s\nXdev d g s s {device.model} {' '.join(device.parameters)}\n.ends slewing\n"
+
+
+def slewing_deck(header, cells, control, bench=noise):
+    """The drain is precharged to vdd by a pfet outside the cell, and the gate
+    steps to SLEW_GATE as the pfet opens."""
+    return deck("slewing drain", header, cells, [
+        f"Vsupply vdd 0 {VDD:g}",
+        f"Vcharge charge 0 PULSE(0 {VDD:g} {SLEW_EDGE - 3 * SLEW_RISE:.4e} {SLEW_RISE:.4e} {SLEW_RISE:.4e} "
+        f"{SLEW_ON + 3 * SLEW_RISE:.4e} {SLEW_PERIOD:.4e})",
+        "Xcharge d charge vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2",
+        f"Vgate g 0 PULSE(0 {SLEW_GATE:g} {SLEW_EDGE:.4e} {SLEW_RISE:.4e} {SLEW_RISE:.4e} {SLEW_ON:.4e} "
+        f"{SLEW_PERIOD:.4e})",
+        f"Cload d 0 {SLEW_LOAD:.4e}",
+        "Xdut d g 0 slewing"], control, bench.OPTIONS)
+
+
+def slewing_trajectory(header, folder):
+    """(read time, least slew, hand variance of the noise charge) from one
+    cycle at a 1 ps step. The hand value integrates S/2 over the .noise
+    density of the device at its gate and drain voltages along the cycle."""
+    noise.ngspice(slewing_deck(header, slewing_cell(), [
+        "save v(d) v(g)",
+        f"tran 0.5p {2 * SLEW_PERIOD:.4e} 0 1p",
+        "wrdata trajectory.txt v(d) v(g)"]), folder / "trajectory")
+    rows = [(time - SLEW_PERIOD, drain, gate) for time, drain, _, gate
+            in noise.read_columns(folder / "trajectory" / "trajectory.txt", 4) if time >= SLEW_PERIOD]
+    crossing = next(k for k in range(1, len(rows)) if rows[k][0] > SLEW_EDGE and rows[k][1] < SLEW_READ)
+    (t0, v0, _), (t1, v1, _) = rows[crossing - 1], rows[crossing]
+    read = t0 + (t1 - t0) * (v0 - SLEW_READ) / (v0 - v1)
+    slews = [(v0 - v1) / (t1 - t0) for (t0, v0, _), (t1, v1, _) in zip(rows, rows[1:])
+             if SLEW_EDGE + SLEW_RISE < t0 and t1 < read]
+
+    moments = [SLEW_EDGE + (read - SLEW_EDGE) * k / SLEW_POINTS for k in range(SLEW_POINTS + 1)]
+    drains, gates = values_at([row[:2] for row in rows], moments), values_at([(t, g) for t, _, g in rows], moments)
+    kind, *parameters = slewing_cell().split("\n")[1].split()[5:]
+    lines = []
+    for index, (gate, drain) in enumerate(zip(gates, drains)):
+        lines += [f"alter vgate dc = {gate:.6f}", f"alter vdrain dc = {drain:.6f}", "op",
+                  f"noise v(sensed) vgate lin 1 {noise.FREQUENCY:g} {noise.FREQUENCY:g} 1",
+                  "setplot noise1", f"write point_{index}.raw", "setplot previous", "destroy all"]
+    noise.ngspice(deck("slewing hand", header, "", [
+        "Vdrain dd 0 0",
+        "Vsense dd drain 0",
+        "Vgate gate 0 dc 0 ac 1",
+        f"Xdev drain gate 0 0 {kind} {' '.join(parameters)}",
+        "Hsense sensed 0 Vsense 1"], ["set filetype=ascii", *lines]), folder / "hand")
+    densities = [noise.white_density(folder / "hand" / f"point_{index}.raw") for index in range(len(moments))]
+    hand = sum((first + second) / 4 * (later - earlier) for first, second, earlier, later
+               in zip(densities, densities[1:], moments, moments[1:]))
+    return read, min(slews), hand
+
+
+def slewing_charges(bench, header, read, folder, step):
+    """Noise charge that the bench's source moves through the channel from
+    the opening of each window to the read time, from an integrator on a
+    0 V source in series with it, with step as sample time and largest
+    time step."""
+    cell = slewing_cell()
+    _, _, _, devices = bench.read_cell(cell, "slewing")
+    tables = bench.characterise(devices, header, VDD, folder / "devices")
+    noisy = bench.noisy_cell(cell, tables, step, cell="slewing")
+    assert noisy.count("Bnoise_0 d s ") == 1
+    noisy = noisy.replace("Bnoise_0 d s ", "Bnoise_0 d noise_sense ").replace(".ends slewing", "\n".join([
+        "Vnoise_charge noise_sense s 0",
+        "Fnoise_charge 0 noise_charge Vnoise_charge 1",
+        f"Cnoise_charge noise_charge 0 {INTEGRATOR_CAP:g}",
+        ".ends slewing"]))
+    run = folder / "run"
+    run.mkdir(parents=True)
+    windows = [(cycle * SLEW_PERIOD + SLEW_EDGE - SLEW_BEFORE, cycle * SLEW_PERIOD + SLEW_EDGE + SLEW_AFTER)
+               for cycle in range(SLEW_CYCLES)]
+    bench.noise_file(run / "noise.txt", 1, windows, SLEW_SEED, step)
+    bench.ngspice(slewing_deck(header, noisy, [
+        "save v(xdut.noise_charge)",
+        f"tran {step / 2:.4g} {SLEW_CYCLES * SLEW_PERIOD:.9e} 0 {step:.4g}",
+        "wrdata charge.txt v(xdut.noise_charge)"], bench), run)
+    rows = noise.read_columns(run / "charge.txt", 2)
+    moments = [moment for cycle, (opening, _) in enumerate(windows) for moment in (opening, cycle * SLEW_PERIOD + read)]
+    values = values_at(rows, moments)
+    return [(values[2 * k + 1] - values[2 * k]) * INTEGRATOR_CAP for k in range(SLEW_CYCLES)]
+
+
+@pytest.fixture(scope="module")
+def slewing(tmp_path_factory, header):
+    folder = tmp_path_factory.mktemp("slewing")
+    read, slew, hand = slewing_trajectory(header, folder)
+    return {"read": read, "slew": slew, "hand": hand, "folder": folder}
+
+
+# The law is judged at a quarter of the bench's sample time, because the
+# window lasts under 100 ps and the linear interpolation of the unit sequence
+# loses about 0.46 times the sample time over the window length of its
+# variance.
+def test_slewing_drain_reads_its_channel_noise(slewing, header):
+    charges = slewing_charges(noise, header, slewing["read"], slewing["folder"] / "law", SLEW_STEP)
+    ratio = statistics.pvariance(charges) / slewing["hand"]
+    report("slewing_rate_v_per_ns", slewing["slew"] * 1e-9)
+    report("slewing_window_ps", (slewing["read"] - SLEW_EDGE) * 1e12)
+    report("slewing_ratio", ratio)
+    assert slewing["slew"] >= SLEW_LEAST, f"the drain slews at only {slewing['slew'] * 1e-9:.1f} V/ns"
+    assert ratio == pytest.approx(1, abs=0.1), f"noise charge variance is {ratio:.3f} of the hand value"
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "at the bench's 30 ps sample time the linear interpolation of the unit sequence loses about a quarter "
+    "of the variance of a window under 100 ps long"))
+def test_slewing_drain_at_the_bench_sample_time(slewing, header):
+    charges = slewing_charges(noise, header, slewing["read"], slewing["folder"] / "bench", noise.NOISE_STEP)
+    ratio = statistics.pvariance(charges) / slewing["hand"]
+    report("slewing_bench_step_ratio", ratio)
+    assert ratio == pytest.approx(1, abs=0.1), f"noise charge variance is {ratio:.3f} of the hand value"
+
+
+# The patch restores the source law that followed the sensed drain current,
+# which holds the displacement current of the device's own drain charge.
+def test_slewing_drain_fails_a_source_on_the_terminal_current(slewing, header, tmp_path):
+    bench = patched_bench(tmp_path / "terminal", "noise_terminal_current.patch")
+    charges = slewing_charges(bench, header, slewing["read"], tmp_path / "run", SLEW_STEP)
+    ratio = statistics.pvariance(charges) / slewing["hand"]
+    report("slewing_terminal_ratio", ratio)
+    assert not ratio == pytest.approx(1, abs=0.1), f"the terminal-current law reads {ratio:.3f} of the hand value"
 
 
 # ============================================================================
@@ -405,23 +640,73 @@ def with_series_source(text, series):
     return "\n".join([*lines[:start + 1], *body, *lines[end:]]) + "\n"
 
 
-def test_series_offset_moves_the_trip_point_and_not_sigma(tmp_path, header, monkeypatch):
-    monkeypatch.setattr(noise, "CYCLES", SEPARATION_CYCLES)
-    monkeypatch.setattr(noise, "PILOT_CYCLES", SEPARATION_PILOT)
-    monkeypatch.setattr(noise, "DECISIONS_LEAST", SEPARATION_CYCLES * len(noise.LEVELS))
-    text = NETLIST.read_text()
-    jobs = [(text, tmp_path / "plain"), (with_series_source(text, SERIES), tmp_path / "series")]
-    with ThreadPoolExecutor(2) as pool:
-        plain, series = pool.map(lambda job: noise.measure(header, job[0], VDD, job[1]), jobs)
+def counted_inputs(result):
+    return [(result["trip"] + offset, ones, trials, left) for offset, ones, trials, left in result["counts"]]
 
-    # The source raises the gate on vsp, so the signal at the trip point falls by SERIES.
-    resolution = 2 * noise.TRIP_RANGE / 2 ** noise.TRIP_STEPS
-    shift = series["trip"] - plain["trip"]
-    difference = series["sigma"] / plain["sigma"] - 1
+
+def separation(bench, plain, series):
+    """Shift of the fitted mean and relative change of the fitted sigma from
+    the plain cell to the one with the series source."""
+    plain_mean, plain_sigma = bench.fit(counted_inputs(plain))
+    series_mean, series_sigma = bench.fit(counted_inputs(series))
+    return series_mean - plain_mean, series_sigma / plain_sigma - 1
+
+
+# The series run takes the trip point, pilot and levels of the plain run, so
+# its inputs sit SERIES off the centre of its own law, and both runs read the
+# same unit sequences. Over 200 draws of the bench's counts at a sigma of 1
+# and 1.6 mV, the shift scattered by 24 and 32 uV and sigma by 2.6 and 2.2 %.
+SEPARATION_MEAN  = 100e-6
+SEPARATION_SIGMA = 0.05
+
+
+@pytest.fixture(scope="module")
+def separated(tmp_path_factory, header):
+    folder = tmp_path_factory.mktemp("separation")
+    text = NETLIST.read_text()
+    plain = noise.measure(header, text, VDD, folder / "plain")
+    series = noise.measure(header, with_series_source(text, SERIES), VDD, folder / "series", levels_of=plain)
+    return plain, series
+
+
+def test_series_offset_moves_the_fitted_mean_and_not_sigma(separated):
+    plain, series = separated
+    shift, change = separation(noise, plain, series)
+    report("separation_plain_vn_uv", plain["sigma"] * 1e6)
     report("separation_shift_uv", shift * 1e6)
-    report("separation_sigma_percent", difference * 100)
-    assert shift == pytest.approx(-SERIES, abs=resolution)
-    assert abs(difference) <= 0.05, f"sigma moved by {difference * 100:.1f} %"
+    report("separation_sigma_percent", change * 100)
+    assert shift == pytest.approx(-SERIES, abs=SEPARATION_MEAN)
+    assert abs(change) <= SEPARATION_SIGMA, f"sigma moved by {change * 100:.1f} %"
+
+
+def test_series_offset_fails_a_fit_with_a_pinned_mean(separated, tmp_path):
+    plain, series = separated
+    shift, change = separation(patched_bench(tmp_path, "noise_pinned_mean.patch"), plain, series)
+    report("pinned_shift_uv", shift * 1e6)
+    report("pinned_sigma_percent", change * 100)
+    assert not (shift == pytest.approx(-SERIES, abs=SEPARATION_MEAN) and abs(change) <= SEPARATION_SIGMA)
+
+
+# The half-step run takes the trip point, pilot and levels of the plain run
+# and reads the same unit sequences, so the change of sigma is the error of
+# the time step alone. It counts the first STEP_CYCLES cycles of each level,
+# which are compared with the same cycles of the plain run.
+STEP_CYCLES = 125
+STEP_CHANGE = 0.05
+
+
+def test_half_the_largest_step_moves_the_noise_little(separated, header, tmp_path, monkeypatch):
+    plain, _ = separated
+    levels = len(plain["offsets"])
+    first = noise.tally(plain["values"][:STEP_CYCLES * levels], plain["offsets"], VDD)
+    _, reference = noise.fit(counted_inputs(plain | {"counts": plain["pilot"] + first}))
+    monkeypatch.setattr(noise, "MAX_STEP", noise.MAX_STEP / 2)
+    monkeypatch.setattr(noise, "CYCLES", STEP_CYCLES)
+    monkeypatch.setattr(noise, "DECISIONS_LEAST", STEP_CYCLES * levels)
+    half = noise.measure(header, NETLIST.read_text(), VDD, tmp_path / "half", levels_of=plain)
+    change = half["sigma"] / reference - 1
+    report("half_step_sigma_percent", change * 100)
+    assert abs(change) <= STEP_CHANGE, f"halving the largest step moved sigma by {change * 100:.1f} %"
 
 
 def test_quiet_devices_are_the_clock_buffer_outputs_and_dummy():
@@ -574,6 +859,22 @@ def test_raw_readers_refuse_bad_files(reader, name, message):
 def test_white_density_refuses_incomplete_spectra(name, message):
     with pytest.raises(NoiseFailure, match=message):
         noise.white_density(CASES / name)
+
+
+# A grid point of a device that is off reads the floor when its whole
+# density lies below it, and fails as before when it does not.
+def test_channel_density_floors_a_device_that_is_off():
+    assert noise.channel_density(CASES / "noise_off_device.raw") == noise.DENSITY_FLOOR
+
+
+@pytest.mark.parametrize("name, message", [
+    ("noise_flicker_only.raw", "no white noise"),
+    ("noise_garbled.raw",      "is garbled"),
+    ("noise_absent.raw",       "no noise output"),
+])
+def test_channel_density_refuses_bad_points(name, message):
+    with pytest.raises(NoiseFailure, match=message):
+        noise.channel_density(CASES / name)
 
 
 @pytest.mark.parametrize("name, message", [
