@@ -5,6 +5,7 @@
 KITS     := sky130 sg13g2
 PISGEN   := target/debug/pisgen
 PYTHON   ?= python3
+WORKERS  ?= 2
 
 .PHONY: all views test test-rust test-python signoff $(PISGEN)
 
@@ -27,7 +28,7 @@ test-rust:
 	echo "time  cargo test $$(( $$(date +%s) - start )) s"; exit $$status
 
 test-python: views
-	@start=$$(date +%s); $(PYTHON) -m pytest -q tests/python; status=$$?; \
+	@start=$$(date +%s); $(PYTHON) -m pytest -q -n $(WORKERS) --dist loadgroup tests/python; status=$$?; \
 	echo "time  python tests $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: views

@@ -17,7 +17,7 @@ The project is built and tested with two commands, run from the repository root.
 | command     | effect |
 |-------------|--------|
 | `make`      | builds every layout, netlist, LEF and symbol of both kits, into `build/KIT/{gds,spice,lef,sym}/` (KIT is sky130 or sg13g2) |
-| `make test` | runs `cargo test`, the Python tests (pytest), and `signoff run signoff/nsq.toml` with `-D kit=sky130` and then `-D kit=sg13g2` |
+| `make test` | runs `cargo test`, the Python tests (pytest on two workers), and `signoff run signoff/nsq.toml` with `-D kit=sky130` and then `-D kit=sg13g2` |
 
 The loop parameters and the drawn capacitor plan of the quantiser are printed by `pisgen ntf`, as `name = value` lines (`pisgen ntf --kit sky130` for the plan of one kit, `pisgen ntf --g 3.8` for the suppression at another gain ratio). `python3 doc/ntf_sizing.py` writes `doc/ntf_sizing.rst` and its plot from that output, and `make test` fails when the committed report differs from a fresh one.
 
@@ -30,7 +30,7 @@ The following tools must be installed.
 | tool      | use |
 |-----------|-----|
 | Rust      | `cargo` builds the crate and runs its tests |
-| Python 3  | Python tests, with the pytest, klayout, numpy and sympy modules; matplotlib only to redraw the NTF plot |
+| Python 3  | Python tests, with the pytest, pytest-xdist, klayout, numpy and sympy modules; matplotlib only to redraw the NTF plot |
 | ngspice   | bench simulation (run by signoff) |
 | Magic     | DRC on sky130A and extraction on both kits (run by signoff) |
 | Netgen    | LVS (run by signoff) |
