@@ -520,7 +520,11 @@ The schematics were run with ``--schematic`` added and the earlier clock, on 202
      - −25.53
      - 29.84
 
-The sky130A schematic figure is inflated by the integrator pair, whose mismatch the schematic netlist does not average (section 11.5).
+These schematic figures were taken from the netlist as it was written then. The sky130A figure is inflated by the integrator pair, whose mismatch that netlist did not average (section 11.5).
+
+On ihp-sg13g2 the two tables differ at tt mainly through the sampling of seeds 1 to 30. The runs below were made at tt on 2026-12-21 with the offset deck and the clock of section 11.2, on copies of the netlists taken at 05:38 UTC, before the junction areas of section 11.5 were written. The schematic gave 14.86 mV over seeds 1 to 30 (``signoff sim ... --schematic``, 05:41 UTC), and the extracted layout gave the 25.55 mV of the table above (05:39 UTC). Over seeds 1 to 150 they gave 16.97 mV and 20.95 mV, with seeds 31 to 150 run at 05:55 and 05:58 UTC. In seeds 1 to 30 the drawn threshold difference of the latch NMOS pair of the extracted netlist has a sample sigma of 13.5 mV against the 10.1 mV of the model, and that pair carries most of the offset on ihp-sg13g2.
+
+The remaining ratio of 1.23 is the gain from the latch NMOS threshold to the signal input. A 10 mV source in series with the gates of the latch NMOS on the p side moved the offset by 12.6 mV on the schematic and by 16.9 mV on the extracted layout (runs without mismatch at 05:53 UTC, linear within 2.5 % from 5 to 20 mV). The wiring capacitance of lp and lq raises that gain and the wiring capacitance of p and q lowers it: without the lp and lq wiring the extracted gain fell to 1.42, and without the p and q wiring it rose to 1.98. With the extracted wiring capacitors added to the schematic its gain rose to 1.72. Splitting the schematic into one device a finger (13.97 mV) and the width and length draws of each instance moved the sigma by less than the sampling spread. The latch NMOS gain of 1.26 to 1.69 on ihp-sg13g2 is three to four times the 0.43 of sky130A (section 11.5), so the latch, not the input pairs, sets most of the offset of the first cut on ihp-sg13g2. The scripts and logs of these runs were kept outside the project and are not committed.
 
 11.4 Agreement with the other benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -538,7 +542,9 @@ sigma = sqrt(2) × 2.80 mV × sqrt(1 + 4² / 4) = 8.86 mV.
 
 With the shares swapped, the same calculation gives 15.97 mV, which is 1.80 times the hand value.
 
-The deck was run on the schematic at tt with the section ``tt_mm`` and seeds 1 to 30. The mismatch of every device outside the input pairs was switched off with ``mult=1e6``, which divides only the mismatch term. In the schematic netlist, each integrator device is one instance with ``m=4``. ngspice multiplies the device by m but leaves the model parameter mult at 1, so each integrator device draws the mismatch of a single unit. Two netlists were therefore run. In the first, each integrator device also carries ``mult=4``, as its four drawn units would average. The second is the netlist as written. The next table gives the result, computed with the functions of ``tests/python/test_offset_gain.py`` on 2026-12-21 at 00:00 UTC.
+The deck was run on the schematic at tt with the section ``tt_mm`` and seeds 1 to 30. The mismatch of every device outside the input pairs was switched off with ``mult=1e6``, which divides only the mismatch term. The schematic netlist used to write each integrator device as one instance with ``m=4``. ngspice multiplies the device by m but leaves the model parameter mult at 1, so each integrator device drew the mismatch of a single unit. Two netlists were therefore run at first. In the first, each integrator device also carries ``mult=4``, as its four drawn units would average. The second is the netlist as it was then written. Those two rows of the next table were computed with the functions of ``tests/python/test_offset_gain.py`` on 2026-12-21 at 00:00 UTC.
+
+The netlist writer now gives every sky130A device ``mult`` equal to ``m``, as the kit's own schematic symbols do, so the netlist as written averages the units. The ihp-sg13g2 models divide their threshold and current-factor mismatch by their own parameter m, and their lines keep ``m`` alone. Those models draw the width and length of an instance once for all its units, which in 200 fixed-seed samples at tt added about 2 % to the offset sigma of the input pairs. The last row of the table is the netlist as now written, from the same functions on 2026-12-21 at 05:51 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -556,12 +562,16 @@ The deck was run on the schematic at tt with the section ``tt_mm`` and seeds 1 t
      - 8.86
      - 9.51
      - 1.074
-   * - as written, 30 seeds
+   * - as written before mult, 30 seeds
      - 8.86
      - 18.48
      - 2.086
+   * - as now written, 30 seeds
+     - 8.86
+     - 10.31
+     - 1.164
 
-The sigma of 30 samples spreads by 13 %, so the test accepts 0.75 to 1.33 times the hand value. That band shuts out half and twice the hand value and the swapped share. The averaged netlist passes, and the netlist as written fails, by the factor sqrt(17/5) = 1.84 that the single-unit mismatch of the integrator devices predicts (16.33 mV).
+The sigma of 30 samples spreads by 13 %, so the test accepts 0.75 to 1.33 times the hand value. That band shuts out half and twice the hand value and the swapped share. The averaged netlist and the netlist as now written pass. The netlist as written before failed by the factor sqrt(17/5) = 1.84 that the single-unit mismatch of the integrator devices predicts (16.33 mV).
 
 The latch was judged separately, on the schematic at tt without mismatch, on 2026-12-20. A 10 mV source was placed in series with the gate of one device on the p side, and the offset deck was run with 16 steps. The next table gives the shift of the figure divided by the gate shift.
 
@@ -745,7 +755,7 @@ The fault was caught by ``spec:gain_ratio`` on both kits. Most of the time is th
    * - Pelgrom, averaged
      - the sigma over seeds 1 to 30 lies within 0.75 to 1.33 times the hand value (section 11.5)
    * - Pelgrom, as written
-     - the same check on the netlist as written, an expected failure (strict) that records the single-unit mismatch of the integrator devices
+     - the same check on the netlist as written, with ``mult`` equal to ``m`` on every sky130A line
    * - Transconductance
      - the gain ratio lies within 2 % of the transconductance ratio of the two pairs
    * - Resolution
@@ -776,12 +786,12 @@ The share of the two benches in the CI time is given in "CI budget".
 15.1 Method
 ~~~~~~~~~~~
 
-``benches/noise.py`` prints the input-referred noise ``vn_uv``, in µV rms at the signal input. It is the ``command`` of the sign-off bench ``noise`` and runs once at each corner. It reads the cell netlist from ``SIGNOFF_NETLIST``, the model lines from ``SIGNOFF_HEADER`` and the supply from ``SIGNOFF_VDD``, and runs ngspice in ``SIGNOFF_DIR``. Every transistor that can move the decision carries a noise current source across its channel, whose power follows the operating point of that transistor at every time step. The trip point is found first with no noise. Decisions are then counted at four signal inputs about it, and the mean and sigma of a normal law are fitted together to the counts.
+``benches/noise.py`` prints the input-referred noise ``vn_uv``, in µV rms at the signal input. It is the ``command`` of the sign-off bench ``noise`` and runs once at each corner. It reads the cell netlist from ``SIGNOFF_NETLIST``, the model lines from ``SIGNOFF_HEADER`` and the supply from ``SIGNOFF_VDD``, and runs ngspice in ``SIGNOFF_DIR``. Every transistor that can move the decision carries a noise current source across its channel, whose power follows the operating point of that channel (its gate, drain and body voltages) at every time step. The trip point is found first with no noise. Decisions are then counted at four signal inputs about it, and the mean and sigma of a normal law are fitted together to the counts.
 
 The bench runs the following steps:
 
 1. The parallel fingers of each transistor are merged into one device with ``m`` set to their number and their junction areas averaged. Magic extracts every finger as a device, and the merged netlist simulates about three times faster.
-2. Each device kind is characterised alone with ``.noise`` (section 15.2).
+2. Each device kind is characterised alone with ``.noise`` over a grid of its channel voltages (section 15.2).
 3. A copy of the cell gets the noise sources (section 15.2).
 4. The trip point is found without noise by 16 bisection steps over ±128 mV, after both ends of the range are checked. It is found again with half the largest time step, and the difference is the step error.
 5. The memory of the last decision is measured without noise. Two bisections of 12 steps over ±8 mV about the trip point each follow a decision of +32 mV or −32 mV, and their difference is the memory.
@@ -803,19 +813,32 @@ The run fails with an ``Error:`` line and no figure when:
 15.2 Noise sources
 ~~~~~~~~~~~~~~~~~~
 
-Each device kind (model, width, length and finger count) is simulated alone, with its source and bulk on the rail and its drain held by an ideal source through a 0 V sense source. A current-controlled voltage source turns the sensed drain current into the output of ``.noise``, which reports the drain-current density at 1 GHz generator by generator. The white density is the total less the flicker generators (``1overf`` in sky130A, ``flicker`` in ihp-sg13g2), which still add about 8 % at 1 GHz in strong inversion. The gate is swept over 17 points from no drive to the supply twice:
+Each device kind (model, width, length, finger count, multiplier and junctions) is simulated alone. Its drain is held by an ideal source through a 0 V sense source, and a current-controlled voltage source turns the sensed drain current into the output of ``.noise``, which reports the drain-current density at 1 GHz generator by generator. The white density is the total less the flicker generators (``1overf`` in sky130A, ``flicker`` in ihp-sg13g2). It is taken on a grid of the three channel voltages, each measured from the source terminal as written and signed so that the channel conducts for positive values. The next table gives the grid in shares of the supply.
 
-* with |vds| = vdd/2, which gives the density in saturation against the drain current,
-* with vds = 0, which gives the density of the channel conductance against the gate drive.
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
 
-In the copy of the cell, each device gets a 0 V source in series with its drain and a behavioural current source from drain to source. The current of that source is a unit white sequence times the root of the larger of two densities, each divided by twice the sample time:
+   * - Axis
+     - Points
+     - Values
+   * - gate to source
+     - 43
+     - 0 to 1 in steps of 1/36, and −1, −0.75, −0.5, −0.375, −0.25 and −0.125 for reverse conduction
+   * - drain to source
+     - 17
+     - −1, −0.5, −0.2, −0.1, −0.05, −0.02, 0, 0.02, 0.05, 0.08, 0.12, 0.17, 0.25, 0.35, 0.5, 0.75 and 1
+   * - source to body
+     - 10
+     - −0.1, 0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.7 and 1
 
-* the saturation density at the sensed drain current,
-* the density of the conductance at the gate drive from the middle of the channel, fading linearly to zero at 0.2 V of drain bias.
+The natural logarithm of the density is written in the file format of the XSPICE model ``table3d`` of ngspice, which interpolates it trilinearly and holds it at the edge of the grid. A grid point of a device so far off that its whole density lies below 1e-36 A²/Hz reads as that floor, because its flicker part may then take all of it.
+
+In the copy of the cell, each noisy device gets a ``table3d`` instance that reads its own gate, drain and body voltages, and a behavioural current source from drain to source. The current of that source is a unit white sequence times exp(L/2) / sqrt(2 Δt), where L is the interpolated logarithm and Δt the sample time of the sequence. The density therefore follows the operating point of the channel, which the quasi-static model fixes by those three voltages, and never the terminal current. The drain terminal current also carries the displacement current of the device's own drain charge, which at the comparator's slew of about 25 V/ns is most of the channel current ("Design review of the plan", case T1). A reset switch at a drain bias near zero sits on the drain point 0, where ``.noise`` gives the thermal noise of the channel conductance, so the node that it resets keeps kT/C (section 15.6).
+
+The interpolated level is capped inside the source at the largest level of its table. The level is a node of the Newton solution, and an iteration can carry it far past the table, where the exponential runs away. Without the cap the first pilot run on the sky130A schematic stopped with a time step of 3.75e-23 s, and the cap does not bind on a converged point.
 
 Devices whose channel touches only the supplies, the outputs and the clock nets get no source, because their noise moves the clock edges of both sides together or reaches the outputs after the latch, and neither does a device whose drain and source are one net. A clock net is the clock port, or a net whose every channel sits under a gate on a clock net. In the first cut these are the clock buffer, the output inverters and the tail dummy, 9 of 22 merged devices.
-
-The first follows the current of an integrating input device, which "Design review of the plan", case S3, asks for. The second gives a reset switch the noise of its conductance when it carries no current, which sets the kT/C left on the node that it resets. Below 100 nA the saturation density is held at its 100 nA value. The sensed current includes the displacement current that a source drives through the junctions of its own device, and where the amplitude rises steeply with current that loop gains more than one and the transient stopped.
 
 The unit sequences are drawn from one random generator with the fixed and printed seed 1220, and each pilot run uses the next seed. They are written to ``noise.txt``, one column a device and one sample every 30 ps, and read by an XSPICE ``filesource``. They are zero outside a window from 1.5 ns before each rising clock edge to the end of its evaluation phase, which covers the end of the reset and the whole decision. The filesource sets no breakpoints. An earlier version with one trnoise source a device stopped with a time step of 1e-23 s wherever a trnoise sample point fell next to a clock corner.
 
@@ -853,7 +876,9 @@ The signal inputs are behavioural sources that change during the reset phase. Th
    * - First decision of every run
      - not read
 
-The integration method and the time step were chosen from measurements. Under the trapezoidal rule, the drain current of a switch rings after an edge, and the current-following source turns the ringing into noise (section 15.6). Without noise on the sky130A schematic at tt, the trip point was −2.0 µV at a largest step of 30 ps, +2.0 µV at 15 ps, −5.9 µV at 40 ps, −2412 µV at 50 ps and +1205 µV at 60 ps. On the extracted sky130A layout it was 1564.5 µV at both 15 and 30 ps. These runs were made on 2026-12-21 between 00:38 and 00:45 UTC with the functions of the bench. With both the sample time and the largest step at 40 ps, the method checks of section 15.6 run at 01:44 UTC read 0.878 for the static check at 200 fF, and the series source moved the trip point of the schematic by 281.3 µV for 300 µV, so both stay at 30 ps. A 1.8 ns evaluation phase left 28 of 2,000 decisions unsettled on ihp-sg13g2 at ss_hot, and the 2.2 ns phase leaves 2 (section 15.7).
+The integration method and the time step were chosen from measurements without noise, under gear. On the sky130A schematic at tt, the trip point was −2.0 µV at a largest step of 30 ps, +2.0 µV at 15 ps, −5.9 µV at 40 ps, −2412 µV at 50 ps and +1205 µV at 60 ps. On the extracted sky130A layout it was 1564.5 µV at both 15 and 30 ps. These runs were made on 2026-12-21 between 00:38 and 00:45 UTC with the functions of the bench. A 1.8 ns evaluation phase left 28 of 2,000 decisions unsettled on ihp-sg13g2 at ss_hot, and the 2.2 ns phase leaves 2.
+
+The sample time was checked on the comparator itself. On the sky130A schematic at tt (the netlist before the junction areas of section 11.5 were written), halving both the sample time and the largest step from 30 ps to 15 ps moved ``vn_uv`` from 2148 µV to 2084 µV (−3.0 %), with independent unit sequences whose figures scatter by about 3 % each. Both runs were started on 2026-12-21 at 05:55 UTC with the functions of the bench and took 339 s and 558 s. The comparator's noise is therefore not weighted by a window as sharp as that of the slewing check of section 15.6, and the bench keeps 30 ps.
 
 15.4 Printed figures
 ~~~~~~~~~~~~~~~~~~~~
@@ -892,7 +917,11 @@ The next table lists the printed figures. Sign-off judges ``vn_uv`` against the 
 15.5 Limits of the method
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sources are quasi-static and carry the white channel noise of the model. Flicker noise, induced gate noise and the noise of junctions and gate leakage are left out. The density of the conductance is taken at no body bias and meets the saturation density at a fixed 0.2 V of drain bias, so a device in mid-triode is modelled roughly. The sensed drain current includes displacement current, which adds noise at fast edges. The linear interpolation of the unit sequences loses about 2.9 times the pole frequency times the sample time of the variance of a single pole (section 15.6). None of these was measured on the comparator itself.
+The sources are quasi-static and carry the white channel noise of the model. Flicker noise, induced gate noise and the noise of junctions and gate leakage are left out. The density is interpolated from the table of section 15.2, which reads within 4 % of ``.noise`` at biases between its grid points in forward conduction (section 15.6). Reverse conduction at a large drain bias lies on a coarser part of the gate axis.
+
+The unit sequences are interpolated linearly between samples, which loses part of the variance of any noise that a sharp window weights. A rectangular window of length T loses about 0.46 Δt / T, and the slewing check of section 15.6 reads 0.774 at the bench's 30 ps for a window of 99 ps. On the comparator, halving the sample time moved the figure by −3.0 % (section 15.3).
+
+The static check at 50 fF reads low for two reasons of about the same order. The interpolation loses about 2.9 times the pole frequency times the sample time of the variance of a single pole, which is 0.14 at 1.6 GHz and 30 ps, and the largest time step of 30 ps loses more. With the sample time held at 30 ps, the check read 0.803, 0.846 and 0.876 at largest steps of 30, 15 and 7.5 ps, in runs of the test's functions started on 2026-12-21 at 06:14 UTC. The comparator's own step error is bounded by a test (section 16).
 
 15.6 Method checks
 ~~~~~~~~~~~~~~~~~~
@@ -939,11 +968,11 @@ The fixed source reads 7.8 % above its prediction, inside the 10 % of its test, 
 15.7 Results
 ~~~~~~~~~~~~
 
-The figures below come from ``signoff sim signoff/nsq.toml noise -D kit=sky130`` and the same command with ``-D kit=sg13g2``, both started on 2026-12-21 at 02:01 UTC on eight cores, on the netlists that sign-off extracts with Magic, with the bench as committed after them. The next table gives the printed figures in µV.
+The figures below come from ``signoff sim signoff/nsq.toml noise -D kit=sky130 -j 3`` and the same command with ``-D kit=sg13g2``, both started on 2026-12-21 at 06:27 UTC with the bench of section 15.2, on the netlists that sign-off extracts with Magic. They took 9.0 and 10.7 minutes with the two kits running side by side. The next table gives the printed figures in µV, with the figure of the earlier law (sources on the sensed drain current, runs of 02:01 UTC) beside them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 16 12 12 16 20
+   :widths: 20 14 11 11 14 15 15
 
    * - Kit and corner
      - ``trip_uv``
@@ -951,44 +980,51 @@ The figures below come from ``signoff sim signoff/nsq.toml noise -D kit=sky130``
      - ``stepping_uv``
      - ``mean_uv``
      - ``vn_uv``
+     - earlier law
    * - sky130A, tt
      - 1564.5
      - 3.9
      - 0.0
-     - 1596.5
+     - 1579.1
+     - 1125.5
      - 1054.5
    * - sky130A, ss_hot
      - 1627.0
      - 11.7
      - 3.9
-     - 1597.0
+     - 1630.5
+     - 1400.8
      - 1354.7
    * - sky130A, ff_cold
      - 1482.4
      - 0.0
      - −3.9
-     - 1519.4
+     - 1500.9
+     - 905.2
      - 847.3
    * - ihp-sg13g2, tt
      - 716.8
      - 0.0
      - 3.9
-     - 785.2
+     - 762.3
+     - 1285.8
      - 1280.3
    * - ihp-sg13g2, ss_hot
      - 451.2
      - 11.7
      - 3.9
-     - 481.9
+     - 508.2
+     - 1702.3
      - 1720.3
    * - ihp-sg13g2, ff_cold
      - 802.7
      - 0.0
      - 0.0
-     - 839.5
+     - 866.0
+     - 1118.1
      - 1108.3
 
-The row (at most 250 µV) is missed by a factor of 3.4 to 6.9. The two-core run of ``.ci/run`` on commit 8e0488c, started on 2026-12-21 at 02:15 UTC, gave the same figures. The memory and the step error stay below 12 µV, under a tenth of every sigma. On ihp-sg13g2 at ss_hot, 2 of the 2,000 decisions were unsettled at the read. Each run took 6 to 8 minutes with six runs at a time.
+The row (at most 250 µV) is missed by a factor of 3.6 to 6.8. On the extracted layouts the new law moved the figure by +3.3 % to +6.8 % on sky130A and by −1.0 % to +0.9 % on ihp-sg13g2, while on the bare sky130A schematic it moved it from 1386 µV to 2148 µV. The wiring of the layout puts about 38 fF on each of p and q, so they slew far more slowly than on the schematic, and the displacement current that the earlier law took for channel current is small there. The memory and the step error stay below 12 µV, under a tenth of every sigma.
 
 16. Tests of the noise bench
 ----------------------------

@@ -239,7 +239,7 @@ The decision deck was changed for this kit. Its first runs on the extracted layo
 4.2 Offset, noise and gain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset, noise and gain benches ("Comparator benches", sections 11, 12 and 15) run on the extracted first cut of both kits. The offset and gain figures come from ``signoff run signoff/nsq.toml`` of each kit, started on 2026-12-21 at 00:49 UTC, and the noise figures from ``signoff sim signoff/nsq.toml noise`` of each kit, started at 02:01 UTC, on eight cores with the benches as committed after them. The two-core run of ``.ci/run`` on commit 8e0488c, started at 02:15 UTC, gave the same figures. The offset is the sigma of 30 mismatch samples, and the noise is the fitted sigma of 2,000 counted decisions. The next table gives them.
+The offset, noise and gain benches ("Comparator benches", sections 11, 12 and 15) run on the extracted first cut of both kits. The offset and gain figures come from ``signoff run signoff/nsq.toml`` of each kit, started on 2026-12-21 at 00:49 UTC, and the noise figures from ``signoff sim signoff/nsq.toml noise`` of each kit, started at 06:27 UTC, with the noise sources that follow the channel operating point ("Comparator benches", section 15.2). The two-core run of ``.ci/run`` on commit 8e0488c, started at 02:15 UTC, gave the same offset and gain figures. The offset is the sigma of 30 mismatch samples, and the noise is the fitted sigma of 2,000 counted decisions. The next table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -265,15 +265,15 @@ The offset, noise and gain benches ("Comparator benches", sections 11, 12 and 15
      - at most 5
    * - input_noise (µV)
      - sky130A
-     - 1055
-     - 1355
-     - 847
+     - 1126
+     - 1401
+     - 905
      - at most 250
    * - input_noise (µV)
      - ihp-sg13g2
-     - 1280
-     - 1720
-     - 1108
+     - 1286
+     - 1702
+     - 1118
      - at most 250
    * - gain_ratio
      - sky130A
@@ -288,7 +288,7 @@ The offset, noise and gain benches ("Comparator benches", sections 11, 12 and 15
      - 3.999
      - 3.6 to 4.4
 
-The gain ratio is met on both kits. The offset is missed by a factor of 3.5 to 5.7 and the noise by a factor of 3.4 to 6.9, so both rows stay on the pending list with these figures. After the input pairs, the latch NMOS is the largest term of the offset on the sky130A schematic ("Comparator benches", section 11.5). The plan's estimate for the same input devices, 1.29 mV at tt from fixed gate-referred sources on the schematic ("pisgen architecture", section 7.2), is of the same size as the 1.05 mV measured here on the extracted sky130A layout.
+The gain ratio is met on both kits. The offset is missed by a factor of 3.5 to 5.7 and the noise by a factor of 3.6 to 6.8, so both rows stay on the pending list with these figures. After the input pairs, the latch NMOS is the largest term of the offset on the sky130A schematic ("Comparator benches", section 11.5). The plan's estimate for the same input devices, 1.29 mV at tt from fixed gate-referred sources on the schematic ("pisgen architecture", section 7.2), is of the same size as the 1.13 mV measured here on the extracted sky130A layout.
 
 5. Open items
 -------------

@@ -29,7 +29,7 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
      - One probability at one input mistakes offset for noise (333 µV or 143 µV read for 200 µV).
      - high
      - Trip point found first, two inputs on each side, mean and sigma fitted together from 2,000 decisions or more.
-     - ``benches/noise.py`` finds the trip point without noise, counts 500 decisions at each of four inputs about it and fits mean and sigma together ("Comparator benches", section 15). ``test_series_offset_moves_the_trip_point_and_not_sigma`` puts 300 µV in series with the signal input and finds the trip point moved by that value and the sigma unchanged, and the tests of ``judged`` refuse fewer than 2,000 decisions.
+     - ``benches/noise.py`` finds the trip point without noise, counts 475 decisions at each of four inputs about it after a pilot of 100, and fits mean and sigma together to those 2,000 decisions ("Comparator benches", section 15). ``test_series_offset_moves_the_fitted_mean_and_not_sigma`` counts the schematic comparator with 300 µV in series with the signal input at the trip point, pilot and levels of the plain run, and requires the fitted mean to move by −300 ± 100 µV and the sigma to stay within 5 %. ``test_series_offset_fails_a_fit_with_a_pinned_mean`` applies a deliberate test bug that pins the mean at the noise-free trip point and must see that check fail. The tests of ``judged`` refuse fewer than 2,000 decisions.
    * - R4
      - A 1 mV overdrive against 1 mV of offset is metastable or wrong, and the winning output is not checked.
      - medium
@@ -103,5 +103,41 @@ A second reading of the plan and the specification, made without simulation, gav
    * - 3
      - A trnoise source sized from ``.noise`` at the starting current keeps its size while the current of a dynamic input stage falls. With the current falling to a quarter, the bench reads about 0.74 of the real rms noise (250 µV for 340 µV).
      - covered
-     - The noise source of each device follows its instantaneous drain current, through the density that ``.noise`` gives the same device in saturation. ``test_current_following_source_matches_hand_calculation`` checks it on a clocked integrator whose current falls to a quarter, and ``test_fixed_source_reads_low_by_the_predicted_factor`` keeps the fixed source as the case that reads low ("Comparator benches", section 15.6).
+     - The noise source of each device follows the operating point of its channel through a table of ``.noise`` densities over its gate, drain and body voltages. ``test_current_following_source_matches_hand_calculation`` checks it on a clocked integrator whose current falls to a quarter, ``test_fixed_source_reads_low_by_the_predicted_factor`` keeps the fixed source as the case that reads low, and the slewing-drain check of case T1 covers a drain that moves ("Comparator benches", section 15.6).
      - ``nsq:spec:input_noise`` (missed by the first cut)
+
+3. Findings on the first benches
+--------------------------------
+
+The findings T1 to T4 of "Design review of the plan", section 5, came from a reading of the first benches and a second measurement outside the project. The next table gives each one with the state of its cover. A finding that belongs to a later part is marked open, with the issue that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The noise source of each device followed its sensed drain current, which holds the displacement current of the device's own drain charge. At 25 V/ns the input pairs got about a third of their density, and devices that are off got noise that they do not have.
+     - high
+     - Each source follows the channel operating point, looked up from its gate, drain and body voltages in a table of ``.noise`` densities ("Comparator benches", section 15.2).
+     - ``test_slewing_drain_reads_its_channel_noise`` discharges the integrator device's drain by its own channel at 22 V/ns and reads its noise charge within 10 % of the hand value. ``test_slewing_drain_fails_a_source_on_the_terminal_current`` applies the earlier law as a deliberate test bug and must see it fail. ``benches/impulse.py`` computes the signal-referred noise of the schematic comparator from impulse sensitivities, and its figure is compared with the bench at one point ("Comparator benches", section 15.6).
+   * - T2
+     - The schematic wrote an integrator device as one instance with ``m=4``, which left its sky130A threshold mismatch at that of one unit, and it wrote no junction areas, so p and q were bare.
+     - medium
+     - sky130A lines carry ``mult`` equal to ``m``, and every line carries the ad, as, pd and ps of its drawn fingers ("Comparator benches", section 11.5).
+     - ``test_schematic_pair_mismatch_follows_pelgrom`` runs the netlist as written and lies within 0.75 to 1.33 of the hand value. ``tests/python/test_junctions.py`` compares the written junctions of the matched pair with its GDS on both kits, net by net, within 1 %, and fails on a doubled value. LVS matches on both kits.
+   * - T3
+     - Sign-off matches ihp-sg13g2 with Magic and netgen, while the specification names the kit's KLayout decks.
+     - medium
+     - The kit's LVS runner on every ihp-sg13g2 cell as an own check, with a 'tool:' row while sign-off does not run it.
+     - Open, issue 18
+   * - T4
+     - The energy floor of the comparator used the textbook γ, and the sky130A NMOS floor at ss_hot is 2.2 pJ with the model's γ.
+     - high
+     - The comparator study takes γ per device type from the models and includes the stacked complementary stage.
+     - Open, issue 11
+
