@@ -3,16 +3,13 @@
 # impulse.py    comparator input noise from impulse sensitivities
 # ----------------------------------------------------------------------------
 
-import argparse
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import noise  # noqa: E402
-from deckrun import NUMBER  # noqa: E402
 from noise import EDGE, EVALUATION, MAX_STEP, PERIOD, READ_BEFORE, WINDOW_BEFORE, NoiseFailure  # noqa: E402
 
 # ============================================================================
@@ -478,25 +475,9 @@ def report(result):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="comparator input noise from impulse sensitivities")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args()
     try:
-        for name in ("header", "netlist", "folder"):
-            if not getattr(arguments, name):
-                raise NoiseFailure(f"no {name} given")
-        vdd = float(arguments.vdd) if arguments.vdd and NUMBER.fullmatch(arguments.vdd.strip()) else math.nan
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise NoiseFailure(f"no supply voltage given ({arguments.vdd})")
-        for name in ("header", "netlist"):
-            if not Path(getattr(arguments, name)).is_file():
-                raise NoiseFailure(f"no {name} at {getattr(arguments, name)}")
-        header = Path(arguments.header).read_text()
-        netlist = Path(arguments.netlist).read_text()
-        result = measure(header, netlist, vdd, arguments.folder)
+        header, netlist, vdd, folder = noise.inputs("comparator input noise from impulse sensitivities")
+        result = measure(header, netlist, vdd, folder)
     except NoiseFailure as failure:
         print(f"Error: {failure}")
         return 1

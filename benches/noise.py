@@ -752,26 +752,31 @@ def judged(counts, memory, stepping):
     return mean, sigma
 
 
-def main():
-    parser = argparse.ArgumentParser(description="comparator input noise from counted decisions")
+def inputs(description):
+    """(model lines, netlist, supply, run folder) from the command line, or
+    from the environment that sign-off gives a command bench."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args()
+    for name in ("header", "netlist", "folder"):
+        if not getattr(arguments, name):
+            raise NoiseFailure(f"no {name} given")
+    vdd = float(arguments.vdd) if arguments.vdd and NUMBER.fullmatch(arguments.vdd.strip()) else math.nan
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise NoiseFailure(f"no supply voltage given ({arguments.vdd})")
+    for name in ("header", "netlist"):
+        if not Path(getattr(arguments, name)).is_file():
+            raise NoiseFailure(f"no {name} at {getattr(arguments, name)}")
+    return Path(arguments.header).read_text(), Path(arguments.netlist).read_text(), vdd, arguments.folder
+
+
+def main():
     try:
-        for name in ("header", "netlist", "folder"):
-            if not getattr(arguments, name):
-                raise NoiseFailure(f"no {name} given")
-        vdd = float(arguments.vdd) if arguments.vdd and NUMBER.fullmatch(arguments.vdd.strip()) else math.nan
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise NoiseFailure(f"no supply voltage given ({arguments.vdd})")
-        for name in ("header", "netlist"):
-            if not Path(getattr(arguments, name)).is_file():
-                raise NoiseFailure(f"no {name} at {getattr(arguments, name)}")
-        header = Path(arguments.header).read_text()
-        netlist = Path(arguments.netlist).read_text()
-        result = measure(header, netlist, vdd, arguments.folder)
+        header, netlist, vdd, folder = inputs("comparator input noise from counted decisions")
+        result = measure(header, netlist, vdd, folder)
     except NoiseFailure as failure:
         print(f"Error: {failure}")
         return 1

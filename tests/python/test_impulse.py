@@ -3,8 +3,6 @@
 # test_impulse.py    impulse-sensitivity noise script tests
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,7 +16,8 @@ sys.path.insert(0, str(BENCHES))
 
 import impulse  # noqa: E402
 import noise  # noqa: E402
-from deckrun import NETLIST, library_lines, model_library  # noqa: E402
+import scripts  # noqa: E402
+from deckrun import NETLIST, library_lines  # noqa: E402
 from noise import NoiseFailure  # noqa: E402
 
 VDD         = 1.8
@@ -127,17 +126,7 @@ def test_injection_on_the_p_and_q_sides_moves_the_trip_point_oppositely(tmp_path
 # ============================================================================
 
 def command(tmp_path, arguments, environment=None):
-    (tmp_path / "header.spice").write_text(f".lib {model_library()} tt\n.temp {TEMPERATURE:g}\n")
-    clean = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=tmp_path,
-                          env=clean | (environment or {}), capture_output=True, text=True, timeout=120)
-    return done.returncode, done.stdout + done.stderr
-
-
-def refused(code, output):
-    lines = output.split("\n")
-    return (code != 0 and any(line.startswith("Error:") for line in lines)
-            and not any(line.startswith("vn_uv") for line in lines))
+    return scripts.command(SCRIPT, tmp_path, arguments, environment)
 
 
 @pytest.mark.parametrize("header, netlist, supply, message", [
@@ -155,5 +144,5 @@ def test_command_line_refuses_bad_input(tmp_path, header, netlist, supply, messa
     paths = [CASES / name if name.startswith("impulse_") else tmp_path / name for name in (header, netlist)]
     code, output = command(tmp_path, ["--header", str(paths[0]), "--netlist", str(paths[1]),
                                       "--folder", str(tmp_path / "run"), *supply])
-    assert refused(code, output), output
+    assert scripts.refused(code, output), output
     assert message in output

@@ -5,7 +5,6 @@
 
 import importlib.util
 import math
-import os
 import random
 import re
 import shutil
@@ -23,7 +22,8 @@ BENCH   = BENCHES / "noise.py"
 sys.path.insert(0, str(BENCHES))
 
 import noise  # noqa: E402
-from deckrun import NETLIST, library_lines, model_library  # noqa: E402
+import scripts  # noqa: E402
+from deckrun import NETLIST, library_lines  # noqa: E402
 from noise import NoiseFailure  # noqa: E402
 
 VDD         = 1.8
@@ -898,17 +898,7 @@ def test_read_columns_refuses_an_empty_file(tmp_path):
 # ============================================================================
 
 def command(tmp_path, arguments, environment=None):
-    (tmp_path / "header.spice").write_text(f".lib {model_library()} tt\n.temp {TEMPERATURE:g}\n")
-    clean = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, str(BENCH), *arguments], cwd=tmp_path,
-                          env=clean | (environment or {}), capture_output=True, text=True, timeout=120)
-    return done.returncode, done.stdout + done.stderr
-
-
-def refused(code, output):
-    lines = output.split("\n")
-    return (code != 0 and any(line.startswith("Error:") for line in lines)
-            and not any(line.startswith("vn_uv =") for line in lines))
+    return scripts.command(BENCH, tmp_path, arguments, environment)
 
 
 @pytest.mark.parametrize("netlist, supply, message", [
@@ -921,11 +911,11 @@ def test_command_line_refuses_bad_input(tmp_path, netlist, supply, message):
     path = CASES / netlist if netlist.startswith("noise_") else tmp_path / netlist
     code, output = command(tmp_path, ["--header", "header.spice", "--netlist", str(path),
                                       "--folder", str(tmp_path / "run"), *supply])
-    assert refused(code, output), output
+    assert scripts.refused(code, output), output
     assert message in output
 
 
 def test_command_line_refuses_a_garbled_supply(tmp_path):
     code, output = command(tmp_path, ["--header", "header.spice", "--netlist", str(NETLIST),
                                       "--folder", str(tmp_path / "run")], {"SIGNOFF_VDD": "1.8V"})
-    assert refused(code, output), output
+    assert scripts.refused(code, output), output
