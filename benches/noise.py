@@ -58,6 +58,11 @@ DRAIN_SHARES = (-1.0, -0.5, -0.2, -0.1, -0.05, -0.02, 0.0, 0.02, 0.05, 0.08, 0.1
 BODY_SHARES  = (-0.1, 0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.7, 1.0)
 MARGIN       = 0.2
 
+# A kind whose every device has its source on its body net sees no body bias,
+# and its table spans a short body axis about zero. It holds four points,
+# because ngspice crashed in a transient on a table3d axis of three.
+BODY_SHARES_UNBIASED = (-0.1, -0.05, 0.0, 0.05)
+
 # A point whose flicker-free density is not positive, in a device so far off
 # that its whole density lies below this, is read as this.
 DENSITY_FLOOR = 1e-36
@@ -359,7 +364,7 @@ def write_table(path, title, gates, drains, bodies, levels):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def grid(device, header, vdd, folder):
+def grid(device, header, vdd, folder, body_shares=BODY_SHARES):
     """[body][drain][gate] white densities of the device alone over the grid,
     with every voltage taken from its source terminal and signed so that the
     channel conducts for positive gate and drain voltages."""
@@ -367,7 +372,7 @@ def grid(device, header, vdd, folder):
     rail = 0 if sign == 1 else vdd
     gates = [vdd * share for share in GATE_SHARES]
     drains = [vdd * share for share in DRAIN_SHARES]
-    bodies = [vdd * share for share in BODY_SHARES]
+    bodies = [vdd * share for share in body_shares]
     points = [(body, drain, gate) for body in bodies for drain in drains for gate in gates]
     lines = [f"* {device.kind}",
              header,
@@ -408,11 +413,15 @@ def characterise(devices, header, vdd, folder):
     gate, drain and body voltages."""
     tables = {}
     kinds = {}
+    biased = set()
     for device in devices:
         kinds.setdefault(device.kind, device)
+        if device.nodes[2] != device.nodes[3]:
+            biased.add(device.kind)
     for number, (kind, device) in enumerate(sorted(kinds.items())):
         place = Path(folder) / f"device_{number}"
-        gates, drains, bodies, densities = grid(device, header, vdd, place)
+        shares = BODY_SHARES if kind in biased else BODY_SHARES_UNBIASED
+        gates, drains, bodies, densities = grid(device, header, vdd, place, shares)
         levels = [[[math.log(value) for value in row] for row in plane] for plane in densities]
         path = Path(folder) / f"table_{number}.txt"
         write_table(path, kind, gates, drains, bodies, levels)
@@ -612,11 +621,11 @@ def tally(values, offsets, vdd):
     return found
 
 
-def counted(header, cells, sources, vdd, trip, offsets, cycles, folder, seed):
+def counted(header, cells, sources, vdd, trip, offsets, cycles, folder, seed, largest=None):
     """Decisions of one run that cycles through the levels about the trip
     point, and their tally."""
     levels = [trip + offset for offset in offsets]
-    values = decisions(header, cells, vdd, levels, cycles * len(offsets) + 1, folder, (sources, seed))
+    values = decisions(header, cells, vdd, levels, cycles * len(offsets) + 1, folder, (sources, seed), largest)
     return tally(values, offsets, vdd), values
 
 
@@ -709,7 +718,11 @@ def measure(header, netlist_text, vdd, folder, levels_of=None):
     _, _, _, devices = read_cell(merged)
     quiet = quiet_devices(merged)
     devices = [device for device in devices if device.name not in quiet]
-    tables = characterise(devices, header, vdd, folder / "devices")
+    # A second cell with the same device kinds reuses the tables of the first.
+    if levels_of is not None and all(device.kind in levels_of["tables"] for device in devices):
+        tables = levels_of["tables"]
+    else:
+        tables = characterise(devices, header, vdd, folder / "devices")
     noisy = noisy_cell(merged, tables, quiet=quiet)
     (folder / "noisy.spice").write_text(noisy)
 
@@ -728,7 +741,9 @@ def measure(header, netlist_text, vdd, folder, levels_of=None):
     counts = pilot + found
     mean, sigma = judged([(trip + offset, ones, trials, u) for offset, ones, trials, u in counts], memory, stepping)
     return {"trip": trip, "memory": memory, "stepping": stepping, "spread": spread, "seed": seed,
-            "offsets": offsets, "pilot": pilot, "values": values, "counts": counts, "mean": mean, "sigma": sigma,
+            "offsets": offsets, "tables": tables, "noisy": noisy, "sources": len(devices), "pilot": pilot,
+            "values": values,
+            "counts": counts, "mean": mean, "sigma": sigma,
             "decisions": sum(row[2] for row in counts), "undecided": sum(row[3] for row in counts)}
 
 

@@ -11,6 +11,7 @@ import shutil
 import statistics
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -258,8 +259,9 @@ def thermal_integral(log):
     pytest.param(1e-12, 5e-6, id="1pF"),
     pytest.param(200e-15, 1e-6, id="200fF"),
     pytest.param(50e-15, 1e-6, id="50fF", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "the unit sequences are interpolated linearly between samples, which loses about "
-        "2.9 times the pole frequency times NOISE_STEP of the variance of a single pole"))),
+        "the linear interpolation of the unit sequences loses about 2.9 times the pole frequency times "
+        "NOISE_STEP of the variance of a single pole, and the 30 ps largest step loses about half as much "
+        "again: 0.809, 0.852 and 0.883 at largest steps of 30, 15 and 7.5 ps"))),
 ])
 def test_static_stage_matches_noise_analysis(tmp_path, header, capacitance, stop):
     cells = input_stage()
@@ -587,8 +589,8 @@ def slewing(tmp_path_factory, header):
 
 # The law is judged at a quarter of the bench's sample time, because the
 # window lasts under 100 ps and the linear interpolation of the unit sequence
-# loses about 0.46 times the sample time over the window length of its
-# variance.
+# loses a share of its variance of the order of the sample time over the
+# window length.
 def test_slewing_drain_reads_its_channel_noise(slewing, header):
     charges = slewing_charges(noise, header, slewing["read"], slewing["folder"] / "law", SLEW_STEP)
     ratio = statistics.pvariance(charges) / slewing["hand"]
@@ -660,17 +662,33 @@ SEPARATION_MEAN  = 100e-6
 SEPARATION_SIGMA = 0.05
 
 
+def half_step_sigma(header, plain, folder):
+    """Sigma fitted to the pilot and the first STEP_CYCLES cycles of each level
+    of the plain run, counted again at half the largest step."""
+    arguments = (header, plain["noisy"], plain["sources"], VDD, plain["trip"])
+    pilot, _ = noise.counted(*arguments, (-plain["spread"], plain["spread"]), noise.PILOT_CYCLES // 2,
+                             folder / "pilot", plain["seed"], noise.MAX_STEP / 2)
+    found, _ = noise.counted(*arguments, plain["offsets"], STEP_CYCLES, folder / "count", noise.SEED,
+                             noise.MAX_STEP / 2)
+    return noise.fit(counted_inputs(plain | {"counts": pilot + found}))[1]
+
+
+# The series run and the half-step run both start from the plain run, and
+# they run side by side.
 @pytest.fixture(scope="module")
 def separated(tmp_path_factory, header):
     folder = tmp_path_factory.mktemp("separation")
     text = NETLIST.read_text()
     plain = noise.measure(header, text, VDD, folder / "plain")
-    series = noise.measure(header, with_series_source(text, SERIES), VDD, folder / "series", levels_of=plain)
-    return plain, series
+    with ThreadPoolExecutor(2) as pool:
+        series = pool.submit(noise.measure, header, with_series_source(text, SERIES), VDD, folder / "series",
+                             levels_of=plain)
+        half = pool.submit(half_step_sigma, header, plain, folder / "half")
+        return plain, series.result(), half.result()
 
 
 def test_series_offset_moves_the_fitted_mean_and_not_sigma(separated):
-    plain, series = separated
+    plain, series, _ = separated
     shift, change = separation(noise, plain, series)
     report("separation_plain_vn_uv", plain["sigma"] * 1e6)
     report("separation_shift_uv", shift * 1e6)
@@ -680,7 +698,7 @@ def test_series_offset_moves_the_fitted_mean_and_not_sigma(separated):
 
 
 def test_series_offset_fails_a_fit_with_a_pinned_mean(separated, tmp_path):
-    plain, series = separated
+    plain, series, _ = separated
     shift, change = separation(patched_bench(tmp_path, "noise_pinned_mean.patch"), plain, series)
     report("pinned_shift_uv", shift * 1e6)
     report("pinned_sigma_percent", change * 100)
@@ -695,16 +713,11 @@ STEP_CYCLES = 125
 STEP_CHANGE = 0.05
 
 
-def test_half_the_largest_step_moves_the_noise_little(separated, header, tmp_path, monkeypatch):
-    plain, _ = separated
-    levels = len(plain["offsets"])
-    first = noise.tally(plain["values"][:STEP_CYCLES * levels], plain["offsets"], VDD)
+def test_half_the_largest_step_moves_the_noise_little(separated):
+    plain, _, half = separated
+    first = noise.tally(plain["values"][:STEP_CYCLES * len(plain["offsets"])], plain["offsets"], VDD)
     _, reference = noise.fit(counted_inputs(plain | {"counts": plain["pilot"] + first}))
-    monkeypatch.setattr(noise, "MAX_STEP", noise.MAX_STEP / 2)
-    monkeypatch.setattr(noise, "CYCLES", STEP_CYCLES)
-    monkeypatch.setattr(noise, "DECISIONS_LEAST", STEP_CYCLES * levels)
-    half = noise.measure(header, NETLIST.read_text(), VDD, tmp_path / "half", levels_of=plain)
-    change = half["sigma"] / reference - 1
+    change = half / reference - 1
     report("half_step_sigma_percent", change * 100)
     assert abs(change) <= STEP_CHANGE, f"halving the largest step moved sigma by {change * 100:.1f} %"
 
