@@ -609,6 +609,15 @@ The latch was judged separately, on the schematic at tt without mismatch, on 202
 
 The figure of MSP exceeds 4 because a 41 mV signal input is compressed. The latch NMOS is the only other device that matters. Its threshold sigma is 11.2 mV at 2 µm by 0.15 µm, so the pair adds sqrt(2) × 0.426 × 11.2 mV = 6.75 mV at the signal input. The test leaves it out by construction. On the sky130A schematic as written, the two terms give sqrt(16.33² + 6.75²) = 17.7 mV against the 19.34 mV of section 11.3. The extracted sky130A layout draws every finger as its own device, so the integrator pair is averaged there. Its input pairs give 11.3 mV by the same calculation with 1 µm fingers, and the remainder of its 18.92 mV at tt, about 15 mV, is left to the latch. The latch NMOS fingers of the layout are 1 µm wide, which raises their threshold sigma from 11.2 mV to 14.4 mV a device. That remainder was inferred, not measured.
 
+11.6 Junction areas of the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic netlist gives every transistor the drain and source junctions (ad, as, pd and ps) of its drawn fingers. They are computed from the stack description that the layout is drawn from. A diffusion region between two gates is split equally between its two fingers, and an end region belongs wholly to its finger. Each perimeter includes the gate edge and leaves out the line that splits a shared region, which is how Magic extracts it and how both kits' models read it (permod = 1 on sky130A, swjuncap = 3 on ihp-sg13g2). A device of several units carries the values of one unit. The sky130A lines give them in µm and µm² under the kit's scale option, and the ihp-sg13g2 lines with the suffixes u and p. Before, p and q of the sky130A schematic had no junction capacitance at all.
+
+The written values agree with Magic's extraction on every drain and source net of the matched pair and the comparator on both kits. The one exception is the net of the dummies (s in the pair, tail in the comparator), where Magic writes the whole node area a second time on one dummy terminal (as = 10.35 µm² on sky130A). The extracted netlists that sign-off simulates therefore carry too much junction on the tail. That netlist is sign-off's, and it is left as it is. The layout did not change: every GDS file was byte-identical before and after, and LVS matches on both kits (``signoff run ... --only lvs``, 2026-12-21 at 06:10 UTC).
+
+``tests/python/test_junctions.py`` reads ``matched_pair.gds`` of both kits with KLayout, assigns each diffusion region to its net, and compares its area and perimeter per net with the netlist within 1 %. It fails on a missing, garbled or wrong-kit GDS, on a netlist without junctions, and on the cases ``junction_drain_area_doubled_sky130.spice`` and ``junction_source_perimeter_doubled_sg13g2.spice`` of ``tests/cases/``. With the junctions, the energy deck on the schematics gave 0.442, 0.487 and 0.415 pJ on sky130A and 0.288, 0.292 and 0.303 pJ on ihp-sg13g2 at tt, ss_hot and ff_cold (``signoff sim ... energy --schematic``, 06:39 UTC), against 1.13 and 0.69 pJ of the extracted layouts at tt.
+
 12. Gain ratio
 --------------
 
@@ -767,7 +776,7 @@ The fault was caught by ``spec:gain_ratio`` on both kits. Most of the time is th
    * - Bad post input
      - a missing run.log, a log without a ratio, a garbled or repeated ratio, a missing run.sp, model paths of the made-up kit nokit or of both kits, a negative ratio, a missing pisgen, a pisgen that exits with 1, and a pisgen that prints no single suppression all exit non-zero with no figure
 
-``python3 -m pytest -q tests/python/test_offset_gain.py`` was run on 2026-12-21 at 00:23 UTC and gave 27 passed and 1 expected failure in 31 s.
+``python3 -m pytest -q tests/python/test_offset_gain.py tests/python/test_junctions.py`` was run on 2026-12-21 at 06:06 UTC, with the netlist of section 11.6, and gave 38 passed in 137 s.
 
 14. Offset and gain items not run
 ---------------------------------
@@ -829,10 +838,10 @@ Each device kind (model, width, length, finger count, multiplier and junctions) 
      - 17
      - −1, −0.5, −0.2, −0.1, −0.05, −0.02, 0, 0.02, 0.05, 0.08, 0.12, 0.17, 0.25, 0.35, 0.5, 0.75 and 1
    * - source to body
-     - 10
-     - −0.1, 0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.7 and 1
+     - 10, or 4
+     - −0.1, 0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.7 and 1, or −0.1, −0.05, 0 and 0.05 for a kind whose every device has its source on its body net
 
-The natural logarithm of the density is written in the file format of the XSPICE model ``table3d`` of ngspice, which interpolates it trilinearly and holds it at the edge of the grid. A grid point of a device so far off that its whole density lies below 1e-36 A²/Hz reads as that floor, because its flicker part may then take all of it.
+Grid points that would put a terminal more than a fifth of the supply beyond a rail are simulated with that terminal held at the margin, because the cell never reaches them and the sky130A pfet returned nan there at −40 °C. The natural logarithm of the density is written in the file format of the XSPICE model ``table3d`` of ngspice, which interpolates it trilinearly and holds it at the edge of the grid. A grid point of a device so far off that its whole density lies below 1e-36 A²/Hz reads as that floor, because its flicker part may then take all of it.
 
 In the copy of the cell, each noisy device gets a ``table3d`` instance that reads its own gate, drain and body voltages, and a behavioural current source from drain to source. The current of that source is a unit white sequence times exp(L/2) / sqrt(2 Δt), where L is the interpolated logarithm and Δt the sample time of the sequence. The density therefore follows the operating point of the channel, which the quasi-static model fixes by those three voltages, and never the terminal current. The drain terminal current also carries the displacement current of the device's own drain charge, which at the comparator's slew of about 25 V/ns is most of the channel current ("Design review of the plan", case T1). A reset switch at a drain bias near zero sits on the drain point 0, where ``.noise`` gives the thermal noise of the channel conductance, so the node that it resets keeps kT/C (section 15.6).
 
@@ -919,14 +928,14 @@ The next table lists the printed figures. Sign-off judges ``vn_uv`` against the 
 
 The sources are quasi-static and carry the white channel noise of the model. Flicker noise, induced gate noise and the noise of junctions and gate leakage are left out. The density is interpolated from the table of section 15.2, which reads within 4 % of ``.noise`` at biases between its grid points in forward conduction (section 15.6). Reverse conduction at a large drain bias lies on a coarser part of the gate axis.
 
-The unit sequences are interpolated linearly between samples, which loses part of the variance of any noise that a sharp window weights. A rectangular window of length T loses about 0.46 Δt / T, and the slewing check of section 15.6 reads 0.774 at the bench's 30 ps for a window of 99 ps. On the comparator, halving the sample time moved the figure by −3.0 % (section 15.3).
+The unit sequences are interpolated linearly between samples, which loses part of the variance of any noise that a sharp window weights. A rectangular window of length T loses a share of the order of Δt / T, and the slewing check of section 15.6 reads 0.763 at the bench's 30 ps for a window of 99 ps, against 0.942 at 7.5 ps. On the comparator, halving the sample time moved the figure by −3.0 % (section 15.3).
 
-The static check at 50 fF reads low for two reasons of about the same order. The interpolation loses about 2.9 times the pole frequency times the sample time of the variance of a single pole, which is 0.14 at 1.6 GHz and 30 ps, and the largest time step of 30 ps loses more. With the sample time held at 30 ps, the check read 0.803, 0.846 and 0.876 at largest steps of 30, 15 and 7.5 ps, in runs of the test's functions started on 2026-12-21 at 06:14 UTC. The comparator's own step error is bounded by a test (section 16).
+The static check at 50 fF reads low for two reasons. The linear interpolation of the unit sequences loses about 2.9 times the pole frequency times the sample time of the variance of a single pole, which is 0.14 at 1.6 GHz and 30 ps, and the largest time step of 30 ps loses about two thirds as much again. With the sample time held at 30 ps, the check read 0.809, 0.852 and 0.883 at largest steps of 30, 15 and 7.5 ps, in runs of the test's functions started on 2026-12-21 at 06:23 UTC. The step error of the comparator's own figure is bounded by the half-step check of section 15.6.
 
 15.6 Method checks
 ~~~~~~~~~~~~~~~~~~
 
-Each check is a test in ``tests/python/test_noise.py`` on sky130A at tt (section 16). The next table gives the figures of ``python3 -m pytest -q -s tests/python/test_noise.py``, started on 2026-12-21 at 01:29 UTC on six cores, which passed 46 tests with 1 listed miss in 209 s.
+Each check is a test in ``tests/python/test_noise.py`` on sky130A at tt (section 16). The next table gives the figures of ``python3 -m pytest -q -s tests/python/test_noise.py``, started on 2026-12-21 at 06:46 UTC on the schematic netlist as now written, which gave 64 passed and 2 listed misses in 1133 s.
 
 .. list-table::
    :header-rows: 1
@@ -935,35 +944,55 @@ Each check is a test in ``tests/python/test_noise.py`` on sky130A at tt (section
    * - Check
      - Circuit and reference
      - Figure
+   * - Table
+     - the table of the integrator device read through ``table3d`` at 24 random biases between its grid points (gate 0.3 to 1.3 V, drain −0.05 to 1.6 V, body 0 to 0.6 V), against ``.noise`` at exactly those biases, within 5 %
+     - 0.961 to 1.039
    * - Static
      - input pairs and tail of the schematic comparator, tail on, latch and reset devices left out, P and Q loaded by noiseless 2 kΩ and 1 pF, against the thermal part of the ``.noise`` integral of v(p, q)
-     - variance 0.952 of the reference
+     - variance 1.009 of the reference
    * - Static, 200 fF
      - the same with 200 fF (400 MHz pole)
-     - 0.941
+     - 0.998
    * - Static, 50 fF
-     - the same with 50 fF (1.6 GHz pole), a listed miss
-     - 0.756
+     - the same with 50 fF (1.6 GHz pole), a listed miss (section 15.5)
+     - 0.809
    * - Dynamic
      - one NMOS in weak inversion whose current falls as I0/(1 + t/τ) to I0/4 over 3τ, 2,000 windows, against the hand value (S0/2I0) times the window charge
-     - variance 1.076 of the hand value
+     - variance 0.987 of the hand value
    * - Fixed source
      - the same with a fixed gate-referred source sized from S0/gm0², against the predicted rms ratio 0.738
      - rms 0.795 of the hand value
+   * - Slewing drain
+     - the integrator device as the schematic writes it, its drain precharged to vdd and discharged by its own channel through 1 fF when its gate steps to 0.9 V, 2,000 cycles at a quarter of the bench's sample time and step, noise charge from the opening of the window to the drain crossing 0.6 V, against the integral of S/2 with S from ``.noise`` at 25 points of the noiseless cycle
+     - slew 22.2 V/ns or more over a window of 98.8 ps, variance 0.942 of the hand value
+   * - Slewing drain, bench sample time
+     - the same at the bench's 30 ps, a listed miss (section 15.5)
+     - 0.763
+   * - Slewing drain, terminal-current law
+     - the same with ``tests/faults/noise_terminal_current.patch`` applied to a copy of the bench, which must fail
+     - 0.616
    * - Reset
      - a pfet switch leaving a 50 fF node at vdd, PULSE gate, 1,000 cycles, against sqrt(kT/C)
-     - 1.038
+     - 0.987
    * - Reset behind a behavioural edge, gear
      - the same with a behavioural gate edge
-     - 1.077
+     - 0.953
    * - Reset behind a behavioural edge, trapezoidal
-     - the same under the trapezoidal rule, which must read high
-     - 1.733
+     - the same under the trapezoidal rule
+     - 1.005
    * - Offset separation
-     - the schematic comparator with and without 300 µV in series with the gate on vsp, same seed, 400 counted decisions
-     - trip point −300.8 µV, sigma 0.0 %
+     - the schematic comparator with 300 µV in series with the gate on vsp, counted at the trip point, pilot and levels of the plain run with the same seed, 2,000 decisions each, mean to move by −300 ± 100 µV and sigma within 5 %
+     - plain 1823.7 µV, mean −282.4 µV, sigma +1.8 %
+   * - Offset separation, pinned mean
+     - the same counts fitted by a copy of the bench with ``tests/faults/noise_pinned_mean.patch``, which must fail
+     - mean 0.0 µV, sigma +2.9 %
+   * - Half step
+     - the first 125 cycles of each level of the plain run again at half the largest step, same levels and sequences, sigma within 5 %
+     - +4.1 %
 
-The fixed source reads 7.8 % above its prediction, inside the 10 % of its test, because gm/I of the device rises as its current falls. With the same seed, the series source moves every level with the trip point, so the counts and the sigma are the same, and a bench that took the trip point as zero would fail this check.
+The slewing check is the case of "Design review of the plan", case T1. Its drain discharges at the comparator's rate, so the drain terminal current of the device carries much less than its channel current, and the law that followed the terminal current reads 0.616 of the hand value. The check runs at 7.5 ps because its window is shorter than 100 ps (section 15.5). The law that followed the drain current read 1.733 behind a behavioural edge under the trapezoidal rule, because that current rings there. The channel voltages do not ring, and the new law reads 1.005. The fixed source reads 7.8 % above its prediction, inside the 10 % of its test, because gm/I of the device rises as its current falls.
+
+The bias of the separation check was chosen from the statistics of the fit. Over 200 draws of the bench's counts with the shared sequences, at a sigma of 1 and 1.6 mV, the shift of the mean scattered by 24 and 32 µV and the change of sigma by 2.6 and 2.2 %, while 240 decisions scattered the sigma by 7 to 8 %. The check therefore counts the bench's full 2,000 decisions.
 
 15.7 Results
 ~~~~~~~~~~~~
@@ -1026,11 +1055,45 @@ The figures below come from ``signoff sim signoff/nsq.toml noise -D kit=sky130 -
 
 The row (at most 250 µV) is missed by a factor of 3.6 to 6.8. On the extracted layouts the new law moved the figure by +3.3 % to +6.8 % on sky130A and by −1.0 % to +0.9 % on ihp-sg13g2, while on the bare sky130A schematic it moved it from 1386 µV to 2148 µV. The wiring of the layout puts about 38 fF on each of p and q, so they slew far more slowly than on the schematic, and the displacement current that the earlier law took for channel current is small there. The memory and the step error stay below 12 µV, under a tenth of every sigma.
 
+15.8 Second simulation by impulse sensitivity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/impulse.py`` computes the signal-referred noise by a method independent of the counting bench. It takes the command line of ``benches/noise.py`` and prints ``vn_uv`` in µV rms. It uses the devices that carry a source in the bench and its testbench, clock and loads, but none of its tables or sources. The trip point is found first without noise. A triangular current pulse of ±40 aC and 4 ps is injected from drain to source of one device in each clock cycle, and the signal input that restores the noiseless decision is found by 10 bisection steps over ±5 mV about the trip point, to 9.77 µV. Half the difference of the two trip points divided by the charge is the impulse sensitivity h. The white drain-current density S at 1 GHz is taken with ``.noise`` on each device alone at its four terminal voltages on the noiseless trajectory at the trip point. The variance is the sum over devices of the integral of h²S/2 over the noise window of the bench. The grid holds 43 points about each rising clock edge, 20 ps apart from 100 ps before the edge to the decision and coarser elsewhere.
+
+The script fails with an ``Error:`` line and no figure when a device that carries 5 % of the variance or more moves the trip point by fewer than 50 resolutions, when doubling the charge or halving the pulse changes h by 5 % or more, and on a missing or garbled netlist, header or supply or a cell with a resistor. In the runs below, doubling the charge changed h by 0.2 % to 0.7 % and halving the pulse by up to 2.7 % (at the turn-off of a reset device that carries 1.1 % of the variance). Every other grid point (40 ps) gave 2.2 % more than the full grid, and a grid of 10 ps gave 0.1 % more than the 20 ps grid.
+
+The next table compares the two benches on the sky130A schematic at tt. Each impulse run took 5 to 7 minutes with three ngspice processes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Netlist
+     - ``impulse.py`` (µV)
+     - ``noise.py`` (µV)
+     - Ratio
+   * - before the junction areas of section 11.5
+     - 2219.6 (06:00 UTC)
+     - 2148 (05:55 UTC)
+     - 0.968
+   * - the same, law on the terminal current
+     - 2219.6
+     - 1386.2 (06:40 UTC)
+     - 0.625
+   * - as now written
+     - 1878.7 (06:16 UTC)
+     - 1823.7 (section 15.6)
+     - 0.971
+
+All runs were made on 2026-12-21. The counting bench agrees with the impulse sensitivities within 3.2 %, inside the 15 % asked of it, while the law on the terminal current reads 37.5 % low. On the netlist as now written the integrator pair carries 75.6 % of the variance and the signal pair 18.9 %, followed by the reset devices of lp and lq (2.6 %), the latch NMOS (1.8 %) and the reset devices of p and q (1.1 %).
+
 16. Tests of the noise bench
 ----------------------------
 
-``tests/python/test_noise.py`` runs with pytest on ``build/sky130/spice/comparator.spice`` and on single devices of sky130A with plain ngspice, two simulations at a time, with fixed seeds. The written raw files, columns and netlists of the script tests are in ``tests/cases/`` under names that start with ``noise_``. Besides the method checks of section 15.6, the tests show the following:
+``tests/python/test_noise.py`` runs with pytest on ``build/sky130/spice/comparator.spice`` and on single devices of sky130A with plain ngspice, with fixed seeds. The written raw files, columns and netlists of the script tests are in ``tests/cases/`` under names that start with ``noise_``, and the deliberate test bugs of section 15.6 in ``tests/faults/`` under names that start with ``noise_``. Besides the method checks of section 15.6, the tests show the following:
 
+* a table written by the bench with axes of 3, 4 and 5 points is read back by ``table3d`` with its axes in order, and levels that do not fill the grid are refused,
+* a grid point of a device that is off reads the density floor, and a flicker-only, garbled or missing point fails,
 * the fit recovers a known mean and sigma from exact counts, with the levels in either order,
 * the fit refuses counts in which fewer than two levels gave both decisions,
 * the judgement passes at 2,000 decisions, at 1 % unsettled and at a memory and a step error just inside a tenth of sigma, and fails just past each, with either sign,
@@ -1039,4 +1102,8 @@ The row (at most 250 µV) is missed by a factor of 3.6 to 6.8. On the extracted 
 * the readers of raw files and columns fail on missing, garbled, truncated and incomplete files, and a spectrum with no flicker generator fails,
 * the command line exits non-zero with an ``Error:`` line and no ``vn_uv`` for a missing netlist, a netlist with no comparator, a comparator that holds a resistor, and a missing or garbled supply.
 
-One test is a listed miss: the static check at 50 fF, which reads low by the interpolation loss of section 15.5.
+Two tests are listed misses, the static check at 50 fF and the slewing drain at the bench's sample time, both for the interpolation loss of section 15.5.
+
+``tests/python/test_impulse.py`` checks ``benches/impulse.py``: its quadrature against hand values, with two devices of unequal shares in either order, its grid and its charge, an injection on the p side and on the q side that move the trip point in opposite directions, and the refusal with ``Error:`` and no ``vn_uv`` of a missing or garbled netlist, header or supply and of a cell with a resistor. Its cases are in ``tests/cases/`` under names that start with ``impulse_``.
+
+The tests that share one simulation run on one pytest-xdist worker (``tests/python/conftest.py``), and ``make test`` runs the Python tests on two workers.
