@@ -714,6 +714,7 @@ def measure(header, netlist_text, vdd, folder, levels_of=None):
     run, its trip point, memory, step error, pilot and levels are used as
     they are, so that a second cell is counted at exactly the same inputs."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     merged = merged_cell(netlist_text)
     _, _, _, devices = read_cell(merged)
     quiet = quiet_devices(merged)
