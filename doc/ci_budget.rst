@@ -9,7 +9,9 @@ CI must end within 60 minutes on every machine that it may run on, and the small
 2. Parts
 --------
 
-``.ci/run`` prints the time of each of its parts in seconds as the part ends, and ``make test`` prints the time of each of its own parts. The next table gives the times of the run on commit 8e0488c, started on 2026-12-21 at 02:15 UTC in a clean clone with a read-only copy of the shared folder beside it, on an eight-core machine held to cores 0 and 1. The run had an empty HOME and the pyenv shims first on PATH, so python3 was Python 3.11, which already held every Python package that ``.ci/run`` checks.
+``.ci/run`` prints the time of each of its parts in seconds as the part ends, and ``make test`` prints the time of each of its own parts. ``make test`` runs as ``make -j 2 --output-sync=target test``, so the Python tests run beside sign-off, whose two kits still run one after the other. The Python tests themselves run on two pytest-xdist workers, and the tests that share one simulation stay on one worker. The part times of ``make test`` therefore overlap, and only the total of ``make test`` adds up with the parts of ``.ci/run``.
+
+The next table gives the times of the run on commit cd57d0e, started on 2026-12-21 at 08:32 UTC in a clean clone with a read-only copy of the shared folder beside it, on an eight-core machine held to cores 0 and 1. The run had an empty HOME and a PATH of ``/usr/local/bin:/usr/bin:/bin``, so python3 was the system's Python 3.13, into which ``.ci/run`` had installed its Python packages in an earlier run of the same day.
 
 .. list-table::
    :header-rows: 1
@@ -20,32 +22,37 @@ CI must end within 60 minutes on every machine that it may run on, and the small
      - Time (s)
    * - tool install
      - check of the preinstalled tools, missing apt and Python packages
-     - 3
+     - 4
    * - layout build
      - ``cargo build`` of the crate and its crates.io dependencies, ``pisgen build`` for sky130A and ihp-sg13g2
-     - 44
+     - 57
    * - cargo test
      - Rust integration tests
-     - 5
+     - 11
    * - Python tests
-     - pytest of ``tests/python``: the bench tests and their method checks with ngspice runs at tt on sky130A, one extraction on each kit, the sympy derivation of the NTF, the behavioural loop run and six ngspice runs of the MIM units
-     - 276
+     - pytest of ``tests/python`` on two workers, beside sign-off: the bench tests and their method checks with ngspice runs at tt on sky130A, among them two full noise runs of the schematic comparator, the impulse-sensitivity script tests, the junction test on both kits, one extraction on each kit, the sympy derivation of the NTF and the behavioural loop run
+     - 1111
    * - signoff run sky130
-     - ``signoff run signoff/nsq.toml -D kit=sky130``
-     - 642
+     - ``signoff run signoff/nsq.toml -D kit=sky130``, beside the Python tests
+     - 1405
    * - signoff run sg13g2
      - ``signoff run signoff/nsq.toml -D kit=sg13g2``
-     - 1200
+     - 1420
+   * - make test
+     - all of the above parts of ``make test``
+     - 2836
    * - total
      - wall-clock time of the whole of ``.ci/run``
-     - 2170
+     - 2897
 
-The whole run took 36 minutes 10 seconds, within the 50-minute budget. The spec check took 608 seconds on sky130A and 1143 seconds on ihp-sg13g2, and the fault ``gain_pair_shrunk`` 33 and 55 seconds. Every ngspice run of the ihp-sg13g2 netlists is about twice as slow, with the kit's PSP transistor models.
+The whole run took 48 minutes 17 seconds, within the 50-minute budget. The spec check took 1362 seconds on sky130A and 1363 seconds on ihp-sg13g2, and the fault ``gain_pair_shrunk`` 40 and 56 seconds.
+
+The first run of this change, on commit 0376e29 at 06:45 UTC, ran the parts one after the other and took 3307 seconds: install 23, build 59, cargo test 7, Python tests 850 (then on two workers alone), sign-off 900 s on sky130A and 1468 s on ihp-sg13g2. Running the Python tests beside sign-off, counting the series and half-step runs of the separation check side by side, reusing the noise tables of the plain cell in the series run and giving a short body axis to the tables of kinds that see no body bias brought it within the budget.
 
 3. Benches
 ----------
 
-The next table gives the sum of the run times of each bench in the same run, taken from the first and last file written in each run folder, with two runs at a time. The noise bench is the largest part on both kits.
+The next table gives the sum of the run times of each bench in the run on commit cd57d0e, taken from the first and last file written in each run folder. The runs of sky130A shared the two cores with the Python tests, so its sums are larger than the CPU time of the benches. The noise bench is the largest part on both kits.
 
 .. list-table::
    :header-rows: 1
@@ -57,25 +64,25 @@ The next table gives the sum of the run times of each bench in the same run, tak
      - ihp-sg13g2 (s)
    * - decision
      - 3
-     - 56
-     - 111
+     - 79
+     - 147
    * - energy
      - 3
-     - 133
-     - 287
+     - 143
+     - 295
    * - offset
      - 90
-     - 233
-     - 524
+     - 720
+     - 572
    * - gain
      - 3
      - 35
-     - 72
+     - 87
    * - noise
      - 3
-     - 725
-     - 1203
+     - 1680
+     - 1540
 
-Three choices hold the benches within the budget. The decision and energy decks step by at most tclk/500 instead of tclk/2000, which cut their time by about a factor of three ("Comparator benches", section 9.1). The offset deck runs a whole bisection in one transient on a 5 ns clock. The noise bench merges the fingers of the extracted netlist, puts no source on the clock buffer and the output inverters, and counts the pilot decisions in its fit. The run before those last three choices and the shorter offset clock, on commit ed3c7e4 at 01:11 UTC, took 2608 seconds, of which 903 and 1345 seconds were the two sign-off runs.
+The run on commit e13d323 at 07:43 UTC failed on the missing run folder that commit cd57d0e mends, but its ihp-sg13g2 part ran after the Python tests had ended. There a noise run spent 48 to 65 s on the density tables, 43 to 61 s on the trip point, the step error and the memory, 14 to 22 s on the pilot and 393 to 419 s on the 2,000 counted decisions. Against the earlier law the tables add that first part, and the ``table3d`` instances make a transient about 19 % slower (a 100-decision pilot of the sky130A layout at tt took 8.3 s, against 7.0 s with every amplitude held constant).
 
-In a separate pytest run of ``tests/python/test_ntf.py`` alone, on all eight cores, on commit b6e887e, the NTF tests took 21 seconds, of which 15 seconds were the three loads of the sky130A model library.
+Three earlier choices also hold the benches within the budget. The decision and energy decks step by at most tclk/500 instead of tclk/2000, which cut their time by about a factor of three ("Comparator benches", section 9.1). The offset deck runs a whole bisection in one transient on a 5 ns clock. The noise bench merges the fingers of the extracted netlist, puts no source on the clock buffer and the output inverters, and counts the pilot decisions in its fit.
