@@ -144,6 +144,21 @@ def patched_bench(folder, patch):
 
 
 # ============================================================================
+# Deliberate test bugs
+# ============================================================================
+
+# The patches replace whole functions of the bench, so they are written anew
+# from it whenever it changes.
+@pytest.mark.parametrize("name", ["noise_terminal_current.patch", "noise_pinned_mean.patch"])
+def test_test_bug_patches_are_written_from_the_present_bench(tmp_path, name):
+    done = subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / "noise_patches.py"), str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert (tmp_path / name).read_text() == (ROOT / "tests" / "faults" / name).read_text(), \
+        f"{name} is stale: run python3 tests/faults/noise_patches.py"
+
+
+# ============================================================================
 # Density table
 # ============================================================================
 
