@@ -11,7 +11,7 @@ CI must end within 60 minutes on every machine that it may run on, and the small
 
 ``.ci/run`` prints the time of each of its parts in seconds as the part ends, and ``make test`` prints the time of each of its own parts. ``make test`` runs as ``make -j 2 --output-sync=target test``, so the Python tests run beside sign-off, whose two kits still run one after the other. The Python tests themselves run on two pytest-xdist workers, and the tests that share one simulation stay on one worker. The part times of ``make test`` therefore overlap, and only the total of ``make test`` adds up with the parts of ``.ci/run``.
 
-The next table gives the times of the run on commit cd57d0e, started on 2026-12-21 at 08:32 UTC in a clean clone with a read-only copy of the shared folder beside it, on an eight-core machine held to cores 0 and 1. The run had an empty HOME and a PATH of ``/usr/local/bin:/usr/bin:/bin``, so python3 was the system's Python 3.13, into which ``.ci/run`` had installed its Python packages in an earlier run of the same day.
+The next table gives the times of the run on commit a943f06, started on 2026-12-21 at 09:46 UTC in a clean clone with a read-only copy of the shared folder beside it, on a newly started eight-core machine held to cores 0 and 1. The run had an empty HOME and a PATH of ``/usr/local/bin:/usr/bin:/bin``, so python3 was the system's Python 3.13, which had none of the Python packages before the run. ``.ci/run`` installed pytest, pytest-xdist and sympy into it in the tool install part.
 
 .. list-table::
    :header-rows: 1
@@ -22,37 +22,37 @@ The next table gives the times of the run on commit cd57d0e, started on 2026-12-
      - Time (s)
    * - tool install
      - check of the preinstalled tools, missing apt and Python packages
-     - 4
+     - 21
    * - layout build
      - ``cargo build`` of the crate and its crates.io dependencies, ``pisgen build`` for sky130A and ihp-sg13g2
-     - 57
+     - 48
    * - cargo test
      - Rust integration tests
-     - 11
+     - 9
    * - Python tests
      - pytest of ``tests/python`` on two workers, beside sign-off: the bench tests and their method checks with ngspice runs at tt on sky130A, among them two full noise runs of the schematic comparator, the impulse-sensitivity script tests, the junction test on both kits, one extraction on each kit, the sympy derivation of the NTF and the behavioural loop run
-     - 1111
+     - 852
    * - signoff run sky130
      - ``signoff run signoff/nsq.toml -D kit=sky130``, beside the Python tests
-     - 1405
+     - 1109
    * - signoff run sg13g2
      - ``signoff run signoff/nsq.toml -D kit=sg13g2``
-     - 1420
+     - 1127
    * - make test
      - all of the above parts of ``make test``
-     - 2836
+     - 2245
    * - total
      - wall-clock time of the whole of ``.ci/run``
-     - 2897
+     - 2314
 
-The whole run took 48 minutes 17 seconds, within the 50-minute budget. The spec check took 1362 seconds on sky130A and 1363 seconds on ihp-sg13g2, and the fault ``gain_pair_shrunk`` 40 and 56 seconds.
+The whole run took 38 minutes 34 seconds, within the 50-minute budget, and the Python tests gave 209 passed and 2 listed misses. The spec check took 1058 seconds on sky130A and 1074 seconds on ihp-sg13g2, and the fault ``gain_pair_shrunk`` 35 and 52 seconds. The run on commit cd57d0e, started on 2026-12-21 at 08:32 UTC on another eight-core machine held to cores 0 and 1, took 2897 seconds with the same parts (Python tests 1111 s, sign-off 1405 s and 1420 s). Its Python tests lacked only the two cases of the patch staleness test of commit f8923c2. The cause of the difference in time was not examined.
 
 The first run of this change, on commit 0376e29 at 06:45 UTC, ran the parts one after the other and took 3307 seconds: install 23, build 59, cargo test 7, Python tests 850 (then on two workers alone), sign-off 900 s on sky130A and 1468 s on ihp-sg13g2. Running the Python tests beside sign-off, counting the series and half-step runs of the separation check side by side, reusing the noise tables of the plain cell in the series run and giving a short body axis to the tables of kinds that see no body bias brought it within the budget.
 
 3. Benches
 ----------
 
-The next table gives the sum of the run times of each bench in the run on commit cd57d0e, taken from the first and last file written in each run folder. The runs of sky130A shared the two cores with the Python tests, so its sums are larger than the CPU time of the benches. The noise bench is the largest part on both kits.
+The next table gives the sum of the run times of each bench in the run on commit a943f06, taken from the first and last file written in each run folder. The runs of sky130A shared the two cores with the Python tests, so its sums are larger than the CPU time of the benches. The noise bench is the largest part on both kits.
 
 .. list-table::
    :header-rows: 1
@@ -64,24 +64,24 @@ The next table gives the sum of the run times of each bench in the run on commit
      - ihp-sg13g2 (s)
    * - decision
      - 3
-     - 79
-     - 147
+     - 59
+     - 135
    * - energy
      - 3
-     - 143
-     - 295
+     - 148
+     - 251
    * - offset
      - 90
-     - 720
-     - 572
+     - 525
+     - 447
    * - gain
      - 3
-     - 35
-     - 87
+     - 31
+     - 76
    * - noise
      - 3
-     - 1680
-     - 1540
+     - 1304
+     - 1170
 
 The run on commit e13d323 at 07:43 UTC failed on the missing run folder that commit cd57d0e mends, but its ihp-sg13g2 part ran after the Python tests had ended. There a noise run spent 48 to 65 s on the density tables, 43 to 61 s on the trip point, the step error and the memory, 14 to 22 s on the pilot and 393 to 419 s on the 2,000 counted decisions. Against the earlier law the tables add that first part, and the ``table3d`` instances make a transient about 19 % slower (a 100-decision pilot of the sky130A layout at tt took 8.3 s, against 7.0 s with every amplitude held constant).
 
