@@ -1092,7 +1092,7 @@ All runs were made on 2026-12-21. The counting bench agrees with the impulse sen
 
 ``tests/python/test_noise.py`` runs with pytest on ``build/sky130/spice/comparator.spice`` and on single devices of sky130A with plain ngspice, with fixed seeds. The written raw files, columns and netlists of the script tests are in ``tests/cases/`` under names that start with ``noise_``, and the deliberate test bugs of section 15.6 in ``tests/faults/`` under names that start with ``noise_``. Besides the method checks of section 15.6, the tests show the following:
 
-* the committed deliberate test bugs equal what ``tests/faults/noise_patches.py`` writes from the present bench, because they replace whole functions of it,
+* the committed deliberate test bugs equal what ``tests/faults/noise_patches.py`` writes from the present bench, because they replace whole functions of it, and the generator refuses a missing file of the earlier law or one that lacks a block (the earlier law is held in ``tests/faults/noise_terminal_law.txt``, so that no test reads the git history),
 * a table written by the bench with axes of 3, 4 and 5 points is read back by ``table3d`` with its axes in order, and levels that do not fill the grid are refused,
 * a grid point of a device that is off reads the density floor, and a flicker-only, garbled or missing point fails,
 * the fit recovers a known mean and sigma from exact counts, with the levels in either order,

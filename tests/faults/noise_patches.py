@@ -3,17 +3,20 @@
 # noise_patches.py    writes the deliberate test bugs of the noise bench
 # ----------------------------------------------------------------------------
 
+import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-ROOT   = Path(__file__).resolve().parents[2]
-BENCH  = ROOT / "benches" / "noise.py"
-FAULTS = ROOT / "tests" / "faults"
+ROOT    = Path(__file__).resolve().parents[2]
+BENCH   = ROOT / "benches" / "noise.py"
+FAULTS  = ROOT / "tests" / "faults"
+EARLIER = FAULTS / "noise_terminal_law.txt"
 
 # last commit whose bench sized each source from the sensed drain current
 TERMINAL_LAW = "050d255"
+MARKER       = re.compile(r"^# block (\w+)\n", re.M)
 
 TERMINAL_HEAD = f"""Deliberate test bug: restores the noise source law that the bench used
 up to commit {TERMINAL_LAW}, which sizes each source from the sensed drain terminal
@@ -47,16 +50,25 @@ def block(text, start, end):
     return text[first:text.index(end, first)]
 
 
+def earlier_blocks(path=EARLIER):
+    """{name: text} of the blocks of the earlier bench."""
+    parts = MARKER.split(path.read_text())
+    blocks = dict(zip(parts[1::2], parts[2::2]))
+    if sorted(blocks) != ["constants", "monotonic", "noisy_cell", "tables"]:
+        sys.exit(f"error: {path} does not hold the four blocks of the earlier bench")
+    return blocks
+
+
 def terminal_law(bench, earlier):
-    """The bench with its source law, grid and tables replaced by those of
-    the earlier commit."""
+    """The bench with its source law, grid and tables replaced by the blocks
+    of the earlier bench."""
     text = bench.replace(block(bench, "# Grid of the density table", "# Transistors of both kits"),
-                         block(earlier, "# The sensed drain current holds the displacement", "# Transistors of both kits"))
+                         earlier["constants"])
     text = text.replace("FREQUENCY       = 1e9\n", "SWEEP_POINTS    = 17\nFREQUENCY       = 1e9\n", 1)
-    for start, end, earlier_start in (("def noisy_cell(", "def noise_file(", "def noisy_cell("),
-                                      ("class Table:", "def read_raw(", "class Table:"),
-                                      ("def channel_density(", TESTBENCH, "def monotonic(")):
-        text = text.replace(block(text, start, end), block(earlier, earlier_start, end))
+    for start, end, name in (("def noisy_cell(", "def noise_file(", "noisy_cell"),
+                             ("class Table:", "def read_raw(", "tables"),
+                             ("def channel_density(", TESTBENCH, "monotonic")):
+        text = text.replace(block(text, start, end), earlier[name])
     return text
 
 
@@ -83,9 +95,7 @@ def patch(bench, changed, head, path):
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else FAULTS
     bench = BENCH.read_text()
-    earlier = subprocess.run(["git", "show", f"{TERMINAL_LAW}:benches/noise.py"], cwd=ROOT,
-                             capture_output=True, text=True, check=True).stdout
-    patch(bench, terminal_law(bench, earlier), TERMINAL_HEAD, folder / "noise_terminal_current.patch")
+    patch(bench, terminal_law(bench, earlier_blocks()), TERMINAL_HEAD, folder / "noise_terminal_current.patch")
     patch(bench, pinned_mean(bench), PINNED_HEAD, folder / "noise_pinned_mean.patch")
     return 0
 

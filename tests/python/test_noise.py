@@ -158,6 +158,23 @@ def test_test_bug_patches_are_written_from_the_present_bench(tmp_path, name):
         f"{name} is stale: run python3 tests/faults/noise_patches.py"
 
 
+def generator():
+    specification = importlib.util.spec_from_file_location("noise_patches", ROOT / "tests" / "faults" / "noise_patches.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def test_test_bug_generator_refuses_an_earlier_law_without_its_four_blocks(tmp_path):
+    text = (ROOT / "tests" / "faults" / "noise_terminal_law.txt").read_text()
+    garbled = tmp_path / "three_blocks.txt"
+    garbled.write_text(text.replace("# block monotonic\n", "# monotonic\n"))
+    with pytest.raises(SystemExit, match="four blocks"):
+        generator().earlier_blocks(garbled)
+    with pytest.raises(FileNotFoundError):
+        generator().earlier_blocks(tmp_path / "missing.txt")
+
+
 # ============================================================================
 # Density table
 # ============================================================================

@@ -60,4 +60,4 @@ The folders follow the flow from description to sign-off.
 | `checks/`           | own layout checks (wiring balance of differential pairs) |
 | `signoff/`          | sign-off configuration, copies of the locked limits, pending list |
 | `doc/`              | comparator report, bench report, NTF sizing report and its generator, design review findings and CI budget |
-| `tests/`            | Rust integration tests, Python tests (`tests/python`), own inputs (`tests/cases`), planted patches and their generator (`tests/faults`) |
+| `tests/`            | Rust integration tests, Python tests (`tests/python`), own inputs (`tests/cases`), planted patches, their generator and the earlier code they restore (`tests/faults`) |
