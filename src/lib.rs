@@ -38,7 +38,7 @@ impl fmt::Display for Error {
             ),
             Error::Fingers { fingers, ratio, reason } => write!(
                 out,
-                "{} fingers a unit at ratio 1:{} cannot form the ABBA pattern: {}",
+                "{} fingers a unit at ratio 1:{} cannot form the common-centroid pattern: {}",
                 fingers, ratio, reason
             ),
             Error::OffGrid { what, value_nm, grid_nm } => {

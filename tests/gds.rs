@@ -36,7 +36,7 @@ const MAPS: [Map; 2] = [
     },
 ];
 
-const CELLS: [&str; 4] = ["matched_pair", "switch", "guard_ring", "comparator"];
+const CELLS: [&str; 6] = ["matched_pair", "switch", "guard_ring", "comparator", "current_mirror", "current_mirror_p"];
 
 struct ReadBack {
     cell: Cell,
@@ -133,6 +133,12 @@ fn comparator_reads_back() {
     check("comparator");
 }
 
+#[test]
+fn current_mirrors_read_back() {
+    check("current_mirror");
+    check("current_mirror_p");
+}
+
 // ============================================================================
 // Layers of each kit
 // ============================================================================
@@ -161,9 +167,11 @@ fn ihp_draws_only_its_own_layers_and_no_nsd() {
 fn pmos_rows_sit_in_an_nwell() {
     for map in &MAPS {
         let kit = kit::by_name(map.kit).unwrap();
-        let read = read_back(kit.as_ref(), "switch");
-        let wells = read.boxes.iter().filter(|shape| shape.layer == map.nwell).count();
-        assert_eq!(wells, 1, "{}", read.name);
+        for (name, count) in [("switch", 1), ("current_mirror_p", 1), ("current_mirror", 0)] {
+            let read = read_back(kit.as_ref(), name);
+            let wells = read.boxes.iter().filter(|shape| shape.layer == map.nwell).count();
+            assert_eq!(wells, count, "{}", read.name);
+        }
     }
 }
 

@@ -5,8 +5,8 @@
 use pisgen::block;
 use pisgen::device::mos;
 use pisgen::export;
-use pisgen::kit::{self, Kit, Layer, Local, PolyContactBlock, Rule, Rules};
-use pisgen::prim::matched_pair;
+use pisgen::kit::{self, Kit, Layer, Local, MosKind, PolyContactBlock, Rule, Rules};
+use pisgen::prim::{current_mirror, matched_pair};
 use pisgen::Error;
 
 fn sky130() -> Box<dyn Kit> {
@@ -46,7 +46,7 @@ fn ihp_names_its_devices_and_draws_every_cell() {
     assert_eq!(ihp.layer(Layer::Met1, kit::Purpose::Drawing), Some((8, 0)));
     let cells = block::all(ihp.as_ref()).unwrap_or_else(|error| panic!("ihp-sg13g2 must draw every cell: {error}"));
     let drawn: Vec<&str> = cells.iter().map(|cell| cell.name.as_str()).collect();
-    assert_eq!(drawn, ["matched_pair", "switch", "guard_ring", "comparator"]);
+    assert_eq!(drawn, ["matched_pair", "switch", "guard_ring", "comparator", "current_mirror", "current_mirror_p"]);
 }
 
 #[test]
@@ -272,6 +272,56 @@ fn ratios_one_three_and_four_build() {
     for (ratio, fingers) in [(1, 2), (3, 2), (3, 4), (4, 4)] {
         let pair = matched_pair::test_pair(ratio, fingers);
         matched_pair::test_cell(kit.as_ref(), "pair", &pair).unwrap_or_else(|error| panic!("1:{ratio}: {error}"));
+    }
+}
+
+// A unit of 2 fingers is one drain-sharing pair, which an even row cannot
+// centre, so 1:1 and 1:3 need 4 fingers while 1:2 and 1:4 take 2.
+#[test]
+fn mirror_finger_counts_that_cannot_be_placed_fail() {
+    let cases = [
+        (1, 2, "multiple of 4"),
+        (3, 2, "multiple of 4"),
+        (3, 6, "multiple of 4"),
+        (4, 3, "even number of fingers"),
+        (4, 1, "even number of fingers"),
+        (4, 0, "even number of fingers"),
+        (0, 4, "1:1 or more"),
+    ];
+    let kit = sky130();
+    for (ratio, fingers, reason) in cases {
+        let mirror = current_mirror::test_mirror(MosKind::N, ratio, fingers);
+        let error = current_mirror::test_cell(kit.as_ref(), "mirror", &mirror)
+            .err()
+            .unwrap_or_else(|| panic!("1:{ratio} with {fingers} fingers must fail"));
+        let text = error.to_string();
+        assert!(matches!(error, Error::Fingers { .. }), "{text}");
+        assert!(text.contains(reason), "1:{ratio} with {fingers} fingers: {text}");
+        assert!(text.contains(&format!("{fingers} fingers a unit at ratio 1:{ratio}")), "{text}");
+    }
+}
+
+#[test]
+fn mirror_finger_counts_next_to_the_refused_ones_build() {
+    for kit in [sky130(), sg13g2()] {
+        for (ratio, fingers) in [(1, 4), (2, 2), (3, 4), (3, 8), (4, 2), (4, 4), (5, 4), (2, 6), (1, 8)] {
+            for kind in [MosKind::N, MosKind::P] {
+                let mirror = current_mirror::test_mirror(kind, ratio, fingers);
+                current_mirror::test_cell(kit.as_ref(), "mirror", &mirror)
+                    .unwrap_or_else(|error| panic!("{} {kind:?} 1:{ratio} with {fingers} fingers: {error}", kit.name()));
+            }
+        }
+    }
+}
+
+#[test]
+fn mirror_under_the_minimum_size_draws_nothing() {
+    for (kit, width, length) in [(sky130(), 410, 500), (sg13g2(), 290, 500), (sky130(), 1000, 140), (sg13g2(), 1000, 120)] {
+        let mut mirror = current_mirror::test_mirror(MosKind::P, 4, 4);
+        mirror.finger_width = width;
+        mirror.length = length;
+        let error = current_mirror::test_cell(kit.as_ref(), "small", &mirror).expect_err("a finger under the minimum must fail");
+        assert!(matches!(error, Error::TooSmall { .. }), "{}: {error}", kit.name());
     }
 }
 

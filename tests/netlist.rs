@@ -8,7 +8,7 @@ use pisgen::device::mos::{self, Stack};
 use pisgen::geom::Rect;
 use pisgen::kit::{self, Kit, Layer, MosKind};
 use pisgen::netlist;
-use pisgen::prim::{guard_ring, matched_pair, switch};
+use pisgen::prim::{current_mirror, guard_ring, matched_pair, switch};
 use pisgen::Error;
 
 // Device names, finger keyword, units and multiplier keys of one kit's device
@@ -139,6 +139,151 @@ fn every_device_has_its_centroid_at_the_centre() {
             let sum: i64 = positions.iter().map(|at| 2 * at).sum();
             assert_eq!(sum, positions.len() as i64 * (count - 1), "1:{ratio} {gate} at {positions:?}");
         }
+    }
+}
+
+// ============================================================================
+// Current mirror
+// ============================================================================
+
+// Finger positions of the reference and of the output, told apart by the
+// drain beside each finger
+fn mirror_fingers(stack: &Stack) -> (Vec<i64>, Vec<i64>) {
+    let mut reference = Vec::new();
+    let mut output = Vec::new();
+    for (at, gate) in stack.gates.iter().enumerate() {
+        if gate != "ref" {
+            continue;
+        }
+        let sides = [&stack.diffusions[at], &stack.diffusions[at + 1]];
+        if sides.contains(&&"ref".to_string()) {
+            reference.push(at as i64);
+        } else if sides.contains(&&"out".to_string()) {
+            output.push(at as i64);
+        } else {
+            panic!("finger {at} of gate ref touches no drain: {stack:?}");
+        }
+    }
+    (reference, output)
+}
+
+#[test]
+fn mirror_devices_have_one_centroid() {
+    for (ratio, fingers) in [(1, 4), (3, 4), (4, 2), (4, 4), (2, 6)] {
+        let stack = current_mirror::test_mirror(MosKind::N, ratio, fingers).stack().unwrap();
+        let count = stack.gates.len() as i64;
+        let (reference, output) = mirror_fingers(&stack);
+        assert_eq!((reference.len() as u32, output.len() as u32), (fingers, ratio * fingers), "1:{ratio}");
+        for positions in [&reference, &output] {
+            let sum: i64 = positions.iter().map(|at| 2 * at).sum();
+            assert_eq!(sum, positions.len() as i64 * (count - 1), "1:{ratio} with {fingers} fingers at {positions:?}");
+        }
+
+        // end dummies tied off
+        assert_eq!((stack.gates[0].as_str(), stack.gates[count as usize - 1].as_str()), ("vss", "vss"));
+        assert!(stack.diffusions[..2].iter().chain(&stack.diffusions[count as usize - 1..]).all(|net| net == "vss"));
+    }
+}
+
+// At 1:4 with 4 fingers the two reference pairs sit in the middle of each
+// half, between output pairs.
+#[test]
+fn mirror_reference_is_interdigitated() {
+    let mirror = current_mirror::test_mirror(MosKind::N, 4, 4);
+    let drains = mirror.drains().unwrap();
+    let pattern: String = drains.iter().map(|net| if net == "ref" { 'R' } else { 'O' }).collect();
+    assert_eq!(pattern, "OOROOOOROO");
+    let stack = mirror.stack().unwrap();
+    for (at, drain) in stack.diffusions.iter().enumerate() {
+        let drain_region = at >= 2 && at % 2 == 0 && at < stack.diffusions.len() - 1;
+        assert_eq!(drain_region, drain != "vss", "region {at} of {stack:?}");
+    }
+}
+
+#[test]
+fn pmos_mirror_is_a_p_row_on_vdd() {
+    let mirror = current_mirror::test_mirror(MosKind::P, 4, 4);
+    let row = mirror.row().unwrap();
+    assert_eq!((row.kind, row.ring_net.as_str()), (MosKind::P, "vdd"));
+    assert!(row.stacks.iter().all(|stack| stack.kind == MosKind::P));
+    assert!(mirror.devices().iter().all(|device| device.kind == MosKind::P && device.body == "vdd"));
+}
+
+#[test]
+fn mirror_junctions_are_assigned_to_every_device() {
+    for style in styles() {
+        for kind in [MosKind::N, MosKind::P] {
+            let mirror = current_mirror::test_mirror(kind, 4, 4);
+            let bare = mirror.devices();
+            assert!(bare.iter().all(|device| device.junctions.is_none()));
+            let cell = current_mirror::test_cell(style.kit.as_ref(), "mirror", &mirror).unwrap();
+            for device in &cell.devices {
+                let junctions = device.junctions.unwrap_or_else(|| panic!("{} of {} has no junctions", device.name, style.name()));
+                assert!(junctions.drain.area > 0.0 && junctions.source.area > 0.0, "{} of {}", device.name, style.name());
+            }
+        }
+    }
+}
+
+#[test]
+fn mirror_missing_its_output_device_is_refused() {
+    let kit = kit::by_name("sky130A").unwrap();
+    let mirror = current_mirror::test_mirror(MosKind::N, 4, 4);
+    let stack = mirror.stack().unwrap();
+    let mut devices: Vec<Mos> = mirror.devices().into_iter().filter(|device| device.name != "MOUT").collect();
+    let result = mos::assign_junctions(kit.rules(), &[&stack], &mut devices);
+    assert!(matches!(&result, Err(Error::Invalid(text)) if text.contains("belongs to no device")), "{result:?}");
+}
+
+#[test]
+fn mirror_netlists() {
+    for style in styles() {
+        let kit = style.kit.as_ref();
+        for (kind, name, supply, model) in [
+            (MosKind::N, "current_mirror", "vss", style.nmos),
+            (MosKind::P, "current_mirror_p", "vdd", style.pmos),
+        ] {
+            let cell = current_mirror::test_cell(kit, name, &current_mirror::test_mirror(kind, 4, 4)).unwrap();
+            let text = netlist::subcircuit(kit, &cell);
+            let devices = lines(&style, &text);
+            assert_eq!(devices.len(), 3, "{} {name}", style.name());
+            assert!(text.contains(&format!(".subckt {name} ref out {supply}\n")), "{text}");
+            assert_eq!(&devices[0][..6], ["XMREF", "ref", "ref", supply, supply, model]);
+            assert_eq!(&devices[1][..6], ["XMOUT", "out", "ref", supply, supply, model]);
+            assert_eq!(&devices[2][..6], ["XMDUMMY", supply, supply, supply, supply, model]);
+            let (length, width, narrow) = (style.length("0.5"), style.length("4"), style.length("1"));
+            assert_eq!(sizes(&style, &devices[0]), (length.as_str(), width.as_str(), "4", "1"), "{}", style.name());
+            assert_eq!(sizes(&style, &devices[1]), (length.as_str(), width.as_str(), "4", "4"), "{}", style.name());
+            assert_eq!(sizes(&style, &devices[2]), (length.as_str(), narrow.as_str(), "1", "2"), "{}", style.name());
+        }
+    }
+}
+
+// A source apart from the body becomes a port of its own and the dummies'
+// diffusion net.
+#[test]
+fn mirror_with_its_own_source_net() {
+    for style in styles() {
+        let kit = style.kit.as_ref();
+        let mut mirror = current_mirror::test_mirror(MosKind::N, 2, 2);
+        mirror.nets.source = "s".into();
+        let cell = current_mirror::test_cell(kit, "mirror", &mirror).unwrap();
+        let text = netlist::subcircuit(kit, &cell);
+        let devices = lines(&style, &text);
+        assert!(text.contains(".subckt mirror ref out s vss\n"), "{text}");
+        assert_eq!(&devices[0][1..5], ["ref", "ref", "s", "vss"]);
+        assert_eq!(&devices[1][1..5], ["out", "ref", "s", "vss"]);
+        assert_eq!(&devices[2][1..5], ["s", "vss", "s", "vss"]);
+    }
+}
+
+#[test]
+fn every_drawn_mirror_finger_is_in_the_netlist() {
+    for (ratio, fingers) in [(1, 4), (3, 4), (4, 4)] {
+        let mirror = current_mirror::test_mirror(MosKind::N, ratio, fingers);
+        let drawn = mirror.stack().unwrap().gates.len() as u32;
+        let listed: u32 = mirror.devices().iter().map(|device| device.total_fingers()).sum();
+        assert_eq!((drawn, listed), ((1 + ratio) * fingers + 2, (1 + ratio) * fingers + 2), "1:{ratio}");
     }
 }
 

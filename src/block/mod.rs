@@ -5,8 +5,8 @@
 pub mod comparator;
 
 use crate::cell::Cell;
-use crate::kit::Kit;
-use crate::prim::{guard_ring, matched_pair, switch};
+use crate::kit::{Kit, MosKind};
+use crate::prim::{current_mirror, guard_ring, matched_pair, switch};
 use crate::Result;
 
 // Every cell that sign-off lists, at its test size.
@@ -16,5 +16,7 @@ pub fn all(kit: &dyn Kit) -> Result<Vec<Cell>> {
         switch::cell(kit, "switch", &switch::test_switch())?,
         guard_ring::test_cell(kit)?,
         comparator::comparator(kit, &comparator::first_cut())?,
+        current_mirror::test_cell(kit, "current_mirror", &current_mirror::test_mirror(MosKind::N, 4, 4))?,
+        current_mirror::test_cell(kit, "current_mirror_p", &current_mirror::test_mirror(MosKind::P, 4, 4))?,
     ])
 }
