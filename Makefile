@@ -7,7 +7,7 @@ PISGEN   := target/debug/pisgen
 PYTHON   ?= python3
 WORKERS  ?= 2
 
-.PHONY: all views test test-rust test-python signoff $(PISGEN)
+.PHONY: all views test test-rust test-python rings signoff $(PISGEN)
 
 all: views
 
@@ -21,7 +21,7 @@ views: $(PISGEN)
 # Tests
 # ============================================================================
 
-test: test-rust test-python signoff
+test: test-rust test-python rings signoff
 
 test-rust:
 	@start=$$(date +%s); cargo test; status=$$?; \
@@ -30,6 +30,9 @@ test-rust:
 test-python: views
 	@start=$$(date +%s); $(PYTHON) -m pytest -q -n $(WORKERS) --dist loadgroup tests/python; status=$$?; \
 	echo "time  python tests $$(( $$(date +%s) - start )) s"; exit $$status
+
+rings: views
+	@for kit in $(KITS); do $(PYTHON) checks/rings.py --kit $$kit build/$$kit/gds/*.gds || exit 1; done
 
 signoff: views
 	@for kit in $(KITS); do \
