@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile    views of every drawable kit, tests and sign-off
+# Makefile    views of every drawable kit, pictures, tests and sign-off
 # ----------------------------------------------------------------------------
 
 KITS     := sky130 sg13g2
@@ -7,7 +7,7 @@ PISGEN   := target/debug/pisgen
 PYTHON   ?= python3
 WORKERS  ?= 2
 
-.PHONY: all views test test-rust test-python signoff $(PISGEN)
+.PHONY: all views pictures test test-rust test-python signoff $(PISGEN)
 
 all: views
 
@@ -16,6 +16,13 @@ $(PISGEN):
 
 views: $(PISGEN)
 	@for kit in $(KITS); do $(PISGEN) build --kit $$kit --out build || exit 1; done
+
+# ============================================================================
+# Pictures
+# ============================================================================
+
+pictures: views
+	$(PYTHON) doc/render_layouts.py
 
 # ============================================================================
 # Tests
