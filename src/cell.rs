@@ -73,6 +73,16 @@ impl Mos {
     }
 }
 
+// One MIM unit, top plate first.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Capacitor {
+    pub name: String,
+    pub top: String,
+    pub bottom: String,
+    pub width: i64,
+    pub length: i64,
+}
+
 #[derive(Debug, Clone, Default)]
 pub struct Cell {
     pub name: String,
@@ -80,6 +90,7 @@ pub struct Cell {
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub devices: Vec<Mos>,
+    pub capacitors: Vec<Capacitor>,
     pub pairs: Vec<(String, String)>,
 }
 

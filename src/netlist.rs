@@ -2,7 +2,7 @@
 // netlist.rs    SPICE subcircuit writer
 // ----------------------------------------------------------------------------
 
-use crate::cell::{Cell, Junction, Mos};
+use crate::cell::{Capacitor, Cell, Junction, Mos};
 use crate::kit::{finger_keyword, Kit};
 
 // Up to six decimals, trailing zeros dropped.
@@ -57,6 +57,18 @@ pub fn device_line(kit: &dyn Kit, cell: &Cell, index: usize) -> String {
     words.join(" ")
 }
 
+pub fn capacitor_line(kit: &dyn Kit, capacitor: &Capacitor) -> String {
+    format!(
+        "X{} {} {} {} W={} L={}",
+        capacitor.name,
+        capacitor.top,
+        capacitor.bottom,
+        kit.devices().mim,
+        kit.spice_length(capacitor.width),
+        kit.spice_length(capacitor.length)
+    )
+}
+
 pub fn subcircuit(kit: &dyn Kit, cell: &Cell) -> String {
     let file = format!("{}.spice", cell.name);
     let rule = "-".repeat(76);
@@ -64,6 +76,10 @@ pub fn subcircuit(kit: &dyn Kit, cell: &Cell) -> String {
     text += &format!(".subckt {} {}\n", cell.name, cell.port_names().join(" "));
     for index in 0..cell.devices.len() {
         text += &device_line(kit, cell, index);
+        text += "\n";
+    }
+    for capacitor in &cell.capacitors {
+        text += &capacitor_line(kit, capacitor);
         text += "\n";
     }
     text += &format!(".ends {}\n", cell.name);

@@ -36,7 +36,7 @@ const MAPS: [Map; 2] = [
     },
 ];
 
-const CELLS: [&str; 6] = ["matched_pair", "switch", "guard_ring", "comparator", "current_mirror", "current_mirror_p"];
+const CELLS: [&str; 8] = ["matched_pair", "switch", "guard_ring", "comparator", "current_mirror", "current_mirror_p", "cap_array", "cint_array"];
 
 struct ReadBack {
     cell: Cell,
@@ -149,7 +149,10 @@ fn current_mirrors_read_back() {
 fn ihp_draws_only_its_own_layers_and_no_nsd() {
     use pisgen::kit::{Layer::*, Purpose};
     let kit = kit::by_name("ihp-sg13g2").unwrap();
-    let layers = [Diff, Tap, Nwell, Poly, Npc, Pimplant, Contact, Li, Mcon, Met1, Via1, Met2, Via2, Met3, Via3, Met4, Via4, Met5, MimTop, Boundary];
+    let layers = [
+        Diff, Tap, Nwell, Poly, Npc, Pimplant, Contact, Li, Mcon, Met1, Via1, Met2, Via2, Met3, Via3, Met4, Via4, Met5, MimTop, TopVia1,
+        TopMetal1, Boundary,
+    ];
     let own: BTreeSet<(i16, i16)> = layers
         .iter()
         .flat_map(|layer| [Purpose::Drawing, Purpose::Pin, Purpose::Label].map(|purpose| kit.layer(*layer, purpose)))

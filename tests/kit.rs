@@ -5,7 +5,7 @@
 use pisgen::block;
 use pisgen::device::mos;
 use pisgen::export;
-use pisgen::kit::{self, Kit, Layer, Local, MosKind, PolyContactBlock, Rule, Rules};
+use pisgen::kit::{self, Cut, Kit, Layer, Local, Metal, MimRules, MosKind, PolyContactBlock, Rule, Rules};
 use pisgen::prim::{current_mirror, matched_pair};
 use pisgen::Error;
 
@@ -46,7 +46,7 @@ fn ihp_names_its_devices_and_draws_every_cell() {
     assert_eq!(ihp.layer(Layer::Met1, kit::Purpose::Drawing), Some((8, 0)));
     let cells = block::all(ihp.as_ref()).unwrap_or_else(|error| panic!("ihp-sg13g2 must draw every cell: {error}"));
     let drawn: Vec<&str> = cells.iter().map(|cell| cell.name.as_str()).collect();
-    assert_eq!(drawn, ["matched_pair", "switch", "guard_ring", "comparator", "current_mirror", "current_mirror_p"]);
+    assert_eq!(drawn, ["matched_pair", "switch", "guard_ring", "comparator", "current_mirror", "current_mirror_p", "cap_array", "cint_array"]);
 }
 
 #[test]
@@ -111,6 +111,7 @@ fn named_rules(rules: &Rules) -> Vec<(&'static str, Rule)> {
         nwell_space,
         nwell_pdiff_enclosure,
         nwell_ndiff_space,
+        mim,
     } = rules.clone();
     let mut named = vec![
         ("grid",                       grid),
@@ -173,7 +174,55 @@ fn named_rules(rules: &Rules) -> Vec<(&'static str, Rule)> {
             ("poly_contact_block.implant_space", implant_space),
         ]);
     }
+
+    // MIM and its wiring
+    let MimRules {
+        top_width,
+        top_space,
+        top_area,
+        bottom_enclosure,
+        plate_space,
+        unrelated_space,
+        via_enclosure,
+        via_off_space,
+        plate_cut_space,
+        metal_plate_space,
+        plate,
+        top_cut,
+        top_metal,
+        plate_cut,
+        stub,
+        track_cut,
+        track,
+    } = mim;
+    named.extend([
+        ("mim.top_width",         top_width),
+        ("mim.top_space",         top_space),
+        ("mim.top_area",          top_area),
+        ("mim.bottom_enclosure",  bottom_enclosure),
+        ("mim.plate_space",       plate_space),
+        ("mim.unrelated_space",   unrelated_space),
+        ("mim.via_enclosure",     via_enclosure),
+        ("mim.via_off_space",     via_off_space),
+        ("mim.plate_cut_space",   plate_cut_space),
+        ("mim.metal_plate_space", metal_plate_space),
+    ]);
+    for (level, Metal { layer: _, width, space, area }) in [("plate", plate), ("top_metal", top_metal), ("stub", stub), ("track", track)] {
+        named.extend([(leak(format!("mim.{level}.width")), width), (leak(format!("mim.{level}.space")), space), (leak(format!("mim.{level}.area")), area)]);
+    }
+    for (level, Cut { layer: _, size, space, below, above }) in [("top_cut", top_cut), ("plate_cut", plate_cut), ("track_cut", track_cut)] {
+        named.extend([
+            (leak(format!("mim.{level}.size")), size),
+            (leak(format!("mim.{level}.space")), space),
+            (leak(format!("mim.{level}.below")), below),
+            (leak(format!("mim.{level}.above")), above),
+        ]);
+    }
     named
+}
+
+fn leak(text: String) -> &'static str {
+    Box::leak(text.into_boxed_str())
 }
 
 #[test]

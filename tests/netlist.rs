@@ -405,6 +405,10 @@ fn every_cell_writes_the_diffusion_it_draws() {
     for style in styles() {
         for cell in block::all(style.kit.as_ref()).unwrap() {
             let (area, perimeter) = drawn_diffusion(&cell);
+            if cell.devices.is_empty() {
+                assert_eq!(area, 0, "{} of {} draws diffusion but has no transistor", cell.name, style.name());
+                continue;
+            }
             assert!(area > 0, "{} of {} draws no diffusion", cell.name, style.name());
             let written = cell.devices.iter().map(written_diffusion).fold((0.0, 0.0), |sum, one| (sum.0 + one.0, sum.1 + one.1));
             let name = format!("{} of {}", cell.name, style.name());

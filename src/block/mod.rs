@@ -6,7 +6,7 @@ pub mod comparator;
 
 use crate::cell::Cell;
 use crate::kit::{Kit, MosKind};
-use crate::prim::{current_mirror, guard_ring, matched_pair, switch};
+use crate::prim::{cap_array, current_mirror, guard_ring, matched_pair, switch};
 use crate::Result;
 
 // Every cell that sign-off lists, at its test size.
@@ -18,5 +18,7 @@ pub fn all(kit: &dyn Kit) -> Result<Vec<Cell>> {
         comparator::comparator(kit, &comparator::first_cut())?,
         current_mirror::test_cell(kit, "current_mirror", &current_mirror::test_mirror(MosKind::N, 4, 4))?,
         current_mirror::test_cell(kit, "current_mirror_p", &current_mirror::test_mirror(MosKind::P, 4, 4))?,
+        cap_array::cell(kit, "cap_array", &cap_array::test_array(kit))?,
+        cap_array::cell(kit, "cint_array", &cap_array::test_int_array())?,
     ])
 }

@@ -62,7 +62,7 @@ pub fn library(kit: &dyn Kit, cell: &Cell) -> Result<LefLibrary> {
         pin.ports = vec![LefPort { layers, ..Default::default() }];
         block.pins.push(pin);
     }
-    for layer in [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4, Layer::Met5] {
+    for layer in [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4, Layer::Met5, Layer::TopMetal1] {
         let shapes: Vec<Rect> = cell.shapes_on(layer).copied().collect();
         if shapes.is_empty() {
             continue;

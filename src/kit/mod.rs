@@ -29,6 +29,8 @@ pub enum Layer {
     Via4,
     Met5,
     MimTop,
+    TopVia1,
+    TopMetal1,
     Boundary,
 }
 
@@ -107,6 +109,61 @@ pub struct Rules {
     pub nwell_space: Rule,
     pub nwell_pdiff_enclosure: Rule,
     pub nwell_ndiff_space: Rule,
+    pub mim: MimRules,
+}
+
+// A metal level and the cut to the level above it, with the enclosure of
+// the cut by the metal below and by the metal above.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Metal {
+    pub layer: Layer,
+    pub width: Rule,
+    pub space: Rule,
+    pub area: Rule,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Cut {
+    pub layer: Layer,
+    pub size: Rule,
+    pub space: Rule,
+    pub below: Rule,
+    pub above: Rule,
+}
+
+impl Cut {
+    pub fn pad_below(&self) -> i64 {
+        self.size.value + 2 * self.below.value
+    }
+
+    pub fn pad_above(&self) -> i64 {
+        self.size.value + 2 * self.above.value
+    }
+}
+
+// The MIM capacitor with the metal stack that wires it. The top plate is
+// reached from the top metal through top_cut, the bottom plate leaves
+// downward through plate_cut to a vertical stub, and the stubs meet
+// horizontal tracks through track_cut.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct MimRules {
+    pub top_width:        Rule,
+    pub top_space:        Rule,
+    pub top_area:         Rule,
+    pub bottom_enclosure: Rule,
+    pub plate_space:      Rule,
+    pub unrelated_space:  Rule,
+    pub via_enclosure:    Rule,
+    pub via_off_space:    Rule,
+    pub plate_cut_space:  Rule,
+    pub metal_plate_space: Rule,
+    pub plate:            Metal,
+    pub top_cut:          Cut,
+    pub top_metal:        Metal,
+    pub plate_cut:        Cut,
+    pub stub:             Metal,
+    pub track_cut:        Cut,
+    pub track:            Metal,
 }
 
 // Local interconnect between the contacts and Metal1, with its own cut
@@ -255,6 +312,7 @@ pub fn lef_layer(kit: &dyn Kit, layer: Layer) -> Option<&'static str> {
         (Layer::Met3, false) => "Metal3",
         (Layer::Met4, false) => "Metal4",
         (Layer::Met5, false) => "Metal5",
+        (Layer::TopMetal1, false) => "TopMetal1",
         _ => return None,
     })
 }

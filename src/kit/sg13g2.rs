@@ -2,7 +2,7 @@
 // sg13g2.rs    ihp-sg13g2 layer map, rules and device names
 // ----------------------------------------------------------------------------
 
-use super::{rule, CapCorner, DeviceNames, Implants, Kit, Layer, MimModel, Purpose, Rules};
+use super::{rule, CapCorner, Cut, DeviceNames, Implants, Kit, Layer, Metal, MimModel, MimRules, Purpose, Rules};
 
 pub struct Sg13g2;
 
@@ -61,6 +61,30 @@ pub const RULES: Rules = Rules {
     nwell_space:                rule(620, "NW.b"),
     nwell_pdiff_enclosure:      rule(310, "NW.c"),
     nwell_ndiff_space:          rule(310, "NW.d"),
+    mim:                        MIM,
+};
+
+// Via4 keeps 0.81 um from the MIM, and a TopVia1 off the MIM keeps clear of
+// the one on it, as Magic's rule deck for the kit asks (MIM.i and its
+// TopVia1 spacing). The KLayout deck does not check either.
+const MIM: MimRules = MimRules {
+    top_width:        rule(1140,    "MIM.a"),
+    top_space:        rule(600,     "MIM.b"),
+    top_area:         rule(1300000, "MIM.f"),
+    bottom_enclosure: rule(600,     "MIM.c"),
+    plate_space:      rule(210,     "M5.b"),
+    unrelated_space:  rule(600,     "MIM.c"),
+    via_enclosure:    rule(360,     "MIM.d"),
+    via_off_space:    rule(1170,    "MIM.c + MIM.d + M5.b"),
+    plate_cut_space:  rule(810,     "MIM.i"),
+    metal_plate_space: rule(600,    "MIM.e"),
+    plate:     Metal { layer: Layer::Met5, width: rule(200, "M5.a"), space: rule(210, "M5.b"), area: rule(144000, "M5.d") },
+    top_cut:   Cut { layer: Layer::TopVia1, size: rule(420, "TV1.a"), space: rule(420, "TV1.b"), below: rule(100, "TV1.c"), above: rule(420, "TV1.d") },
+    top_metal: Metal { layer: Layer::TopMetal1, width: rule(1640, "TM1.a"), space: rule(1640, "TM1.b"), area: rule(2689600, "TM1.a") },
+    plate_cut: Cut { layer: Layer::Via4, size: rule(190, "V4.a"), space: rule(220, "V4.b"), below: rule(50, "V4.c1"), above: rule(50, "M5.c1") },
+    stub:      Metal { layer: Layer::Met4, width: rule(200, "M4.a"), space: rule(210, "M4.b"), area: rule(144000, "M4.d") },
+    track_cut: Cut { layer: Layer::Via3, size: rule(190, "V3.a"), space: rule(220, "V3.b"), below: rule(50, "V3.c1"), above: rule(50, "M4.c1") },
+    track:     Metal { layer: Layer::Met3, width: rule(200, "M3.a"), space: rule(210, "M3.b"), area: rule(144000, "M3.d") },
 };
 
 // ============================================================================
@@ -100,14 +124,16 @@ impl Kit for Sg13g2 {
             Via4       => 66,
             Met5       => 67,
             MimTop     => 36,
+            TopVia1    => 125,
+            TopMetal1  => 126,
             Boundary   => 189,
             Npc | Li | Mcon => return None,
         };
         match (purpose, layer) {
             (Drawing, Boundary) => Some((number, 4)),
             (Drawing, _) => Some((number, 0)),
-            (Pin, Met1 | Met2 | Met3 | Met4 | Met5) => Some((number, 2)),
-            (Label, Met1 | Met2 | Met3 | Met4 | Met5) => Some((number, 25)),
+            (Pin, Met1 | Met2 | Met3 | Met4 | Met5 | TopMetal1) => Some((number, 2)),
+            (Label, Met1 | Met2 | Met3 | Met4 | Met5 | TopMetal1) => Some((number, 25)),
             _ => None,
         }
     }

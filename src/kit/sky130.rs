@@ -2,7 +2,9 @@
 // sky130.rs    sky130A layer map, rules and device names
 // ----------------------------------------------------------------------------
 
-use super::{rule, CapCorner, DeviceNames, Implants, Kit, Layer, Local, MimModel, PolyContactBlock, Purpose, Rules};
+use super::{
+    rule, CapCorner, Cut, DeviceNames, Implants, Kit, Layer, Local, Metal, MimModel, MimRules, PolyContactBlock, Purpose, Rules,
+};
 
 pub struct Sky130;
 
@@ -65,6 +67,30 @@ pub const RULES: Rules = Rules {
     nwell_space:                rule(1270, "nwell.2a"),
     nwell_pdiff_enclosure:      rule(180, "difftap.8"),
     nwell_ndiff_space:          rule(340, "difftap.9"),
+    mim:                        MIM,
+};
+
+// The space of a bottom plate to an unrelated capm is Magic's capm.11, which
+// is wider than the 0.5 um of the KLayout deck. Metal4 keeps the 0.4 um of
+// wide metal, as the C_int plates are over 3 um.
+const MIM: MimRules = MimRules {
+    top_width:        rule(1000, "capm.1"),
+    top_space:        rule(840,  "capm.2a"),
+    top_area:         rule(1000000, "capm.1"),
+    bottom_enclosure: rule(140,  "capm.3"),
+    plate_space:      rule(1200, "capm.2b"),
+    unrelated_space:  rule(1340, "capm.11"),
+    via_enclosure:    rule(140,  "capm.4"),
+    via_off_space:    rule(140,  "capm.5"),
+    plate_cut_space:  rule(140,  "capm.8"),
+    metal_plate_space: rule(300, "m4.2"),
+    plate:     Metal { layer: Layer::Met3, width: rule(300, "m3.1"), space: rule(400, "m3.3cd"), area: rule(240000, "m3.6") },
+    top_cut:   Cut { layer: Layer::Via3, size: rule(200, "via3.1"), space: rule(200, "via3.2"), below: rule(90, "via3.5"), above: rule(65, "m4.3") },
+    top_metal: Metal { layer: Layer::Met4, width: rule(300, "m4.1"), space: rule(400, "m4.5ab"), area: rule(240000, "m4.4a") },
+    plate_cut: Cut { layer: Layer::Via2, size: rule(200, "via2.1a"), space: rule(200, "via2.2"), below: rule(85, "via2.5"), above: rule(85, "via2.5") },
+    stub:      Metal { layer: Layer::Met2, width: rule(140, "m2.1"), space: rule(140, "m2.2"), area: rule(67600, "m2.6") },
+    track_cut: Cut { layer: Layer::Via1, size: rule(150, "via.1a"), space: rule(170, "via.2"), below: rule(85, "via.5a"), above: rule(85, "m2.5") },
+    track:     Metal { layer: Layer::Met1, width: rule(140, "m1.1"), space: rule(140, "m1.2"), area: rule(83000, "m1.6") },
 };
 
 // ============================================================================
@@ -113,6 +139,7 @@ impl Kit for Sky130 {
             Met5     => (72, 20),
             MimTop   => (89, 44),
             Boundary => (235, 4),
+            TopVia1 | TopMetal1 => return None,
         };
         match purpose {
             Drawing => Some(drawn),

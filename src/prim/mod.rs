@@ -2,6 +2,7 @@
 // mod.rs    primitives drawn from Rules
 // ----------------------------------------------------------------------------
 
+pub mod cap_array;
 pub mod current_mirror;
 pub mod guard_ring;
 pub mod matched_pair;
