@@ -49,7 +49,7 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
      - C_int (about 645 Cu a side) is missing from the unit count, and in 2 µm units it would triple the cell.
      - medium
      - C_int is drawn from 4 × 4 µm units in its own array with one dummy ring, and the nsq extraction time is measured first.
-     - Open. The unit count is fixed by ``pisgen ntf`` (185 units a side on sky130A and 259 on ihp-sg13g2, "NTF sizing", section 4). The array and the timed extraction come with the DAC (issue 12).
+     - Open. The unit count is fixed by ``pisgen ntf`` (185 units a side on sky130A and 259 on ihp-sg13g2, "NTF sizing", section 4). The unit-capacitor array draws 4 × 4 µm units in common centroid inside one dummy ring, and its test cell ``cint_array`` passes drc, lvs, pex and lef on both kits ("Primitives", section 4). The full C_int array and the timed nsq extraction come with the DAC (issue 12).
    * - R8
      - The two MIM mismatch models of sky130A give 0.15 LSB and 0.89 LSB of MSB DNL sigma.
      - medium
@@ -64,7 +64,7 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
      - The MSB short drawn in Metal3 touches no plate on ihp-sg13g2, where the cap_cmim bottom plate is Metal5.
      - medium
      - The bar is drawn on the MIM bottom-plate layer taken from ``Kit``.
-     - Open. ``Kit::mim_bottom_plate`` gives Metal3 on sky130A and Metal5 on ihp-sg13g2, and the Rust test ``mim_bottom_plate_differs_between_kits`` checks that they differ. The fault and its run on both kits come with the DAC layout (issue 12).
+     - Open. ``Kit::mim_bottom_plate`` gives Metal3 on sky130A and Metal5 on ihp-sg13g2, and the Rust test ``mim_bottom_plate_differs_between_kits`` checks that they differ. The MIM unit draws its bottom plate on the plate layer of the kit's MIM rules, the same two layers ("Primitives", section 3). The fault and its run on both kits come with the DAC layout (issue 12).
    * - R11
      - The gain fault asks the matched pair for a 1:3 ratio that it does not offer, and a crash is no catch.
      - medium

@@ -216,3 +216,12 @@ fn capacitor_lines_put_the_top_plate_first() {
     let sg13g2 = kit::by_name("sg13g2").unwrap();
     assert_eq!(netlist::capacitor_line(sg13g2.as_ref(), &cell.capacitors[0]), "XC0 t b cap_cmim W=2u L=3u");
 }
+
+#[test]
+fn the_plate_is_drawn_on_the_kits_bottom_plate_layer() {
+    for kit in kits() {
+        assert_eq!(kit.rules().mim.plate.layer, kit.mim_bottom_plate(), "{}", kit.name());
+        let cell = cap_array::cell(kit.as_ref(), "array", &cap_array::test_array(kit.as_ref())).unwrap();
+        assert_eq!(count(&cell, kit.mim_bottom_plate()), 36, "{}", kit.name());
+    }
+}

@@ -1,0 +1,171 @@
+Primitives
+==========
+
+1. Overview
+-----------
+
+Every block of the quantiser is built from five primitives, drawn by the crate from the rules of each kit. Each primitive is listed as its own cell in ``signoff/nsq.toml`` at a test size, so its netlist is matched against its GDS on both kits. The primitives and their test cells are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Primitive
+     - Source
+     - Test cells
+   * - matched pair
+     - ``src/prim/matched_pair.rs``
+     - ``matched_pair`` (NMOS, 1:4, four fingers a unit)
+   * - current mirror
+     - ``src/prim/current_mirror.rs``
+     - ``current_mirror`` (NMOS, 1:4) and ``current_mirror_p`` (PMOS, 1:4)
+   * - switch
+     - ``src/prim/switch.rs``
+     - ``switch`` (transmission gate)
+   * - guard ring
+     - ``src/prim/guard_ring.rs``
+     - ``guard_ring`` (one NMOS in a p-tap ring)
+   * - MIM unit and unit-capacitor array
+     - ``src/device/mim.rs``, ``src/prim/cap_array.rs``
+     - ``cap_array`` (DAC units, groups of 8, 4, 2, 1 and 1) and ``cint_array`` (C_int units, one group of 16)
+
+The pictures in this report are written from the built GDS by ``doc/render_layouts.py`` (``make pictures``), with the layer colours of each kit's own KLayout layer file.
+
+2. Transistor primitives
+------------------------
+
+2.1 Matched pair
+~~~~~~~~~~~~~~~~
+
+The matched pair holds two differential inputs on shared drains and a shared source. The first input has one unit a side and the second N units a side, for any ratio 1:N. The fingers are placed in one row in an ABBA common-centroid pattern of drain-sharing finger pairs, with one dummy finger at each end whose gate is tied to the body. A unit needs an even number of fingers, and (1 + N) times the fingers must be a multiple of four.
+
+.. image:: images/matched_pair_sky130.png
+   :width: 48%
+.. image:: images/matched_pair_sg13g2.png
+   :width: 48%
+
+2.2 Current mirror
+~~~~~~~~~~~~~~~~~~
+
+The current mirror has a diode-connected reference device of one unit (MREF, drain and gate on ``ref``) and an output device of N units (MOUT, drain on ``out``), of NMOS or PMOS. Both are drawn in one row of drain-sharing finger pairs between two end dummies, on a shared source rail. The reference pairs are spread evenly over the left half of the row and the right half is its mirror image, so both devices have their centroid at the centre of the row. At 1:4 with four fingers a unit the pairs are placed as O O R O O O O R O O (R for the reference, O for the output). A finger count that cannot centre the reference is refused: a unit needs an even number of fingers, and at an odd ratio the fingers must be a multiple of four. The test cells use fingers of 1 µm by 0.5 µm, four a unit, at 1:4.
+
+.. image:: images/current_mirror_sky130.png
+   :width: 48%
+.. image:: images/current_mirror_sg13g2.png
+   :width: 48%
+
+.. image:: images/current_mirror_p_sky130.png
+   :width: 48%
+.. image:: images/current_mirror_p_sg13g2.png
+   :width: 48%
+
+2.3 Switch and guard ring
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switch is a single NMOS or PMOS device or a transmission gate, each device in its own row. The guard ring is a closed tap ring with contacts and a closed Metal1 ring, a p-tap ring in the substrate for NMOS and an n-tap ring in an n-well that covers everything inside for PMOS. Every row of transistors that the router places is drawn inside its own guard ring.
+
+.. image:: images/switch_sky130.png
+   :width: 30%
+.. image:: images/guard_ring_sky130.png
+   :width: 30%
+.. image:: images/guard_ring_sg13g2.png
+   :width: 30%
+
+3. MIM unit
+-----------
+
+The MIM unit is the kit's MIM capacitor, cap_mim_m3_1 on sky130A (Metal3 bottom plate, capm top plate, Via3 to Metal4) and cap_cmim on ihp-sg13g2 (Metal5 bottom plate, MIM top plate, TopVia1 to TopMetal1). The netlister writes each unit on its own line with the top plate first and the drawn W and L, which LVS compares. The unit sizes of the plan are used: 2.00 × 2.00 µm on sky130A, 2.43 × 2.43 µm on ihp-sg13g2 (the square whose nominal capacitance is nearest to that of the sky130A unit) and 4 × 4 µm for C_int on both kits.
+
+The top plate carries an array of top cuts and a square of top metal. The bottom plate encloses the top plate and reaches below it far enough to hold two cuts: the cut down to the bottom-plate wiring, and the cut by which a dummy ties its top metal to its own bottom plate. Every unit draws the same shapes, so an active unit and a dummy differ only in that tie cut. The rules that set the unit and its pitch are listed in the next table, by the kits' own names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Rule
+     - sky130A
+     - ihp-sg13g2
+   * - least top-plate width
+     - 1.00 µm (capm.1)
+     - 1.14 µm (MIM.a), 1.3 µm² (MIM.f)
+   * - bottom-plate enclosure of the top plate
+     - 0.14 µm (capm.3)
+     - 0.60 µm (MIM.c)
+   * - top-plate enclosure of a top cut
+     - 0.14 µm (capm.4)
+     - 0.36 µm (MIM.d)
+   * - bottom plate to an unrelated top plate
+     - 1.34 µm (capm.11, Magic)
+     - 0.60 µm (the MIM.c enclosure, kept as a space)
+   * - cut down from the bottom plate to the top plate
+     - 0.14 µm (Via2, capm.8)
+     - 0.81 µm (Via4, MIM.i, Magic)
+   * - tie cut to the top plate
+     - 0.14 µm (Via3, capm.5)
+     - 1.17 µm (TopVia1, Magic)
+   * - top metal width and space
+     - 0.30 and 0.40 µm (m4.1, m4.5ab)
+     - 1.64 and 1.64 µm (TM1.a, TM1.b)
+
+Three of these rules come from Magic's rule deck of the kit and are wider than the KLayout deck asks, so that the units stay clean in both: capm.11 is 0.5 µm in the KLayout deck of sky130A, and the KLayout deck of ihp-sg13g2 checks neither the Via4 space nor the TopVia1 space. The pitch that follows from the rules and from the bottom-plate tracks is 3.48 × 3.78 µm for the sky130A DAC unit, 5.48 × 5.78 µm for its C_int unit, 3.84 × 5.92 µm for the ihp-sg13g2 DAC unit and 5.42 × 7.54 µm for its C_int unit. The long vertical pitch on ihp-sg13g2 comes from the 1.17 µm space of the tie cut.
+
+4. Unit-capacitor array
+-----------------------
+
+4.1 Placement
+~~~~~~~~~~~~~
+
+The array takes a unit, the rows and columns of its core, and a list of groups, each a net and a unit count. Every group is placed in common centroid: its units take pairs of slots that are mirror images through the centre of the core. The pairs are handed out from the centre outward, and the pairs of each group are spread evenly over that order, so that every group reaches from the centre to the edge. A group of odd count has one unit left over. Two such units share one mirrored pair next to the centre, and one of them may take the centre slot where the core has an odd number of rows and of columns. A core in which an odd unit has neither a partner nor the centre is refused with an error, as are a group of no unit, a net named twice and more units than slots. Slots that no group takes are dummies.
+
+The core is surrounded by a full ring of dummy units, and every dummy has both plates on the dummy net (``vss`` in the test cells). LVS drops dummies with both plates on one net, so a missing dummy is found by the ring check (section 5), not by LVS.
+
+4.2 Wiring
+~~~~~~~~~~
+
+The bottom plate of each unit is taken down through its cut to a short vertical stub (Metal2 on sky130A, Metal4 on ihp-sg13g2), which meets the horizontal track of its net under the plates (Metal1 on sky130A, Metal3 on ihp-sg13g2). Each row has one track for each net present in it, and the tracks of a net meet its vertical bus at the left side of the array, where the net's pin is placed. The bottom-plate wiring thus runs below the plates and never on the layer of the top plate. The top metal of neighbouring active units is joined along rows and columns into a mesh, which carries the top-plate pin. The mesh never reaches a dummy, whose top metal is tied to its own bottom plate.
+
+4.3 Test cells
+~~~~~~~~~~~~~~
+
+The DAC test cell has a core of 4 × 4 slots holding groups of 8, 4, 2, 1 and 1 units (nets b3, b2, b1, b0 and bd) and 20 ring dummies. The C_int test cell has a core of 4 × 4 units of 4 × 4 µm on one net (bot) and 20 ring dummies.
+
+.. image:: images/cap_array_sky130.png
+   :width: 48%
+.. image:: images/cap_array_sg13g2.png
+   :width: 48%
+
+.. image:: images/cint_array_sky130.png
+   :width: 48%
+.. image:: images/cint_array_sg13g2.png
+   :width: 48%
+
+5. Ring check
+-------------
+
+``checks/rings.py`` reads GDS files with KLayout and fails, naming the place in µm, when a guard ring or a dummy ring is missing. ``make rings`` runs it on every built layout of both kits, and ``make test`` calls that target. The check makes two demands.
+
+* Every transistor gate (poly over diffusion) lies inside a hole of a closed tap ring and of a closed Metal1 ring that overlaps it. A gate outside n-well needs a p-tap ring outside n-well, and a gate inside n-well needs an n-tap ring inside n-well. A ring with a gap has no hole, so it fails. Every row of transistors is drawn inside its own ring, so every gate is required to be ringed.
+* MIM units of one size whose centres lie on one regular grid form an array. Every slot of the grid must hold a unit, the array must have at least three rows and three columns, and every unit of its outer ring must be a dummy, whose top plate and bottom plate are one net. The nets come from KLayout's netlist extraction of the metal stack, with the cut over the top plate kept apart from the cut beside it.
+
+A missing, empty or garbled GDS, an unknown kit and a file with neither a gate nor a MIM unit fail too. The tests in ``tests/python/test_rings.py`` build small layouts of both kits: an intact array and ring pass, one dummy missing at a corner or at an edge fails with its row and column, a ring unit whose plates are not tied fails, and a tap ring or a Metal1 ring with a gap of one contact pitch fails.
+
+Two weaknesses of the check have no test. A gate is classed as NMOS or PMOS by the n-well alone, not by its implant, and a dummy inside the ring is not told apart from an active unit.
+
+6. Faults
+---------
+
+Two planted bugs in ``tests/faults/`` test the ring check, each as a ``[[fault]]`` entry of ``signoff/nsq.toml`` whose command is ``make rings`` for the kit of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Fault
+     - Planted bug
+     - Failure printed
+   * - ``dummy_removed``
+     - The corner dummy at the right end of the bottom ring row is left out of the array's description, in both test arrays.
+     - ``array 1 row 1 column 6 at (x, y) um holds no unit``
+   * - ``guard_ring_removed``
+     - The comparator's matched pair is drawn without its guard ring.
+     - ``gate at (x, y) um lies in no closed tap ring``
