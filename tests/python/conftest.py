@@ -5,7 +5,8 @@
 import pytest
 
 # module fixtures that run simulations
-SHARED = ("nominal", "energy_run", "charge_run", "integrator", "slewing", "separated", "offsets", "gains")
+SHARED = ("nominal", "energy_run", "charge_run", "integrator", "slewing", "separated", "offsets", "gains",
+          "schematic_runs")
 
 
 # Tests that read one of these fixtures run on the same worker, so that

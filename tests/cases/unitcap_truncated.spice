@@ -1,0 +1,8 @@
+* unitcap_truncated.spice
+* ----------------------------------------------------------------------------
+* unitcap_truncated.spice    a netlist cut off inside its subcircuit
+* ----------------------------------------------------------------------------
+
+.subckt pair top a b vss
+X0 top a sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+X1 top b sky130_fd_pr__cap_mim_m3_1 W=2 L=2

@@ -1,0 +1,9 @@
+* unitcap_two_sizes.spice
+* ----------------------------------------------------------------------------
+* unitcap_two_sizes.spice    units of two sizes on one top plate
+* ----------------------------------------------------------------------------
+
+.subckt pair top a b vss
+X0 top a sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+X1 top b sky130_fd_pr__cap_mim_m3_1 W=2 L=2.5
+.ends pair
