@@ -169,3 +169,123 @@ Two planted bugs in ``tests/faults/`` test the ring check, each as a ``[[fault]]
    * - ``guard_ring_removed``
      - The comparator's matched pair is drawn without its guard ring.
      - ``gate at (x, y) um lies in no closed tap ring``
+
+7. Measured unit capacitance
+----------------------------
+
+The unit capacitance was measured on the extracted test arrays by ``benches/unit_capacitance.py``. It drives the top plate with 1 V at 1 MHz in ngspice, holds every other port and the substrate node at 0 V, and reads the capacitance from the top plate to each group as the imaginary part of that group's current over ω. The kit's models are loaded at the nominal capacitor corner. The extracted netlists were written by ``signoff extract signoff/nsq.toml cap_array cint_array -D kit=KIT`` at commit c1228d9, and the bench was run as ``python3 benches/unit_capacitance.py --kit KIT --netlist FILE --cell CELL --corner nominal``. On the schematic netlists the same bench gives exactly the model's unit capacitance per unit (within 0.1 %, in ``tests/python/test_unit_capacitance.py``), and the model is checked there against a hand calculation at one point (9.245 fF for the 2 µm sky130A unit).
+
+The next table gives each group's capacitance per unit, beside the unit of the kit's model and the unit from the kit's density figure alone (2.0 fF/µm² on sky130A and 1.5 fF/µm² on ihp-sg13g2, times the drawn area). The wiring share is the part of the extracted unit that the model does not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 10 8 14 12 12 16
+
+   * - Kit
+     - Cell
+     - Group
+     - Units
+     - Extracted (fF/unit)
+     - Model (fF)
+     - Density (fF)
+     - Wiring share
+   * - sky130A
+     - cap_array
+     - b3
+     - 8
+     - 9.829
+     - 9.245
+     - 8.000
+     - 5.9 %
+   * -
+     -
+     - b2
+     - 4
+     - 9.811
+     -
+     -
+     - 5.8 %
+   * -
+     -
+     - b1
+     - 2
+     - 9.826
+     -
+     -
+     - 5.9 %
+   * -
+     -
+     - b0
+     - 1
+     - 9.883
+     -
+     -
+     - 6.5 %
+   * -
+     -
+     - bd
+     - 1
+     - 9.924
+     -
+     -
+     - 6.8 %
+   * - sky130A
+     - cint_array
+     - bot
+     - 16
+     - 36.152
+     - 34.445
+     - 32.000
+     - 4.7 %
+   * - ihp-sg13g2
+     - cap_array
+     - b3
+     - 8
+     - 9.862
+     - 9.246
+     - 8.857
+     - 6.2 %
+   * -
+     -
+     - b2
+     - 4
+     - 9.831
+     -
+     -
+     - 6.0 %
+   * -
+     -
+     - b1
+     - 2
+     - 9.841
+     -
+     -
+     - 6.0 %
+   * -
+     -
+     - b0
+     - 1
+     - 9.958
+     -
+     -
+     - 7.2 %
+   * -
+     -
+     - bd
+     - 1
+     - 9.965
+     -
+     -
+     - 7.2 %
+   * - ihp-sg13g2
+     - cint_array
+     - bot
+     - 16
+     - 25.500
+     - 24.640
+     - 24.000
+     - 3.4 %
+
+The model unit is larger than the density unit on both kits: the sky130A model adds 0.15 µm to the width and to the length of the plate, and the ihp-sg13g2 model adds 0.04 fF for each µm of perimeter. The wiring adds about 6 % to a DAC unit and 3 to 5 % to a C_int unit. It is almost the same for every unit, so it scales the groups together, but the single units b0 and bd carry 0.5 to 1.0 % more than b3, which puts the group ratios slightly off 8:4:2:1:1. The DAC's own DNL figure is computed from the extracted weights with the DAC.
+
+The largest wiring capacitors run from the top plate to the bottom plates. On sky130A, Magic counts the Metal4 top metal over the capm against the Metal3 bottom plate in full (84 aF/µm² of overlap), because the capm lies on a plane that its extraction does not take as a shield between Metal3 and Metal4. That part is 1.74 fF of the 4.67 fF from the top plate to b3, and is most likely a double count of field that ends on the capm. On ihp-sg13g2 the MIM layer does shield its TopMetal1 from Metal5, and the overlap there comes only from TopMetal1 outside the MIM (the patch down to the tie cut and the mesh strips). On both kits the fringe rules give the larger part of the remainder. This split was found by extracting copies of the kits' Magic technology files with the overlap lines removed; those copies are not part of the project.
