@@ -361,6 +361,18 @@ def test_nmos_inside_an_n_tap_ring_fails(tmp_path, kit):
     assert failures(path, kit) == ["gate at (0.5, 0.3) um outside n-well lies in n-tap rings only, needs p-tap"]
 
 
+# Listed miss: a gate is classed by the n-well alone, so an n+ gate inside an
+# n-well, which is no NMOS of either kit, passes in an n-tap ring.
+@pytest.mark.xfail(strict=True, reason="gates are classed by n-well, not by implant")
+@pytest.mark.parametrize("kit", KITS)
+def test_n_implanted_gate_inside_n_well_fails(tmp_path, kit):
+    sketch = Sketch(kit)
+    ringed_gate(sketch, 0, 0, "n", ring="n")
+    sketch.box("nwell", -300, -300, 1300, 900)
+    path = sketch.write(tmp_path / "n_gate_in_n_well.gds")
+    assert failures(path, kit)
+
+
 @pytest.mark.parametrize("kit", KITS)
 def test_gate_across_the_n_well_edge_fails(tmp_path, kit):
     sketch = Sketch(kit)
