@@ -72,7 +72,7 @@ fn sizes<'a>(style: &Style, line: &'a [String]) -> (&'a str, &'a str, &'a str, &
 }
 
 // (ad, pd, as, ps) of one device line
-fn junctions<'a>(line: &'a [String]) -> (&'a str, &'a str, &'a str, &'a str) {
+fn junctions(line: &[String]) -> (&str, &str, &str, &str) {
     (value(line, "ad"), value(line, "pd"), value(line, "as"), value(line, "ps"))
 }
 

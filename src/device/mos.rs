@@ -18,6 +18,23 @@ pub struct Stack {
 }
 
 impl Stack {
+    // Finger pairs that share a drain between two sources, given as left
+    // gate, right gate and drain, with a dummy finger at each end whose gate
+    // is tied to the body.
+    pub fn drain_sharing(kind: MosKind, finger_width: i64, length: i64, source: &str, body: &str, pairs: Vec<(String, String, String)>) -> Stack {
+        let mut gates = vec![body.to_string()];
+        let mut diffusions = vec![source.to_string(), source.to_string()];
+        for (left, right, drain) in pairs {
+            gates.push(left);
+            gates.push(right);
+            diffusions.push(drain);
+            diffusions.push(source.to_string());
+        }
+        gates.push(body.to_string());
+        diffusions.push(source.to_string());
+        Stack { kind, finger_width, length, gates, diffusions }
+    }
+
     // The same devices drawn right to left.
     pub fn mirrored(&self) -> Stack {
         let mut stack = self.clone();

@@ -98,17 +98,8 @@ impl CurrentMirror {
 
     pub fn stack(&self) -> Result<Stack> {
         let nets = &self.nets;
-        let mut gates = vec![nets.body.clone()];
-        let mut diffusions = vec![nets.source.clone(), nets.source.clone()];
-        for drain in self.drains()? {
-            gates.push(nets.reference.clone());
-            gates.push(nets.reference.clone());
-            diffusions.push(drain);
-            diffusions.push(nets.source.clone());
-        }
-        gates.push(nets.body.clone());
-        diffusions.push(nets.source.clone());
-        Ok(Stack { kind: self.kind, finger_width: self.finger_width, length: self.length, gates, diffusions })
+        let pairs = self.drains()?.into_iter().map(|drain| (nets.reference.clone(), nets.reference.clone(), drain)).collect();
+        Ok(Stack::drain_sharing(self.kind, self.finger_width, self.length, &nets.source, &nets.body, pairs))
     }
 
     pub fn row(&self) -> Result<Row> {

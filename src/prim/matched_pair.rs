@@ -99,21 +99,17 @@ impl MatchedPair {
         let left = self.left_half();
         let mut cells = left.clone();
         cells.extend(left.iter().rev().map(|(a, b, side)| (b.clone(), a.clone(), *side)));
-        let mut gates = vec![nets.body.clone()];
-        let mut diffusions = vec![nets.source.clone(), nets.source.clone()];
-        for (a, b, side) in cells {
-            let drain = match side {
-                Side::P => nets.drain_p.clone(),
-                Side::N => nets.drain_n.clone(),
-            };
-            gates.push(a);
-            gates.push(b);
-            diffusions.push(drain);
-            diffusions.push(nets.source.clone());
-        }
-        gates.push(nets.body.clone());
-        diffusions.push(nets.source.clone());
-        Ok(Stack { kind: self.kind, finger_width: self.finger_width, length: self.length, gates, diffusions })
+        let pairs = cells
+            .into_iter()
+            .map(|(a, b, side)| {
+                let drain = match side {
+                    Side::P => nets.drain_p.clone(),
+                    Side::N => nets.drain_n.clone(),
+                };
+                (a, b, drain)
+            })
+            .collect();
+        Ok(Stack::drain_sharing(self.kind, self.finger_width, self.length, &nets.source, &nets.body, pairs))
     }
 
     pub fn row(&self) -> Result<Row> {
