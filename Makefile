@@ -39,7 +39,9 @@ test-python: views
 	echo "time  python tests $$(( $$(date +%s) - start )) s"; exit $$status
 
 rings: views
-	@for kit in $(KITS); do $(PYTHON) checks/rings.py --kit $$kit build/$$kit/gds/*.gds || exit 1; done
+	@start=$$(date +%s); status=0; \
+	for kit in $(KITS); do $(PYTHON) checks/rings.py --kit $$kit build/$$kit/gds/*.gds || { status=1; break; }; done; \
+	echo "time  rings $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: views
 	@for kit in $(KITS); do \
