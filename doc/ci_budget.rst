@@ -11,7 +11,7 @@ CI must end within 60 minutes on every machine that it may run on, and the small
 
 ``.ci/run`` prints the time of each of its parts in seconds as the part ends, and ``make test`` prints the time of each of its own parts. ``make test`` runs as ``make -j 2 --output-sync=target test``, so the Python tests run beside sign-off, whose two kits still run one after the other. The Python tests themselves run on two pytest-xdist workers, and the tests that share one simulation stay on one worker. The part times of ``make test`` therefore overlap, and only the total of ``make test`` adds up with the parts of ``.ci/run``.
 
-The next table gives the times of the run on commit a943f06, started on 2026-12-21 at 09:46 UTC in a clean clone with a read-only copy of the shared folder beside it, on a newly started eight-core machine held to cores 0 and 1. The run had an empty HOME and a PATH of ``/usr/local/bin:/usr/bin:/bin``, so python3 was the system's Python 3.13, which had none of the Python packages before the run. ``.ci/run`` installed pytest, pytest-xdist and sympy into it in the tool install part.
+The next table gives the times of the run on commit be439b1, started on 2026-12-21 at 12:01 UTC in a clean clone with a read-only copy of the shared folder beside it, on an eight-core machine held to cores 0 and 1. The run had an empty HOME and a PATH of ``/usr/local/bin:/usr/bin:/bin``, so python3 was the system's Python 3.13. pytest, pytest-xdist and sympy were already present in its dist-packages when the run started, so the tool install part found nothing to install.
 
 .. list-table::
    :header-rows: 1
@@ -22,30 +22,35 @@ The next table gives the times of the run on commit a943f06, started on 2026-12-
      - Time (s)
    * - tool install
      - check of the preinstalled tools, missing apt and Python packages
-     - 21
+     - 3
    * - layout build
      - ``cargo build`` of the crate and its crates.io dependencies, ``pisgen build`` for sky130A and ihp-sg13g2
-     - 48
+     - 43
    * - cargo test
      - Rust integration tests
-     - 9
+     - 10
    * - Python tests
-     - pytest of ``tests/python`` on two workers, beside sign-off: the bench tests and their method checks with ngspice runs at tt on sky130A, among them two full noise runs of the schematic comparator, the impulse-sensitivity script tests, the junction test on both kits, one extraction on each kit, the sympy derivation of the NTF and the behavioural loop run
-     - 852
+     - pytest of ``tests/python`` on two workers, beside sign-off: the bench tests and their method checks with ngspice runs at tt on sky130A, among them two full noise runs of the schematic comparator, the impulse-sensitivity script tests, the junction test on both kits, one extraction on each kit, the sympy derivation of the NTF, the behavioural loop run, the ring check and layout picture tests and the unit-capacitance bench tests
+     - 881
+   * - rings
+     - ``checks/rings.py`` on the 16 built layouts, beside the Python tests
+     - about 1
    * - signoff run sky130
      - ``signoff run signoff/nsq.toml -D kit=sky130``, beside the Python tests
-     - 1109
+     - 1031
    * - signoff run sg13g2
      - ``signoff run signoff/nsq.toml -D kit=sg13g2``
-     - 1127
+     - 965
    * - make test
      - all of the above parts of ``make test``
-     - 2245
+     - 2007
    * - total
      - wall-clock time of the whole of ``.ci/run``
-     - 2314
+     - 2053
 
-The whole run took 38 minutes 34 seconds, within the 50-minute budget, and the Python tests gave 209 passed and 2 listed misses. The spec check took 1058 seconds on sky130A and 1074 seconds on ihp-sg13g2, and the fault ``gain_pair_shrunk`` 35 and 52 seconds. The run on commit cd57d0e, started on 2026-12-21 at 08:32 UTC on another eight-core machine held to cores 0 and 1, took 2897 seconds with the same parts (Python tests 1111 s, sign-off 1405 s and 1420 s). Its Python tests lacked only the two cases of the patch staleness test of commit f8923c2. The cause of the difference in time was not examined.
+The whole run took 34 minutes 13 seconds, within the 50-minute budget, and the Python tests gave 316 passed and 4 listed misses. The spec check took 991 seconds on sky130A and 888 seconds on ihp-sg13g2, and the three faults (``gain_pair_shrunk``, ``dummy_removed`` and ``guard_ring_removed``) 38 and 76 seconds in all. The rings part printed no time in this run, as its timing line was added after it, and the figure above is from a run of ``make rings`` on the same layouts alone. The drawn checks of the four new cells (the two current mirrors and the two capacitor arrays) added less than a minute to each kit.
+
+The run on commit a943f06, started on 2026-12-21 at 09:46 UTC on another eight-core machine held to cores 0 and 1, took 2314 seconds (install 21, build 48, cargo test 9, Python tests 852, sign-off 1109 s on sky130A and 1127 s on ihp-sg13g2) before the primitives of this change entered. The run on commit cd57d0e, started at 08:32 UTC on a third such machine, took 2897 seconds with the same parts. The cause of the spread between machines was not examined.
 
 The first run of this change, on commit 0376e29 at 06:45 UTC, ran the parts one after the other and took 3307 seconds: install 23, build 59, cargo test 7, Python tests 850 (then on two workers alone), sign-off 900 s on sky130A and 1468 s on ihp-sg13g2. Running the Python tests beside sign-off, counting the series and half-step runs of the separation check side by side, reusing the noise tables of the plain cell in the series run and giving a short body axis to the tables of kinds that see no body bias brought it within the budget.
 

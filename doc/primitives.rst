@@ -47,7 +47,7 @@ The matched pair holds two differential inputs on shared drains and a shared sou
 2.2 Current mirror
 ~~~~~~~~~~~~~~~~~~
 
-The current mirror has a diode-connected reference device of one unit (MREF, drain and gate on ``ref``) and an output device of N units (MOUT, drain on ``out``), of NMOS or PMOS. Both are drawn in one row of drain-sharing finger pairs between two end dummies, on a shared source rail. The reference pairs are spread evenly over the left half of the row and the right half is its mirror image, so both devices have their centroid at the centre of the row. At 1:4 with four fingers a unit the pairs are placed as O O R O O O O R O O (R for the reference, O for the output). A finger count that cannot centre the reference is refused: a unit needs an even number of fingers, and at an odd ratio the fingers must be a multiple of four. The test cells use fingers of 1 µm by 0.5 µm, four a unit, at 1:4.
+The current mirror is described by its device type (NMOS or PMOS), finger width, length, fingers a unit and ratio 1:N, and by the nets ref, out, source and body. It has a diode-connected reference device of one unit (MREF, drain and gate on ``ref``) and an output device of N units (MOUT, drain on ``out``). Both are drawn in one row of drain-sharing finger pairs between two end dummies, on a shared source rail. The reference pairs are spread evenly over the left half of the row and the right half is its mirror image, so both devices have their centroid at the centre of the row. At 1:4 with four fingers a unit the pairs are placed as O O R O O O O R O O (R for the reference, O for the output). A finger count that cannot centre the reference is refused: a unit needs an even number of fingers, and at an odd ratio the fingers must be a multiple of four. The test cells use fingers of 1 µm by 0.5 µm, four a unit, at 1:4.
 
 .. image:: images/current_mirror_sky130.png
    :width: 48%
@@ -115,7 +115,26 @@ Three of these rules come from Magic's rule deck of the kit and are wider than t
 4.1 Placement
 ~~~~~~~~~~~~~
 
-The array takes a unit, the rows and columns of its core, and a list of groups, each a net and a unit count. Every group is placed in common centroid: its units take pairs of slots that are mirror images through the centre of the core. The pairs are handed out from the centre outward, and the pairs of each group are spread evenly over that order, so that every group reaches from the centre to the edge. A group of odd count has one unit left over. Two such units share one mirrored pair next to the centre, and one of them may take the centre slot where the core has an odd number of rows and of columns. A core in which an odd unit has neither a partner nor the centre is refused with an error, as are a group of no unit, a net named twice and more units than slots. Slots that no group takes are dummies.
+The array is described by the parameters in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Parameter
+     - Meaning
+   * - width, length
+     - drawn size of the MIM top plate of one unit
+   * - rows, columns
+     - slots of the core, inside the ring of dummies
+   * - groups
+     - list of groups, each a bottom-plate net and a unit count
+   * - top
+     - net of the top plates of every active unit
+   * - dummy
+     - net of both plates of every dummy
+
+Every group is placed in common centroid: its units take pairs of slots that are mirror images through the centre of the core. The pairs are handed out from the centre outward, and the pairs of each group are spread evenly over that order, so that every group reaches from the centre to the edge. A group of odd count has one unit left over. Two such units share one mirrored pair next to the centre, and one of them may take the centre slot where the core has an odd number of rows and of columns. A core in which an odd unit has neither a partner nor the centre is refused with an error, as are a group of no unit, a net named twice and more units than slots. Slots that no group takes are dummies.
 
 The core is surrounded by a full ring of dummy units, and every dummy has both plates on the dummy net (``vss`` in the test cells). LVS drops dummies with both plates on one net, so a missing dummy is found by the ring check (section 5), not by LVS.
 
@@ -170,7 +189,61 @@ Two planted bugs in ``tests/faults/`` test the ring check, each as a ``[[fault]]
      - The comparator's matched pair is drawn without its guard ring.
      - ``gate at (x, y) um lies in no closed tap ring``
 
-7. Measured unit capacitance
+Both faults were caught on both kits in the CI run on commit be439b1, and before that in runs of ``signoff run signoff/nsq.toml --only faults`` on each kit. With ``dummy_removed`` the check named row 1, column 6 of both arrays on both kits, and with ``guard_ring_removed`` it named every gate of the comparator's input pair.
+
+7. Sign-off of the primitives
+-----------------------------
+
+Every test cell of the primitives passes drc, lvs, pex and lef on both kits in the CI run on commit be439b1 (2026-12-21, 12:01 UTC). LVS matched the 36 MIM units of each array and the three devices of each mirror. The next table gives the area and the extracted wiring capacitance that sign-off printed for each cell in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell
+     - sky130A area (µm²)
+     - sky130A wiring (fF)
+     - ihp-sg13g2 area (µm²)
+     - ihp-sg13g2 wiring (fF)
+   * - matched_pair
+     - 434.7
+     - 96.0
+     - 456.1
+     - 130.6
+   * - current_mirror
+     - 154.3
+     - 20.1
+     - 172.2
+     - 24.2
+   * - current_mirror_p
+     - 157.5
+     - 42.5
+     - 177.0
+     - 26.2
+   * - switch
+     - 117.3
+     - 16.4
+     - 117.4
+     - 11.1
+   * - guard_ring
+     - 33.0
+     - 3.0
+     - 33.2
+     - 2.7
+   * - cap_array
+     - 503.7
+     - 56.2
+     - 914.5
+     - 87.7
+   * - cint_array
+     - 1114.6
+     - 90.1
+     - 1499.0
+     - 92.5
+
+The wiring of ``current_mirror_p`` on sky130A is twice that of ``current_mirror``, while the two are close on ihp-sg13g2. The cause was not examined. The wiring figure of the arrays holds every coupling capacitor of the cell, including those from the top plate to the bottom plates of section 8.
+
+8. Measured unit capacitance
 ----------------------------
 
 The unit capacitance was measured on the extracted test arrays by ``benches/unit_capacitance.py``. It drives the top plate with 1 V at 1 MHz in ngspice, holds every other port and the substrate node at 0 V, and reads the capacitance from the top plate to each group as the imaginary part of that group's current over ω. The kit's models are loaded at the nominal capacitor corner. The extracted netlists were written by ``signoff extract signoff/nsq.toml cap_array cint_array -D kit=KIT`` at commit c1228d9, and the bench was run as ``python3 benches/unit_capacitance.py --kit KIT --netlist FILE --cell CELL --corner nominal``. On the schematic netlists the same bench gives exactly the model's unit capacitance per unit (within 0.1 %, in ``tests/python/test_unit_capacitance.py``), and the model is checked there against a hand calculation at one point (9.245 fF for the 2 µm sky130A unit).
