@@ -65,11 +65,13 @@ The current mirror is described by its device type (NMOS or PMOS), finger width,
 The switch is a single NMOS or PMOS device or a transmission gate, each device in its own row. The guard ring is a closed tap ring with contacts and a closed Metal1 ring, a p-tap ring in the substrate for NMOS and an n-tap ring in an n-well that covers everything inside for PMOS. Every row of transistors that the router places is drawn inside its own guard ring.
 
 .. image:: images/switch_sky130.png
-   :width: 30%
+   :width: 24%
+.. image:: images/switch_sg13g2.png
+   :width: 24%
 .. image:: images/guard_ring_sky130.png
-   :width: 30%
+   :width: 24%
 .. image:: images/guard_ring_sg13g2.png
-   :width: 30%
+   :width: 24%
 
 3. MIM unit
 -----------
