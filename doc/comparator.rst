@@ -36,214 +36,98 @@ Node lp lies on the side of p. A positive input discharges p first, lp follows, 
 2. Devices
 ----------
 
-All sizes live in ``first_cut()`` of ``src/block/comparator.rs``, where the comparator study will change them. The same sizes are drawn on both kits. At 1.2 V on ihp-sg13g2 they decide within 1.32 ns at every corner on the extracted layout (section 4), so the lower supply needed no resizing. The next table gives the first cut. Widths are per unit, and every finger is 1 µm wide.
+All sizes live in ``sized()`` of ``src/block/comparator.rs``, which gives the stage chosen in the input-stage study ("Comparator input-stage study") for each kit. On sky130A it has the plain clocked tail, and p, q, lp and lq carry capacitors. On ihp-sg13g2 the tail is capacitor-limited: the tail switch discharges into node ct, which holds a PMOS capacitor to vdd and is reset to vss by MRCT while the clock is low, so the tail stops conducting once ct has risen far enough to turn the input pairs off. The first cut, which used 4 µm by 0.5 µm units and no capacitors, is kept as ``first_cut()`` for reference. Each capacitor on a signal node is an NMOS device whose gate is the node and whose drain, source and body are on vss. The next table gives the devices. Widths are per unit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 15 15 20
+   :widths: 34 22 22 22
 
    * - Device
-     - Type
-     - W (µm)
-     - L (µm)
      - Units
+     - sky130A W / L (µm)
+     - ihp-sg13g2 W / L (µm)
    * - signal pair (MFP, MFN)
-     - nfet_01v8
-     - 4
-     - 0.5
      - 1 a side
+     - 64 / 0.5, 8 fingers
+     - 32 / 1, 4 fingers
    * - integrator pair (MSP, MSN)
-     - nfet_01v8
-     - 4
-     - 0.5
      - 4 a side
+     - 64 / 0.5, 8 fingers
+     - 32 / 1, 4 fingers
    * - end dummies (MDUMMY)
-     - nfet_01v8
-     - 1
-     - 0.5
      - 2
+     - 8 / 0.5
+     - 8 / 1
    * - tail (MTAIL)
-     - nfet_01v8
-     - 8
-     - 0.15
-     - 1
+     - 2 halves
+     - 8 / 0.15 each
+     - 8 / 0.15 each
+   * - capacitors on p and q (MCP, MCQ)
+     - 1 each
+     - 15 / 2
+     - none
+   * - capacitors on lp and lq (MCLP, MCLQ)
+     - 1 each
+     - 10 / 2
+     - none
+   * - tail capacitor (MCT), PMOS
+     - 2 halves
+     - none
+     - 100 / 2 each
+   * - reset of the tail capacitor (MRCT)
+     - 2 halves
+     - none
+     - 8 / 0.15 each
    * - NMOS latch (MLATNP, MLATNQ)
-     - nfet_01v8
-     - 2
-     - 0.15
      - 1 each
+     - 4 / 0.3
+     - 16 / 0.5
    * - PMOS latch (MLATPP, MLATPQ)
-     - pfet_01v8
-     - 2
-     - 0.15
      - 1 each
-   * - reset (MRSTP, MRSTQ, MRSTLP, MRSTLQ)
-     - pfet_01v8
-     - 1
-     - 0.15
+     - 4 / 0.15
+     - 16 / 0.25
+   * - reset of p and q (MRSTP, MRSTQ)
      - 1 each
-   * - output inverters (MOUTNP, MOUTNQ, MOUTPP, MOUTPQ)
-     - nfet_01v8, pfet_01v8
-     - 1, 2
-     - 0.15
+     - 8 / 0.15
+     - 12 / 0.15
+   * - reset of lp and lq (MRSTLP, MRSTLQ)
      - 1 each
+     - 8 / 0.15
+     - 2 / 0.15
+   * - output inverters, NMOS and PMOS (MOUTNP, MOUTNQ, MOUTPP, MOUTPQ)
+     - 1 each
+     - 1 and 2 / 0.15
+     - 2 and 1 / 0.15
    * - clock buffer, first stage (MCLKN, MCLKP)
-     - nfet_01v8, pfet_01v8
-     - 1, 2
-     - 0.15
-     - 2 each
+     - 2 halves each
+     - 1 and 2 / 0.15
+     - 1 and 2 / 0.15
    * - clock buffer, second stage (MDRVN, MDRVP)
-     - nfet_01v8, pfet_01v8
-     - 1, 2
-     - 0.15
-     - 2 each
+     - 2 halves each
+     - 2 and 4 / 0.15
+     - 2 and 4 / 0.15
+
+On ihp-sg13g2 the latch devices are large and the output inverters have a low threshold. Mismatch in the latch reached the signal input almost undivided there, and capacitance on lp and lq made the losing output cross vdd/2 before the latch resolved.
 
 3. Layout
 ---------
 
-The cell is drawn in three rows, each inside its own guard ring: the matched pair at the bottom in a p-tap ring, the tail, NMOS latch and NMOS inverters above it, and the PMOS devices at the top in an n-tap ring inside an n-well. The matched pair is one ABBA row in which each device is mirrored about the centre of the row, with one dummy finger at each end. The other two rows are mirror images about the same centre line with the nets of each pair exchanged. Each clock-buffer device is split into two units, one at each end of its row, so that its wiring passes both halves of the latch alike.
+The cell is drawn in three rows, each inside its own guard ring: the matched pair at the bottom in a p-tap ring, the NMOS row above it, and the PMOS devices at the top in an n-tap ring inside an n-well. The matched pair is one ABBA row in which each device is mirrored about the centre of the row, with one dummy finger at each end. The other two rows are mirror images about the same centre line with the nets of each pair exchanged. The cross-coupled latch devices lie at the centre of both rows, so that the tracks of lp and lq stay short. The output inverters, the capacitors and the resets of p and q lie further out, and the tail and each clock-buffer device are split into two units at the two ends of their row, so that their wiring passes both halves of the latch alike.
 
 Each row has horizontal Metal2 lanes above the gate contacts and below the diffusions, reached by Metal1 strips, and vertical Metal3 columns above the rows join the lanes of different rows. The two nets of a differential pair (p and q, lp and lq, outp and outn, vsp and vsn, vip and vin) have mirrored columns. Where their pins lie on opposite halves of a row they share a lane. Where their pins interleave, as on the matched pair, each net takes two lanes in the order A B shield B A, both lanes run the same length, and every strip of either net reaches the farthest of the four lanes. A supply shield lies between every two columns.
 
-The balance is guarded by ``checks/symmetry.py``, which the Python tests run on a fresh extraction. It fails when the wiring capacitance of p and q, lp and lq, or outp and outn differs by more than 1 %. On the layout now drawn the differences are 0.427 %, 0.329 % and 0.120 %, from ``python3 checks/symmetry.py build/extracted/comparator.spice p:q lp:lq outp:outn`` after ``signoff extract`` on 2026-12-20 at 19:30 UTC.
+The balance is guarded by ``checks/symmetry.py``, which the Python tests run on a fresh extraction. It fails when the wiring capacitance of p and q, lp and lq, or outp and outn differs by more than 1 %. On the layout now drawn the differences are 0.003 %, 0.097 % and 0.003 % on sky130A and 0.182 %, 0.050 % and 0.000 % on ihp-sg13g2, and vip and vin differ by 0.509 % and 0.213 %. The signal inputs vsp and vsn differ by 3.23 % and 1.54 %, which a listed miss of the Python tests records. These figures come from ``python3 checks/symmetry.py`` on the netlists that the extracted runs of section 4 wrote.
 
-The symmetry was needed. The first extraction of a layout routed without it, on one channel to the right of the rows, found a trip point of −32.9 mV, and a later mirrored layout whose overlapping lanes were one net longer than the other still found 14.9 mV. Both were measured at tt with ``signoff sim signoff/nsq.toml decision -D kit=sky130 --corner tt`` on 2026-12-20. The schematic trip point is below 0.01 mV, and the layout now drawn gives 1.53 mV at tt (section 4).
+The symmetry was needed. The first extraction of a layout routed without it, on one channel to the right of the rows, found a trip point of −32.9 mV, and a later mirrored layout whose overlapping lanes were one net longer than the other still found 14.9 mV. Both were measured at tt with ``signoff sim signoff/nsq.toml decision -D kit=sky130 --corner tt`` on 2026-12-20 on the first cut.
 
 4. Results
 ----------
 
-The figures below come from ``signoff run signoff/nsq.toml -D kit=sky130`` in the two-core run of ``.ci/run`` on commit fe0ca16, started on 2026-12-20 at 19:21 UTC, on the netlist that sign-off extracts with Magic (capacitance only). A run on commit 699ece1 at 18:55 UTC, with the same layout, gave the same figures. DRC, LVS, extraction and LEF passed for the comparator and the three primitive test cells. The next table gives the two rows that have benches.
+The figures below come from ``signoff run signoff/nsq.toml -D kit=KIT --only drawn,spec`` in a copy of the project, started on 2026-12-21 at 15:33 UTC on ihp-sg13g2 and at 15:47 UTC on sky130A, on the netlists that sign-off extracts with Magic (capacitance only). DRC, LVS, extraction and LEF passed for every cell. The schematic figures and the study behind the choice are in "Comparator input-stage study", section 8. The next table gives the rows of the comparator.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 18 18 24
-
-   * - Row
-     - tt
-     - ss_hot
-     - ff_cold
-     - Limit
-   * - decision_time (ns)
-     - 1.087
-     - 1.301
-     - 0.904
-     - at most 5
-   * - energy (pJ)
-     - 1.121
-     - 1.194
-     - 1.081
-     - at most 0.5
-
-The decision time is met at every corner. The energy row is missed by more than a factor of two, and stays on the pending list with these figures. The schematic of the same sizes draws 0.376 pJ at tt ("Comparator benches", section 9), so the wiring adds about 0.75 pJ. The extraction gives the wiring capacitances in the next table, from ``signoff extract signoff/nsq.toml comparator -D kit=sky130`` on the same layout. Each counts every capacitor of the extracted netlist that touches the net.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Net
-     - Wiring (fF)
-     - Mirror (fF)
-   * - p, q
-     - 38.3
-     - 38.1
-   * - lp, lq
-     - 29.6
-     - 29.5
-   * - outp, outn
-     - 5.75
-     - 5.75
-   * - clki
-     - 29.7
-     -
-   * - clkb
-     - 30.6
-     -
-   * - tail
-     - 25.3
-     -
-
-The comparator occupies 1742 µm² (sign-off figure ``comparator.area_um2``).
-
-4.1 ihp-sg13g2
-~~~~~~~~~~~~~~
-
-The same description is drawn on ihp-sg13g2 from its own rules, and runs at 1.2 V. The figures below come from ``signoff run signoff/nsq.toml -D kit=sg13g2`` in the two-core run of ``.ci/run`` on commit b5f6e94, started on 2026-12-20 at 22:01 UTC, on the netlist that sign-off extracts with Magic and the kit's own Magic technology (capacitance only). DRC (the kit's KLayout decks), LVS, extraction and LEF passed for the comparator and the three primitive test cells. The next table gives the two rows that have benches, with the schematic figures of ``signoff sim signoff/nsq.toml decision energy -D kit=sg13g2 --schematic``, run at 21:49 UTC on the working tree before that commit. The edits made after it touched only drawing code, left every netlist as it was, and gave GDS with no difference in a KLayout XOR.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 13 13 13 13 26
-
-   * - Row
-     - Netlist
-     - tt
-     - ss_hot
-     - ff_cold
-     - Limit
-   * - decision_time (ns)
-     - extracted
-     - 1.021
-     - 1.318
-     - 0.778
-     - at most 5
-   * - decision_time (ns)
-     - schematic
-     - 0.399
-     - 0.504
-     - 0.317
-     - at most 5
-   * - energy (pJ)
-     - extracted
-     - 0.689
-     - 0.709
-     - 0.696
-     - at most 0.5
-   * - energy (pJ)
-     - schematic
-     - 0.277
-     - 0.278
-     - 0.289
-     - at most 0.5
-
-The decision time is met at every corner. The energy row is met by the schematic and missed by the extracted layout, whose wiring adds about 0.41 pJ, so it stays on the pending list with these figures. The wiring capacitances are given in the next table, from ``signoff extract signoff/nsq.toml comparator -D kit=sg13g2`` on the same layout and counted as on sky130A. They are 37 % to 52 % above those of sky130A on p, q, lp, lq and clkb.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Net
-     - Wiring (fF)
-     - Mirror (fF)
-   * - p, q
-     - 54.5
-     - 54.3
-   * - lp, lq
-     - 40.5
-     - 40.2
-   * - outp, outn
-     - 6.11
-     - 6.10
-   * - clki
-     - 32.0
-     -
-   * - clkb
-     - 46.4
-     -
-   * - tail
-     - 27.4
-     -
-
-``checks/symmetry.py`` on this extraction gives 0.313 % for p and q, 0.633 % for lp and lq and 0.167 % for outp and outn. The trip point of the extracted layout is 0.568 mV at tt. The comparator occupies 1936 µm².
-
-The decision deck was changed for this kit. Its first runs on the extracted layout were void at every corner, because the losing output was watched from the first falling clock edge, where the first decision, which starts from the operating point, had gone the other way and was still resetting. The loser is now watched from the second rising edge ("Comparator benches", section 3), as the cross-check script already did. The sky130A figures above did not change.
-
-4.2 Offset, noise and gain
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The offset, noise and gain benches ("Comparator benches", sections 11, 12 and 15) run on the extracted first cut of both kits. The offset and gain figures come from ``signoff run signoff/nsq.toml`` of each kit, started on 2026-12-21 at 00:49 UTC, and the noise figures from ``signoff sim signoff/nsq.toml noise`` of each kit, started at 06:27 UTC, with the noise sources that follow the channel operating point ("Comparator benches", section 15.2). The two-core run of ``.ci/run`` on commit 8e0488c, started at 02:15 UTC, gave the same offset and gain figures. The offset is the sigma of 30 mismatch samples, and the noise is the fitted sigma of 2,000 counted decisions. The next table gives them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 13 13 13 13 26
+   :widths: 22 14 14 14 14 22
 
    * - Row
      - Kit
@@ -253,47 +137,95 @@ The offset, noise and gain benches ("Comparator benches", sections 11, 12 and 15
      - Limit
    * - offset_sigma (mV)
      - sky130A
-     - 18.91
-     - 20.52
-     - 17.62
+     - 3.04
+     - 3.39
+     - 2.80
      - at most 5
    * - offset_sigma (mV)
      - ihp-sg13g2
-     - 25.55
-     - 28.47
-     - 25.28
+     - 3.01
+     - 3.38
+     - 2.87
      - at most 5
    * - input_noise (µV)
      - sky130A
-     - 1126
-     - 1401
-     - 905
+     - 265
+     - 366
+     - 220
      - at most 250
    * - input_noise (µV)
      - ihp-sg13g2
-     - 1286
-     - 1702
-     - 1118
+     - 624
+     - 844
+     - 512
      - at most 250
-   * - gain_ratio
+   * - energy (pJ)
      - sky130A
-     - 4.000
-     - 4.000
-     - 4.000
-     - 3.6 to 4.4
-   * - gain_ratio
+     - 7.15
+     - 7.75
+     - 6.75
+     - at most 0.5
+   * - energy (pJ)
      - ihp-sg13g2
+     - 2.09
+     - 2.14
+     - 2.12
+     - at most 0.5
+   * - decision_time (ns)
+     - sky130A
+     - 2.03
+     - 2.48
+     - 1.70
+     - at most 5
+   * - decision_time (ns)
+     - ihp-sg13g2
+     - 1.74
+     - 2.43
+     - 1.30
+     - at most 5
+   * - gain_ratio
+     - both
      - 4.000
      - 4.000
-     - 3.999
+     - 4.000
      - 3.6 to 4.4
 
-The gain ratio is met on both kits. The offset is missed by a factor of 3.5 to 5.7 and the noise by a factor of 3.6 to 6.8, so both rows stay on the pending list with these figures. After the input pairs, the latch NMOS is the largest term of the offset on the sky130A schematic ("Comparator benches", section 11.5). The plan's estimate for the same input devices, 1.29 mV at tt from fixed gate-referred sources on the schematic ("pisgen architecture", section 7.2), is of the same size as the 1.13 mV measured here on the extracted sky130A layout.
+The offset, decision-time and gain rows are met at every corner. The noise row is met only at ff_cold on sky130A, and the energy row nowhere, so both stay on the pending list with these figures. The comparator occupies 4218 µm² on sky130A and 5876 µm² on ihp-sg13g2 (sign-off figure ``comparator.area_um2``).
+
+The next table gives the wiring capacitance of the extracted layouts, counted as every capacitor of the extracted netlist that touches the net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - sky130A (fF)
+     - ihp-sg13g2 (fF)
+   * - p, q
+     - 120.3
+     - 90.0
+   * - lp, lq
+     - 43.5
+     - 55.5
+   * - tail
+     - 125.6
+     - 59.9
+   * - clki
+     - 60.0
+     - 96.2
+   * - clkb
+     - 56.1
+     - 131.3
+   * - outp, outn
+     - 7.5
+     - 7.2
+
+The first cut drew 1.13, 1.20 and 1.10 pJ on sky130A and 0.69, 0.71 and 0.70 pJ on ihp-sg13g2, with offset sigmas of 17.6 mV to 28.5 mV and noise of 905 µV to 1702 µV, at tt, ss_hot and ff_cold on its extracted layouts. The chosen stages trade energy for the offset and noise rows, which have priority.
 
 5. Open items
 -------------
 
 The following items are open:
 
-* the energy row on both kits, which depends on the input stage chosen in the comparator study and on the wiring load given above,
-* the offset and noise rows on both kits, which the input stage of the comparator study must meet.
+* the noise row on both kits and the energy row on both kits ("Comparator input-stage study", sections 8 to 10),
+* the wiring balance of the signal inputs vsp and vsn (section 3).

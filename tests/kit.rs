@@ -417,3 +417,64 @@ fn odd_clock_buffer_fingers_are_refused() {
     let error = pisgen::block::comparator::comparator(kit.as_ref(), &sizes).expect_err("3 fingers cannot be split in two");
     assert!(error.to_string().contains("MCLKN"), "{error}");
 }
+
+// ============================================================================
+// Comparator of the input-stage study
+// ============================================================================
+
+fn capacitors(cell: &pisgen::cell::Cell) -> Vec<(String, String)> {
+    cell.devices
+        .iter()
+        .filter(|device| device.name.starts_with("MC") && !device.name.starts_with("MCLK"))
+        .map(|device| (device.name.clone(), device.gate.clone()))
+        .collect()
+}
+
+#[test]
+fn sized_comparator_loads_its_integration_nodes_on_sky130() {
+    use pisgen::block::comparator;
+    let kit = sky130();
+    let cell = comparator::comparator(kit.as_ref(), &comparator::sized(kit.as_ref())).unwrap();
+    let mut found: Vec<String> = capacitors(&cell).into_iter().map(|(name, gate)| format!("{name}:{gate}")).collect();
+    found.sort();
+    assert_eq!(found, ["MCLP:lp", "MCLQ:lq", "MCP:p", "MCQ:q"]);
+    for device in cell.devices.iter().filter(|device| found.iter().any(|entry| entry.starts_with(&format!("{}:", device.name)))) {
+        assert_eq!((device.drain.as_str(), device.source.as_str(), device.body.as_str()), ("vss", "vss", "vss"), "{}", device.name);
+        assert_eq!(device.kind, MosKind::N, "{}", device.name);
+    }
+    let tail = cell.devices.iter().find(|device| device.name == "MTAIL").unwrap();
+    assert_eq!(tail.source, "vss");
+}
+
+#[test]
+fn sized_comparator_limits_its_tail_by_a_capacitor_on_ihp() {
+    use pisgen::block::comparator;
+    let kit = sg13g2();
+    let cell = comparator::comparator(kit.as_ref(), &comparator::sized(kit.as_ref())).unwrap();
+    let found: Vec<(String, String)> = capacitors(&cell);
+    assert_eq!(found, [("MCT".to_string(), "ct".to_string())]);
+    let device = |name: &str| cell.devices.iter().find(|device| device.name == name).unwrap().clone();
+    let (tail, capacitor, reset) = (device("MTAIL"), device("MCT"), device("MRCT"));
+    assert_eq!((tail.drain.as_str(), tail.source.as_str()), ("tail", "ct"));
+    assert_eq!(capacitor.kind, MosKind::P);
+    assert_eq!((capacitor.drain.as_str(), capacitor.source.as_str(), capacitor.body.as_str()), ("vdd", "vdd", "vdd"));
+    assert_eq!((reset.drain.as_str(), reset.gate.as_str(), reset.source.as_str()), ("ct", "clkb", "vss"));
+}
+
+#[test]
+fn first_cut_draws_no_capacitor() {
+    use pisgen::block::comparator;
+    let kit = sky130();
+    let cell = comparator::comparator(kit.as_ref(), &comparator::first_cut()).unwrap();
+    assert!(capacitors(&cell).is_empty());
+}
+
+#[test]
+fn sized_comparator_keeps_the_four_to_one_pair_and_differs_by_kit() {
+    use pisgen::block::comparator;
+    let (low, high) = (comparator::sized(sky130().as_ref()), comparator::sized(sg13g2().as_ref()));
+    assert_eq!((low.ratio, high.ratio), (4, 4));
+    assert_eq!((low.input_length, high.input_length), (500, 1000));
+    assert!(low.cap_latch.is_some() && high.cap_latch.is_none());
+    assert!(low.tail_cap.is_none() && high.tail_cap.is_some());
+}

@@ -14,7 +14,16 @@ use crate::{Error, Result};
 // ============================================================================
 
 // Every size of the comparator lives here, in nanometres. A device is
-// (finger width, length, fingers).
+// (finger width, length, fingers). A capacitor is an NMOS device whose gate
+// is the node and whose drain, source and body are ground; None draws none.
+// A capacitor-limited tail: the tail switch discharges into node ct, which
+// holds a PMOS capacitor to vdd and is reset to vss while the clock is low.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct TailCap {
+    pub capacitor: (i64, i64, u32),
+    pub reset:     (i64, i64, u32),
+}
+
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Sizes {
     pub input_finger:  i64,
@@ -25,6 +34,10 @@ pub struct Sizes {
     pub latch_n:       (i64, i64, u32),
     pub latch_p:       (i64, i64, u32),
     pub reset:         (i64, i64, u32),
+    pub reset_latch:   (i64, i64, u32),
+    pub cap_pq:        Option<(i64, i64, u32)>,
+    pub cap_latch:     Option<(i64, i64, u32)>,
+    pub tail_cap:      Option<TailCap>,
     pub output_n:      (i64, i64, u32),
     pub output_p:      (i64, i64, u32),
     pub clock_n:       (i64, i64, u32),
@@ -33,6 +46,7 @@ pub struct Sizes {
     pub driver_p:      (i64, i64, u32),
 }
 
+// The first drawn cut, kept as the reference of the input-stage study
 pub fn first_cut() -> Sizes {
     Sizes {
         input_finger:  1000,
@@ -43,12 +57,61 @@ pub fn first_cut() -> Sizes {
         latch_n:       (1000, 150, 2),
         latch_p:       (1000, 150, 2),
         reset:         (1000, 150, 1),
+        reset_latch:   (1000, 150, 1),
+        cap_pq:        None,
+        cap_latch:     None,
+        tail_cap:      None,
         output_n:      (1000, 150, 1),
         output_p:      (1000, 150, 2),
         clock_n:       (1000, 150, 2),
         clock_p:       (1000, 150, 4),
         driver_n:      (1000, 150, 2),
         driver_p:      (1000, 150, 4),
+    }
+}
+
+// The sizes chosen in the input-stage study, per kit. The input units are
+// large for the offset row. On sky130A p, q, lp and lq carry capacitors that
+// set the integration charge. On ihp-sg13g2 the tail is capacitor-limited,
+// which halved the energy there, and the latch devices are large, because
+// their mismatch reached the signal input almost undivided.
+pub fn sized(kit: &dyn Kit) -> Sizes {
+    let common = Sizes {
+        input_finger:  8000,
+        input_length:  500,
+        input_fingers: 8,
+        ratio:         4,
+        tail:          (2000, 150, 8),
+        latch_n:       (2000, 300, 2),
+        latch_p:       (2000, 150, 2),
+        reset:         (2000, 150, 8),
+        reset_latch:   (2000, 150, 4),
+        cap_pq:        Some((5000, 2000, 3)),
+        cap_latch:     Some((5000, 2000, 2)),
+        tail_cap:      None,
+        output_n:      (1000, 150, 1),
+        output_p:      (1000, 150, 2),
+        clock_n:       (1000, 150, 2),
+        clock_p:       (1000, 150, 4),
+        driver_n:      (1000, 150, 4),
+        driver_p:      (1000, 150, 8),
+    };
+    match kit.name() {
+        "ihp-sg13g2" => Sizes {
+            input_fingers: 4,
+            input_length:  1000,
+            latch_n:       (4000, 500, 4),
+            latch_p:       (4000, 250, 4),
+            reset:         (2000, 150, 6),
+            reset_latch:   (1000, 150, 2),
+            cap_pq:        None,
+            cap_latch:     None,
+            tail_cap:      Some(TailCap { capacitor: (10000, 2000, 20), reset: (2000, 150, 8) }),
+            output_n:      (1000, 150, 2),
+            output_p:      (1000, 150, 1),
+            ..common
+        },
+        _ => common,
     }
 }
 
@@ -155,31 +218,44 @@ pub fn comparator(kit: &dyn Kit, sizes: &Sizes) -> Result<Cell> {
     let clock_p = part("MCLKP", P, "clkb", "clk", "vdd", sizes.clock_p).halved()?;
     let driver_p = part("MDRVP", P, "clki", "clkb", "vdd", sizes.driver_p).halved()?;
 
-    // lower row: tail, NMOS latch and output inverters
-    let lower = vec![
-        part("MOUTNP", N, "outp", "lp", "vss", sizes.output_n),
-        part("MLATNP", N, "lp", "lq", "p", sizes.latch_n),
-        part("MTAIL", N, "tail", "clki", "vss", sizes.tail),
-        part("MLATNQ", N, "lq", "lp", "q", sizes.latch_n).mirrored(),
-        part("MOUTNQ", N, "outn", "lq", "vss", sizes.output_n).mirrored(),
-    ];
+    // Both rows hold the cross-coupled devices at their centre, so that the
+    // tracks of lp and lq stay short, with the capacitors, the resets of p
+    // and q and the tail halves further out.
+    let sink = if sizes.tail_cap.is_some() { "ct" } else { "vss" };
+    let mut lower_ends = vec![clock_n, driver_n, part("MTAIL", N, "tail", "clki", sink, sizes.tail).halved()?];
+    let mut upper_ends = vec![clock_p, driver_p];
+    if let Some(tail_cap) = &sizes.tail_cap {
+        lower_ends.push(part("MRCT", N, "ct", "clkb", "vss", tail_cap.reset).halved()?);
+        upper_ends.push(part("MCT", P, "vdd", "ct", "vdd", tail_cap.capacitor).halved()?);
+    }
 
-    // upper row: PMOS latch, reset devices and output inverters
+    // lower row: tail, capacitors, output inverters and NMOS latch
+    let mut lower = Vec::new();
+    lower.extend(sizes.cap_pq.map(|size| part("MCP", N, "vss", "p", "vss", size)));
+    lower.push(part("MOUTNP", N, "outp", "lp", "vss", sizes.output_n));
+    lower.extend(sizes.cap_latch.map(|size| part("MCLP", N, "vss", "lp", "vss", size)));
+    lower.push(part("MLATNP", N, "lp", "lq", "p", sizes.latch_n));
+    lower.push(part("MLATNQ", N, "lq", "lp", "q", sizes.latch_n).mirrored());
+    lower.extend(sizes.cap_latch.map(|size| part("MCLQ", N, "vss", "lq", "vss", size).mirrored()));
+    lower.push(part("MOUTNQ", N, "outn", "lq", "vss", sizes.output_n).mirrored());
+    lower.extend(sizes.cap_pq.map(|size| part("MCQ", N, "vss", "q", "vss", size).mirrored()));
+
+    // upper row: resets, output inverters and PMOS latch
     let upper = vec![
-        part("MOUTPP", P, "outp", "lp", "vdd", sizes.output_p),
-        part("MRSTLP", P, "lp", "clki", "vdd", sizes.reset),
-        part("MLATPP", P, "lp", "lq", "vdd", sizes.latch_p),
         part("MRSTP", P, "p", "clki", "vdd", sizes.reset),
-        part("MRSTQ", P, "q", "clki", "vdd", sizes.reset).mirrored(),
+        part("MOUTPP", P, "outp", "lp", "vdd", sizes.output_p),
+        part("MRSTLP", P, "lp", "clki", "vdd", sizes.reset_latch),
+        part("MLATPP", P, "lp", "lq", "vdd", sizes.latch_p),
         part("MLATPQ", P, "lq", "lp", "vdd", sizes.latch_p).mirrored(),
-        part("MRSTLQ", P, "lq", "clki", "vdd", sizes.reset).mirrored(),
+        part("MRSTLQ", P, "lq", "clki", "vdd", sizes.reset_latch).mirrored(),
         part("MOUTPQ", P, "outn", "lq", "vdd", sizes.output_p).mirrored(),
+        part("MRSTQ", P, "q", "clki", "vdd", sizes.reset).mirrored(),
     ];
 
     let pair = input_pair(sizes);
     let mut rows = vec![pair.row()?];
     cell.devices.extend(pair.devices());
-    for (kind, parts, halves, ring) in [(N, lower, [clock_n, driver_n], "vss"), (P, upper, [clock_p, driver_p], "vdd")] {
+    for (kind, parts, halves, ring) in [(N, lower, lower_ends, "vss"), (P, upper, upper_ends, "vdd")] {
         let mut stacks: Vec<Stack> = halves.iter().map(|half| half.stack.clone()).collect();
         stacks.extend(parts.iter().map(|part| part.stack.clone()));
         stacks.extend(halves.iter().rev().map(|half| half.stack.mirrored()));

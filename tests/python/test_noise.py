@@ -754,9 +754,11 @@ def test_half_the_largest_step_moves_the_noise_little(separated):
     assert abs(change) <= STEP_CHANGE, f"halving the largest step moved sigma by {change * 100:.1f} %"
 
 
-def test_quiet_devices_are_the_clock_buffer_outputs_and_dummy():
+# The capacitors have their drain and source on one net.
+def test_quiet_devices_are_the_clock_buffer_outputs_dummy_and_capacitors():
     quiet = noise.quiet_devices(NETLIST.read_text())
-    assert quiet == {"XMCLKN", "XMCLKP", "XMDRVN", "XMDRVP", "XMOUTNP", "XMOUTNQ", "XMOUTPP", "XMOUTPQ", "XMDUMMY"}
+    assert quiet == {"XMCLKN", "XMCLKP", "XMDRVN", "XMDRVP", "XMOUTNP", "XMOUTNQ", "XMOUTPP", "XMOUTPQ", "XMDUMMY",
+                     "XMCP", "XMCQ", "XMCLP", "XMCLQ"}
 
 
 def test_a_clocked_device_on_a_decision_node_keeps_its_source():

@@ -61,5 +61,5 @@ The folders follow the flow from description to sign-off.
 | `benches/`          | ngspice decks of the sign-off benches, their cross-check scripts and the behavioural loop run |
 | `checks/`           | own layout checks (wiring balance of differential pairs, guard rings and dummy rings) |
 | `signoff/`          | sign-off configuration, copies of the locked limits, pending list |
-| `doc/`              | primitives report with its layout pictures and their generator, comparator report, bench report, NTF sizing report and its generator, design review findings and CI budget |
+| `doc/`              | primitives report with its layout pictures and their generator, comparator report, comparator input-stage study with its netlist generators (`doc/study/`), bench report, NTF sizing report and its generator, design review findings and CI budget |
 | `tests/`            | Rust integration tests, Python tests (`tests/python`), own inputs (`tests/cases`), planted patches, their generator and the earlier code they restore (`tests/faults`) |
