@@ -238,7 +238,7 @@ On ihp-sg13g2 at ss_hot the latch devices set most of the offset. The next table
      - 4.40
      - 2.21
 
-"memory" marks a noise run that stopped because the previous decision moved the trip point by more than a tenth of the noise, "undecided" one that found decisions unsettled at the read of the shorter clock, "stopped" one that was stopped by hand to free the machine, and "glitch" a decision run in which the losing output crossed vdd/2. With 1 µm by 8 µm latch devices and a 1 V latch-node swing, any capacitance on lp and lq made the losing output glitch, so the ihp-sg13g2 stage carries capacitors on p and q only. Its output inverters have a 2 µm NMOS and a 1 µm PMOS, which lowers their threshold below the dip of the losing latch node.
+"memory" marks a noise run that stopped because the previous decision moved the trip point by more than a tenth of the noise, "undecided" one that found decisions unsettled at the read of the shorter clock, "stopped" one that was ended early to free the machine, and "glitch" a decision run in which the losing output crossed vdd/2. With 8 µm by 1 µm latch devices and a 1.2 V supply, capacitance on lp and lq made the losing output glitch, so no ihp-sg13g2 stage of the study carries capacitors on lp and lq. From run i1g on, the output inverters have a 2 µm NMOS and a 1 µm PMOS, which lowers their threshold below the dip of the losing latch node.
 
 5. Capacitor-limited tail
 -------------------------
