@@ -1103,7 +1103,7 @@ All runs were made on 2026-12-21. The counting bench agrees with the impulse sen
 * the readers of raw files and columns fail on missing, garbled, truncated and incomplete files, and a spectrum with no flicker generator fails,
 * the command line exits non-zero with an ``Error:`` line and no ``vn_uv`` for a missing netlist, a netlist with no comparator, a comparator that holds a resistor, and a missing or garbled supply.
 
-Two tests are listed misses, the static check at 50 fF and the slewing drain at the bench's sample time, both for the interpolation loss of section 15.5.
+Two tests were listed misses on the first cut, the static check at 50 fF and the slewing drain at the bench's sample time, both for the interpolation loss of section 15.5. The method checks take their device from the schematic comparator, whose input unit is now 64 µm by 0.5 µm on sky130A. On it the static check reads 0.599 of the ``.noise`` integral at 1 pF and 0.399 at 200 fF, the slewing drain 0.892 of its hand value, and the table 0.959 to 1.089 of ``.noise`` off its grid, so these are listed misses too (section 17).
 
 ``tests/python/test_impulse.py`` checks ``benches/impulse.py``: its quadrature against hand values, with two devices of unequal shares in either order, its grid and its charge, an injection on the p side and on the q side that move the trip point in opposite directions, and the refusal with ``Error:`` and no ``vn_uv`` of a missing or garbled netlist, header or supply and of a cell with a resistor. Its cases are in ``tests/cases/`` under names that start with ``impulse_``.
 
@@ -1136,3 +1136,5 @@ The clocks of sections 11.2, 12.1 and 15.3 were chosen for the first cut, which 
      - 4 ns
 
 The noise clock period is now 7.6 ns with its first rising edge at 3.8 ns. The figures of the first cut in sections 11.3, 12.3 and 15.7 were measured with the earlier clocks. The longer transients raise the run time of the noise and offset benches by about 40 % (see "CI budget").
+
+The method checks of section 15.6 do not hold on the input device of the chosen sky130A stage (section 16). Its transconductance is several times that of the first cut's unit, which moves the poles of the static check towards the sample time of the unit sequences, where their linear interpolation loses variance. The noise figures of the chosen stages are therefore not confirmed by the method checks and may read low. The impulse cross-check of section 15.8 was not run on the chosen stages, and its test injection of 40 aC moves the trip point of the sky130A stage by only 39 µV, under five resolutions of its bisection, which is a listed miss of ``tests/python/test_impulse.py``.
