@@ -1137,4 +1137,4 @@ The clocks of sections 11.2, 12.1 and 15.3 were chosen for the first cut, which 
 
 The noise clock period is now 7.6 ns with its first rising edge at 3.8 ns. The figures of the first cut in sections 11.3, 12.3 and 15.7 were measured with the earlier clocks. The longer transients raise the run time of the noise and offset benches by about 40 % (see "CI budget").
 
-The method checks of section 15.6 do not hold on the input device of the chosen sky130A stage (section 16). Its transconductance is several times that of the first cut's unit, which moves the poles of the static check towards the sample time of the unit sequences, where their linear interpolation loses variance. The noise figures of the chosen stages are therefore not confirmed by the method checks and may read low. The impulse cross-check of section 15.8 was not run on the chosen stages, and its test injection of 40 aC moves the trip point of the sky130A stage by only 39 µV, under five resolutions of its bisection, which is a listed miss of ``tests/python/test_impulse.py``.
+The method checks of section 15.6 do not hold on the input device of the chosen sky130A stage (section 16). Its transconductance is several times that of the first cut's unit, which moves the poles of the static check towards the sample time of the unit sequences, where their linear interpolation loses variance. The noise figures of the chosen stages are therefore not confirmed by the method checks. One direct check was run on the comparator itself: with the sample time and the largest step halved from 30 ps to 15 ps, the sky130A schematic of the chosen stage read 289.0 µV at tt against 297.0 µV, a change of −2.7 % within the scatter of about 3 % of independent unit sequences (``signoff sim ... noise --schematic --corner tt`` in copies of the project, started on 2026-12-21 at 16:06 UTC). The first cut moved by −3.0 % in the same check (section 15.3). The impulse cross-check of section 15.8 was not run on the chosen stages, and its test injection of 40 aC moves the trip point of the sky130A stage by only 39 µV, under five resolutions of its bisection, which is a listed miss of ``tests/python/test_impulse.py``.

@@ -509,6 +509,7 @@ The following items are open:
 * the noise row on both kits, which the plain stage could reach on sky130A only near 14 pJ, and which the complementary stage would need a common-mode loop to approach,
 * the energy row on both kits (section 9),
 * the stacked complementary stage, which was not run,
+* the noise method checks, which do not hold on the input device of the chosen sky130A stage, so that the noise figures of section 8 are not confirmed by them. Halving the sample time moved the sky130A figure at tt by −2.7 %, within the scatter ("Comparator benches", section 17),
 * the noise bench on a body-biased device: its density table for the capacitor-limited tail switch on sky130A at ff_cold held a point that ngspice reads as not a number, so that run gave no value,
 * the noise bench's rule for quiet devices counts node ct as a clock net, because every channel on it sits under a clock gate, so MRCT gets no noise source. MRCT is off during evaluation, and the charge it leaves on ct is common to both sides,
 * the wiring balance of the signal inputs vsp and vsn, which differ by 3.2 % on sky130A and 1.5 % on ihp-sg13g2 (5.9 % and 3.4 % on the first cut). p and q, lp and lq, outp and outn and vip and vin are balanced within 0.51 %.

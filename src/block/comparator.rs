@@ -13,9 +13,6 @@ use crate::{Error, Result};
 // Sizes
 // ============================================================================
 
-// Every size of the comparator lives here, in nanometres. A device is
-// (finger width, length, fingers). A capacitor is an NMOS device whose gate
-// is the node and whose drain, source and body are ground; None draws none.
 // A capacitor-limited tail: the tail switch discharges into node ct, which
 // holds a PMOS capacitor to vdd and is reset to vss while the clock is low.
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -24,6 +21,10 @@ pub struct TailCap {
     pub reset:     (i64, i64, u32),
 }
 
+// Every size of the comparator lives here, in nanometres. A device is
+// (finger width, length, fingers). A capacitor on a signal node is an NMOS
+// device whose gate is the node and whose drain, source and body are on vss,
+// and None draws none.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Sizes {
     pub input_finger:  i64,
