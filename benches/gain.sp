@@ -9,7 +9,7 @@
 
 .param vcm       = {vdd/2}
 .param treset    = 4n
-.param tevaluate = 4n
+.param tevaluate = 3n
 .param tedge     = 80p
 .param tmax      = 20p
 .param cload     = 5f

@@ -9,7 +9,7 @@
 
 .param vcm       = {vdd/2}
 .param treset    = 3n
-.param tevaluate = 4n
+.param tevaluate = 2n
 .param tedge     = 80p
 .param tmax      = 40p
 .param cload     = 5f

@@ -394,7 +394,7 @@ The reset phase must clear the last decision from p, q, lp and lq. The memory of
 
 The 3 ns reset phase of the deck leaves a memory of 23.4 µV, which is 37 % of the last interval and 0.1 % of the smallest sample sigma of section 11.3. The clock was shortened from 4 ns and 3 ns to 3 ns and 2 ns to hold the CI time (section 11.3 gives the runs of the shorter clock).
 
-The evaluation phase must hold the slowest decision of a bisection. With a 3.5 ns reset phase, the winning output crossed vdd/2 1.33 ns after the middle of the rising clock edge at 1 mV from the trip point, 1.43 ns at 100 µV and 30 µV, and 1.45 ns at 10 µV and 3 µV, read on a 20 ps grid. The 2 ns evaluation phase holds that time with 0.47 ns to spare before the falling edge starts. A trial that lies within a few µV of the trip point and is still undecided at the read moves the figure by less than the last interval. These times are those of the first cut, and the evaluation phase is now 4 ns for the slower stages of the input-stage study (section 17).
+The evaluation phase must hold the slowest decision of a bisection. With a 3.5 ns reset phase, the winning output crossed vdd/2 1.33 ns after the middle of the rising clock edge at 1 mV from the trip point, 1.43 ns at 100 µV and 30 µV, and 1.45 ns at 10 µV and 3 µV, read on a 20 ps grid. The 2 ns evaluation phase holds that time with 0.47 ns to spare before the falling edge starts. A trial that lies within a few µV of the trip point and is still undecided at the read moves the figure by less than the last interval.
 
 The time step was checked on the extracted layouts without mismatch, with 20 bisection steps (last interval 0.24 µV) in place of 12. The next table gives the figure against the largest time step.
 
@@ -626,7 +626,7 @@ The written values agree with Magic's extraction on every drain and source net o
 
 ``benches/gain.sp`` prints the ratio ``ratio`` of the gain of the integrator inputs to that of the signal inputs. Two bisections find the signal input that cancels an integrator input (vip − vin) of +2 mV and of −2 mV, and the ratio is the difference of the two cancelling inputs divided by 4 mV. The sign is kept, so crossed integrator inputs read about −4. The offset of the comparator cancels in the difference, and the small step keeps the signal pair linear.
 
-The deck uses the load of the offset deck (section 11.1) with a 4 ns reset phase, a 4 ns evaluation phase (3 ns before section 17) and a largest time step of 20 ps, in one transient of 35 periods. The first period is a warm-up. For each integrator input, the two ends of the range are checked as in the offset deck, and 15 bisection steps follow. The range is ±64 mV, so each last interval is 3.9 µV and the ratio is resolved to 0.001 (0.024 %).
+The deck uses the load of the offset deck (section 11.1) with a 4 ns reset phase, a 3 ns evaluation phase and a largest time step of 20 ps, in one transient of 35 periods. The first period is a warm-up. For each integrator input, the two ends of the range are checked as in the offset deck, and 15 bisection steps follow. The range is ±64 mV, so each last interval is 3.9 µV and the ratio is resolved to 0.001 (0.024 %).
 
 The next table lists the printed figures. Sign-off judges ``ratio`` against the row ``gain_ratio`` (3.6 to 4.4) and ``suppression_db`` against the stretch row ``ntf_suppression`` (at least 36 dB).
 
@@ -863,11 +863,11 @@ The signal inputs are behavioural sources that change during the reset phase. Th
    * - Condition
      - Value
    * - Clock period
-     - 7.6 ns, first rising edge at 3.8 ns (section 17)
+     - 5.4 ns, first rising edge at 2.7 ns
    * - Clock edges
      - 80 ps
    * - Evaluation phase
-     - 4.4 ns between the edges (section 17)
+     - 2.2 ns between the edges
    * - Read of the decision
      - 50 ps before the falling edge starts
    * - Signal input
@@ -885,7 +885,7 @@ The signal inputs are behavioural sources that change during the reset phase. Th
    * - First decision of every run
      - not read
 
-The integration method and the time step were chosen from measurements without noise, under gear. On the sky130A schematic at tt, the trip point was −2.0 µV at a largest step of 30 ps, +2.0 µV at 15 ps, −5.9 µV at 40 ps, −2412 µV at 50 ps and +1205 µV at 60 ps. On the extracted sky130A layout it was 1564.5 µV at both 15 and 30 ps. These runs were made on 2026-12-21 between 00:38 and 00:45 UTC with the functions of the bench. A 1.8 ns evaluation phase left 28 of 2,000 decisions unsettled on the first cut on ihp-sg13g2 at ss_hot, and a 2.2 ns phase left 2.
+The integration method and the time step were chosen from measurements without noise, under gear. On the sky130A schematic at tt, the trip point was −2.0 µV at a largest step of 30 ps, +2.0 µV at 15 ps, −5.9 µV at 40 ps, −2412 µV at 50 ps and +1205 µV at 60 ps. On the extracted sky130A layout it was 1564.5 µV at both 15 and 30 ps. These runs were made on 2026-12-21 between 00:38 and 00:45 UTC with the functions of the bench. A 1.8 ns evaluation phase left 28 of 2,000 decisions unsettled on ihp-sg13g2 at ss_hot, and the 2.2 ns phase leaves 2.
 
 The sample time was checked on the comparator itself. On the sky130A schematic at tt (the netlist before the junction areas of section 11.5 were written), halving both the sample time and the largest step from 30 ps to 15 ps moved ``vn_uv`` from 2148 µV to 2084 µV (−3.0 %), with independent unit sequences whose figures scatter by about 3 % each. Both runs were started on 2026-12-21 at 05:55 UTC with the functions of the bench and took 339 s and 558 s. The comparator's noise is therefore not weighted by a window as sharp as that of the slewing check of section 15.6, and the bench keeps 30 ps.
 
@@ -1103,16 +1103,16 @@ All runs were made on 2026-12-21. The counting bench agrees with the impulse sen
 * the readers of raw files and columns fail on missing, garbled, truncated and incomplete files, and a spectrum with no flicker generator fails,
 * the command line exits non-zero with an ``Error:`` line and no ``vn_uv`` for a missing netlist, a netlist with no comparator, a comparator that holds a resistor, and a missing or garbled supply.
 
-Two tests were listed misses on the first cut, the static check at 50 fF and the slewing drain at the bench's sample time, both for the interpolation loss of section 15.5. The method checks take their device from the schematic comparator, whose input unit is now 64 µm by 0.5 µm on sky130A. On it the static check reads 0.599 of the ``.noise`` integral at 1 pF and 0.399 at 200 fF, the slewing drain 0.892 of its hand value, and the table 0.959 to 1.089 of ``.noise`` off its grid, so these are listed misses too (section 17).
+Two tests are listed misses, the static check at 50 fF and the slewing drain at the bench's sample time, both for the interpolation loss of section 15.5.
 
 ``tests/python/test_impulse.py`` checks ``benches/impulse.py``: its quadrature against hand values, with two devices of unequal shares in either order, its grid and its charge, an injection on the p side and on the q side that move the trip point in opposite directions, and the refusal with ``Error:`` and no ``vn_uv`` of a missing or garbled netlist, header or supply and of a cell with a resistor. Its cases are in ``tests/cases/`` under names that start with ``impulse_``.
 
 The tests that share one simulation run on one pytest-xdist worker (``tests/python/conftest.py``), and ``make test`` runs the Python tests on two workers.
 
-17. Evaluation phases for long integration
-------------------------------------------
+17. Clocks of the input-stage study
+-----------------------------------
 
-The clocks of sections 11.2, 12.1 and 15.3 were chosen for the first cut, which decided within 1.45 ns at ss_hot. The stages of the comparator input-stage study integrate on capacitors that the design places on p, q and the latch nodes, and their decisions take longer. At ss_hot the chosen stages decide in 1.80 ns on the sky130A schematic and 2.48 ns on its extracted layout, and in 1.47 ns and 2.43 ns on ihp-sg13g2, and an extracted plain ihp-sg13g2 stage of the study took 2.97 ns. Under the earlier clocks the noise bench found up to 1,655 of 2,000 decisions unsettled at its read, and the offset bench reads its decision after 2 ns, although the decision-time row allows 5 ns. The evaluation phases were therefore lengthened as the next table gives, with every reset phase kept.
+The stages of the comparator input-stage study integrate on capacitors placed on p, q and the latch nodes, and decide later than the first cut. Under the clocks of sections 11.2, 12.1 and 15.3 the noise bench found up to 1,655 of 2,000 decisions unsettled at its read, although the decision-time row allows 5 ns. The study therefore ran the benches in copies of the project with longer evaluation phases, as the next table gives, and every reset phase kept. The project's decks keep the clocks of the first cut, which is the comparator that sign-off lists.
 
 .. list-table::
    :header-rows: 1
@@ -1120,8 +1120,8 @@ The clocks of sections 11.2, 12.1 and 15.3 were chosen for the first cut, which 
 
    * - Bench
      - Reset phase
-     - Evaluation phase, before
-     - Evaluation phase, now
+     - Evaluation phase, project
+     - Evaluation phase, study
    * - noise (``PERIOD``, ``EVALUATION``)
      - 3.2 ns
      - 2.2 ns
@@ -1135,6 +1135,6 @@ The clocks of sections 11.2, 12.1 and 15.3 were chosen for the first cut, which 
      - 3 ns
      - 4 ns
 
-The noise clock period is now 7.6 ns with its first rising edge at 3.8 ns. The figures of the first cut in sections 11.3, 12.3 and 15.7 were measured with the earlier clocks. The longer transients raise the run time of the noise and offset benches by about 40 % (see "CI budget").
+In the counted decisions of the noise bench on the extracted sky130A stage chosen by the study, at ss_hot, the outputs separated by vdd/2 after a median of 2.80 ns, 3.88 ns at the 99th percentile and 4.45 ns at most, so the longer phase is needed there. With the longer phases and the larger extracted netlists of the chosen stages, the two-core run of ``.ci/run`` exceeded its budget (see "CI budget"), which is why the chosen stages are not yet in sign-off.
 
-The method checks of section 15.6 do not hold on the input device of the chosen sky130A stage (section 16). Its transconductance is several times that of the first cut's unit, which moves the poles of the static check towards the sample time of the unit sequences, where their linear interpolation loses variance. The noise figures of the chosen stages are therefore not confirmed by the method checks. One direct check was run on the comparator itself: with the sample time and the largest step halved from 30 ps to 15 ps, the sky130A schematic of the chosen stage read 289.0 µV at tt against 297.0 µV, a change of −2.7 % within the scatter of about 3 % of independent unit sequences (``signoff sim ... noise --schematic --corner tt`` in copies of the project, started on 2026-12-21 at 16:06 UTC). The first cut moved by −3.0 % in the same check (section 15.3). The impulse cross-check of section 15.8 was not run on the chosen stages, and its test injection of 40 aC moves the trip point of the sky130A stage by only 39 µV, under five resolutions of its bisection, which is a listed miss of ``tests/python/test_impulse.py``.
+The method checks of section 15.6 take their device from the schematic comparator. Run on the input device of the chosen sky130A stage (64 µm by 0.5 µm), the static check read 0.599 of the ``.noise`` integral at 1 pF and 0.399 at 200 fF, the slewing drain 0.892 of its hand value and the table 0.959 to 1.089 of ``.noise`` off its grid, and the 40 aC injection of the impulse test moved the trip point by only 39 µV. Its larger transconductance moves the poles of the static check towards the sample time of the unit sequences, where their linear interpolation loses variance. These figures come from a run of the Python tests with the chosen stages drawn, started on 2026-12-21 at 16:00 UTC. One direct check was made on the comparator itself: with the sample time and the largest step halved from 30 ps to 15 ps, the sky130A schematic of the chosen stage read 289.0 µV at tt against 297.0 µV, a change of −2.7 % within the scatter of about 3 % of independent unit sequences (runs started at 16:06 UTC). The noise figures of the chosen stages are therefore not confirmed by the method checks.

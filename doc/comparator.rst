@@ -36,7 +36,275 @@ Node lp lies on the side of p. A positive input discharges p first, lp follows, 
 2. Devices
 ----------
 
-All sizes live in ``sized()`` of ``src/block/comparator.rs``, which gives the stage chosen in the input-stage study ("Comparator input-stage study") for each kit. On sky130A it has the plain clocked tail, and p, q, lp and lq carry capacitors. On ihp-sg13g2 the tail is capacitor-limited: the tail switch discharges into node ct, which holds a PMOS capacitor to vdd and is reset to vss by MRCT while the clock is low, so the tail stops conducting once ct has risen far enough to turn the input pairs off. The first cut, which used 4 µm by 0.5 µm units and no capacitors, is kept as ``first_cut()`` for reference. Each capacitor on a signal node is an NMOS device whose gate is the node and whose drain, source and body are on vss. The next table gives the devices. Widths are per unit.
+The drawn sizes live in ``first_cut()`` of ``src/block/comparator.rs``. The stages chosen in the input-stage study live in ``sized()`` of the same file and are described in section 6. The same sizes are drawn on both kits. At 1.2 V on ihp-sg13g2 they decide within 1.32 ns at every corner on the extracted layout (section 4), so the lower supply needed no resizing. The next table gives the first cut. Widths are per unit, and every finger is 1 µm wide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 15 15 20
+
+   * - Device
+     - Type
+     - W (µm)
+     - L (µm)
+     - Units
+   * - signal pair (MFP, MFN)
+     - nfet_01v8
+     - 4
+     - 0.5
+     - 1 a side
+   * - integrator pair (MSP, MSN)
+     - nfet_01v8
+     - 4
+     - 0.5
+     - 4 a side
+   * - end dummies (MDUMMY)
+     - nfet_01v8
+     - 1
+     - 0.5
+     - 2
+   * - tail (MTAIL)
+     - nfet_01v8
+     - 8
+     - 0.15
+     - 1
+   * - NMOS latch (MLATNP, MLATNQ)
+     - nfet_01v8
+     - 2
+     - 0.15
+     - 1 each
+   * - PMOS latch (MLATPP, MLATPQ)
+     - pfet_01v8
+     - 2
+     - 0.15
+     - 1 each
+   * - reset (MRSTP, MRSTQ, MRSTLP, MRSTLQ)
+     - pfet_01v8
+     - 1
+     - 0.15
+     - 1 each
+   * - output inverters (MOUTNP, MOUTNQ, MOUTPP, MOUTPQ)
+     - nfet_01v8, pfet_01v8
+     - 1, 2
+     - 0.15
+     - 1 each
+   * - clock buffer, first stage (MCLKN, MCLKP)
+     - nfet_01v8, pfet_01v8
+     - 1, 2
+     - 0.15
+     - 2 each
+   * - clock buffer, second stage (MDRVN, MDRVP)
+     - nfet_01v8, pfet_01v8
+     - 1, 2
+     - 0.15
+     - 2 each
+
+3. Layout
+---------
+
+The cell is drawn in three rows, each inside its own guard ring: the matched pair at the bottom in a p-tap ring, the NMOS row above it, and the PMOS devices at the top in an n-tap ring inside an n-well. The matched pair is one ABBA row in which each device is mirrored about the centre of the row, with one dummy finger at each end. The other two rows are mirror images about the same centre line with the nets of each pair exchanged. The cross-coupled latch devices lie at the centre of both rows, so that the tracks of lp and lq stay short. The output inverters and the resets of p and q lie further out, and the tail and each clock-buffer device are split into two units at the two ends of their row, so that their wiring passes both halves of the latch alike. This order was taken for the stages of the input-stage study, and the first cut is drawn with it too. Before, the tail sat whole at the centre of its row and the latch devices on either side of it.
+
+Each row has horizontal Metal2 lanes above the gate contacts and below the diffusions, reached by Metal1 strips, and vertical Metal3 columns above the rows join the lanes of different rows. The two nets of a differential pair (p and q, lp and lq, outp and outn, vsp and vsn, vip and vin) have mirrored columns. Where their pins lie on opposite halves of a row they share a lane. Where their pins interleave, as on the matched pair, each net takes two lanes in the order A B shield B A, both lanes run the same length, and every strip of either net reaches the farthest of the four lanes. A supply shield lies between every two columns.
+
+The balance is guarded by ``checks/symmetry.py``, which the Python tests run on a fresh extraction. It fails when the wiring capacitance of p and q, lp and lq, or outp and outn differs by more than 1 %. On the layout now drawn the differences are 0.334 %, 0.103 % and 0.001 % on sky130A and 0.221 %, 0.059 % and 0.001 % on ihp-sg13g2, and vip and vin differ by 0.611 % and 0.163 %, from ``python3 checks/symmetry.py`` after ``signoff extract`` on 2026-12-21 at 17:07 UTC. The signal inputs vsp and vsn differ by 5.89 % and 3.42 %, which a listed miss of the Python tests records.
+
+The symmetry was needed. The first extraction of a layout routed without it, on one channel to the right of the rows, found a trip point of −32.9 mV, and a later mirrored layout whose overlapping lanes were one net longer than the other still found 14.9 mV. Both were measured at tt with ``signoff sim signoff/nsq.toml decision -D kit=sky130 --corner tt`` on 2026-12-20. The schematic trip point is below 0.01 mV.
+
+4. Results
+----------
+
+The figures of this section were measured on the first cut before its rows were put in the order of section 3. The sign-off run of each commit prints them again for the layout it holds.
+
+The figures below come from ``signoff run signoff/nsq.toml -D kit=sky130`` in the two-core run of ``.ci/run`` on commit fe0ca16, started on 2026-12-20 at 19:21 UTC, on the netlist that sign-off extracts with Magic (capacitance only). A run on commit 699ece1 at 18:55 UTC, with the same layout, gave the same figures. DRC, LVS, extraction and LEF passed for the comparator and the three primitive test cells. The next table gives the two rows that have benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 18 24
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - decision_time (ns)
+     - 1.087
+     - 1.301
+     - 0.904
+     - at most 5
+   * - energy (pJ)
+     - 1.121
+     - 1.194
+     - 1.081
+     - at most 0.5
+
+The decision time is met at every corner. The energy row is missed by more than a factor of two, and stays on the pending list with these figures. The schematic of the same sizes draws 0.376 pJ at tt ("Comparator benches", section 9), so the wiring adds about 0.75 pJ. The extraction gives the wiring capacitances in the next table, from ``signoff extract signoff/nsq.toml comparator -D kit=sky130`` on the same layout. Each counts every capacitor of the extracted netlist that touches the net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - Wiring (fF)
+     - Mirror (fF)
+   * - p, q
+     - 38.3
+     - 38.1
+   * - lp, lq
+     - 29.6
+     - 29.5
+   * - outp, outn
+     - 5.75
+     - 5.75
+   * - clki
+     - 29.7
+     -
+   * - clkb
+     - 30.6
+     -
+   * - tail
+     - 25.3
+     -
+
+The comparator occupies 1742 µm² (sign-off figure ``comparator.area_um2``).
+
+4.1 ihp-sg13g2
+~~~~~~~~~~~~~~
+
+The same description is drawn on ihp-sg13g2 from its own rules, and runs at 1.2 V. The figures below come from ``signoff run signoff/nsq.toml -D kit=sg13g2`` in the two-core run of ``.ci/run`` on commit b5f6e94, started on 2026-12-20 at 22:01 UTC, on the netlist that sign-off extracts with Magic and the kit's own Magic technology (capacitance only). DRC (the kit's KLayout decks), LVS, extraction and LEF passed for the comparator and the three primitive test cells. The next table gives the two rows that have benches, with the schematic figures of ``signoff sim signoff/nsq.toml decision energy -D kit=sg13g2 --schematic``, run at 21:49 UTC on the working tree before that commit. The edits made after it touched only drawing code, left every netlist as it was, and gave GDS with no difference in a KLayout XOR.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Row
+     - Netlist
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - decision_time (ns)
+     - extracted
+     - 1.021
+     - 1.318
+     - 0.778
+     - at most 5
+   * - decision_time (ns)
+     - schematic
+     - 0.399
+     - 0.504
+     - 0.317
+     - at most 5
+   * - energy (pJ)
+     - extracted
+     - 0.689
+     - 0.709
+     - 0.696
+     - at most 0.5
+   * - energy (pJ)
+     - schematic
+     - 0.277
+     - 0.278
+     - 0.289
+     - at most 0.5
+
+The decision time is met at every corner. The energy row is met by the schematic and missed by the extracted layout, whose wiring adds about 0.41 pJ, so it stays on the pending list with these figures. The wiring capacitances are given in the next table, from ``signoff extract signoff/nsq.toml comparator -D kit=sg13g2`` on the same layout and counted as on sky130A. They are 37 % to 52 % above those of sky130A on p, q, lp, lq and clkb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - Wiring (fF)
+     - Mirror (fF)
+   * - p, q
+     - 54.5
+     - 54.3
+   * - lp, lq
+     - 40.5
+     - 40.2
+   * - outp, outn
+     - 6.11
+     - 6.10
+   * - clki
+     - 32.0
+     -
+   * - clkb
+     - 46.4
+     -
+   * - tail
+     - 27.4
+     -
+
+``checks/symmetry.py`` on this extraction gives 0.313 % for p and q, 0.633 % for lp and lq and 0.167 % for outp and outn. The trip point of the extracted layout is 0.568 mV at tt. The comparator occupies 1936 µm².
+
+The decision deck was changed for this kit. Its first runs on the extracted layout were void at every corner, because the losing output was watched from the first falling clock edge, where the first decision, which starts from the operating point, had gone the other way and was still resetting. The loser is now watched from the second rising edge ("Comparator benches", section 3), as the cross-check script already did. The sky130A figures above did not change.
+
+4.2 Offset, noise and gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset, noise and gain benches ("Comparator benches", sections 11, 12 and 15) run on the extracted first cut of both kits. The offset and gain figures come from ``signoff run signoff/nsq.toml`` of each kit, started on 2026-12-21 at 00:49 UTC, and the noise figures from ``signoff sim signoff/nsq.toml noise`` of each kit, started at 06:27 UTC, with the noise sources that follow the channel operating point ("Comparator benches", section 15.2). The two-core run of ``.ci/run`` on commit 8e0488c, started at 02:15 UTC, gave the same offset and gain figures. The offset is the sigma of 30 mismatch samples, and the noise is the fitted sigma of 2,000 counted decisions. The next table gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Row
+     - Kit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - offset_sigma (mV)
+     - sky130A
+     - 18.91
+     - 20.52
+     - 17.62
+     - at most 5
+   * - offset_sigma (mV)
+     - ihp-sg13g2
+     - 25.55
+     - 28.47
+     - 25.28
+     - at most 5
+   * - input_noise (µV)
+     - sky130A
+     - 1126
+     - 1401
+     - 905
+     - at most 250
+   * - input_noise (µV)
+     - ihp-sg13g2
+     - 1286
+     - 1702
+     - 1118
+     - at most 250
+   * - gain_ratio
+     - sky130A
+     - 4.000
+     - 4.000
+     - 4.000
+     - 3.6 to 4.4
+   * - gain_ratio
+     - ihp-sg13g2
+     - 4.000
+     - 4.000
+     - 3.999
+     - 3.6 to 4.4
+
+The gain ratio is met on both kits. The offset is missed by a factor of 3.5 to 5.7 and the noise by a factor of 3.6 to 6.8, so both rows stay on the pending list with these figures. After the input pairs, the latch NMOS is the largest term of the offset on the sky130A schematic ("Comparator benches", section 11.5). The plan's estimate for the same input devices, 1.29 mV at tt from fixed gate-referred sources on the schematic ("pisgen architecture", section 7.2), is of the same size as the 1.13 mV measured here on the extracted sky130A layout.
+
+5. Open items
+-------------
+
+The following items are open:
+
+* the offset, noise and energy rows on both kits, which the first cut misses and which the stages of section 6 are chosen for,
+* the sign-off of the stages of section 6, whose benches exceeded the two-core CI budget (section 6),
+* the wiring balance of the signal inputs vsp and vsn (section 3).
+
+6. Stages of the input-stage study
+----------------------------------
+
+``sized()`` of ``src/block/comparator.rs`` gives the stage chosen in the input-stage study ("Comparator input-stage study") for each kit, from the same description as the first cut. On sky130A it has the plain clocked tail, and p, q, lp and lq carry capacitors. On ihp-sg13g2 the tail is capacitor-limited: the tail switch discharges into node ct, which holds a PMOS capacitor to vdd and is reset to vss by MRCT while the clock is low, so the tail stops conducting once ct has risen far enough to turn the input pairs off. Each capacitor on a signal node is an NMOS device whose gate is the node and whose drain, source and body are on vss. The next table gives the devices. Widths are per unit.
 
 .. list-table::
    :header-rows: 1
@@ -109,21 +377,7 @@ All sizes live in ``sized()`` of ``src/block/comparator.rs``, which gives the st
 
 On ihp-sg13g2 the latch devices are large and the output inverters have a low threshold. Mismatch in the latch reached the signal input almost undivided there, and capacitance on lp and lq made the losing output cross vdd/2 before the latch resolved.
 
-3. Layout
----------
-
-The cell is drawn in three rows, each inside its own guard ring: the matched pair at the bottom in a p-tap ring, the NMOS row above it, and the PMOS devices at the top in an n-tap ring inside an n-well. The matched pair is one ABBA row in which each device is mirrored about the centre of the row, with one dummy finger at each end. The other two rows are mirror images about the same centre line with the nets of each pair exchanged. The cross-coupled latch devices lie at the centre of both rows, so that the tracks of lp and lq stay short. The output inverters, the capacitors and the resets of p and q lie further out, and the tail and each clock-buffer device are split into two units at the two ends of their row, so that their wiring passes both halves of the latch alike.
-
-Each row has horizontal Metal2 lanes above the gate contacts and below the diffusions, reached by Metal1 strips, and vertical Metal3 columns above the rows join the lanes of different rows. The two nets of a differential pair (p and q, lp and lq, outp and outn, vsp and vsn, vip and vin) have mirrored columns. Where their pins lie on opposite halves of a row they share a lane. Where their pins interleave, as on the matched pair, each net takes two lanes in the order A B shield B A, both lanes run the same length, and every strip of either net reaches the farthest of the four lanes. A supply shield lies between every two columns.
-
-The balance is guarded by ``checks/symmetry.py``, which the Python tests run on a fresh extraction. It fails when the wiring capacitance of p and q, lp and lq, or outp and outn differs by more than 1 %. On the layout now drawn the differences are 0.003 %, 0.097 % and 0.003 % on sky130A and 0.182 %, 0.050 % and 0.000 % on ihp-sg13g2, and vip and vin differ by 0.509 % and 0.213 %. The signal inputs vsp and vsn differ by 3.23 % and 1.54 %, which a listed miss of the Python tests records. These figures come from ``python3 checks/symmetry.py`` on the netlists that the extracted runs of section 4 wrote.
-
-The symmetry was needed. The first extraction of a layout routed without it, on one channel to the right of the rows, found a trip point of −32.9 mV, and a later mirrored layout whose overlapping lanes were one net longer than the other still found 14.9 mV. Both were measured at tt with ``signoff sim signoff/nsq.toml decision -D kit=sky130 --corner tt`` on 2026-12-20 on the first cut.
-
-4. Results
-----------
-
-The figures below come from ``signoff run signoff/nsq.toml -D kit=KIT --only drawn,spec`` in a copy of the project, started on 2026-12-21 at 15:33 UTC on ihp-sg13g2 and at 15:47 UTC on sky130A, on the netlists that sign-off extracts with Magic (capacitance only). DRC, LVS, extraction and LEF passed for every cell. The schematic figures and the study behind the choice are in "Comparator input-stage study", section 8. The next table gives the rows of the comparator.
+Both stages were drawn by ``pisgen build`` with ``sized()`` in place of ``first_cut()``, and checked in copies of the project with the longer evaluation phases of "Comparator benches", section 17. The figures below come from ``signoff run signoff/nsq.toml -D kit=KIT --only drawn,spec`` there, started on 2026-12-21 at 15:33 UTC on ihp-sg13g2 and at 15:47 UTC on sky130A, on the netlists that sign-off extracts with Magic (capacitance only). DRC, LVS, extraction and LEF passed for every cell. The schematic figures and the study behind the choice are in "Comparator input-stage study", section 8. The next table gives the rows of the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +444,7 @@ The figures below come from ``signoff run signoff/nsq.toml -D kit=KIT --only dra
      - 4.000
      - 3.6 to 4.4
 
-The offset, decision-time and gain rows are met at every corner. The noise row is met only at ff_cold on sky130A, and the energy row nowhere, so both stay on the pending list with these figures. The comparator occupies 4218 µm² on sky130A and 5876 µm² on ihp-sg13g2 (sign-off figure ``comparator.area_um2``).
+The offset, decision-time and gain rows are met at every corner. The noise row is met only at ff_cold on sky130A, and the energy row nowhere, so both would stay on the pending list. The comparator occupies 4218 µm² on sky130A and 5876 µm² on ihp-sg13g2 (sign-off figure ``comparator.area_um2``).
 
 The next table gives the wiring capacitance of the extracted layouts, counted as every capacitor of the extracted netlist that touches the net.
 
@@ -220,12 +474,4 @@ The next table gives the wiring capacitance of the extracted layouts, counted as
      - 7.5
      - 7.2
 
-The first cut drew 1.13, 1.20 and 1.10 pJ on sky130A and 0.69, 0.71 and 0.70 pJ on ihp-sg13g2, with offset sigmas of 17.6 mV to 28.5 mV and noise of 905 µV to 1702 µV, at tt, ss_hot and ff_cold on its extracted layouts. The chosen stages trade energy for the offset and noise rows, which have priority.
-
-5. Open items
--------------
-
-The following items are open:
-
-* the noise row on both kits and the energy row on both kits ("Comparator input-stage study", sections 8 to 10),
-* the wiring balance of the signal inputs vsp and vsn (section 3).
+The stages are not yet in sign-off. With them drawn, the two-core run of ``.ci/run`` on commit feea823, started on 2026-12-21 at 16:10 UTC, spent 33 minutes on the sign-off of sky130A, against 17 minutes for the first cut. Its sign-off of ihp-sg13g2 then spent 9 minutes on the offset bench and had not finished the noise bench 7 minutes later, at 50 minutes into the run, when the run was stopped. The 50-minute budget of "CI budget" was therefore exceeded. A run on six cores of commit 8a98003, which differs from feea823 only in comments and text, passed in 1929 s, with 750 s and 1145 s of sign-off. The offset and energy decks run the extracted netlist finger by finger, and the chosen stages hold 156 gates on sky130A and 134 on ihp-sg13g2. A layout with fewer, wider fingers is the next step.

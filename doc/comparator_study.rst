@@ -65,7 +65,7 @@ Every candidate keeps the StrongARM latch, the four inputs and the 4:1 unit rati
 
 Every figure of the study comes from the project's own benches ("Comparator benches"), run by ``signoff sim signoff/nsq.toml BENCH -D kit=KIT --schematic --corner CORNER`` with ``--samples 30`` for the offset. Each candidate netlist was installed as ``build/KIT/spice/comparator.spice`` in its own copy of the project's ``signoff`` and ``benches`` folders under /tmp, so that runs could go side by side. The candidates other than the chosen one were written by the study generators of ``doc/study/``, whose netlists carry no junction areas. The chosen stage was then measured again from the netlist that ``pisgen build`` writes, with the junction areas of its drawn fingers, and on its extracted layout (section 8).
 
-The first runs used the bench clocks of the first cut, which read each decision 2.15 ns after the rising clock edge in the noise bench and 2 ns after it in the offset bench. Every stage that integrates long enough for a low noise failed there with undecided outputs, although the decision-time row allows 5 ns. The evaluation phases were therefore lengthened to 4.4 ns in the noise bench and to 4 ns in the offset and gain decks ("Comparator benches", section 16). The runs of the capacitor-limited tail and of the complementary candidate were made with the earlier clocks, and those of the plain candidate marked in section 4 with the longer ones.
+The first runs used the bench clocks of the first cut, which read each decision 2.15 ns after the rising clock edge in the noise bench and 2 ns after it in the offset bench. Every stage that integrates long enough for a low noise failed there with undecided outputs, although the decision-time row allows 5 ns. The study's copies therefore lengthened the evaluation phases to 4.4 ns in the noise bench and to 4 ns in the offset and gain decks ("Comparator benches", section 17). The runs of the capacitor-limited tail and of the complementary candidate were made with the earlier clocks, and those of the plain candidate marked in section 4 with the longer ones.
 
 All runs were made on 2026-12-21 between 13:24 and 15:56 UTC. Up to 20 simulations shared the eight cores of the machine, so the run times were not recorded as figures.
 
@@ -377,7 +377,7 @@ No candidate meets the noise row on either kit, and none meets the energy row. T
 * sky130A: the plain clocked tail with 64 µm by 0.5 µm input units and capacitors on p, q, lp and lq. The capacitor-limited tail saved 12 % of the energy and 6 % of the noise there, but only with a 13 pF tail capacitor, larger than the whole comparator.
 * ihp-sg13g2: the capacitor-limited tail with a 400 µm² tail capacitor, which halved the energy of its own plain tail and lowered its noise by 16 %. The plain ihp-sg13g2 stage with the keys of run i1g, written by ``pisgen build``, read 1026 µV at tt and 710 µV at ff_cold and drew 3.22 pJ and 3.36 pJ on its schematic, against 804 µV and 649 µV at 1.62 pJ and 1.66 pJ for the capacitor-limited tail of section 5. Its run at ss_hot was stopped.
 
-The chosen stages were built by ``pisgen build``, with the junction areas of their drawn fingers, and measured on their schematics and on the netlists that sign-off extracts (capacitance only), with the bench clocks of section 3. The next table gives the figures. The schematic figures come from ``signoff sim`` runs started between 15:33 and 15:49 UTC, and the extracted figures from ``signoff run signoff/nsq.toml -D kit=KIT --only drawn,spec`` in a copy of the project, started at 15:33 UTC on ihp-sg13g2 and at 15:47 UTC on sky130A, in which drc, lvs, pex and lef passed.
+The chosen stages were built by ``pisgen build`` with ``sized()`` in place of ``first_cut()``, with the junction areas of their drawn fingers, and measured on their schematics and on the netlists that sign-off extracts (capacitance only), with the bench clocks of section 3. The next table gives the figures. The schematic figures come from ``signoff sim`` runs started between 15:33 and 15:49 UTC, and the extracted figures from ``signoff run signoff/nsq.toml -D kit=KIT --only drawn,spec`` in a copy of the project, started at 15:33 UTC on ihp-sg13g2 and at 15:47 UTC on sky130A, in which drc, lvs, pex and lef passed.
 
 .. list-table::
    :header-rows: 1
@@ -499,7 +499,7 @@ The energy row is out of reach at ss_hot on both kits. The floor of section 1 li
 2. The capacitor-limited tail (section 5). It lowered the energy of its own plain tail by 12 % on sky130A and 43 % on ihp-sg13g2, to 1.41 pJ to 1.47 pJ on the chosen ihp-sg13g2 schematic. The latch NMOS sources sit on p and q, so the tail charge cannot stop p and q much above vss.
 3. The complementary current-reuse stage (section 6). It drew 0.58 pJ to 0.60 pJ on the ihp-sg13g2 schematic, the lowest figure of the study, but missed offset and noise at every corner, and its fixed overhead alone was about 0.57 pJ on sky130A.
 
-The row stays on the pending list with the figures of the chosen stages (section 8).
+The row stays on the pending list with the figures of the first cut, which sign-off still lists (section 10).
 
 10. Open items
 --------------
@@ -508,6 +508,7 @@ The following items are open:
 
 * the noise row on both kits, which the plain stage could reach on sky130A only near 14 pJ, and which the complementary stage would need a common-mode loop to approach,
 * the energy row on both kits (section 9),
+* the sign-off of the chosen stages. With them drawn, the two-core CI run exceeded its 50-minute budget ("Comparator", section 6), so sign-off still lists the first cut, and the offset row stays pending although both chosen stages meet it,
 * the stacked complementary stage, which was not run,
 * the noise method checks, which do not hold on the input device of the chosen sky130A stage, so that the noise figures of section 8 are not confirmed by them. Halving the sample time moved the sky130A figure at tt by −2.7 %, within the scatter ("Comparator benches", section 17),
 * the noise bench on a body-biased device: its density table for the capacitor-limited tail switch on sky130A at ff_cold held a point that ngspice reads as not a number, so that run gave no value,

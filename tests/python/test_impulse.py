@@ -105,9 +105,6 @@ def test_sensitivity_is_half_the_trip_difference_over_the_charge():
 # Opposite sides
 # ============================================================================
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: on the chosen sky130A stage, with capacitors on p and q, the 40 aC injection moves the "
-    "trip point by 39 uV, under five resolutions of the bisection"))
 def test_injection_on_the_p_and_q_sides_moves_the_trip_point_oppositely(tmp_path):
     header = "\n".join([*library_lines("tt"), f".temp {TEMPERATURE:g}"])
     merged = noise.merged_cell(NETLIST.read_text())

@@ -179,8 +179,6 @@ def test_test_bug_generator_refuses_an_earlier_law_without_its_four_blocks(tmp_p
 # Density table
 # ============================================================================
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: the table of the chosen sky130A input device reads 0.959 to 1.089 of .noise off its grid"))
 def test_table_reads_the_noise_analysis_off_its_grid(tmp_path, header):
     """The table of one device kind, read through table3d at random biases
     between its grid points, against .noise run at exactly those biases."""
@@ -286,20 +284,16 @@ def thermal_integral(log):
     return sum(totals[name] ** 2 for name in generators if not name.endswith(".1overf"))
 
 
-# With the input device of the first cut the load poles sat at 82 MHz (1 pF),
-# 400 MHz (200 fF) and 1.6 GHz (50 fF).
+# The load poles sit at 82 MHz (1 pF), 400 MHz (200 fF) and 1.6 GHz (50 fF).
 # Each run holds about 2,500 output time constants or more, for a scatter of
 # about 3 % in variance.
 @pytest.mark.parametrize("capacitance, stop", [
-    pytest.param(1e-12, 5e-6, id="1pF", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "listed miss: the input device of the chosen sky130A stage (64 um by 0.5 um) reads 0.599 of the "
-        ".noise integral, because its larger transconductance raises the poles past the sample time"))),
-    pytest.param(200e-15, 1e-6, id="200fF", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "listed miss: 0.399 of the .noise integral on the input device of the chosen sky130A stage"))),
+    pytest.param(1e-12, 5e-6, id="1pF"),
+    pytest.param(200e-15, 1e-6, id="200fF"),
     pytest.param(50e-15, 1e-6, id="50fF", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
         "the linear interpolation of the unit sequences loses about 2.9 times the pole frequency times "
         "NOISE_STEP of the variance of a single pole, and the 30 ps largest step loses about half as much "
-        "again: 0.809, 0.852 and 0.883 at largest steps of 30, 15 and 7.5 ps on the input device of the first cut"))),
+        "again: 0.809, 0.852 and 0.883 at largest steps of 30, 15 and 7.5 ps"))),
 ])
 def test_static_stage_matches_noise_analysis(tmp_path, header, capacitance, stop):
     cells = input_stage()
@@ -629,8 +623,6 @@ def slewing(tmp_path_factory, header):
 # window lasts under 100 ps and the linear interpolation of the unit sequence
 # loses a share of its variance of the order of the sample time over the
 # window length.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: the input device of the chosen sky130A stage reads 0.892 of its hand-calculated noise charge"))
 def test_slewing_drain_reads_its_channel_noise(slewing, header):
     charges = slewing_charges(noise, header, slewing["read"], slewing["folder"] / "law", SLEW_STEP)
     ratio = statistics.pvariance(charges) / slewing["hand"]
@@ -762,11 +754,9 @@ def test_half_the_largest_step_moves_the_noise_little(separated):
     assert abs(change) <= STEP_CHANGE, f"halving the largest step moved sigma by {change * 100:.1f} %"
 
 
-# The capacitors have their drain and source on one net.
-def test_quiet_devices_are_the_clock_buffer_outputs_dummy_and_capacitors():
+def test_quiet_devices_are_the_clock_buffer_outputs_and_dummy():
     quiet = noise.quiet_devices(NETLIST.read_text())
-    assert quiet == {"XMCLKN", "XMCLKP", "XMDRVN", "XMDRVP", "XMOUTNP", "XMOUTNQ", "XMOUTPP", "XMOUTPQ", "XMDUMMY",
-                     "XMCP", "XMCQ", "XMCLP", "XMCLQ"}
+    assert quiet == {"XMCLKN", "XMCLKP", "XMDRVN", "XMDRVP", "XMOUTNP", "XMOUTNQ", "XMOUTPP", "XMOUTPQ", "XMDUMMY"}
 
 
 def test_a_clocked_device_on_a_decision_node_keeps_its_source():
