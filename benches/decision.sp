@@ -8,7 +8,7 @@
 * ============================================================================
 
 .param vcm   = {vdd/2}
-.param tclk  = 10n
+.param tclk  = 12n
 .param tedge = 80p
 .param cload = 5f
 .param vod   = 1m
@@ -38,12 +38,14 @@ set wr_singlescale
 set wr_vecnames
 
 * timing from the clock source
+* The evaluation phase is 5.92 ns and the decision is read 40 ps before the
+* clock falls, so that a decision past the 5 ns row is still read and judged.
 let pulse     = @vclock[pulse]
 let half      = pulse[1]/2
 let period    = pulse[6]
 let stop      = 2*period
 let tstep     = period/500
-let read_time = 1.95*period
+let read_time = 2*period - 2*pulse[3]
 let second    = period + pulse[2]
 
 * Vectors made after the first analysis belong to its plot and vanish at the

@@ -100,6 +100,31 @@ def compose(deck, netlist=NETLIST, corner="tt", temp=None, vdd=1.8, extra=(), co
     return "\n".join(lines) + "\n"
 
 
+def ihp_models():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def kit_header(kit, mismatch=False):
+    """Model lines of a kit at its typical corner, with the mismatch-only
+    models where asked, for runs outside sign-off."""
+    if kit == "sky130":
+        return "\n".join(library_lines("tt_mm" if mismatch else "tt"))
+    if kit == "sg13g2":
+        library = ihp_models() / "models" / "cornerMOSlv.lib"
+        if not library.is_file():
+            raise BenchFailure(f"no model library at {library}")
+        return f".lib {library} {'mos_tt_mismatch' if mismatch else 'mos_tt'}"
+    raise BenchFailure(f"no kit {kit}; the kits are sky130 and sg13g2")
+
+
+def spiceinit():
+    """The init lines of a run outside sign-off, with the compiled models of
+    ihp-sg13g2."""
+    folder = ihp_models() / "osdi"
+    models = [folder / name for name in ("psp103.osdi", "psp103_nqs.osdi") if (folder / name).is_file()]
+    return SPICEINIT + "".join(f"osdi {model}\n" for model in models)
+
+
 def run(text, folder):
     """Exit code and log of ngspice on the deck in its own folder. Under
     sign-off the init folder that sign-off gives is kept, because it loads the
@@ -109,7 +134,7 @@ def run(text, folder):
     (folder / "run.sp").write_text(text)
     environment = os.environ | {"OMP_NUM_THREADS": "1"}
     if not environment.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / ".spiceinit").write_text(spiceinit())
         environment["SPICE_USERINIT_DIR"] = str(folder)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,

@@ -13,6 +13,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from deckrun import NUMBER, BenchFailure, execute  # noqa: E402
+import merge  # noqa: E402
+from merge import joined_lines  # noqa: E402
 
 # ============================================================================
 # Method settings
@@ -23,8 +25,12 @@ PORTS           = "vdd 0 clk vsp vsn vip vin outp outn"
 SEED            = 1220
 NOISE_STEP      = 30e-12
 MAX_STEP        = 30e-12
-PERIOD          = 5.4e-9
-EVALUATION      = 2.2e-9
+
+# The evaluation phase is the 5 ns of the decision row plus 1.5 ns for the
+# slower decisions of inputs near the trip point.
+PERIOD          = 9.7e-9
+EVALUATION      = 6.5e-9
+
 WINDOW_BEFORE   = 1.5e-9
 EDGE            = 80e-12
 READ_BEFORE     = 50e-12
@@ -106,26 +112,13 @@ class Device:
         return " ".join([self.model, *kept])
 
 
-def joined_lines(text):
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
 def read_cell(text, cell=CELL):
     """Lines of the cell's subcircuit and its transistors."""
     lines = joined_lines(text)
-    opened = [k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.I)]
-    if len(opened) != 1:
-        raise NoiseFailure(f"the netlist defines {cell} {len(opened)} times")
-    start = opened[0]
-    end = next((k for k in range(start, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
-    if end is None:
-        raise NoiseFailure(f"{cell} has no .ends")
+    try:
+        start, end = merge.cell_bounds(lines, cell)
+    except merge.MergeFailure as failure:
+        raise NoiseFailure(str(failure)) from None
 
     # A resistor or an unknown device would carry no noise source, so the cell
     # is refused rather than under-read. Capacitors and voltage sources are
@@ -144,58 +137,12 @@ def read_cell(text, cell=CELL):
 
 
 def merged_cell(text, cell=CELL):
-    """The cell with the parallel fingers of each transistor merged into one
-    device of m fingers, junction areas averaged. Magic extracts every finger
-    as a device, and the merged netlist simulates about three times faster."""
-    lines, start, end, devices = read_cell(text, cell)
-    swapped = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-    groups = {}
-    for device in devices:
-        drain, gate, source, bulk = device.nodes
-        turn = source < drain
-        multiplier = 1
-        kept = []
-        for word in device.parameters:
-            key, _, value = word.partition("=")
-            if key.lower() == "m":
-                multiplier = int(float(value))
-            elif turn and key.lower() in swapped:
-                kept.append(f"{swapped[key.lower()]}={value}")
-            else:
-                kept.append(word)
-        nodes = (source, gate, drain, bulk) if turn else (drain, gate, source, bulk)
-        kind = Device(device.name, list(nodes), device.model, kept).kind
-        groups.setdefault((device.model, nodes, kind), []).append((device, kept, multiplier))
-    merged = []
-    for (model, nodes, _), members in groups.items():
-        device, kept, _ = members[0]
-        kept = sorted(kept, key=lambda word: word.split("=")[0].lower() not in swapped)
-        total = sum(multiplier for *_, multiplier in members)
-        averaged = []
-        for word in kept:
-            key, _, value = word.partition("=")
-            if key.lower() in ("ad", "as", "pd", "ps"):
-                values = [dict(w.partition("=")[::2] for w in other).get(key) for _, other, _ in members]
-                if None in values:
-                    raise NoiseFailure(f"{device.name}: a finger has no {key}")
-                numbers = [spice_number(value) for value in values]
-                averaged.append(f"{key}={sum(number * m for number, (*_, m) in zip(numbers, members)) / total:.6g}")
-            else:
-                averaged.append(word)
-        merged.append(" ".join([device.name, *nodes, model, *averaged, f"m={total}"]))
-    names = {device.name for device in devices}
-    body = [line for line in lines[start + 1:end] if not (line.split() and line.split()[0] in names)]
-    return "\n".join([*lines[:start + 1], *merged, *body, *lines[end:]]) + "\n"
-
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip(), re.I)
-    if not match:
-        raise NoiseFailure(f"{text} is not a number")
-    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+    """The cell with the parallel fingers of each transistor merged by the
+    merge of the decks (benches/merge.py)."""
+    try:
+        return merge.merged_cell(text, cell)
+    except merge.MergeFailure as failure:
+        raise NoiseFailure(str(failure)) from None
 
 
 def quiet_devices(text, cell=CELL):

@@ -9,7 +9,7 @@
 
 .param vcm       = {vdd/2}
 .param treset    = 3n
-.param tevaluate = 2n
+.param tevaluate = 6.5n
 .param tedge     = 80p
 .param tmax      = 40p
 .param cload     = 5f
@@ -25,7 +25,9 @@
 * ============================================================================
 
 * Each period is a reset phase followed by an evaluation phase, and the
-* decision is read where the clock starts to fall.
+* decision is read just before the clock starts to fall.
+* The evaluation phase is the 5 ns of the decision row plus 1.5 ns for the
+* slower decisions of inputs near the trip point.
 Vsupply vdd  0  {vdd}
 Vclock  clk  0  PULSE(0 {vdd} {treset} {tedge} {tedge} {tevaluate-tedge} {treset+tevaluate})
 Vsp     vsp  0  {vcm-span/2}
@@ -51,18 +53,24 @@ let decision = 0
 let valid    = 1
 let cycles   = steps + 3
 let tstop    = cycles*period
-let tnext    = period
+let tnext    = period - 2*tmax
 let vp       = vcm
 let vn       = vcm
 
+* Each decision is read at the first time point past two largest steps
+* before the clock starts to fall. ngspice may pass over a stop set for an
+* exact time and run on to the end, and a stop on a crossing stays set
+* until it is deleted.
 * The first decision starts from the operating point and is never judged.
 * The warm-up cycle holds the low end, which the next cycle checks.
-stop when time = $&tnext
+delete all
+stop when time > $&tnext
 tran $&tmax $&tstop
 
 * low end, outn must win
 let tnext = tnext + period
-stop when time = $&tnext
+delete all
+stop when time > $&tnext
 resume
 let decision = v(outp)[length(time)-1] - v(outn)[length(time)-1]
 if decision > 0
@@ -77,7 +85,8 @@ if valid > 0
   alter vsp dc = $&vp
   alter vsn dc = $&vn
   let tnext = tnext + period
-  stop when time = $&tnext
+  delete all
+  stop when time > $&tnext
   resume
   let decision = v(outp)[length(time)-1] - v(outn)[length(time)-1]
   if decision < 0
@@ -95,7 +104,8 @@ if valid > 0
     alter vsp dc = $&vp
     alter vsn dc = $&vn
     let tnext = tnext + period
-    stop when time = $&tnext
+    delete all
+    stop when time > $&tnext
     resume
     let decision = v(outp)[length(time)-1] - v(outn)[length(time)-1]
     if decision > 0
@@ -104,6 +114,18 @@ if valid > 0
       let low = middle
     end
   end
+end
+
+* A stop that ngspice passed over leaves the transient at its end.
+if valid > 0
+  let reached = time[length(time)-1]
+  if reached > tnext + 1.5*tmax
+    echo Error: the transient ran past a stop
+    let valid = 0
+  end
+end
+
+if valid > 0
   let vos_mv = (low + high)/2*1e3
   print vos_mv
 end

@@ -4,7 +4,7 @@ Comparator benches
 1. Design
 ---------
 
-Five benches judge the comparator cell, as listed in the next table. The four decks instantiate ``comparator`` by name and take the supply from the parameter ``vdd``. Models, temperature, seed and the cell netlist are supplied by the caller, so the decks are the same for both kits. The noise bench is a script that writes and runs its own decks (section 15).
+Five benches judge the comparator cell, as listed in the next table. The four decks instantiate ``comparator`` by name and take the supply from the parameter ``vdd``. Models, temperature, seed and the cell netlist are supplied by the caller, so the decks are the same for both kits. Sign-off runs each deck through ``benches/bench.py``, which merges the parallel fingers of the extracted netlist first (section 18). The noise bench is a script that writes and runs its own decks (section 15).
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ The cell is driven from ideal sources. The next table gives the conditions that 
    * - Condition
      - Value
    * - Clock (``tclk``)
-     - 10 ns period, 50 % duty, reset in the first half and evaluation in the second
+     - 12 ns period in the decision deck and 10 ns in the energy deck, 50 % duty, reset in the first half and evaluation in the second
    * - Clock edges (``tedge``)
      - 80 ps
    * - Input common mode (``vcm``)
@@ -55,12 +55,14 @@ The cell is driven from ideal sources. The next table gives the conditions that 
 2. Trip point
 -------------
 
-Each deck first finds the trip point of the signal input with the netlist and corner that it runs on. A trial holds a differential signal input, symmetric about vcm, for two clock cycles and reads the sign of v(outp) − v(outn) at 95 % of the second period. The two ends of the range (−64 mV and +64 mV) are tried first, and a run in which either end decides the wrong way prints an error line and no figure. Fifteen bisection steps follow, which leave an uncertainty of 3.9 µV. The input is changed with ``alterparam`` and ``reset``, which keep a mismatch sample.
+Each deck first finds the trip point of the signal input with the netlist and corner that it runs on. A trial holds a differential signal input, symmetric about vcm, for two clock cycles and reads the sign of v(outp) − v(outn) at 95 % of the second period in the energy deck, and two clock edges before the end of the second period in the decision deck. The two ends of the range (−64 mV and +64 mV) are tried first, and a run in which either end decides the wrong way prints an error line and no figure. Fifteen bisection steps follow, which leave an uncertainty of 3.9 µV. The input is changed with ``alterparam`` and ``reset``, which keep a mismatch sample.
 
 3. Decision time
 ----------------
 
 The decision deck runs two cycles at trip + vod and two cycles at trip − vod. In the second cycle of each run the time is taken from the rising clock crossing vdd/2 to the winning output crossing vdd/2. The outp output must win at the positive overdrive and outn at the negative one. If the winner is below vdd/2 at the end of evaluation, or the other output reaches vdd/2 during it, the deck prints an ngspice error line and no ``tdec_ns``, and the run is void. The other output is watched from the second rising clock edge to the end of the run. The first decision starts from the operating point, where the tail sits at its DC level rather than where a reset phase leaves it, so it may go the other way and may still be resetting when the second reset phase begins. The figure is the larger of the two times.
+
+The evaluation phase of the decision deck lasts 5.92 ns, and the winner is read 40 ps before the clock starts to fall, 5.8 ns after the middle of the rising edge. A decision that comes after the 5 ns row but before the read is therefore printed and judged, and fails the row on its figure. ``test_a_decision_past_the_row_is_read_and_judged`` loads both outputs of the schematic comparator with 1.3 pF, which moves its decision to 5.2 ns, and requires the deck to print a figure between 5 and 5.8 ns that the waveform cross-check confirms within 1 %.
 
 4. Energy
 ---------
@@ -313,7 +315,7 @@ The following were not run:
 
 ``benches/offset.sp`` prints the offset ``vos_mv``, which is the differential signal input (vsp − vsn) at which the decision changes, in mV. A positive figure means that the signal input must exceed that value before outp wins. The integrator inputs are held at vcm, the signal inputs are placed symmetrically about vcm, and each output carries ``cload``.
 
-The whole search runs in one transient, so a run costs one model load and 15 clock periods. The transient is stopped with ``stop when time`` at the end of every evaluation phase, where the clock starts to fall. The sign of v(outp) − v(outn) at that point is the decision. The signal sources are then changed with ``alter`` and the transient is resumed, so the new input is applied from the start of the next reset phase. Only the sources are altered and the circuit is not reset, which keeps one mismatch sample for the whole search.
+The whole search runs in one transient, so a run costs one model load and 15 clock periods. The transient is stopped with ``stop when time >`` at the first time point past two largest steps (80 ps) before the clock starts to fall, and each stop is deleted before the next is set. The deck first stopped with ``stop when time =`` on the falling edge itself. With the 6.5 ns evaluation phase ngspice passed over such a stop in 62 of 90 sky130A runs and 2 of 90 ihp-sg13g2 runs, and a stop 10 ps before the edge was passed over as well in the gain deck of the planted fault ``gain_pair_shrunk``. The transient then ran on to its end, and every later decision was read at that end: the sky130A runs stopped on a bracket check, while two ihp-sg13g2 samples at ss_hot printed 128 mV, the edge of the range (sign-off runs started on 2026-12-21 at 20:02 UTC). After the last decision the deck therefore checks that the transient stands within one and a half largest steps of its last stop, and prints an error and no figure where it ran past one. The gain deck stops and checks in the same way (its largest step is 20 ps). ``test_a_passed_stop_voids_the_run`` leaves one stop out of a copy of each deck, and the run must end without a figure. The sign of v(outp) − v(outn) at that point is the decision. The signal sources are then changed with ``alter`` and the transient is resumed, so the new input is applied from the start of the next reset phase. Only the sources are altered and the circuit is not reset, which keeps one mismatch sample for the whole search.
 
 The periods are used as follows:
 
@@ -799,7 +801,7 @@ The share of the two benches in the CI time is given in "CI budget".
 
 The bench runs the following steps:
 
-1. The parallel fingers of each transistor are merged into one device with ``m`` set to their number and their junction areas averaged. Magic extracts every finger as a device, and the merged netlist simulates about three times faster.
+1. The parallel fingers of each transistor are merged into one device with ``m`` set to their number (and ``mult`` on sky130A) and their junction areas averaged, by the merge of the decks (section 18). Magic extracts every finger as a device, and the merged netlist simulates about three times faster.
 2. Each device kind is characterised alone with ``.noise`` over a grid of its channel voltages (section 15.2).
 3. A copy of the cell gets the noise sources (section 15.2).
 4. The trip point is found without noise by 16 bisection steps over ±128 mV, after both ends of the range are checked. It is found again with half the largest time step, and the difference is the step error.
@@ -1103,16 +1105,16 @@ All runs were made on 2026-12-21. The counting bench agrees with the impulse sen
 * the readers of raw files and columns fail on missing, garbled, truncated and incomplete files, and a spectrum with no flicker generator fails,
 * the command line exits non-zero with an ``Error:`` line and no ``vn_uv`` for a missing netlist, a netlist with no comparator, a comparator that holds a resistor, and a missing or garbled supply.
 
-Two tests are listed misses, the static check at 50 fF and the slewing drain at the bench's sample time, both for the interpolation loss of section 15.5. A third, the half-step check of the time step, became a listed miss when the first cut was drawn with its tail in two halves at the row ends ("Comparator", section 3): halving the largest step then moved the counted sigma by 8.0 % on the schematic at tt, over the 5 % of the check, in the two-core CI run on commit 070f8d0 started on 2026-12-21 at 16:59 UTC. The cause was not examined.
+Two tests are listed misses for the interpolation loss of section 15.5, the static check at 50 fF and the slewing drain at the bench's sample time. Four more are listed misses since the tests run on the chosen sky130A stage, with the figures of section 17: the static check at 1 pF (0.599) and at 200 fF (0.399), the slewing drain at a quarter of the sample time (0.892, at 33 V/ns) and the table off its grid (0.959 to 1.089). Their cause is not measured yet. The half-step check, a listed miss on the first cut (8.0 %), passes on the chosen stage, where halving the largest step moved the counted sigma by 0.72 % in a run of the Python tests started on 2026-12-21 at 19:52 UTC. The quiet devices of the chosen stage also include the four MOS capacitors on p, q, lp and lq, whose drain and source are both on vss.
 
-``tests/python/test_impulse.py`` checks ``benches/impulse.py``: its quadrature against hand values, with two devices of unequal shares in either order, its grid and its charge, an injection on the p side and on the q side that move the trip point in opposite directions, and the refusal with ``Error:`` and no ``vn_uv`` of a missing or garbled netlist, header or supply and of a cell with a resistor. Its cases are in ``tests/cases/`` under names that start with ``impulse_``.
+``tests/python/test_impulse.py`` checks ``benches/impulse.py``: its quadrature against hand values, with two devices of unequal shares in either order, its grid and its charge, an injection on the p side and on the q side that move the trip point in opposite directions, and the refusal with ``Error:`` and no ``vn_uv`` of a missing or garbled netlist, header or supply and of a cell with a resistor. Its cases are in ``tests/cases/`` under names that start with ``impulse_``. The injection test is a listed miss on the chosen sky130A stage, where the 40 aC charge moves the trip point by 39 µV, under five bisection steps of 78 µV.
 
 The tests that share one simulation run on one pytest-xdist worker (``tests/python/conftest.py``), and ``make test`` runs the Python tests on two workers.
 
-17. Clocks of the input-stage study
------------------------------------
+17. Clocks set by the rows
+--------------------------
 
-The stages of the comparator input-stage study integrate on capacitors placed on p, q and the latch nodes, and decide later than the first cut. Under the clocks of sections 11.2, 12.1 and 15.3 the noise bench found up to 1,655 of 2,000 decisions unsettled at its read, although the decision-time row allows 5 ns. The study therefore ran the benches in copies of the project with longer evaluation phases, as the next table gives, and every reset phase kept. The project's decks keep the clocks of the first cut, which is the comparator that sign-off lists.
+The clocks of the benches follow the rows, not the stage that is drawn. The decision deck evaluates for 5.92 ns and reads 5.8 ns after the clock edge (section 3), so that a decision past the 5 ns row is judged. The noise, offset and gain benches evaluate for the 5 ns of the row plus the measured tail of their small-input decisions, so that a stage that meets the decision row leaves none of their decisions unsettled at the read. Every reset phase is kept. The next table gives the clocks, with the earlier evaluation phases of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -1120,21 +1122,94 @@ The stages of the comparator input-stage study integrate on capacitors placed on
 
    * - Bench
      - Reset phase
-     - Evaluation phase, project
-     - Evaluation phase, study
+     - Evaluation phase
+     - Earlier evaluation phase
+   * - decision (``tclk``)
+     - 5.92 ns
+     - 5.92 ns
+     - 4.92 ns
    * - noise (``PERIOD``, ``EVALUATION``)
      - 3.2 ns
+     - 6.5 ns
      - 2.2 ns
-     - 4.4 ns
    * - offset (``tevaluate``)
      - 3 ns
+     - 6.5 ns
      - 2 ns
-     - 4 ns
    * - gain (``tevaluate``)
      - 4 ns
+     - 6.5 ns
      - 3 ns
-     - 4 ns
 
-In the counted decisions of the noise bench on the extracted sky130A stage chosen by the study, at ss_hot, the outputs separated by vdd/2 after a median of 2.80 ns, 3.88 ns at the 99th percentile and 4.45 ns at most, so the longer phase is needed there. With the longer phases and the larger extracted netlists of the chosen stages, the two-core run of ``.ci/run`` exceeded its budget (see "CI budget"), which is why the chosen stages are not yet in sign-off.
+The tail was measured by ``benches/decision_tail.py``, which runs the noise bench with an evaluation phase of 12 ns and reads, in each of the 1,900 counted decisions, the time from the middle of the rising clock edge to the output difference reaching vdd/2. Its figure is the 99th percentile less the decision time at 1 mV of the decision deck at the same corner, because the noise bench accepts 1 % of its decisions unsettled. Both runs were made on the extracted chosen stages at ss_hot, the slowest corner, under ``signoff sim`` with the script in place of the noise command, started on 2026-12-21 at 19:52 UTC, and the decision deck at 20:00 UTC. The next table gives the result.
 
-The method checks of section 15.6 take their device from the schematic comparator. Run on the input device of the chosen sky130A stage (64 µm by 0.5 µm), the static check read 0.599 of the ``.noise`` integral at 1 pF and 0.399 at 200 fF, the slewing drain 0.892 of its hand value and the table 0.959 to 1.089 of ``.noise`` off its grid, and the 40 aC injection of the impulse test moved the trip point by only 39 µV. Its larger transconductance moves the poles of the static check towards the sample time of the unit sequences, where their linear interpolation loses variance. These figures come from a run of the Python tests with the chosen stages drawn, started on 2026-12-21 at 16:00 UTC. One direct check was made on the comparator itself: with the sample time and the largest step halved from 30 ps to 15 ps, the sky130A schematic of the chosen stage read 289.0 µV at tt against 297.0 µV, a change of −2.7 % within the scatter of about 3 % of independent unit sequences (runs started at 16:06 UTC). The noise figures of the chosen stages are therefore not confirmed by the method checks.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Kit, ss_hot
+     - Median
+     - 99th percentile
+     - Latest
+     - Decision at 1 mV
+   * - sky130A
+     - 2.70 ns
+     - 3.86 ns
+     - 5.27 ns
+     - 2.49 ns
+   * - ihp-sg13g2
+     - 2.39 ns
+     - 3.18 ns
+     - 3.99 ns
+     - 2.43 ns
+
+The tail is 1.38 ns on sky130A and 0.75 ns on ihp-sg13g2, and the evaluation phase of 6.5 ns takes the larger, rounded up. The inputs of the last bisection steps of the offset and gain decks lie closer to the trip point than the noise, so their decisions may take longer still. A trial that is still undecided at the read keeps the sign of its input, because the latch has started to regenerate, and it moves the figure by less than the last interval of the bisection (section 11.2). ``tests/python/test_merge.py`` checks the reading of the decision times on written records: times from the edge, a cycle that never decides, a short or backward record, and the percentile with its values in either order.
+
+The method checks of section 15.6 take their device from the schematic comparator. Run on the input device of the chosen sky130A stage (64 µm by 0.5 µm), the static check read 0.599 of the ``.noise`` integral at 1 pF and 0.399 at 200 fF, the slewing drain 0.892 of its hand value and the table 0.959 to 1.089 of ``.noise`` off its grid, and the 40 aC injection of the impulse test moved the trip point by only 39 µV. Its larger transconductance moves the poles of the static check towards the sample time of the unit sequences, where their linear interpolation loses variance. These figures come from a run of the Python tests with the chosen stages drawn, started on 2026-12-21 at 16:00 UTC. One direct check was made on the comparator itself: with the sample time and the largest step halved from 30 ps to 15 ps, the sky130A schematic of the chosen stage read 289.0 µV at tt against 297.0 µV, a change of −2.7 % within the scatter of about 3 % of independent unit sequences (runs started at 16:06 UTC). The noise figures of the chosen stages are therefore not confirmed by the method checks. Since the chosen stages are the comparator that sign-off lists, the tests run these checks on them, and each miss is listed in the tests with its figure (section 16).
+
+18. Merged decks
+----------------
+
+Magic extracts every finger of a transistor as a device of its own. The chosen stages hold 156 fingers on sky130A and 134 on ihp-sg13g2, and sign-off runs the offset deck 90 times a kit, so the decks run on the extracted netlist with its parallel fingers merged. ``benches/bench.py`` is the command of each deck in ``signoff/nsq.toml``. It reads the header and the netlist that sign-off gives, merges the comparator with ``benches/merge.py``, puts the header and the merged cell in place of the deck's title line, runs ngspice in the run folder and prints its log, and runs a post script on the finished folder where one is named (``gain_ntf.py`` for the gain deck). It exits non-zero with an ``Error:`` line on a missing input, a garbled netlist, an ngspice failure or a failed post script.
+
+The merge follows these rules:
+
+* Only fingers with the same model, the same size parameters and all four nets merge. A finger whose drain and source are exchanged is the same device turned, and its junction areas are exchanged with them. The channel net with the lesser name is written first, as the drain. The noise bench reads its density tables from the written source, and this order puts the source of the input and latch NMOS on tail, p and q. A merge that wrote the other order halved the noise figure of the sky130A schematic at tt (161 µV against 316 µV), and ``test_the_lesser_channel_net_is_written_first`` holds the order.
+* The merged line carries the count as ``m`` and ``mult`` on sky130A and as ``m`` on ihp-sg13g2. The sky130A models multiply the device by ``m`` but divide the threshold mismatch by ``mult`` alone, so a line with ``m`` only would give each merged device the mismatch of one finger.
+* The junction areas and perimeters are averaged over the fingers, so that ``m`` times each gives their sum.
+* The ihp-sg13g2 models draw W and L once an instance. In the offset deck, the only deck with mismatch, the input units therefore stay unmerged on ihp-sg13g2 (``--unmerged-inputs``), and the other devices merge.
+
+The next table gives the checks of the merge. The decision and energy figures come from ``signoff sim`` of the deck and of the merged command at tt, started on 2026-12-21 at 19:50 UTC (decision deck with its earlier 10 ns clock), and ``test_merge_keeps_decision_time_and_energy`` repeats the comparison on every test run with the present decks. The Pelgrom figures come from ``python3 benches/pelgrom.py KIT`` at 19:51 UTC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Check
+     - sky130A
+     - ihp-sg13g2
+     - Limit
+   * - decision time at tt, fingers and merged
+     - 2.0349 and 2.0349 ns
+     - 1.7444 and 1.7438 ns
+     - 1 %
+   * - energy at tt, fingers and merged
+     - 7.1498 and 7.1498 pJ
+     - 2.0921 and 2.0916 pJ
+     - 1 %
+   * - Pelgrom hand value of a unit pair
+     - 0.948 mV
+     - 0.975 mV
+     -
+   * - separate fingers against the hand value
+     - 1.008
+     - 0.965
+     - 1 ± 0.123
+   * - merged lines against the hand value
+     - 1.019
+     - 1.005
+     - 1 ± 0.123
+
+The Pelgrom check (``benches/pelgrom.py``) draws 300 pairs of diode-connected input units of each kit's chosen stage (8 fingers of 8 µm by 0.5 µm on sky130A, 4 fingers of 8 µm by 1 µm on ihp-sg13g2) under the kit's mismatch-only models, each device once as separate fingers as Magic writes them and once as the line that the merge writes from them. Every pair is its own instance and draws its own mismatch, and the spread of the gate-voltage difference at 50 nA a finger, in weak inversion, is compared with √2 times the threshold constant of the model (3.356 mV µm times the width and length factor of the sky130A nfet_01v8, 3.9 mV µm for sg13_lv_nmos) over the root of the unit area. The tolerance of three standard errors of a sample of 300 tells 1 from √2. A spread below a thousandth of the hand value is refused as no mismatch. ``test_a_merged_line_with_m_alone_is_caught`` writes the merged sky130A lines with ``mult=1`` and reads about √8 of the hand value, which the check refuses.
+
+The tests of the merge code in ``tests/python/test_merge.py`` check the model, W, L, ``m`` and ``mult`` of merged lines on both kits, keep apart two fingers of different length, different drains, body or gate, turn a finger and sum its junctions, sum unequal junctions in either order, keep the input units apart under the keep rule, merge fingers without junctions apart from those with them, and refuse an unknown model, a finger with some but not all of its junctions, a garbled number or parameter, ``m`` and ``mult`` that disagree and a missing or repeated cell.

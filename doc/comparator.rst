@@ -36,7 +36,7 @@ Node lp lies on the side of p. A positive input discharges p first, lp follows, 
 2. Devices
 ----------
 
-The drawn sizes live in ``first_cut()`` of ``src/block/comparator.rs``. The stages chosen in the input-stage study live in ``sized()`` of the same file and are described in section 6. The same sizes are drawn on both kits. At 1.2 V on ihp-sg13g2 they decide within 1.32 ns at every corner on the extracted layout (section 4), so the lower supply needed no resizing. The next table gives the first cut. Widths are per unit, and every finger is 1 µm wide.
+The sizes of the first cut live in ``first_cut()`` of ``src/block/comparator.rs``, which is kept as the reference of the input-stage study and drawn by no signed-off cell. The stages chosen in the study live in ``sized()`` of the same file, are described in section 6, and are the comparator that ``pisgen build`` draws and sign-off judges (section 7). The first cut has the same sizes on both kits. At 1.2 V on ihp-sg13g2 they decide within 1.32 ns at every corner on the extracted layout (section 4), so the lower supply needed no resizing. The next table gives the first cut. Widths are per unit, and every finger is 1 µm wide.
 
 .. list-table::
    :header-rows: 1

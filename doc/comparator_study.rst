@@ -499,7 +499,7 @@ The energy row is out of reach at ss_hot on both kits. The floor of section 1 li
 2. The capacitor-limited tail (section 5). It lowered the energy of its own plain tail by 12 % on sky130A and 43 % on ihp-sg13g2, to 1.41 pJ to 1.47 pJ on the chosen ihp-sg13g2 schematic. The latch NMOS sources sit on p and q, so the tail charge cannot stop p and q much above vss.
 3. The complementary current-reuse stage (section 6). It drew 0.58 pJ to 0.60 pJ on the ihp-sg13g2 schematic, the lowest figure of the study, but missed offset and noise at every corner, and its fixed overhead alone was about 0.57 pJ on sky130A.
 
-The row stays on the pending list with the figures of the first cut, which sign-off still lists (section 10).
+The row stays on the pending list, now with the figures of the chosen stages, which sign-off judges ("Comparator", section 7).
 
 10. Open items
 --------------
@@ -508,9 +508,8 @@ The following items are open:
 
 * the noise row on both kits, which the plain stage could reach on sky130A only near 14 pJ, and which the complementary stage would need a common-mode loop to approach,
 * the energy row on both kits (section 9),
-* the sign-off of the chosen stages. With them drawn, the two-core CI run exceeded its 50-minute budget ("Comparator", section 6), so sign-off still lists the first cut, and the offset row stays pending although both chosen stages meet it,
 * the stacked complementary stage, which was not run,
-* the noise method checks, which do not hold on the input device of the chosen sky130A stage, so that the noise figures of section 8 are not confirmed by them. Halving the sample time moved the sky130A figure at tt by −2.7 %, within the scatter ("Comparator benches", section 17),
+* the noise method checks, which do not hold on the input device of the chosen sky130A stage and are listed misses in the tests, so that the noise figures of section 8 are not confirmed by them. Halving the sample time moved the sky130A figure at tt by −2.7 %, within the scatter ("Comparator benches", section 17),
 * the noise bench on a body-biased device: its density table for the capacitor-limited tail switch on sky130A at ff_cold held a point that ngspice reads as not a number, so that run gave no value,
 * the noise bench's rule for quiet devices counts node ct as a clock net, because every channel on it sits under a clock gate, so MRCT gets no noise source. MRCT is off during evaluation, and the charge it leaves on ct is common to both sides,
 * the wiring balance of the signal inputs vsp and vsn, which differ by 3.2 % on sky130A and 1.5 % on ihp-sg13g2 (5.9 % and 3.4 % on the first cut). p and q, lp and lq, outp and outn and vip and vin are balanced within 0.51 %.

@@ -43,7 +43,7 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
    * - R6
      - A budget of 45 minutes on eight cores grows to as much as 180 minutes on a two-core machine.
      - high
-     - The whole CI run is timed on two cores and held within 50 minutes.
+     - The whole CI run is timed on two cores and held within 80 minutes (U1).
      - The timed two-core run of ``.ci/run`` in "CI budget", section 2.
    * - R7
      - C_int (about 645 Cu a side) is missing from the unit count, and in 2 µm units it would triple the cell.
@@ -141,3 +141,63 @@ The findings T1 to T4 of "Design review of the plan", section 5, came from a rea
      - The comparator study takes γ per device type from the models and includes the stacked complementary stage.
      - Open, issue 11
 
+
+4. Findings on the input-stage study
+------------------------------------
+
+The findings U1 to U9 of "Design review of the plan", section 6, came from a reading of the input-stage study, its sign-off state and the CI budget, and from runs outside the project. The next table gives each one with the state of its cover. A finding that belongs to a later part is marked open, with the issue that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Sign-off judged the first cut, because the chosen stages exceeded a two-core budget of 50 minutes that had been set against a 60-minute limit, where CI's limit is 120 minutes.
+     - high
+     - ``block::all`` draws ``sized(kit)``, the budget is 80 minutes on two cores, and the decks run the extracted netlist with its parallel fingers merged.
+     - The two-core run recorded in "CI budget", and the merge checks of "Comparator benches", section 18.
+   * - U2
+     - The method checks of the noise bench miss on the chosen sky130A input device, and ``impulse.py`` refused the stage, so its noise figure rests on no passing check.
+     - high
+     - ``impulse.py`` with its charge scaled to the stage on both kits, schematic and extracted, and the cause of the static miss measured and mended.
+     - Open, issue 26. The misses are listed in the tests with their figures ("Comparator benches", section 16).
+   * - U3
+     - The study swept sizes without a split of the variance by device group and phase, so no attempt could aim at a measured loss.
+     - medium
+     - The split by device group and phase, with gm/I and γ over the window that carries the variance, on both kits at tt and ss_hot.
+     - Open, issue 26.
+   * - U4
+     - Sign-off extracts capacitance only, and the resistance of the layout moves the decision time by 5 to 14 % and the trip point by about 1 mV.
+     - high
+     - ``parasitics = "rc"`` for the comparator and every later analog cell, with the supply paths mended and the resistor network reduced in the benches.
+     - Open, issue 27.
+   * - U5
+     - A merge that writes only ``m`` leaves each merged sky130A device at the mismatch of one finger, and the offset would read about four times too high.
+     - high
+     - ``m`` and ``mult`` equal to the count on sky130A and ``m`` on ihp-sg13g2, and only fingers of one model, size and net set merge.
+     - ``benches/merge.py`` and its tests in ``tests/python/test_merge.py``, and the Pelgrom check of U6, which refuses a merged line with ``m`` alone ("Comparator benches", section 18).
+   * - U6
+     - A Monte Carlo of one device's current buries the mismatch under the process spread, samples drawn by ``reset`` keep their mismatch, and the ihp-sg13g2 models draw W and L once an instance.
+     - medium
+     - The difference of two identical devices under the mismatch-only models, against the hand Pelgrom value, with about 300 samples an arm and a zero spread refused. The ihp-sg13g2 input units stay unmerged in the offset deck.
+     - ``benches/pelgrom.py`` through the merge function of U5, with 300 pairs an arm on both kits ("Comparator benches", section 18). The 300 samples of an arm are 300 instances of one run, each drawing its own mismatch, rather than one sample a run. The zero-spread refusal and the agreement of both arms with the hand value show that the instances draw apart.
+   * - U7
+     - An impulse charge scaled to the least sensitive device drives the others to the edge of the bisection window, where their sensitivity is capped without an error.
+     - medium
+     - A small charge with more bisection steps, an error for a result in the outermost interval, and the doubling and halving checks at each device's peak.
+     - Open, issue 26.
+   * - U8
+     - The decision deck evaluated for 4.92 ns, under the 5 ns row, and the noise bench read at 2.2 ns, so a stage within the row could be voided or leave decisions unsettled.
+     - medium
+     - The decision deck evaluates for 5.92 ns and reads at 5.8 ns, and the noise, offset and gain benches evaluate for 6.5 ns, the 5 ns of the row plus the measured tail of their small-input decisions, with every reset phase kept.
+     - "Comparator benches", section 17, with the measured tail on both kits at ss_hot, and ``test_a_decision_past_the_row_is_read_and_judged``. The cost is in the two-core run of "CI budget".
+   * - U9
+     - The noise row could be closed as out of reach without a run at the charge that the stages' own E·σ² asks for (about 17 pJ on sky130A and 24 pJ on ihp-sg13g2).
+     - medium
+     - An out-of-reach record for noise includes a run at that charge and names the row that it breaks.
+     - Open, issue 28.

@@ -15,7 +15,7 @@ pub fn all(kit: &dyn Kit) -> Result<Vec<Cell>> {
         matched_pair::test_cell(kit, "matched_pair", &matched_pair::test_pair(4, 4))?,
         switch::cell(kit, "switch", &switch::test_switch())?,
         guard_ring::test_cell(kit)?,
-        comparator::comparator(kit, &comparator::first_cut())?,
+        comparator::comparator(kit, &comparator::sized(kit))?,
         current_mirror::test_cell(kit, "current_mirror", &current_mirror::test_mirror(MosKind::N, 4, 4))?,
         current_mirror::test_cell(kit, "current_mirror_p", &current_mirror::test_mirror(MosKind::P, 4, 4))?,
         cap_array::cell(kit, "cap_array", &cap_array::test_array(kit))?,

@@ -6,7 +6,7 @@ import pytest
 
 # module fixtures that run simulations
 SHARED = ("nominal", "energy_run", "charge_run", "integrator", "slewing", "separated", "offsets", "gains",
-          "schematic_runs")
+          "schematic_runs", "merged_runs", "pelgrom_arms")
 
 
 # Tests that read one of these fixtures run on the same worker, so that

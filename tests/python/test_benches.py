@@ -228,6 +228,15 @@ def test_wrong_winner_voids_the_run(tmp_path):
     assert printed(tmp_path, "tdec_ns") == []
 
 
+# 1.3 pF on each output moves the decision past the 5 ns row, where the deck
+# must still read it and print it, so that the row fails on a figure.
+def test_a_decision_past_the_row_is_read_and_judged(tmp_path):
+    simulate(decision.DECK, tmp_path, corner="tt", **wrapped("comparator_late_decision.spice"))
+    deck, own, _ = decision.check_folder(tmp_path)
+    assert 5.0 < deck < 5.8
+    assert deck == pytest.approx(own, rel=decision.TOLERANCE)
+
+
 @pytest.mark.parametrize("slow, fast", [("outp", "outn"), ("outn", "outp")])
 def test_deck_takes_the_slower_side(tmp_path, slow, fast):
     simulate(decision.DECK, tmp_path, corner="tt", **wrapped(f"comparator_slow_{slow}.spice"))

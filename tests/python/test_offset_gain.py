@@ -113,6 +113,22 @@ def test_offset_beyond_the_bracket_voids_the_run(tmp_path, series, message):
     assert "vos_mv" not in figures(log)
 
 
+# A copy of each deck with the stop before the bisection decisions left out
+# runs on to the end of its transient, which the deck must report instead
+# of a figure. In the gain deck the bracket check of the second side sees
+# the end of the run first.
+@pytest.mark.parametrize("path, name, stop, message", [
+    (OFFSET, "vos_mv", "    stop when time > $&tnext\n    resume\n", "the transient ran past a stop"),
+    (GAIN,   "ratio",  "      stop when time > $&tnext\n      resume\n", "end of the bisection range"),
+])
+def test_a_passed_stop_voids_the_run(tmp_path, path, name, stop, message):
+    text = deck(path)
+    assert text.count(stop) == 1
+    log = execute(text.replace(stop, stop.split("\n")[1] + "\n"), tmp_path)
+    assert any(message in line for line in log.split("\n"))
+    assert name not in figures(log)
+
+
 # ============================================================================
 # Offset against Pelgrom's law
 # ============================================================================

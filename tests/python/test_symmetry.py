@@ -70,8 +70,8 @@ def test_missing_netlist_fails(tmp_path):
 
 def extracted(folder, kit):
     assert shutil.which("signoff"), "signoff is not on PATH"
-    run = subprocess.run(["signoff", "extract", "signoff/nsq.toml", "comparator", "-D", f"kit={kit}", "--to", str(folder)],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    run = subprocess.run(["signoff", "extract", "signoff/nsq.toml", "comparator", "-D", f"kit={kit}", "--to", str(folder),
+                          "--out", str(folder / "work")], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
     return folder / "comparator.spice"
 
@@ -84,7 +84,7 @@ def test_extracted_comparator_is_balanced(tmp_path, kit):
 
 # The lanes and columns next to vsp carry more vdd and vin than those next to
 # vsn carry vdd and vip, and the cause in the router is not found yet.
-@pytest.mark.xfail(strict=True, reason="listed miss: vsp and vsn differ by 5.9 % on sky130A and 3.4 % on ihp-sg13g2")
+@pytest.mark.xfail(strict=True, reason="listed miss: vsp and vsn differ by 3.2 % on sky130A and 1.5 % on ihp-sg13g2")
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_extracted_comparator_inputs_are_balanced(tmp_path, kit):
     for left, right, share in check(extracted(tmp_path / "extracted", kit), [("vsp", "vsn"), ("vip", "vin")], LIMIT):
