@@ -1179,7 +1179,7 @@ The merge follows these rules:
 * The junction areas and perimeters are averaged over the fingers, so that ``m`` times each gives their sum.
 * The ihp-sg13g2 models draw W and L once an instance. In the offset deck, the only deck with mismatch, the input units therefore stay unmerged on ihp-sg13g2 (``--unmerged-inputs``), and the other devices merge.
 
-The next table gives the checks of the merge. The decision and energy figures come from ``signoff sim`` of the deck and of the merged command at tt, started on 2026-12-21 at 19:50 UTC (decision deck with its earlier 10 ns clock), and ``test_merge_keeps_decision_time_and_energy`` repeats the comparison on every test run with the present decks. The Pelgrom figures come from ``python3 benches/pelgrom.py KIT`` at 19:51 UTC.
+The next table gives the checks of the merge. The decision and energy figures come from the decks run with plain ngspice at tt on the netlists that ``signoff extract`` wrote for commit 54bc0ea, once as extracted and once merged, started on 2026-12-21 at 21:08 UTC, and ``test_merge_keeps_decision_time_and_energy`` repeats the comparison on every test run. The Pelgrom figures come from ``python3 benches/pelgrom.py KIT`` at 21:07 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -1190,8 +1190,8 @@ The next table gives the checks of the merge. The decision and energy figures co
      - ihp-sg13g2
      - Limit
    * - decision time at tt, fingers and merged
-     - 2.0349 and 2.0349 ns
-     - 1.7444 and 1.7438 ns
+     - 2.0369 and 2.0368 ns
+     - 1.7454 and 1.7447 ns
      - 1 %
    * - energy at tt, fingers and merged
      - 7.1498 and 7.1498 pJ

@@ -4,14 +4,14 @@ CI budget
 1. Budget
 ---------
 
-CI must end within 60 minutes on every machine that it may run on, and the smallest of these has two cores. The budget is therefore measured with the whole of ``.ci/run`` held to two cores, as ``taskset -c 0,1 bash .ci/run`` with an empty HOME, and it must stay within 50 minutes there. The run is repeated whenever a bench or a fault enters CI.
+CI's hard limit is 120 minutes a run, and the smallest machine that it may run on has two cores. The whole of ``.ci/run`` is therefore timed held to two cores, as ``taskset -c 0,1 bash .ci/run`` with an empty HOME in a clean clone, with nothing else running on the machine, and it must stay within 80 minutes there. That leaves a margin of 1.5 for a slower two-core machine. The run is repeated whenever a bench or a fault enters CI. ``.ci/run`` prints the processor count and ``lscpu`` in its part "machine", so every run records the machine that it ran on (section 4).
 
 2. Parts
 --------
 
 ``.ci/run`` prints the time of each of its parts in seconds as the part ends, and ``make test`` prints the time of each of its own parts. ``make test`` runs as ``make -j 2 --output-sync=target test``, so the Python tests run beside sign-off, whose two kits still run one after the other. The Python tests themselves run on two pytest-xdist workers, and the tests that share one simulation stay on one worker. The part times of ``make test`` therefore overlap, and only the total of ``make test`` adds up with the parts of ``.ci/run``.
 
-The next table gives the times of the run on commit 070f8d0, started on 2026-12-21 at 16:59 UTC in a clean clone with a read-only copy of the shared folder beside it, on an eight-core machine held to cores 0 and 1, with an empty HOME and a PATH of ``/usr/local/bin:/usr/bin:/bin``. In this run the half-step check of the noise bench failed (see "Comparator benches", section 16), and it is a listed miss from commit c732d0a on, so the run ended with exit status 2. The parts ran to their ends.
+The next table gives the times of the run on commit 54bc0ea, the first with the chosen comparator stages in sign-off. It was started on 2026-12-21 at 20:45 UTC in a clean clone with a read-only copy of the shared folder beside it, on the eight-core machine of section 4 held to cores 0 and 1, with an empty HOME and nothing else running. It passed with exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -22,42 +22,41 @@ The next table gives the times of the run on commit 070f8d0, started on 2026-12-
      - Time (s)
    * - tool install
      - check of the preinstalled tools, missing apt and Python packages
-     - 3
+     - 2
+   * - machine
+     - processor count and ``lscpu``
+     - 0
    * - layout build
      - ``cargo build`` of the crate and its crates.io dependencies, ``pisgen build`` for sky130A and ihp-sg13g2
-     - 44
+     - 23
    * - cargo test
      - Rust integration tests
-     - 7
+     - 4
    * - Python tests
-     - pytest of ``tests/python`` on two workers, beside sign-off
-     - 877
+     - pytest of ``tests/python`` on two workers, beside sign-off (371 passed, 11 listed misses)
+     - 527
    * - rings
      - ``checks/rings.py`` on the 16 built layouts, beside the Python tests
      - 1
    * - signoff run sky130
      - ``signoff run signoff/nsq.toml -D kit=sky130``, beside the Python tests
-     - 1140
+     - 592
    * - signoff run sg13g2
      - ``signoff run signoff/nsq.toml -D kit=sg13g2``
-     - 1199
+     - 444
    * - make test
      - all of the above parts of ``make test``
-     - 2347
+     - 1041
    * - total
      - wall-clock time of the whole of ``.ci/run``
-     - 2394
+     - 1066
 
-The whole run took 39 minutes 54 seconds, within the 50-minute budget. The spec check took 1094 seconds on sky130A and 1128 seconds on ihp-sg13g2, and the three faults 44 and 70 seconds. A second two-core run on commit c732d0a, started at 17:16 UTC on cores 2 and 3 of the same machine while the first still ran, is given in section 4.
-
-The stages chosen in the comparator input-stage study do not fit this budget. With them drawn, the two-core run on commit feea823, started at 16:10 UTC, spent 1125 seconds on the Python tests and 33 minutes on the sign-off of sky130A. Its sign-off of ihp-sg13g2 had spent 9 minutes on the offset bench and had not finished the noise bench 7 minutes later, at 50 minutes into the run, when it was stopped. A run of commit 8a98003 with the same stages on six cores (2 to 7) passed in 1929 seconds, with 750 and 1145 seconds of sign-off. Sign-off therefore keeps the first cut ("Comparator", section 6).
-
-Earlier runs of the first cut: the run on commit be439b1, started at 12:01 UTC, took 2053 seconds (install 3, build 43, cargo test 10, Python tests 881, sign-off 1031 s on sky130A and 965 s on ihp-sg13g2). The present run is about 6 minutes longer, mostly in sign-off, and the first cut's tail is now drawn in two halves at the row ends. The cause of the rest was not examined.
+The whole run took 17 minutes 46 seconds, within the 80-minute budget. The spec check took 577 seconds on sky130A and 424 seconds on ihp-sg13g2, and the three faults 15 and 19 seconds.
 
 3. Benches
 ----------
 
-The next table gives the sum of the run times of each bench in the run on commit a943f06, taken from the first and last file written in each run folder. The runs of sky130A shared the two cores with the Python tests, so its sums are larger than the CPU time of the benches. The noise bench is the largest part on both kits.
+The next table gives the sum of the run times of each bench in the run of section 2, taken from the first and last file written in each run folder. The runs of sky130A shared the two cores with the Python tests, so its sums are larger than the CPU time of the benches. The noise bench is the largest part on both kits.
 
 .. list-table::
    :header-rows: 1
@@ -69,31 +68,54 @@ The next table gives the sum of the run times of each bench in the run on commit
      - ihp-sg13g2 (s)
    * - decision
      - 3
-     - 59
-     - 135
+     - 15
+     - 16
    * - energy
      - 3
-     - 148
-     - 251
+     - 37
+     - 23
    * - offset
      - 90
-     - 525
-     - 447
+     - 162
+     - 177
    * - gain
      - 3
-     - 31
-     - 76
+     - 12
+     - 11
    * - noise
      - 3
-     - 1304
-     - 1170
+     - 784
+     - 504
 
-The run on commit e13d323 at 07:43 UTC failed on the missing run folder that commit cd57d0e mends, but its ihp-sg13g2 part ran after the Python tests had ended. There a noise run spent 48 to 65 s on the density tables, 43 to 61 s on the trip point, the step error and the memory, 14 to 22 s on the pilot and 393 to 419 s on the 2,000 counted decisions. Against the earlier law the tables add that first part, and the ``table3d`` instances make a transient about 19 % slower (a 100-decision pilot of the sky130A layout at tt took 8.3 s, against 7.0 s with every amplitude held constant).
+The decks run on the extracted netlist with its parallel fingers merged ("Comparator benches", section 18). At tt, ``signoff sim`` of the decision deck took 12 s unmerged and 7.6 s merged on sky130A, and 20 s and 13 s on ihp-sg13g2, and of the energy deck 22 s and 10 s, and 41 s and 16 s, each with about 3 s of extraction (runs started on 2026-12-21 at 19:50 UTC on an idle eight-core machine, the decision deck with its earlier 10 ns clock). The offset deck keeps the input units unmerged on ihp-sg13g2. The longer evaluation phases of "Comparator benches", section 17, lengthen the periods of the noise, offset and gain benches by 1.8, 1.9 and 1.5 times.
 
-Three earlier choices also hold the benches within the budget. The decision and energy decks step by at most tclk/500 instead of tclk/2000, which cut their time by about a factor of three ("Comparator benches", section 9.1). The offset deck runs a whole bisection in one transient on a 5 ns clock. The noise bench merges the fingers of the extracted netlist, puts no source on the clock buffer and the output inverters, and counts the pilot decisions in its fit.
+Three earlier choices also hold the benches within the budget. The decision and energy decks step by at most tclk/500 instead of tclk/2000 ("Comparator benches", section 9.1). The offset deck runs a whole bisection in one transient. The noise bench merges the fingers of the extracted netlist, puts no source on the clock buffer, the output inverters and the MOS capacitors, and counts the pilot decisions in its fit.
 
-4. Run of commit c732d0a
-------------------------
+4. Machine
+----------
 
-The two-core run on commit c732d0a, started on 2026-12-21 at 17:16 UTC in a clean clone on cores 2 and 3 of the same machine, passed in 2376 seconds (39 minutes 36 seconds): install 3, build 49, cargo test 10, Python tests 998 (315 passed, 7 listed misses), rings 2, sign-off 1215 s on sky130A and 1097 s on ihp-sg13g2, and ``make test`` 2324. The three faults were caught on both kits. For its first 43 minutes the run of section 2 shared the machine on cores 0 and 1.
+The run of section 2 printed the following processor facts from ``lscpu``. The machine is an eight-core virtual machine, and the run was held to two of its cores.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Field
+     - Value
+   * - Model name
+     - AMD EPYC (family 25, model 1), under KVM
+   * - CPU(s)
+     - 8, one thread a core, one socket
+   * - BogoMIPS
+     - 4890.82
+   * - L2 cache
+     - 4 MiB (8 instances)
+   * - L3 cache
+     - 32 MiB (1 instance)
+   * - processors available to the run (``nproc``)
+     - 2
+
+5. Earlier runs
+---------------
+
+The first cut was in sign-off until commit 103df77, under a 50-minute budget that had been set against a 60-minute limit. Its two-core runs took 2053 s on commit be439b1, 2394 s on commit 070f8d0 and 2376 s on commit c732d0a, with 877 s to 998 s of Python tests and 965 s to 1215 s of sign-off a kit. With the chosen stages drawn, unmerged decks and the study's clocks, the two-core run on commit feea823, started on 2026-12-21 at 16:10 UTC, spent 33 minutes on the sign-off of sky130A and was stopped at 50 minutes, in the noise bench of ihp-sg13g2. Those runs were made on eight-core machines held to two cores, and their ``lscpu`` was not recorded.

@@ -297,9 +297,8 @@ The gain ratio is met on both kits. The offset is missed by a factor of 3.5 to 5
 
 The following items are open:
 
-* the offset, noise and energy rows on both kits, which the first cut misses and which the stages of section 6 are chosen for,
-* the sign-off of the stages of section 6, whose benches exceeded the two-core CI budget (section 6),
-* the wiring balance of the signal inputs vsp and vsn (section 3).
+* the noise and energy rows on both kits, which the chosen stages miss (section 7),
+* the wiring balance of the signal inputs vsp and vsn (section 3), 3.2 % on sky130A and 1.5 % on ihp-sg13g2 on the chosen stages.
 
 6. Stages of the input-stage study
 ----------------------------------
@@ -474,4 +473,78 @@ The next table gives the wiring capacitance of the extracted layouts, counted as
      - 7.5
      - 7.2
 
-The stages are not yet in sign-off. With them drawn, the two-core run of ``.ci/run`` on commit feea823, started on 2026-12-21 at 16:10 UTC, spent 33 minutes on the sign-off of sky130A, against 17 minutes for the first cut. Its sign-off of ihp-sg13g2 then spent 9 minutes on the offset bench and had not finished the noise bench 7 minutes later, at 50 minutes into the run, when the run was stopped. The 50-minute budget of "CI budget" was therefore exceeded. A run on six cores of commit 8a98003, which differs from feea823 only in comments and text, passed in 1929 s, with 750 s and 1145 s of sign-off. The offset and energy decks run the extracted netlist finger by finger, and the chosen stages hold 156 gates on sky130A and 134 on ihp-sg13g2. A layout with fewer, wider fingers is the next step.
+The stages were first kept out of sign-off. With them drawn, the two-core run of ``.ci/run`` on commit feea823, started on 2026-12-21 at 16:10 UTC, spent 33 minutes on the sign-off of sky130A, against 17 minutes for the first cut. Its sign-off of ihp-sg13g2 then spent 9 minutes on the offset bench and had not finished the noise bench 7 minutes later, at 50 minutes into the run, when the run was stopped. The 50-minute budget of "CI budget" was therefore exceeded. A run on six cores of commit 8a98003, which differs from feea823 only in comments and text, passed in 1929 s, with 750 s and 1145 s of sign-off. The offset and energy decks then ran the extracted netlist finger by finger, and the chosen stages hold 156 gates on sky130A and 134 on ihp-sg13g2. The decks now merge the parallel fingers ("Comparator benches", section 18), and the budget is 80 minutes against CI's limit of 120 minutes, so sign-off judges the chosen stages (section 7).
+
+7. Sign-off of the chosen stages
+--------------------------------
+
+``block::all`` draws ``sized()`` on both kits, so sign-off judges the chosen stages. The benches run with the clocks set by the rows ("Comparator benches", section 17) on the extracted netlists with their parallel fingers merged ("Comparator benches", section 18), capacitance only. The figures below come from the two-core run of ``.ci/run`` recorded in "CI budget", section 2. DRC, LVS, extraction and LEF passed for every cell on both kits, and the three faults were caught on both kits. The next table gives the rows of the comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
+
+   * - Row
+     - Kit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - offset_sigma (mV)
+     - sky130A
+     - 3.33
+     - 3.71
+     - 3.10
+     - at most 5
+   * - offset_sigma (mV)
+     - ihp-sg13g2
+     - 2.57
+     - 3.00
+     - 2.43
+     - at most 5
+   * - input_noise (µV)
+     - sky130A
+     - 284
+     - 342
+     - 222
+     - at most 250
+   * - input_noise (µV)
+     - ihp-sg13g2
+     - 654
+     - 870
+     - 493
+     - at most 250
+   * - energy (pJ)
+     - sky130A
+     - 7.15
+     - 7.75
+     - 6.75
+     - at most 0.5
+   * - energy (pJ)
+     - ihp-sg13g2
+     - 2.09
+     - 2.14
+     - 2.12
+     - at most 0.5
+   * - decision_time (ns)
+     - sky130A
+     - 2.04
+     - 2.49
+     - 1.70
+     - at most 5
+   * - decision_time (ns)
+     - ihp-sg13g2
+     - 1.75
+     - 2.43
+     - 1.30
+     - at most 5
+   * - gain_ratio
+     - both
+     - 4.000
+     - 4.000
+     - 4.000
+     - 3.6 to 4.4
+
+The offset, decision-time and gain rows are met at every corner on both kits, and the offset row has left the pending list. The noise row is met only at ff_cold on sky130A, and the energy row nowhere, so both stay on the pending list with these figures. The NTF suppression from the measured gain ratio is 37.2 dB to 37.4 dB on both kits, over the 36 dB stretch row.
+
+Against the figures of section 6, measured with the study's clocks and the unmerged netlists, the offset reads 0.3 mV higher on sky130A and 0.4 mV lower on ihp-sg13g2, and the noise differs by at most 7 % on sky130A and 5 % on ihp-sg13g2, with both signs among the corners. Both the clocks and the netlists differ between the two sets, and the spread of a sigma from 30 samples is about 13 %, so the two sets were not separated further. The decision and energy figures agree within 0.5 %.

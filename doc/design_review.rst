@@ -19,7 +19,7 @@ The findings R1 to R12 of "Design review of the plan", section 1, are listed in 
      - The noise penalty of the 4:1 pair is taken as 2.5 times in rms, where it is 25 times in power, and an NMOS-only input stage needs at least 0.92 pJ at ss_hot on sky130A.
      - high
      - Sizing at ss_hot from the charge floor, with three input stages compared for noise, energy and gain. The noise row has priority.
-     - Open. "Comparator input-stage study" compares the plain clocked tail, the capacitor-limited tail and the complementary current-reuse stage on both kits with the sign-off benches, and the stages chosen from it meet the offset row on both extracted layouts in copies of the project. The noise row is missed on both kits (366 µV and 844 µV at ss_hot) and the energy row is out of reach by the floor, with three recorded attempts (sections 8 and 9 of the study). The chosen stages are not yet in sign-off, because their benches exceeded the two-core CI budget.
+     - Open. "Comparator input-stage study" compares the plain clocked tail, the capacitor-limited tail and the complementary current-reuse stage on both kits with the sign-off benches, and sign-off judges the stages chosen from it ("Comparator", section 7). They meet the offset row on both kits. The noise row is missed on both kits (342 µV and 870 µV at ss_hot) and the energy row is out of reach by the floor, with three recorded attempts (sections 8 and 9 of the study).
    * - R2
      - A 10 mV integrator step compresses the signal pair in weak inversion, and the gain ratio reads 4.56 to 5.16.
      - high
