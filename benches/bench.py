@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from deckrun import BenchFailure, errors, run  # noqa: E402
+from deckrun import BenchFailure, execute  # noqa: E402
 from merge import MergeFailure, input_units, merged_cell  # noqa: E402
 
 CELL = "comparator"
@@ -43,12 +43,7 @@ def simulate(deck, header, netlist, folder, unmerged_inputs=False):
     """The log of the deck run on the merged netlist in folder."""
     cells = merged_cell(netlist, CELL, keep_rule(netlist, unmerged_inputs))
     Path(folder, "merged.spice").write_text(cells)
-    code, log = run(composed(deck, header, cells), folder)
-    if code != 0:
-        raise BenchFailure(f"ngspice exited with {code}: {(errors(log) or ['no message'])[0]}")
-    if problems := errors(log):
-        raise BenchFailure(f"the run failed: {problems[0]}")
-    return log
+    return execute(composed(deck, header, cells), folder)
 
 
 def post(script, folder):

@@ -38,8 +38,9 @@ set wr_singlescale
 set wr_vecnames
 
 * timing from the clock source
-* The evaluation phase is 5.92 ns and the decision is read 40 ps before the
-* clock falls, so that a decision past the 5 ns row is still read and judged.
+* The evaluation phase is 5.92 ns and the decision is read two clock edges
+* before the clock falls, so that a decision past the 5 ns row is still read
+* and judged.
 let pulse     = @vclock[pulse]
 let half      = pulse[1]/2
 let period    = pulse[6]

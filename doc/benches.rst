@@ -62,7 +62,7 @@ Each deck first finds the trip point of the signal input with the netlist and co
 
 The decision deck runs two cycles at trip + vod and two cycles at trip − vod. In the second cycle of each run the time is taken from the rising clock crossing vdd/2 to the winning output crossing vdd/2. The outp output must win at the positive overdrive and outn at the negative one. If the winner is below vdd/2 at the end of evaluation, or the other output reaches vdd/2 during it, the deck prints an ngspice error line and no ``tdec_ns``, and the run is void. The other output is watched from the second rising clock edge to the end of the run. The first decision starts from the operating point, where the tail sits at its DC level rather than where a reset phase leaves it, so it may go the other way and may still be resetting when the second reset phase begins. The figure is the larger of the two times.
 
-The evaluation phase of the decision deck lasts 5.92 ns, and the winner is read 40 ps before the clock starts to fall, 5.8 ns after the middle of the rising edge. A decision that comes after the 5 ns row but before the read is therefore printed and judged, and fails the row on its figure. ``test_a_decision_past_the_row_is_read_and_judged`` loads both outputs of the schematic comparator with 1.3 pF, which moves its decision to 5.2 ns, and requires the deck to print a figure between 5 and 5.8 ns that the waveform cross-check confirms within 1 %.
+The evaluation phase of the decision deck lasts 5.92 ns, and the winner is read 160 ps (two clock edges) before the clock starts to fall, 5.8 ns after the middle of the rising edge. A decision that comes after the 5 ns row but before the read is therefore printed and judged, and fails the row on its figure. ``test_a_decision_past_the_row_is_read_and_judged`` loads both outputs of the schematic comparator with 1.3 pF, which moves its decision to 5.2 ns, and requires the deck to print a figure between 5 and 5.8 ns that the waveform cross-check confirms within 1 %.
 
 4. Energy
 ---------

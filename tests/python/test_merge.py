@@ -5,6 +5,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -211,6 +212,18 @@ def test_spreads_just_past_the_tolerance_fail_on_both_sides(kit):
 
 def test_the_tolerance_tells_one_from_root_two():
     assert 1 + pelgrom.TOLERANCE < math.sqrt(2) * (1 - pelgrom.TOLERANCE)
+
+
+# The threshold constants that pelgrom.py copies, read again from the kits.
+@pytest.mark.parametrize("kit, path, name", [
+    ("sky130", "sky130A/libs.tech/combined/continuous/models_global.spice", "sw_mm_vth0_sky130_fd_pr__nfet_01v8"),
+    ("sg13g2", "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib", "sg13g2_lv_nmos_delvto_mm"),
+])
+def test_threshold_constants_are_the_kits(kit, path, name):
+    text = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / path).read_text()
+    match = re.search(rf"{name}\s*=\s*([-+\d.eE]+)", text)
+    assert match, f"no {name} in {path}"
+    assert float(match[1]) == pelgrom.UNITS[kit]["constant"]
 
 
 def test_hand_value_of_the_sky130_unit():

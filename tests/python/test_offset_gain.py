@@ -21,6 +21,7 @@ CASES   = ROOT / "tests" / "cases"
 PISGEN  = ROOT / "target" / "debug" / "pisgen"
 sys.path.insert(0, str(BENCHES))
 
+import pelgrom  # noqa: E402
 from deckrun import NETLIST, BenchFailure, compose, figure, figures, model_library, run  # noqa: E402
 
 OFFSET = BENCHES / "offset.sp"
@@ -147,7 +148,7 @@ def threshold_slope():
 
 
 def threshold_scale(width, length):
-    return (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+    return pelgrom.shape("sky130", width, length)
 
 
 def input_pair():
