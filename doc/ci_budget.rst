@@ -51,7 +51,7 @@ The next table gives the times of the run on commit 54bc0ea, the first with the 
      - wall-clock time of the whole of ``.ci/run``
      - 1066
 
-The whole run took 17 minutes 46 seconds, within the 80-minute budget. The spec check took 577 seconds on sky130A and 424 seconds on ihp-sg13g2, and the three faults 15 and 19 seconds.
+The whole run took 17 minutes 46 seconds, within the 80-minute budget. The spec check took 577 seconds on sky130A and 424 seconds on ihp-sg13g2, and the three faults 15 and 19 seconds. A second two-core run in the same way on commit 79acd7f, which changes the error handling of the bench runner and adds tests, started at 21:19 UTC and passed in 1092 seconds (Python tests 556 s with 373 passed, sign-off 606 s and 458 s), with the same figures of every row.
 
 3. Benches
 ----------
