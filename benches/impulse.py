@@ -4,12 +4,14 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import noise  # noqa: E402
+from deckrun import NUMBER  # noqa: E402
 from noise import EDGE, EVALUATION, MAX_STEP, PERIOD, READ_BEFORE, WINDOW_BEFORE, NoiseFailure  # noqa: E402
 
 # ============================================================================
@@ -19,17 +21,32 @@ from noise import EDGE, EVALUATION, MAX_STEP, PERIOD, READ_BEFORE, WINDOW_BEFORE
 CHARGE       = 40e-18
 PULSE        = 4e-12
 RANGE        = 5e-3
-STEPS        = 10
+STEPS        = 15
 PROCESSES    = 3
 FREQUENCY    = 1e9
-CHECKED      = 3
 LINEAR_SHARE = 0.05
+BOLTZMANN    = 1.380649e-23
 
 # The last decision moves the next trip point by a few uV, and no cycle is
 # spent to cancel it. Every device of IMPORTANT percent of the variance or
-# more must therefore move the trip point by LEAST_SHIFT resolutions or more.
+# more must therefore move the trip point by LEAST_SHIFT resolutions or more,
+# and its doubling and halving checks are judged. The checks of the other
+# devices are printed only, because their shift may span too few resolutions.
 IMPORTANT    = 5.0
 LEAST_SHIFT  = 50
+
+# On the extracted ihp-sg13g2 stage at ss_hot the trip point after a decision
+# for outp lay 15.6 uV from the one after a decision for outn, and that memory
+# moved h by 5.8 % in a doubling check. Every experiment therefore follows a
+# cycle at SEPARATOR, which always decides for outp.
+SEPARATOR    = 32e-3
+
+# The slope of the drain current for gm is taken over +-GM_STEP at the gate.
+GM_STEP      = 1e-3
+
+# The latch phase starts where the mean of the latch nodes has fallen by
+# LATCH_DROP of the supply from its value at the rising clock edge.
+LATCH_DROP   = 0.1
 
 # Injection grid about each rising clock edge. The fine spacing runs from
 # FINE_START to the decision of the noiseless trajectory, rounded up, and every
@@ -41,6 +58,11 @@ APPROACH_SPACING = 50e-12
 FINE_START       = -100e-12
 FINE_SPACING     = 20e-12
 LATE_SPACINGS    = 4
+
+# Every pulse and its terminal voltages sit SKEW after the grid point. A
+# pulse centred on a corner of the clock stopped ngspice with a time step of
+# 3.75e-23 s on the extracted sky130A comparator, and 1 ps off it ran.
+SKEW             = 1e-12
 
 TERMINALS = ("drain", "gate", "source", "bulk")
 
@@ -99,6 +121,28 @@ def variances(times, sensitivities, densities):
         if any(value < 0 for value in density):
             raise NoiseFailure(f"{name} has a negative density")
         found[name] = integral(times, [h * h * s / 2 for h, s in zip(sensitivity, density)])
+    return found
+
+
+def integral_between(times, values, low, high):
+    """Trapezoidal integral of values over the part of the ascending times
+    between low and high, with the values interpolated at both ends."""
+    if not times[0] <= low <= high <= times[-1]:
+        raise NoiseFailure(f"{low * 1e12:.1f} to {high * 1e12:.1f} ps lies outside the grid")
+    if high == low:
+        return 0.0
+    inside = [(time, value) for time, value in zip(times, values) if low < time < high]
+    ends = [(moment, interpolated(times, values, moment)) for moment in (low, high)]
+    points = [ends[0], *inside, ends[1]]
+    return integral([time for time, _ in points], [value for _, value in points])
+
+
+def split(times, sensitivities, densities, bounds):
+    """{device: [variance in each interval between successive bounds]}."""
+    found = {}
+    for name, sensitivity in sensitivities.items():
+        values = [h * h * s / 2 for h, s in zip(sensitivity, densities[name])]
+        found[name] = [integral_between(times, values, low, high) for low, high in zip(bounds, bounds[1:])]
     return found
 
 
@@ -171,14 +215,23 @@ class Experiment:
 
 
 def judged(header, merged, devices, vdd, experiments, levels, folder):
-    """Decision of every experiment at its level, one cycle each after a first
-    cycle that is not judged."""
+    """Decision of every experiment at its level. Each experiment has its own
+    cycle, and a cycle at SEPARATOR goes before it, so that every experiment
+    follows a decision for outp and the memory of the last decision is the
+    same for both signs of its charge."""
     pulses = {}
-    for cycle, experiment in enumerate(experiments, 1):
+    for index, experiment in enumerate(experiments):
         pulses.setdefault(experiment.device, []).append(
-            (edge_time(cycle) + experiment.offset, experiment.charge, experiment.width))
+            (edge_time(2 * index + 2) + experiment.offset + SKEW, experiment.charge, experiment.width))
     cells = injected_cell(merged, devices, pulses)
-    return noise.decisions(header, cells, vdd, [levels[0], *levels], len(experiments) + 1, folder)
+    sequence = [SEPARATOR]
+    for level in levels:
+        sequence += [SEPARATOR, level]
+    values = noise.decisions(header, cells, vdd, sequence, len(sequence), folder)
+    separators = values[0::2]
+    if not all(value > 0 for value in separators):
+        raise NoiseFailure(f"a separating cycle at {SEPARATOR * 1e3:g} mV did not decide for outp")
+    return values[1::2]
 
 
 def parallel(header, merged, devices, vdd, experiments, levels, folder):
@@ -199,15 +252,24 @@ def parallel(header, merged, devices, vdd, experiments, levels, folder):
     return found
 
 
-def bisect(header, merged, devices, vdd, experiments, folder, steps=STEPS):
+def bisect(header, merged, devices, vdd, experiments, folder, steps=STEPS, decide=None):
     """Halve the bracket of every experiment steps times, all experiments
-    advancing together. A trip point outside its bracket drives the bracket to
-    one end, which is refused."""
+    advancing together. A trip point outside its bracket leaves the last
+    bracket in the outermost interval at one end, which is refused, so a
+    sensitivity is never capped by the window. decide(experiments, levels,
+    folder) stands in for the simulation in tests."""
+    if decide is None:
+        def decide(chosen, levels, place):
+            return parallel(header, merged, devices, vdd, chosen, levels, place)
     ends = [(experiment.low, experiment.high) for experiment in experiments]
     for step in range(steps):
-        values = parallel(header, merged, devices, vdd, experiments,
-                          [experiment.trip for experiment in experiments], Path(folder) / f"step_{step}")
+        values = decide(experiments, [experiment.trip for experiment in experiments], Path(folder) / f"step_{step}")
+        if len(values) != len(experiments):
+            raise NoiseFailure(f"a step gave {len(values)} decisions for {len(experiments)} experiments")
         for experiment, value in zip(experiments, values):
+            if not math.isfinite(value) or value == 0:
+                raise NoiseFailure(f"{experiment.device} at {experiment.offset * 1e12:.1f} ps gave no decision "
+                                   f"({value})")
             if value > 0:
                 experiment.high = experiment.trip
             else:
@@ -215,7 +277,7 @@ def bisect(header, merged, devices, vdd, experiments, folder, steps=STEPS):
     for experiment, (low, high) in zip(experiments, ends):
         if experiment.low == low or experiment.high == high:
             raise NoiseFailure(f"{experiment.device} at {experiment.offset * 1e12:.1f} ps with "
-                               f"{experiment.charge * 1e18:g} aC moves the trip point to the end of its bracket "
+                               f"{experiment.charge * 1e18:g} aC ends in the outermost interval of its window "
                                f"({low * 1e6:.1f} to {high * 1e6:.1f} uV)")
 
 
@@ -264,7 +326,8 @@ def trajectory(header, merged, devices, vdd, trip, folder):
     """(times, {vector: values}) of the run at the trip point without
     injection, over its first two cycles."""
     nets = testbench_nets(merged)
-    vectors = sorted({vector(node, nets) for device in devices for node in device.nodes} - {None})
+    nodes = {node for device in devices for node in device.nodes} | set(latch_nodes(merged))
+    vectors = sorted({vector(node, nets) for node in nodes} - {None})
     vectors += [output for output in ("v(outp)", "v(outn)") if output not in vectors]
     tail = ["save " + " ".join(vectors),
             f"tran {MAX_STEP / 2:.4g} {edge_time(2):.9e} 0 {MAX_STEP:.4g}",
@@ -306,15 +369,16 @@ def terminal_voltages(times, record, nets, devices, offsets):
     found = {}
     for device in devices:
         names = [vector(node, nets) for node in device.nodes]
-        found[device.name] = [tuple(interpolated(times, record[name], edge + offset) if name else 0.0
+        found[device.name] = [tuple(interpolated(times, record[name], edge + offset + SKEW) if name else 0.0
                                     for name in names)
                               for offset in offsets]
     return found
 
 
-def density_deck(header, devices, voltages):
+def density_deck(header, devices, voltages, slopes=()):
     """A deck that runs .noise on each device alone at each of its sets of
-    terminal voltages."""
+    terminal voltages, and prints the drain current at the gate voltage and
+    GM_STEP either side of it for the devices named in slopes."""
     lines = ["* channel densities along the trajectory", header]
     for index, device in enumerate(devices):
         lines += [f"Vdrain_{index} held_{index} 0 0",
@@ -335,25 +399,98 @@ def density_deck(header, devices, voltages):
                       f"write density_{index}_{point}.raw",
                       "setplot previous",
                       "destroy all"]
+
+            # The slope runs follow the noise run, whose plot is then still
+            # named noise1.
+            if device.name in slopes:
+                gate = terminals[1]
+                for label, shift in (("minus", -GM_STEP), ("plus", GM_STEP), ("centre", 0.0)):
+                    lines += [f"alter vgate_{index} dc = {gate + shift:.9g}",
+                              "op",
+                              f"echo current_{index}_{point}_{label} = \"$&vsense_{index}#branch\""]
+                lines.append("destroy all")
     return "\n".join([*lines, ".endc", ".end"]) + "\n"
 
 
-def densities(header, devices, voltages, folder):
-    """{device: [one-sided white drain-current density at each point]}, from
-    up to PROCESSES decks at a time."""
+CURRENT = re.compile(r"(?m)^current_(\d+)_(\d+)_(minus|centre|plus) = (\S+)\s*$")
+
+
+def slope_points(log, count, points):
+    """{index: [(drain current, gm) at each point]} from the printed currents
+    of a density deck, for count devices of points points each."""
+    printed = {}
+    for index, point, label, word in CURRENT.findall(log):
+        if not NUMBER.fullmatch(word):
+            raise NoiseFailure(f"the current of device {index} at point {point} is garbled ({word})")
+        printed[(int(index), int(point), label)] = float(word)
+    found = {}
+    for index in range(count):
+        rows = []
+        for point in range(points[index]):
+            try:
+                minus, centre, plus = (printed[(index, point, label)] for label in ("minus", "centre", "plus"))
+            except KeyError:
+                raise NoiseFailure(f"no current of device {index} at point {point}") from None
+            rows.append((abs(centre), abs(plus - minus) / (2 * GM_STEP)))
+        found[index] = rows
+    return found
+
+
+def densities(header, devices, voltages, folder, slopes=()):
+    """({device: [one-sided white drain-current density at each point]},
+    {device: [(drain current, gm) at each point]} for the devices named in
+    slopes), from up to PROCESSES decks at a time."""
     count = min(PROCESSES, len(devices))
     groups = [devices[k::count] for k in range(count)]
     folders = [Path(folder) / f"deck_{k}" for k in range(count)]
     with ThreadPoolExecutor(max_workers=count) as pool:
-        runs = [pool.submit(noise.ngspice, density_deck(header, group, voltages), place)
+        runs = [pool.submit(noise.ngspice, density_deck(header, group, voltages, slopes), place)
                 for group, place in zip(groups, folders)]
-        for run in runs:
-            run.result()
-    found = {}
-    for group, place in zip(groups, folders):
+        logs = [run.result() for run in runs]
+    found, currents = {}, {}
+    for group, place, log in zip(groups, folders, logs):
+        sloped = [index for index, device in enumerate(group) if device.name in slopes]
+        printed = slope_points(log, len(group), [len(voltages[device.name]) if index in sloped else 0
+                                                 for index, device in enumerate(group)])
         for index, device in enumerate(group):
             found[device.name] = [noise.white_density(place / f"density_{index}_{point}.raw")
                                   for point in range(len(voltages[device.name]))]
+            if index in sloped:
+                currents[device.name] = printed[index]
+    return found, currents
+
+
+# ============================================================================
+# Groups, phases and bias
+# ============================================================================
+
+def roles(merged):
+    """{device: group label}, the two sides of the cell sharing a label. The
+    label names the polarity, the gate net and the channel nets, with every
+    net of the q side written as its p-side twin."""
+    lines, start, _, devices = noise.read_cell(merged)
+    ports = lines[start].split()[2:]
+    signal, integrator, outputs = ports[3:5], ports[5:7], ports[7:9]
+    twins = {signal[1]: signal[0], integrator[1]: integrator[0], outputs[1]: outputs[0]}
+
+    # p and q, then lp and lq
+    def channels(gate):
+        return {node for device in devices if device.nodes[1] == gate for node in (device.nodes[0], device.nodes[2])}
+
+    sides = [channels(gate) for gate in signal]
+    drains = [side - sides[1 - k] for k, side in enumerate(sides)]
+    drivers = [{device.nodes[1] for device in devices if output in (device.nodes[0], device.nodes[2])}
+               for output in outputs]
+    for pair in (drains, drivers):
+        if any(len(side) != 1 for side in pair):
+            raise NoiseFailure("the two sides of the cell cannot be paired")
+        twins[next(iter(pair[1]))] = next(iter(pair[0]))
+
+    found = {}
+    for device in devices:
+        drain, gate, source, _ = (twins.get(node, node) for node in device.nodes)
+        low, high = sorted((drain, source))
+        found[device.name] = f"{noise.DEVICES[device.model]}MOS gate {gate} channel {low}-{high}"
     return found
 
 
@@ -361,12 +498,78 @@ def densities(header, devices, voltages, folder):
 # Bench
 # ============================================================================
 
+PHASES = ("reset", "p and q", "latch")
+
+
 def sigma(times, table, density):
     return math.sqrt(sum(variances(times, table, density).values()))
 
 
+def temperature(header):
+    """The .temp of the model lines, in degrees Celsius."""
+    found = re.findall(r"(?mi)^\s*\.temp\s+(\S+)\s*$", header)
+    if len(found) != 1 or not NUMBER.fullmatch(found[0]):
+        raise NoiseFailure("the header sets no single .temp")
+    return float(found[0])
+
+
+def input_devices(merged, devices):
+    """Names of the devices whose gate is a signal or integrator port."""
+    lines, start, _, _ = noise.read_cell(merged)
+    ports = set(lines[start].split()[5:9])
+    return [device.name for device in devices if device.nodes[1] in ports]
+
+
+def latch_nodes(merged):
+    """The gates of the devices that drive the outputs."""
+    lines, start, _, devices = noise.read_cell(merged)
+    outputs = lines[start].split()[9:11]
+    nodes = sorted({device.nodes[1] for device in devices for output in outputs
+                    if output in (device.nodes[0], device.nodes[2])})
+    if len(nodes) != 2:
+        raise NoiseFailure(f"the outputs are driven from {len(nodes)} latch nodes, not 2")
+    return nodes
+
+
+def latch_start(times, record, nets, merged, vdd):
+    """Offset from the second rising edge at which the mean of the latch
+    nodes, the gates of the output stages, has fallen by LATCH_DROP of the
+    supply from its value at the edge."""
+    first, second = (record[vector(node, nets)] for node in latch_nodes(merged))
+    mean = [(a + b) / 2 for a, b in zip(first, second)]
+    edge = edge_time(1)
+    level = interpolated(times, mean, edge) - LATCH_DROP * vdd
+    offset = next((time - edge for time, value in zip(times, mean) if time > edge and value < level), None)
+    if offset is None:
+        raise NoiseFailure("the latch nodes never fall in the trajectory")
+    return offset
+
+
+def bias(offsets, table, density, currents, kelvin):
+    """{device: (gm/I, gamma)} over the window that carries the variance of
+    the device. gm/I is averaged with the weight h^2 S, and gamma is the
+    integral of h^2 S over that of h^2 4kT gm, so that a point where gm
+    vanishes and the resistors of the model still add noise weighs by its
+    noise and not by its ratio. Points where the device carries no current
+    take no weight in gm/I."""
+    found = {}
+    for name, rows in currents.items():
+        noises = [h * h * s for h, s in zip(table[name], density[name])]
+        weights = [value if current > 0 else 0.0 for value, (current, _) in zip(noises, rows)]
+        ratios = [slope / current if current > 0 else 0.0 for current, slope in rows]
+        thermal = integral(offsets, [h * h * 4 * BOLTZMANN * kelvin * slope
+                                     for h, (_, slope) in zip(table[name], rows)])
+        total = integral(offsets, weights)
+        if not total > 0 or not thermal > 0:
+            raise NoiseFailure(f"{name} carries no weight for its bias figures")
+        found[name] = (integral(offsets, [w * x for w, x in zip(weights, ratios)]) / total,
+                       integral(offsets, noises) / thermal)
+    return found
+
+
 def measure(header, netlist_text, vdd, folder):
     folder = Path(folder)
+    kelvin = temperature(header) + 273.15
     merged = noise.merged_cell(netlist_text)
     _, _, _, devices = noise.read_cell(merged)
     quiet = noise.quiet_devices(merged)
@@ -374,16 +577,21 @@ def measure(header, netlist_text, vdd, folder):
     if not devices:
         raise NoiseFailure("every device of the cell is quiet")
     names = [device.name for device in devices]
+    labels = roles(merged)
+    inputs = input_devices(merged, devices)
 
     # trip point and noiseless trajectory
     trip = noise.trip_point(header, merged, vdd, folder / "trip")
     nets = testbench_nets(merged)
     times, record = trajectory(header, merged, devices, vdd, trip, folder / "trajectory")
     decision = decision_offset(times, record, vdd)
+    latch = latch_start(times, record, nets, merged, vdd)
     parts = segments(decision)
     offsets = grid(parts)
+    if not 0 < latch < offsets[-1]:
+        raise NoiseFailure(f"the latch phase starts at {latch * 1e12:.1f} ps, outside the evaluation phase")
     voltages = terminal_voltages(times, record, nets, devices, offsets)
-    density = densities(header, devices, voltages, folder / "densities")
+    density, currents = densities(header, devices, voltages, folder / "densities", inputs)
 
     # impulse sensitivities
     experiments = [experiment for name in names for offset in offsets
@@ -407,53 +615,75 @@ def measure(header, netlist_text, vdd, folder):
                                f"{shifts[name] * 1e6:.1f} uV, less than {LEAST_SHIFT} times the resolution")
     checked = linearity(header, merged, devices, vdd, trip, offsets, table, density, share, folder / "linearity")
 
-    write_table(folder / "impulse.txt", offsets, names, table, density)
-    return {"trip": trip, "decision": decision, "segments": parts, "points": len(offsets),
+    # split by group and phase
+    phases = split(offsets, table, density, [offsets[0], 0.0, latch, offsets[-1]])
+    whole = sum(variance.values())
+    groups = {label: [100 * value / whole for value in values] for label, values in
+              grouped_phases(phases, labels).items()}
+
+    write_table(folder / "impulse.txt", offsets, names, table, density, currents)
+    return {"trip": trip, "decision": decision, "latch": latch, "segments": parts, "points": len(offsets),
             "experiments": len(experiments), "resolution": resolution, "share": share, "shifts": shifts,
+            "labels": labels, "groups": groups, "bias": bias(offsets, table, density, currents, kelvin),
             "checked": checked, "halved": halved, "sigma": total}
+
+
+def grouped_phases(phases, labels):
+    """{label: [variance of its devices in each phase]}."""
+    found = {}
+    for name, values in phases.items():
+        found[labels[name]] = [a + b for a, b in zip(found.get(labels[name], [0.0] * len(values)), values)]
+    return found
 
 
 def linearity(header, merged, devices, vdd, trip, offsets, table, density, share, folder):
     """[(device, offset, h at 2q over h at q, h at half the pulse width over h
-    at q)] at the point of largest h^2 S of each of the CHECKED devices of
-    largest share, one device a pair of channel nodes."""
-    channels = {device.name: frozenset(device.nodes[0::2]) for device in devices}
-    chosen, seen = [], set()
+    at q, judged)] at the point of largest h^2 S of every device that carries
+    noise. Only the devices of IMPORTANT percent of the variance or more are
+    judged."""
+    chosen = []
     for name in sorted(share, key=share.get, reverse=True):
-        if channels[name] in seen or not share[name] > 0:
+        if not share[name] > 0:
             continue
-        seen.add(channels[name])
         k = max(range(len(offsets)), key=lambda k: table[name][k] ** 2 * density[name][k])
         chosen.append((name, offsets[k], table[name][k]))
-        if len(chosen) == CHECKED:
-            break
     experiments = [experiment for name, offset, _ in chosen
                    for experiment in (*paired(name, offset, 2 * CHARGE, PULSE, trip),
                                       *paired(name, offset, CHARGE, PULSE / 2, trip))]
     bisect(header, merged, devices, vdd, experiments, folder)
-    found = sensitivities(experiments)
+    return judged_linearity(chosen, sensitivities(experiments), share)
+
+
+def judged_linearity(chosen, found, share):
     checked = []
     for name, offset, base in chosen:
         doubled = found[(name, offset, 2 * CHARGE, PULSE)] / base
         shorter = found[(name, offset, CHARGE, PULSE / 2)] / base
+        judged = share[name] >= IMPORTANT
         for label, ratio in (("twice the charge", doubled), ("half the pulse width", shorter)):
-            if abs(ratio - 1) > LINEAR_SHARE:
+            if judged and not abs(ratio - 1) <= LINEAR_SHARE:
                 raise NoiseFailure(f"{name} at {offset * 1e12:.1f} ps: {label} changes h by a factor {ratio:.3f}")
-        checked.append((name, offset, doubled, shorter))
+        checked.append((name, offset, doubled, shorter, judged))
     return checked
 
 
-def write_table(path, offsets, names, table, density):
-    lines = ["offset_ps " + " ".join(f"h_{name} s_{name}" for name in names)]
+def write_table(path, offsets, names, table, density, currents):
+    """h and S of every device at every grid point, with the drain current
+    and gm of the input devices."""
+    sloped = [name for name in names if name in currents]
+    lines = ["offset_ps " + " ".join(f"h_{name} s_{name}" for name in names)
+             + "".join(f" i_{name} gm_{name}" for name in sloped)]
     for k, offset in enumerate(offsets):
         lines.append(f"{offset * 1e12:.3f} " + " ".join(f"{table[name][k]:.6e} {density[name][k]:.6e}"
-                                                        for name in names))
+                                                        for name in names)
+                     + "".join(f" {currents[name][k][0]:.6e} {currents[name][k][1]:.6e}" for name in sloped))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def report(result):
     print(f"trip_uv = {result['trip'] * 1e6:.3f}")
     print(f"decision_ps = {result['decision'] * 1e12:.1f}")
+    print(f"latch_ps = {result['latch'] * 1e12:.1f}")
     for number, (start, stop, spacing) in enumerate(result["segments"], 1):
         print(f"grid segment {number}: {start * 1e12:.1f} to {stop * 1e12:.1f} ps every {spacing * 1e12:.1f} ps")
     print(f"grid_points = {result['points']}")
@@ -464,12 +694,20 @@ def report(result):
     print(f"resolution_uv = {result['resolution'] * 1e6:.3f}")
     print(f"experiments = {result['experiments']}")
     for name, value in sorted(result["share"].items(), key=lambda item: -item[1]):
-        print(f"share_{name} = {value:.1f}")
+        print(f"share_{name} = {value:.1f} ({result['labels'][name]})")
     for name, value in sorted(result["shifts"].items(), key=lambda item: -item[1]):
         print(f"shift_{name}_uv = {value * 1e6:.1f}")
-    for name, offset, doubled, shorter in result["checked"]:
-        print(f"linearity_{name}_{offset * 1e12:.0f}ps = {doubled:.4f}")
-        print(f"pulse_{name}_{offset * 1e12:.0f}ps = {shorter:.4f}")
+    for name, offset, doubled, shorter, judged in result["checked"]:
+        note = "" if judged else " (printed only)"
+        print(f"linearity_{name}_{offset * 1e12:.0f}ps = {doubled:.4f}{note}")
+        print(f"pulse_{name}_{offset * 1e12:.0f}ps = {shorter:.4f}{note}")
+    print("split in percent of the variance: " + ", ".join(PHASES))
+    for label, values in sorted(result["groups"].items(), key=lambda item: -sum(item[1])):
+        print(f"group {label}: " + " ".join(f"{value:.1f}" for value in values) + f" total {sum(values):.1f}")
+    totals = [sum(values[k] for values in result["groups"].values()) for k in range(len(PHASES))]
+    print("phase totals: " + " ".join(f"{value:.1f}" for value in totals))
+    for name, (ratio, gamma) in sorted(result["bias"].items()):
+        print(f"bias_{name}: gm_over_id = {ratio:.2f}, gamma = {gamma:.2f} ({result['labels'][name]})")
     print(f"vn_coarse_uv = {result['halved'] * 1e6:.3f}")
     print(f"vn_uv = {result['sigma'] * 1e6:.3f}")
 

@@ -55,19 +55,26 @@ FREQUENCY       = 1e9
 # The gate and drain are taken from the source terminal as written, so the
 # drain axis runs negative where the device conducts the other way. The
 # logarithm of the density is interpolated linearly, so the gate steps by
-# 1/36 of the supply over forward drive, and the drain and body points crowd
+# 1/72 of the supply over forward drive, and the drain and body points crowd
 # where the density bends: the triode region and low body bias. Negative gate
 # values serve reverse conduction only and are coarse.
-GATE_SHARES  = (-1.0, -0.75, -0.5, -0.375, -0.25, -0.125, *(k / 36 for k in range(37)))
+#
+# In weak inversion the logarithm bends sharply along the gate, where the
+# channel noise rises past the flat noise of the body and drain resistors.
+# Steps of 1/36 read 8.9 % high there on the sky130A input device of the
+# chosen stage, and steps of 1/72 read 3.4 % high.
+GATE_SHARES  = (-1.0, -0.75, -0.5, -0.375, -0.25, -0.125, *(k / 72 for k in range(73)))
 DRAIN_SHARES = (-1.0, -0.5, -0.2, -0.1, -0.05, -0.02, 0.0, 0.02, 0.05, 0.08, 0.12, 0.17, 0.25, 0.35, 0.5,
                 0.75, 1.0)
 BODY_SHARES  = (-0.1, 0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.7, 1.0)
 MARGIN       = 0.2
 
 # A kind whose every device has its source on its body net sees no body bias,
-# and its table spans a short body axis about zero. It holds four points,
-# because ngspice crashed in a transient on a table3d axis of three.
+# and its table spans a short body axis about zero. Every axis holds four
+# points or more, because ngspice crashed in a transient on a table3d axis of
+# three.
 BODY_SHARES_UNBIASED = (-0.1, -0.05, 0.0, 0.05)
+AXIS_LEAST           = 4
 
 # A point whose flicker-free density is not positive, in a device so far off
 # that its whole density lies below this, is read as this.
@@ -298,6 +305,16 @@ class Table:
 def write_table(path, title, gates, drains, bodies, levels):
     """A table3d file: sizes, axes, and one block of drain rows a body
     voltage, each row over the gate voltages."""
+    for name, axis in (("gate", gates), ("drain", drains), ("body", bodies)):
+        if len(axis) < AXIS_LEAST:
+            raise NoiseFailure(f"{path}: the {name} axis holds {len(axis)} points, fewer than the "
+                               f"{AXIS_LEAST} that table3d of ngspice needs")
+        if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+            raise NoiseFailure(f"{path}: the {name} axis does not ascend")
+    for plane in levels:
+        for row in plane:
+            if not all(isinstance(value, float) and math.isfinite(value) for value in row):
+                raise NoiseFailure(f"{path}: a level is not a finite number")
     rows = [f"* {title}", str(len(gates)), str(len(drains)), str(len(bodies)),
             " ".join(f"{value:.9g}" for value in gates),
             " ".join(f"{value:.9g}" for value in drains),
@@ -350,7 +367,14 @@ def grid(device, header, vdd, folder, body_shares=BODY_SHARES):
                   "setplot previous",
                   "destroy all"]
     ngspice("\n".join([*lines, ".endc", ".end"]) + "\n", folder)
-    densities = iter([channel_density(Path(folder) / f"noise_{index}.raw") for index in range(len(points))])
+    found = []
+    for index, (body, drain, gate) in enumerate(points):
+        try:
+            found.append(channel_density(Path(folder) / f"noise_{index}.raw"))
+        except NoiseFailure as failure:
+            raise NoiseFailure(f"{device.name} ({device.kind}) at gate {gate:.4g} V, drain {drain:.4g} V and "
+                               f"body {body:.4g} V from its source: {failure}") from None
+    densities = iter(found)
     levels = [[[next(densities) for _ in gates] for _ in drains] for _ in bodies]
     return gates, drains, bodies, levels
 

@@ -5,3 +5,4 @@
 
 .lib
 .include
+.temp 27

@@ -11,6 +11,7 @@ import shutil
 import statistics
 import subprocess
 import sys
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -34,6 +35,8 @@ BOLTZMANN   = 1.380649e-23
 # input stage with the latch opened
 STAGE        = ("XMFP", "XMFN", "XMSP", "XMSN", "XMTAIL")
 STAGE_LOAD   = 2e3
+STAGE_RETURN = 3.7
+STAGE_LEAST  = 0.4
 STAGE_OPEN   = 1e-9
 STAGE_SETTLE = 20e-9
 STAGE_SEED   = 11
@@ -60,17 +63,11 @@ RESET_SEED      = 13
 
 # slewing drain, timing within one cycle
 SLEW_DEVICE     = "XMSP"
-SLEW_GATE       = 0.9
-SLEW_LOAD       = 1e-15
-SLEW_PERIOD     = 1.5e-9
 SLEW_EDGE       = 1e-9
 SLEW_RISE       = 20e-12
-SLEW_ON         = 0.38e-9
 SLEW_READ       = 0.6
 SLEW_BEFORE     = 200e-12
-SLEW_AFTER      = 400e-12
 SLEW_POINTS     = 24
-SLEW_LEAST      = 20e9
 SLEW_CYCLES     = 2000
 SLEW_SEED       = 14
 SLEW_STEP       = 7.5e-12
@@ -78,7 +75,6 @@ SLEW_STEP       = 7.5e-12
 # density table off its grid: gate, drain and body voltages of the device
 TABLE_DEVICE    = "XMSP"
 TABLE_POINTS    = 24
-TABLE_SEED      = 15
 TABLE_BAND      = 0.05
 
 # offset separation
@@ -179,16 +175,28 @@ def test_test_bug_generator_refuses_an_earlier_law_without_its_four_blocks(tmp_p
 # Density table
 # ============================================================================
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: on the chosen sky130A input unit (8 um by 0.5 um) the table reads 0.959 to 1.089 of .noise "
-    "between its grid points, past the 5 % band; the cause is not measured yet"))
-def test_table_reads_the_noise_analysis_off_its_grid(tmp_path, header):
-    """The table of one device kind, read through table3d at random biases
-    between its grid points, against .noise run at exactly those biases."""
+@pytest.fixture(scope="module")
+def input_table(tmp_path_factory, header):
     _, _, _, devices = noise.read_cell(NETLIST.read_text())
     (device,) = [device for device in devices if device.name == TABLE_DEVICE]
-    (table,) = noise.characterise([device], header, VDD, tmp_path / "devices").values()
-    generator = random.Random(TABLE_SEED)
+    (table,) = noise.characterise([device], header, VDD, tmp_path_factory.mktemp("table") / "devices").values()
+    return device, table
+
+
+# Seed 20 draws a point in weak inversion at a drain bias near zero, where the
+# drain axis steps by 2 % of the supply.
+@pytest.mark.parametrize("seed", [
+    15,
+    pytest.param(20, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "listed miss: one point at 0.418 V gate, -0.011 V drain and 0.423 V body from the source (44 nA, reverse "
+        "conduction in weak inversion) reads 1.149 of .noise, and drain points at +-1 % of the supply brought it "
+        "only to 1.099; whether any device of the cell visits that bias is not measured"))),
+])
+def test_table_reads_the_noise_analysis_off_its_grid(tmp_path, header, input_table, seed):
+    """The table of one device kind, read through table3d at random biases
+    between its grid points, against .noise run at exactly those biases."""
+    device, table = input_table
+    generator = random.Random(seed)
     points = [(generator.uniform(0.3, 1.3), generator.uniform(-0.05, 1.6), generator.uniform(0, 0.6))
               for _ in range(TABLE_POINTS)]
     lines = []
@@ -218,7 +226,7 @@ def test_table_reads_the_noise_analysis_off_its_grid(tmp_path, header):
 def test_table_file_holds_its_axes_in_order(tmp_path):
     """A table of unequal axes written by the bench and read by table3d gives
     back a function with a different weight on each axis."""
-    gates, drains, bodies = [0.0, 1.0, 2.0], [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0, 4.0]
+    gates, drains, bodies = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
     levels = [[[gate + 10 * drain + 100 * body for gate in gates] for drain in drains] for body in bodies]
     noise.write_table(tmp_path / "table.txt", "axes", gates, drains, bodies, levels)
     log = noise.ngspice("\n".join([
@@ -232,15 +240,71 @@ def test_table_file_holds_its_axes_in_order(tmp_path):
     assert float(re.search(r"(?m)^level = (\S+)$", log)[1]) == pytest.approx(265.5, rel=1e-9)
 
 
+# ngspice crashed in a transient on a table3d axis of three points.
+@pytest.mark.parametrize("axis", ["gate", "drain", "body"])
+def test_table_file_refuses_an_axis_of_three_points(tmp_path, axis):
+    axes = {"gate": [0.0, 1.0, 2.0, 3.0], "drain": [0.0, 1.0, 2.0, 3.0], "body": [0.0, 1.0, 2.0, 3.0]}
+    axes[axis] = axes[axis][:3]
+    levels = [[[0.0] * len(axes["gate"]) for _ in axes["drain"]] for _ in axes["body"]]
+    with pytest.raises(NoiseFailure, match=f"the {axis} axis holds 3 points, fewer than the 4"):
+        noise.write_table(tmp_path / "table.txt", "short", axes["gate"], axes["drain"], axes["body"], levels)
+    assert not (tmp_path / "table.txt").exists()
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf], ids=["nan", "inf"])
+def test_table_file_refuses_a_level_that_is_no_finite_number(tmp_path, value):
+    axis = [0.0, 1.0, 2.0, 3.0]
+    levels = [[[0.0] * 4 for _ in axis] for _ in axis]
+    levels[2][1][3] = value
+    with pytest.raises(NoiseFailure, match="not a finite number"):
+        noise.write_table(tmp_path / "table.txt", "nan", axis, axis, axis, levels)
+
+
+def fake_grid_run(bad):
+    """An ngspice stand-in for grid() that writes a good density at every
+    point and the case file bad at the point numbered bad."""
+    def run(text, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        for index in range(text.count("write noise_")):
+            source = CASES / ("noise_nan_point.raw" if index == bad else "noise_density.raw")
+            shutil.copy(source, folder / f"noise_{index}.raw")
+        return ""
+    return run
+
+
+# The grid of the test holds four points an axis, so point 37 lies at the
+# third body, the second drain and the second gate voltage.
+def test_a_table_point_that_is_no_number_names_the_device_and_bias(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise, "GATE_SHARES", (0.0, 0.25, 0.5, 1.0))
+    monkeypatch.setattr(noise, "DRAIN_SHARES", (0.0, 0.25, 0.5, 1.0))
+    monkeypatch.setattr(noise, "ngspice", fake_grid_run(37))
+    (device,) = noise.read_cell(single_device("tail", SWITCH), "tail")[3]
+    with pytest.raises(NoiseFailure, match=r"Xdev \(sky130_fd_pr__pfet_01v8 .*\) at gate 0.45 V, drain 0.45 V "
+                                           r"and body 0 V from its source: .*noise_37.raw: onoise_spectrum is garbled"):
+        noise.grid(device, "", VDD, tmp_path / "grid", noise.BODY_SHARES_UNBIASED)
+
+
+def test_a_grid_of_good_points_is_read_whole(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise, "GATE_SHARES", (0.0, 0.25, 0.5, 1.0))
+    monkeypatch.setattr(noise, "DRAIN_SHARES", (0.0, 0.25, 0.5, 1.0))
+    monkeypatch.setattr(noise, "ngspice", fake_grid_run(None))
+    (device,) = noise.read_cell(single_device("tail", SWITCH), "tail")[3]
+    gates, drains, bodies, levels = noise.grid(device, "", VDD, tmp_path / "grid", noise.BODY_SHARES_UNBIASED)
+    assert (len(gates), len(drains), len(bodies)) == (4, 4, 4)
+    assert levels[2][1][1] == pytest.approx(5e-12 ** 2 - 3e-12 ** 2)
+
+
 @pytest.mark.parametrize("cut", ["plane", "row"])
 def test_table_file_refuses_levels_that_do_not_fill_the_grid(tmp_path, cut):
-    levels = [[[0.0, 0.0], [0.0, 0.0]], [[0.0, 0.0], [0.0, 0.0]]]
+    axis = [0.0, 1.0, 2.0, 3.0]
+    levels = [[[0.0] * 4 for _ in axis] for _ in axis]
     if cut == "plane":
-        levels = levels[:1]
+        levels = levels[:3]
     else:
-        levels[1][1] = [0.0]
+        levels[1][1] = [0.0] * 3
     with pytest.raises(NoiseFailure, match="do not fill the grid"):
-        noise.write_table(tmp_path / "table.txt", "short", [0.0, 1.0], [0.0, 1.0], [0.0, 1.0], levels)
+        noise.write_table(tmp_path / "table.txt", "short", axis, axis, axis, levels)
 
 
 # ============================================================================
@@ -260,17 +324,22 @@ def input_stage():
     return "\n".join([*lines, ".ends stage"]) + "\n"
 
 
-def stage_deck(title, header, cells, capacitance, control):
+# The loads return to STAGE_RETURN, so that p and q sit near 1.1 V with the
+# tail current of the chosen stage, where the cell integrates with its input
+# devices in saturation. Returned to vdd, they hold p and q at 0.12 V with the
+# inputs in deep triode, a bias that the cell never integrates at.
+def stage_deck(title, header, cells, capacitance, control, rail=STAGE_RETURN):
     vcm = VDD / 2
     return deck(title, header, cells, [
         f"Vsupply vdd 0 {VDD:g}",
+        f"Vreturn rail 0 {rail:g}",
         f"Vsp vsp 0 {vcm:g} ac 1",
         f"Vsn vsn 0 {vcm:g}",
         f"Vip vip 0 {vcm:g}",
         f"Vin vin 0 {vcm:g}",
         "Xstage vdd 0 vsp vsn vip vin p q stage",
-        f"Rp vdd p {STAGE_LOAD:g} noisy=0",
-        f"Rq vdd q {STAGE_LOAD:g} noisy=0",
+        f"Rp rail p {STAGE_LOAD:g} noisy=0",
+        f"Rq rail q {STAGE_LOAD:g} noisy=0",
         f"Cp p 0 {capacitance:.4g}",
         f"Cq q 0 {capacitance:.4g}"], control)
 
@@ -287,27 +356,43 @@ def thermal_integral(log):
     return sum(totals[name] ** 2 for name in generators if not name.endswith(".1overf"))
 
 
-# The load poles sit at 82 MHz (1 pF), 400 MHz (200 fF) and 1.6 GHz (50 fF).
-# Each run holds about 2,500 output time constants or more, for a scatter of
-# about 3 % in variance.
-@pytest.mark.parametrize("capacitance, stop", [
-    pytest.param(1e-12, 5e-6, id="1pF", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "listed miss: the input pairs of the chosen sky130A stage read 0.599 of the .noise integral; the cause "
-        "is not measured yet"))),
-    pytest.param(200e-15, 1e-6, id="200fF", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "listed miss: the input pairs of the chosen sky130A stage read 0.399 of the .noise integral; the cause "
-        "is not measured yet"))),
-    pytest.param(50e-15, 1e-6, id="50fF", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "the linear interpolation of the unit sequences loses about 2.9 times the pole frequency times "
-        "NOISE_STEP of the variance of a single pole, and the 30 ps largest step loses about half as much "
-        "again: 0.809, 0.852 and 0.883 at largest steps of 30, 15 and 7.5 ps"))),
+# The input devices add about 180 fF to each of p and q, so at the
+# integrating bias the poles sit at 87 MHz (1 pF), 273 MHz (200 fF) and
+# 455 MHz (50 fF). Over six seeds the variance of a 5 us run scattered by
+# 3.1 % at 1 pF and by 1.1 to 1.4 % at the smaller loads. The triode cases
+# are the first cut's check, whose loads return to vdd.
+TRIODE_CAUSE = ("the triode channels leave 46 ohm at p, so the poles sit at 1.9 GHz (1 pF) and 3.5 GHz (200 fF), "
+                "and only 76 % and 57 % of the .noise integral lies below the 16.7 GHz that samples 30 ps apart "
+                "carry, the rest coming from the drain and body resistors; with gate steps of 1/36 in the table "
+                "and a quarter of the sample time and step it read 0.744 (1 pF) and 0.543 (200 fF)")
+
+
+@pytest.mark.parametrize("capacitance, stop, rail", [
+    pytest.param(1e-12, 5e-6, STAGE_RETURN, id="1pF"),
+    pytest.param(200e-15, 5e-6, STAGE_RETURN, id="200fF"),
+    pytest.param(50e-15, 5e-6, STAGE_RETURN, id="50fF", marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError, reason=(
+            "listed miss: the 50 fF load reads 0.898 of the .noise integral, and 0.889 to 0.918 over six seeds, "
+            "because the linear interpolation of the unit sequences and the 30 ps largest step lose variance at "
+            "its 455 MHz pole: at a quarter of both it reads 0.960"))),
+    pytest.param(1e-12, 5e-6, VDD, id="1pF triode", marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError, reason="listed miss: 0.602 of the .noise integral; " + TRIODE_CAUSE)),
+    pytest.param(200e-15, 1e-6, VDD, id="200fF triode", marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError, reason="listed miss: 0.401 of the .noise integral; " + TRIODE_CAUSE)),
 ])
-def test_static_stage_matches_noise_analysis(tmp_path, header, capacitance, stop):
+def test_static_stage_matches_noise_analysis(tmp_path, header, capacitance, stop, rail):
     cells = input_stage()
     reference = noise.ngspice(stage_deck("stage noise", header, cells, capacitance, [
+        "op",
+        "print v(p) v(q)",
         "noise v(p,q) vsp dec 20 1e3 1e12 1",
         "setplot noise2",
-        "print all"]), tmp_path / "reference")
+        "print all"], rail), tmp_path / "reference")
+    drains = [float(re.search(rf"(?m)^v\({node}\) = (\S+)$", reference)[1]) for node in "pq"]
+    report("static_p_v", drains[0])
+    if rail == STAGE_RETURN:
+        assert all(STAGE_LEAST < drain < VDD for drain in drains), \
+            f"p and q sit at {drains} V, outside the range where the cell integrates"
     expected = thermal_integral(reference)
 
     _, _, _, devices = noise.read_cell(cells, "stage")
@@ -318,7 +403,7 @@ def test_static_stage_matches_noise_analysis(tmp_path, header, capacitance, stop
     noise.ngspice(stage_deck("stage transient", header, noise.noisy_cell(cells, tables, cell="stage"), capacitance, [
         "save v(p) v(q)",
         transient(stop),
-        "wrdata difference.txt v(p)-v(q)"]), folder)
+        "wrdata difference.txt v(p)-v(q)"], rail), folder)
 
     rows = noise.read_columns(folder / "difference.txt", 2)
     spacing = noise.NOISE_STEP / 4
@@ -531,6 +616,21 @@ def test_gear_leaves_kt_over_c_behind_a_behavioural_edge(tmp_path, header):
 # Slewing drain
 # ============================================================================
 
+# gate step, load and timing of one slewing case
+Slew = namedtuple("Slew", "gate load period on after least")
+
+
+# The cell case gives the device the current and drain slew of the inputs of
+# the chosen stage while p and q integrate. At 0.73 V the device alone
+# carries the 1.0 mA that it carries in the cell, and with 150 fF its drain
+# falls at 3.3 V/ns or more, where p and q of the schematic cell fall at
+# 3.16 V/ns at most (2.65 V/ns on the extracted layout). The fast case is the
+# first cut's check, 0.9 V into 1 fF, which drives the chosen device at
+# 33 V/ns, ten times any slew of the chosen stage.
+CELL_SLEW = Slew(gate=0.73, load=150e-15, period=3e-9, on=0.68e-9, after=700e-12, least=3.2e9)
+FAST_SLEW = Slew(gate=0.9, load=1e-15, period=1.5e-9, on=0.38e-9, after=400e-12, least=20e9)
+
+
 def slewing_cell():
     """The comparator's integrator device as the schematic writes it, with its
     source and body grounded."""
@@ -539,30 +639,30 @@ def slewing_cell():
     return f".subckt slewing d g s\nXdev d g s s {device.model} {' '.join(device.parameters)}\n.ends slewing\n"
 
 
-def slewing_deck(header, cells, control, bench=noise):
+def slewing_deck(header, cells, control, slew, bench=noise):
     """The drain is precharged to vdd by a pfet outside the cell, and the gate
-    steps to SLEW_GATE as the pfet opens."""
+    steps to slew.gate as the pfet opens."""
     return deck("slewing drain", header, cells, [
         f"Vsupply vdd 0 {VDD:g}",
         f"Vcharge charge 0 PULSE(0 {VDD:g} {SLEW_EDGE - 3 * SLEW_RISE:.4e} {SLEW_RISE:.4e} {SLEW_RISE:.4e} "
-        f"{SLEW_ON + 3 * SLEW_RISE:.4e} {SLEW_PERIOD:.4e})",
+        f"{slew.on + 3 * SLEW_RISE:.4e} {slew.period:.4e})",
         "Xcharge d charge vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2",
-        f"Vgate g 0 PULSE(0 {SLEW_GATE:g} {SLEW_EDGE:.4e} {SLEW_RISE:.4e} {SLEW_RISE:.4e} {SLEW_ON:.4e} "
-        f"{SLEW_PERIOD:.4e})",
-        f"Cload d 0 {SLEW_LOAD:.4e}",
+        f"Vgate g 0 PULSE(0 {slew.gate:g} {SLEW_EDGE:.4e} {SLEW_RISE:.4e} {SLEW_RISE:.4e} {slew.on:.4e} "
+        f"{slew.period:.4e})",
+        f"Cload d 0 {slew.load:.4e}",
         "Xdut d g 0 slewing"], control, bench.OPTIONS)
 
 
-def slewing_trajectory(header, folder):
+def slewing_trajectory(header, folder, slew):
     """(read time, least slew, hand variance of the noise charge) from one
     cycle at a 1 ps step. The hand value integrates S/2 over the .noise
     density of the device at its gate and drain voltages along the cycle."""
     noise.ngspice(slewing_deck(header, slewing_cell(), [
         "save v(d) v(g)",
-        f"tran 0.5p {2 * SLEW_PERIOD:.4e} 0 1p",
-        "wrdata trajectory.txt v(d) v(g)"]), folder / "trajectory")
-    rows = [(time - SLEW_PERIOD, drain, gate) for time, drain, _, gate
-            in noise.read_columns(folder / "trajectory" / "trajectory.txt", 4) if time >= SLEW_PERIOD]
+        f"tran 0.5p {2 * slew.period:.4e} 0 1p",
+        "wrdata trajectory.txt v(d) v(g)"], slew), folder / "trajectory")
+    rows = [(time - slew.period, drain, gate) for time, drain, _, gate
+            in noise.read_columns(folder / "trajectory" / "trajectory.txt", 4) if time >= slew.period]
     crossing = next(k for k in range(1, len(rows)) if rows[k][0] > SLEW_EDGE and rows[k][1] < SLEW_READ)
     (t0, v0, _), (t1, v1, _) = rows[crossing - 1], rows[crossing]
     read = t0 + (t1 - t0) * (v0 - SLEW_READ) / (v0 - v1)
@@ -589,7 +689,7 @@ def slewing_trajectory(header, folder):
     return read, min(slews), hand
 
 
-def slewing_charges(bench, header, read, folder, step):
+def slewing_charges(bench, header, read, folder, step, slew):
     """Noise charge that the bench's source moves through the channel from
     the opening of each window to the read time, from an integrator on a
     0 V source in series with it, with step as sample time and largest
@@ -606,50 +706,79 @@ def slewing_charges(bench, header, read, folder, step):
         ".ends slewing"]))
     run = folder / "run"
     run.mkdir(parents=True)
-    windows = [(cycle * SLEW_PERIOD + SLEW_EDGE - SLEW_BEFORE, cycle * SLEW_PERIOD + SLEW_EDGE + SLEW_AFTER)
+    windows = [(cycle * slew.period + SLEW_EDGE - SLEW_BEFORE, cycle * slew.period + SLEW_EDGE + slew.after)
                for cycle in range(SLEW_CYCLES)]
     bench.noise_file(run / "noise.txt", 1, windows, SLEW_SEED, step)
     bench.ngspice(slewing_deck(header, noisy, [
         "save v(xdut.noise_charge)",
-        f"tran {step / 2:.4g} {SLEW_CYCLES * SLEW_PERIOD:.9e} 0 {step:.4g}",
-        "wrdata charge.txt v(xdut.noise_charge)"], bench), run)
+        f"tran {step / 2:.4g} {SLEW_CYCLES * slew.period:.9e} 0 {step:.4g}",
+        "wrdata charge.txt v(xdut.noise_charge)"], slew, bench), run)
     rows = noise.read_columns(run / "charge.txt", 2)
-    moments = [moment for cycle, (opening, _) in enumerate(windows) for moment in (opening, cycle * SLEW_PERIOD + read)]
+    moments = [moment for cycle, (opening, _) in enumerate(windows) for moment in (opening, cycle * slew.period + read)]
     values = values_at(rows, moments)
     return [(values[2 * k + 1] - values[2 * k]) * INTEGRATOR_CAP for k in range(SLEW_CYCLES)]
 
 
+def slewing_record(tmp_path_factory, header, slew, name):
+    folder = tmp_path_factory.mktemp(name)
+    read, rate, hand = slewing_trajectory(header, folder, slew)
+    return {"read": read, "slew": rate, "hand": hand, "folder": folder, "conditions": slew}
+
+
 @pytest.fixture(scope="module")
 def slewing(tmp_path_factory, header):
-    folder = tmp_path_factory.mktemp("slewing")
-    read, slew, hand = slewing_trajectory(header, folder)
-    return {"read": read, "slew": slew, "hand": hand, "folder": folder}
+    return slewing_record(tmp_path_factory, header, CELL_SLEW, "slewing")
 
 
-# The law is judged at a quarter of the bench's sample time, because the
-# window lasts under 100 ps and the linear interpolation of the unit sequence
-# loses a share of its variance of the order of the sample time over the
-# window length.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: the integrator unit of the chosen sky130A stage, slewing at 33 V/ns, reads 0.892 of the hand "
-    "value; the cause is not measured yet"))
+@pytest.fixture(scope="module")
+def fast_slewing(tmp_path_factory, header):
+    return slewing_record(tmp_path_factory, header, FAST_SLEW, "fast_slewing")
+
+
+def slewing_ratio(record, header, step, name, bench=noise, folder=None):
+    charges = slewing_charges(bench, header, record["read"], folder or record["folder"] / name, step,
+                              record["conditions"])
+    return statistics.pvariance(charges) / record["hand"]
+
+
+# The law is judged at a quarter of the bench's sample time and again at the
+# bench's own. The linear interpolation of the unit sequence loses a share of
+# its variance of the order of the sample time over the window length, and
+# the window lasts about 430 ps.
+def judge_slewing(record, header, prefix):
+    ratio = slewing_ratio(record, header, SLEW_STEP, "law")
+    report(f"{prefix}_rate_v_per_ns", record["slew"] * 1e-9)
+    report(f"{prefix}_window_ps", (record["read"] - SLEW_EDGE) * 1e12)
+    report(f"{prefix}_ratio", ratio)
+    least = record["conditions"].least
+    assert record["slew"] >= least, f"the drain slews at only {record['slew'] * 1e-9:.1f} V/ns"
+    assert ratio == pytest.approx(1, abs=0.1), f"noise charge variance is {ratio:.3f} of the hand value"
+
+
 def test_slewing_drain_reads_its_channel_noise(slewing, header):
-    charges = slewing_charges(noise, header, slewing["read"], slewing["folder"] / "law", SLEW_STEP)
-    ratio = statistics.pvariance(charges) / slewing["hand"]
-    report("slewing_rate_v_per_ns", slewing["slew"] * 1e-9)
-    report("slewing_window_ps", (slewing["read"] - SLEW_EDGE) * 1e12)
-    report("slewing_ratio", ratio)
-    assert slewing["slew"] >= SLEW_LEAST, f"the drain slews at only {slewing['slew'] * 1e-9:.1f} V/ns"
+    judge_slewing(slewing, header, "slewing")
+
+
+def test_slewing_drain_at_the_bench_sample_time(slewing, header):
+    ratio = slewing_ratio(slewing, header, noise.NOISE_STEP, "bench")
+    report("slewing_bench_step_ratio", ratio)
     assert ratio == pytest.approx(1, abs=0.1), f"noise charge variance is {ratio:.3f} of the hand value"
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "at the bench's 30 ps sample time the linear interpolation of the unit sequence loses about a quarter "
-    "of the variance of a window under 100 ps long"))
-def test_slewing_drain_at_the_bench_sample_time(slewing, header):
-    charges = slewing_charges(noise, header, slewing["read"], slewing["folder"] / "bench", noise.NOISE_STEP)
-    ratio = statistics.pvariance(charges) / slewing["hand"]
-    report("slewing_bench_step_ratio", ratio)
+    "listed miss: driven at 33 V/ns, ten times any slew of the chosen stage, the chosen sky130A device empties "
+    "its drain in a 73.5 ps window, and the linear interpolation of the unit sequence loses variance over so "
+    "short a window: 0.892 at 7.5 ps and 0.972 at 3.75 ps"))
+def test_fast_slewing_drain_reads_its_channel_noise(fast_slewing, header):
+    judge_slewing(fast_slewing, header, "fast_slewing")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss: at the bench's 30 ps sample time the linear interpolation of the unit sequence loses 0.299 of "
+    "the variance of the 73.5 ps window"))
+def test_fast_slewing_drain_at_the_bench_sample_time(fast_slewing, header):
+    ratio = slewing_ratio(fast_slewing, header, noise.NOISE_STEP, "bench")
+    report("fast_slewing_bench_step_ratio", ratio)
     assert ratio == pytest.approx(1, abs=0.1), f"noise charge variance is {ratio:.3f} of the hand value"
 
 
@@ -657,8 +786,7 @@ def test_slewing_drain_at_the_bench_sample_time(slewing, header):
 # which holds the displacement current of the device's own drain charge.
 def test_slewing_drain_fails_a_source_on_the_terminal_current(slewing, header, tmp_path):
     bench = patched_bench(tmp_path / "terminal", "noise_terminal_current.patch")
-    charges = slewing_charges(bench, header, slewing["read"], tmp_path / "run", SLEW_STEP)
-    ratio = statistics.pvariance(charges) / slewing["hand"]
+    ratio = slewing_ratio(slewing, header, SLEW_STEP, "terminal", bench, tmp_path / "run")
     report("slewing_terminal_ratio", ratio)
     assert not ratio == pytest.approx(1, abs=0.1), f"the terminal-current law reads {ratio:.3f} of the hand value"
 
