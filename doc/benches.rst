@@ -616,7 +616,65 @@ The figure of MSP exceeds 4 because a 41 mV signal input is compressed. The latc
 
 The schematic netlist gives every transistor the drain and source junctions (ad, as, pd and ps) of its drawn fingers. They are computed from the stack description that the layout is drawn from. A diffusion region between two gates is split equally between its two fingers, and an end region belongs wholly to its finger. Each perimeter includes the gate edge and leaves out the line that splits a shared region, which is how Magic extracts it and how both kits' models read it (permod = 1 on sky130A, swjuncap = 3 on ihp-sg13g2). A device of several units carries the values of one unit. The sky130A lines give them in µm and µm² under the kit's scale option, and the ihp-sg13g2 lines with the suffixes u and p. Before, p and q of the sky130A schematic had no junction capacitance at all.
 
-The written values agree with Magic's extraction on every drain and source net of the matched pair and the comparator on both kits. The one exception is the net of the dummies (s in the pair, tail in the comparator), where Magic writes the whole node area a second time on one dummy terminal (as = 10.35 µm² on sky130A). The extracted netlists that sign-off simulates therefore carry too much junction on the tail. That netlist is sign-off's, and it is left as it is. The layout did not change: every GDS file was byte-identical before and after, and LVS matches on both kits (``signoff run ... --only lvs``, 2026-12-21 at 06:10 UTC).
+The written values agree with Magic's extraction on every drain and source net of the matched pair and the comparator on both kits. The one exception is the net of the dummies (s in the pair, tail in the comparator), where Magic writes the whole node area a second time on one dummy terminal (as = 10.35 µm² on sky130A). The extracted netlists that sign-off simulates therefore carry too much junction on the tail. That netlist is sign-off's, and it is left as it is.
+
+On the chosen stages the repeated value is the whole tail diffusion of the net (134.32 µm² and 740.28 µm on sky130A, 64.55 µm² and 460.82 µm on ihp-sg13g2), written as the source of the first dummy on the tail, while the second dummy carries 0 there. It doubles the tail junction of the extracted netlist (264.08 µm² against 129.76 µm² on sky130A, 150.95 µm² against 86.40 µm² on ihp-sg13g2). The decision and energy decks were run as sign-off runs them (``benches/bench.py``) on the extracted netlists and on copies with that one area and perimeter set to 0, at every corner, in runs started on 2026-12-21 at 21:57 UTC. The next table gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Kit and corner
+     - Decision, extracted (ns)
+     - Decision, area removed (ns)
+     - Change
+     - Energy, extracted (pJ)
+     - Energy, area removed (pJ)
+     - Change
+   * - sky130A, tt
+     - 2.0368
+     - 2.0244
+     - −0.61 %
+     - 7.150
+     - 7.037
+     - −1.58 %
+   * - sky130A, ss_hot
+     - 2.4879
+     - 2.4672
+     - −0.83 %
+     - 7.746
+     - 7.592
+     - −1.99 %
+   * - sky130A, ff_cold
+     - 1.6989
+     - 1.6914
+     - −0.44 %
+     - 6.750
+     - 6.668
+     - −1.22 %
+   * - ihp-sg13g2, tt
+     - 1.7447
+     - 1.7339
+     - −0.62 %
+     - 2.092
+     - 2.083
+     - −0.40 %
+   * - ihp-sg13g2, ss_hot
+     - 2.4295
+     - 2.4102
+     - −0.80 %
+     - 2.142
+     - 2.131
+     - −0.50 %
+   * - ihp-sg13g2, ff_cold
+     - 1.2982
+     - 1.2914
+     - −0.52 %
+     - 2.124
+     - 2.117
+     - −0.31 %
+
+The sky130A energy moves by more than 1 %, so the energy row carries a second pending row for sky130A whose reason starts with 'tool:' and gives both figures. Every other figure moves by less than 1 %. The same repetition appears on one MOS capacitor of lp on sky130A and on the tail capacitor of ihp-sg13g2, whose terminals all sit on a supply, and removing it there changed no figure by more than 0.001 %. The layout did not change: every GDS file was byte-identical before and after, and LVS matches on both kits (``signoff run ... --only lvs``, 2026-12-21 at 06:10 UTC).
 
 ``tests/python/test_junctions.py`` reads ``matched_pair.gds`` of both kits with KLayout, assigns each diffusion region to its net, and compares its area and perimeter per net with the netlist within 1 %. It fails on a missing, garbled or wrong-kit GDS, on a netlist without junctions, and on the cases ``junction_drain_area_doubled_sky130.spice`` and ``junction_source_perimeter_doubled_sg13g2.spice`` of ``tests/cases/``. With the junctions, the energy deck on the schematics gave 0.442, 0.487 and 0.415 pJ on sky130A and 0.288, 0.292 and 0.303 pJ on ihp-sg13g2 at tt, ss_hot and ff_cold (``signoff sim ... energy --schematic``, 06:39 UTC), against 1.13 and 0.69 pJ of the extracted layouts at tt.
 
@@ -834,8 +892,8 @@ Each device kind (model, width, length, finger count, multiplier and junctions) 
      - Points
      - Values
    * - gate to source
-     - 43
-     - 0 to 1 in steps of 1/36, and −1, −0.75, −0.5, −0.375, −0.25 and −0.125 for reverse conduction
+     - 79
+     - 0 to 1 in steps of 1/72, and −1, −0.75, −0.5, −0.375, −0.25 and −0.125 for reverse conduction
    * - drain to source
      - 17
      - −1, −0.5, −0.2, −0.1, −0.05, −0.02, 0, 0.02, 0.05, 0.08, 0.12, 0.17, 0.25, 0.35, 0.5, 0.75 and 1
@@ -843,9 +901,11 @@ Each device kind (model, width, length, finger count, multiplier and junctions) 
      - 10, or 4
      - −0.1, 0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.7 and 1, or −0.1, −0.05, 0 and 0.05 for a kind whose every device has its source on its body net
 
+The gate steps by 1/72 of the supply, because in weak inversion the logarithm of the density bends sharply along the gate, where the channel noise rises past the flat noise of the drain and body resistors of the model. On the sky130A input device of the chosen stage, at 0.374 V gate, 1.447 V drain and 0.478 V body from the source (27 nA), steps of 1/36 read 1.089 of ``.noise`` and steps of 1/72 read 1.034, while a finer drain or body axis alone read 1.084 and 1.069. Every axis holds four points or more, because ngspice crashed in a transient on a ``table3d`` axis of three, and a table with a shorter axis or with a level that is not a finite number is refused. A grid point whose density is not a number fails the characterisation with the device and the bias of the point named.
+
 Grid points that would put a terminal more than a fifth of the supply beyond a rail are simulated with that terminal held at the margin, because the cell never reaches them and the sky130A pfet returned nan there at −40 °C. The natural logarithm of the density is written in the file format of the XSPICE model ``table3d`` of ngspice, which interpolates it trilinearly and holds it at the edge of the grid. A grid point of a device so far off that its whole density lies below 1e-36 A²/Hz reads as that floor, because its flicker part may then take all of it.
 
-In the copy of the cell, each noisy device gets a ``table3d`` instance that reads its own gate, drain and body voltages, and a behavioural current source from drain to source. The current of that source is a unit white sequence times exp(L/2) / sqrt(2 Δt), where L is the interpolated logarithm and Δt the sample time of the sequence. The density therefore follows the operating point of the channel, which the quasi-static model fixes by those three voltages, and never the terminal current. The drain terminal current also carries the displacement current of the device's own drain charge, which at the comparator's slew of about 25 V/ns is most of the channel current ("Design review of the plan", case T1). A reset switch at a drain bias near zero sits on the drain point 0, where ``.noise`` gives the thermal noise of the channel conductance, so the node that it resets keeps kT/C (section 15.6).
+In the copy of the cell, each noisy device gets a ``table3d`` instance that reads its own gate, drain and body voltages, and a behavioural current source from drain to source. The current of that source is a unit white sequence times exp(L/2) / sqrt(2 Δt), where L is the interpolated logarithm and Δt the sample time of the sequence. The density therefore follows the operating point of the channel, which the quasi-static model fixes by those three voltages, and never the terminal current. The drain terminal current also carries the displacement current of the device's own drain charge, which at the first cut's slew of about 25 V/ns was most of the channel current ("Design review of the plan", case T1). p and q of the chosen stages fall at 3.2 V/ns at most. A reset switch at a drain bias near zero sits on the drain point 0, where ``.noise`` gives the thermal noise of the channel conductance, so the node that it resets keeps kT/C (section 15.6).
 
 The interpolated level is capped inside the source at the largest level of its table. The level is a node of the Newton solution, and an iteration can carry it far past the table, where the exponential runs away. Without the cap the first pilot run on the sky130A schematic stopped with a time step of 3.75e-23 s, and the cap does not bind on a converged point.
 
@@ -928,16 +988,16 @@ The next table lists the printed figures. Sign-off judges ``vn_uv`` against the 
 15.5 Limits of the method
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sources are quasi-static and carry the white channel noise of the model. Flicker noise, induced gate noise and the noise of junctions and gate leakage are left out. The density is interpolated from the table of section 15.2, which reads within 4 % of ``.noise`` at biases between its grid points in forward conduction (section 15.6). Reverse conduction at a large drain bias lies on a coarser part of the gate axis.
+The sources are quasi-static and carry the white channel noise of the model. Flicker noise, induced gate noise and the noise of junctions and gate leakage are left out. The density is interpolated from the table of section 15.2, which reads within 4 % of ``.noise`` at the random biases of the table check between its grid points (section 15.6). Reverse conduction near a drain bias of zero in weak inversion lies on a coarser part of the drain axis, and one such point read 1.149.
 
-The unit sequences are interpolated linearly between samples, which loses part of the variance of any noise that a sharp window weights. A rectangular window of length T loses a share of the order of Δt / T, and the slewing check of section 15.6 reads 0.763 at the bench's 30 ps for a window of 99 ps, against 0.942 at 7.5 ps. On the comparator, halving the sample time moved the figure by −3.0 % (section 15.3).
+The unit sequences are interpolated linearly between samples, which loses part of the variance of any noise that a sharp window weights. A rectangular window of length T loses a share of the order of Δt / T. The slewing check at the slew of the chosen stage (a window of 429 ps) reads 0.982 at 7.5 ps and 0.985 at the bench's 30 ps, while the same device driven ten times faster (a window of 73.5 ps) reads 0.893 and 0.701. On the comparator, halving the sample time moved the figure by −2.7 % on the sky130A schematic of the chosen stage (section 17), within the scatter of independent unit sequences.
 
-The static check at 50 fF reads low for two reasons. The linear interpolation of the unit sequences loses about 2.9 times the pole frequency times the sample time of the variance of a single pole, which is 0.14 at 1.6 GHz and 30 ps, and the largest time step of 30 ps loses about two thirds as much again. With the sample time held at 30 ps, the check read 0.809, 0.852 and 0.883 at largest steps of 30, 15 and 7.5 ps, in runs of the test's functions started on 2026-12-21 at 06:23 UTC. The step error of the comparator's own figure is bounded by the half-step check of section 15.6.
+A pole above a few hundred MHz loses variance in the same way. The linear interpolation of the unit sequences loses about 2.9 times the pole frequency times the sample time of the variance of a single pole, and the largest time step of 30 ps loses about two thirds as much again. The static check at 50 fF, with its pole at 455 MHz, reads 0.898, and 0.960 at a quarter of both the sample time and the step. A density above the 16.7 GHz that samples 30 ps apart carry is lost entirely. The drain and body resistors of the sky130A model put most of the noise of a device in deep triode there, so the first cut's static check, which held the chosen input devices at 34.5 mV drain to source, read 0.602. The cell never integrates in that state (section 15.6). The step error of the comparator's own figure is bounded by the half-step check of section 15.6.
 
 15.6 Method checks
 ~~~~~~~~~~~~~~~~~~
 
-Each check is a test in ``tests/python/test_noise.py`` on sky130A at tt (section 16). The next table gives the figures of ``python3 -m pytest -q -s tests/python/test_noise.py``, started on 2026-12-21 at 06:46 UTC on the schematic netlist as now written, which gave 64 passed and 2 listed misses in 1133 s.
+Each check is a test in ``tests/python/test_noise.py`` on sky130A at tt (section 16), and takes its device from the schematic of the chosen stage. The next table gives the figures of ``python3 -m pytest -q -rA -n 2 tests/python/test_noise.py``, started on 2026-12-21 at 22:59 UTC, which gave 75 passed and 6 listed misses in 630 s. The figures of the listed misses come from a second run of those six tests with ``-s``, started at 23:17 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -947,17 +1007,23 @@ Each check is a test in ``tests/python/test_noise.py`` on sky130A at tt (section
      - Circuit and reference
      - Figure
    * - Table
-     - the table of the integrator device read through ``table3d`` at 24 random biases between its grid points (gate 0.3 to 1.3 V, drain −0.05 to 1.6 V, body 0 to 0.6 V), against ``.noise`` at exactly those biases, within 5 %
-     - 0.961 to 1.039
+     - the table of the integrator device read through ``table3d`` at 24 random biases between its grid points (gate 0.3 to 1.3 V, drain −0.05 to 1.6 V, body 0 to 0.6 V, seed 15), against ``.noise`` at exactly those biases, within 5 %
+     - 0.989 to 1.034
+   * - Table, seed 20
+     - the same at the biases of seed 20, a listed miss (section 15.5)
+     - one point at 1.149
    * - Static
-     - input pairs and tail of the schematic comparator, tail on, latch and reset devices left out, P and Q loaded by noiseless 2 kΩ and 1 pF, against the thermal part of the ``.noise`` integral of v(p, q)
-     - variance 1.009 of the reference
+     - input pairs and tail of the schematic comparator, tail on, latch and reset devices left out, P and Q loaded by noiseless 2 kΩ to a 3.7 V rail and 1 pF, so that they sit at 1.08 V with the input devices in saturation as the cell integrates, against the thermal part of the ``.noise`` integral of v(p, q)
+     - variance 0.997 of the reference
    * - Static, 200 fF
-     - the same with 200 fF (400 MHz pole)
-     - 0.998
+     - the same with 200 fF (273 MHz pole)
+     - 0.937
    * - Static, 50 fF
-     - the same with 50 fF (1.6 GHz pole), a listed miss (section 15.5)
-     - 0.809
+     - the same with 50 fF (455 MHz pole), a listed miss (section 15.5)
+     - 0.898
+   * - Static in triode, 1 pF and 200 fF
+     - the first cut's check, loads returned to vdd, which holds p and q at 0.122 V with the input devices in deep triode, listed misses
+     - 0.602 and 0.401
    * - Dynamic
      - one NMOS in weak inversion whose current falls as I0/(1 + t/τ) to I0/4 over 3τ, 2,000 windows, against the hand value (S0/2I0) times the window charge
      - variance 0.987 of the hand value
@@ -965,14 +1031,17 @@ Each check is a test in ``tests/python/test_noise.py`` on sky130A at tt (section
      - the same with a fixed gate-referred source sized from S0/gm0², against the predicted rms ratio 0.738
      - rms 0.795 of the hand value
    * - Slewing drain
-     - the integrator device as the schematic writes it, its drain precharged to vdd and discharged by its own channel through 1 fF when its gate steps to 0.9 V, 2,000 cycles at a quarter of the bench's sample time and step, noise charge from the opening of the window to the drain crossing 0.6 V, against the integral of S/2 with S from ``.noise`` at 25 points of the noiseless cycle
-     - slew 22.2 V/ns or more over a window of 98.8 ps, variance 0.942 of the hand value
+     - the integrator device as the schematic writes it, its drain precharged to vdd through 150 fF and discharged by its own channel when its gate steps to 0.73 V, where it carries the 1.0 mA that it carries in the cell, 2,000 cycles at a quarter of the bench's sample time and step, noise charge from the opening of the window to the drain crossing 0.6 V, against the integral of S/2 with S from ``.noise`` at 25 points of the noiseless cycle
+     - slew 3.34 V/ns or more over a window of 429 ps, variance 0.982 of the hand value
    * - Slewing drain, bench sample time
-     - the same at the bench's 30 ps, a listed miss (section 15.5)
-     - 0.763
+     - the same at the bench's 30 ps
+     - 0.985
    * - Slewing drain, terminal-current law
      - the same with ``tests/faults/noise_terminal_current.patch`` applied to a copy of the bench, which must fail
-     - 0.616
+     - 0.637
+   * - Fast slewing drain
+     - the first cut's check, gate step to 0.9 V into 1 fF, which drives the chosen device at 33 V/ns over a window of 73.5 ps, at 7.5 ps and at 30 ps, listed misses
+     - 0.893 and 0.701
    * - Reset
      - a pfet switch leaving a 50 fF node at vdd, PULSE gate, 1,000 cycles, against sqrt(kT/C)
      - 0.987
@@ -984,17 +1053,52 @@ Each check is a test in ``tests/python/test_noise.py`` on sky130A at tt (section
      - 1.005
    * - Offset separation
      - the schematic comparator with 300 µV in series with the gate on vsp, counted at the trip point, pilot and levels of the plain run with the same seed, 2,000 decisions each, mean to move by −300 ± 100 µV and sigma within 5 %
-     - plain 1823.7 µV, mean −282.4 µV, sigma +1.8 %
+     - plain 316.6 µV, mean −286.0 µV, sigma +0.67 %
    * - Offset separation, pinned mean
      - the same counts fitted by a copy of the bench with ``tests/faults/noise_pinned_mean.patch``, which must fail
-     - mean 0.0 µV, sigma +2.9 %
+     - mean 0.0 µV, sigma +47.3 %
    * - Half step
-     - the first 125 cycles of each level of the plain run again at half the largest step, same levels and sequences, sigma within 5 %
-     - +4.1 %
+     - the pilot and the first 125 cycles of each level of the plain run again at half the largest step, same levels and sequences, sigma within 5 %
+     - +0.60 %
 
-The slewing check is the case of "Design review of the plan", case T1. Its drain discharges at the comparator's rate, so the drain terminal current of the device carries much less than its channel current, and the law that followed the terminal current reads 0.616 of the hand value. The check runs at 7.5 ps because its window is shorter than 100 ps (section 15.5). The law that followed the drain current read 1.733 behind a behavioural edge under the trapezoidal rule, because that current rings there. The channel voltages do not ring, and the new law reads 1.005. The fixed source reads 7.8 % above its prediction, inside the 10 % of its test, because gm/I of the device rises as its current falls.
+The causes of the misses that the chosen sky130A stage showed against the first cut's checks were measured on 2026-12-21 between 21:55 and 22:37 UTC with the functions of the tests:
 
-The bias of the separation check was chosen from the statistics of the fit. Over 200 draws of the bench's counts with the shared sequences, at a sigma of 1 and 1.6 mV, the shift of the mean scattered by 24 and 32 µV and the change of sigma by 2.6 and 2.2 %, while 240 decisions scattered the sigma by 7 to 8 %. The check therefore counts the bench's full 2,000 decisions.
+* Static at 1 pF (0.599) and 200 fF (0.399). The two 2 kΩ loads to vdd carry the chosen tail's 1.68 mA, which holds p and q at 0.122 V and the tail at 0.087 V, with the input devices in deep triode at 34.5 mV drain to source. The output resistance at p is 46 Ω, so the poles sit at 1.9 GHz and 3.5 GHz, and only 76 % and 57 % of the thermal ``.noise`` integral lies below 16.7 GHz. The part above comes from the drain and body resistors of the model. The table read 0.993 of ``.noise`` at exactly that bias, the cap of the level did not bind, one device alone read 0.609 of its own share, and a quarter of the sample time and step raised the figures only to 0.744 and 0.543. In the cell the input devices integrate at 0.76 V gate to source with the drain falling from 1.6 V to 0.35 V, in saturation. The check now returns its loads to 3.7 V, which holds p and q at 1.08 V, and asserts that they sit between 0.4 V and vdd. The first cut's loads stay in the test as listed misses.
+* Slewing drain (0.892). At 0.9 V the chosen device alone draws 5.4 mA, so it empties its drain at 33 V/ns in 73.5 ps, and the check read 0.972 at 3.75 ps. p and q of the chosen stage fall at 3.16 V/ns at most on the schematic and 2.65 V/ns on the extracted layout, over about 480 ps, with the input device at 1.0 mA. The check now steps the gate to 0.73 V into 150 fF and asserts a slew of 3.2 V/ns or more. The law on the terminal current still fails it. The first cut's step stays in the test as two listed misses.
+* Table (0.959 to 1.089). Only one point missed, at 27 nA in deep weak inversion. A finer gate axis brought it to 1.034, a finer drain or body axis did not (section 15.2), so the bench's gate axis steps by 1/72. The change moved the counted figure by +0.35 % on the extracted sky130A stage at tt (283.5 to 284.5 µV, one decision), by +0.1 % on the sky130A schematic and not at all on the extracted ihp-sg13g2 stage, in runs started between 22:06 and 22:44 UTC.
+
+The slewing check is the case of "Design review of the plan", case T1. The drain terminal current of a slewing device carries its displacement current besides its channel current, and the law that followed the terminal current reads 0.637 of the hand value. Behind a behavioural edge under the trapezoidal rule that law read 1.733 on the first cut, because the drain current rings there, while the channel voltages do not ring. The fixed source reads 7.8 % above its prediction, inside the 10 % of its test, because gm/I of the device rises as its current falls.
+
+The separation check was sized from the statistics of the fit. Over 200 draws of the bench's counts with the shared sequences, at a sigma of 1 and 1.6 mV, the shift of the mean scattered by 24 and 32 µV and the change of sigma by 2.6 and 2.2 %, while 240 decisions scattered the sigma by 7 to 8 %. The check therefore counts the bench's full 2,000 decisions.
+
+The half-step check was also run on both kits' chosen stages, schematic and extracted, at tt, in runs started between 21:56 and 22:04 UTC with the functions of the test. The next table gives the result. No case misses the 5 % of the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Netlist at tt
+     - Reference, first 125 cycles (µV)
+     - Half step (µV)
+     - Change
+   * - sky130A schematic
+     - 321.4
+     - 321.0
+     - −0.13 %
+   * - sky130A extracted
+     - 256.8
+     - 256.8
+     - 0.00 %
+   * - ihp-sg13g2 schematic
+     - 891.5
+     - 893.9
+     - +0.27 %
+   * - ihp-sg13g2 extracted
+     - 671.5
+     - 662.5
+     - −1.34 %
+
+At a quarter of the step the changes were −2.85 %, +0.62 % and −2.60 % on the sky130A schematic and the ihp-sg13g2 schematic and extracted stage, and the noiseless trip point moved by at most one bisection step of 3.9 µV between 30, 15 and 7.5 ps. Four disjoint blocks of 125 cycles a level scattered the fitted sigma by 6 to 13 %, so the check holds only because both counts read the same unit sequences. The 8.0 % of the reordered first cut was not examined, because the first cut is no longer drawn.
 
 15.7 Results
 ~~~~~~~~~~~~
@@ -1060,34 +1164,47 @@ The row (at most 250 µV) is missed by a factor of 3.6 to 6.8. On the extracted 
 15.8 Second simulation by impulse sensitivity
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/impulse.py`` computes the signal-referred noise by a method independent of the counting bench. It takes the command line of ``benches/noise.py`` and prints ``vn_uv`` in µV rms. It uses the devices that carry a source in the bench and its testbench, clock and loads, but none of its tables or sources. The trip point is found first without noise. A triangular current pulse of ±40 aC and 4 ps is injected from drain to source of one device in each clock cycle, and the signal input that restores the noiseless decision is found by 10 bisection steps over ±5 mV about the trip point, to 9.77 µV. Half the difference of the two trip points divided by the charge is the impulse sensitivity h. The white drain-current density S at 1 GHz is taken with ``.noise`` on each device alone at its four terminal voltages on the noiseless trajectory at the trip point. The variance is the sum over devices of the integral of h²S/2 over the noise window of the bench. The grid holds 43 points about each rising clock edge, 20 ps apart from 100 ps before the edge to the decision and coarser elsewhere.
+``benches/impulse.py`` computes the signal-referred noise by a method independent of the counting bench. It takes the command line of ``benches/noise.py`` and prints ``vn_uv`` in µV rms. It uses the devices that carry a source in the bench and its testbench, clock and loads, but none of its tables or sources. The trip point is found first without noise. A triangular current pulse of ±40 aC and 4 ps is injected from drain to source of one device in each clock cycle, and the signal input that restores the noiseless decision is found by 15 bisection steps over ±5 mV about the trip point, to 0.31 µV. Half the difference of the two trip points divided by the charge is the impulse sensitivity h. The white drain-current density S at 1 GHz is taken with ``.noise`` on each device alone at its four terminal voltages on the noiseless trajectory at the trip point. The variance is the sum over devices of the integral of h²S/2 over the noise window of the bench. The grid holds about 50 points about each rising clock edge, 20 ps apart from 100 ps before the edge to the decision and coarser elsewhere.
 
-The script fails with an ``Error:`` line and no figure when a device that carries 5 % of the variance or more moves the trip point by fewer than 50 resolutions, when doubling the charge or halving the pulse changes h by 5 % or more, and on a missing or garbled netlist, header or supply or a cell with a resistor. In the runs below, doubling the charge changed h by 0.2 % to 0.7 % and halving the pulse by up to 2.7 % (at the turn-off of a reset device that carries 1.1 % of the variance). Every other grid point (40 ps) gave 2.2 % more than the full grid, and a grid of 10 ps gave 0.1 % more than the 20 ps grid.
+The charge stays small, so that no device is driven to the edge of the window, and the resolution comes from the number of steps. At 40 aC the input pairs of the chosen sky130A schematic move the trip point by 23.5 µV at their peak, which is 38 resolutions at 14 steps and 77 at 15. A bisection whose last interval is the outermost one at either end of its window is an error, because the trip point may lie beyond it, so a sensitivity is never capped by the window.
 
-The next table compares the two benches on the sky130A schematic at tt. Each impulse run took 5 to 7 minutes with three ngspice processes.
+Each experiment has a clock cycle of its own, and a cycle at a signal input of +32 mV goes before it. Every experiment therefore follows a decision for outp, and the memory of the last decision is the same for both signs of its charge and cancels in h. On the extracted ihp-sg13g2 stage at ss_hot the trip point after a decision for outp lay 15.6 µV from the one after a decision for outn (``memory_uv`` of the counting bench), and without the separating cycle a doubling check there read 0.942. A pulse and its terminal voltages sit 1 ps after their grid point, because a pulse centred on a corner of the clock stopped ngspice with a time step of 3.75e-23 s on the extracted sky130A stage.
+
+The script also prints the split of the variance and the bias of the input devices:
+
+* the share of each group of devices in each of three phases. A group is the two sides of one device (for example both units of the signal pair), named by polarity, gate net and channel nets with every q-side net written as its p-side twin. The phases are the reset before the rising clock edge, the discharge of p and q from the edge, and the latch from the moment that the mean of lp and lq has fallen by a tenth of the supply from its value at the edge.
+* gm/I and γ of each input device, averaged over the grid with the weight h²S of that device, so that they hold over the window that carries its variance. gm is the slope of the drain current over ±1 mV at the gate, at the four terminal voltages of each grid point, and γ is S / (4kT gm) at the temperature of the header.
+
+The script fails with an ``Error:`` line and no figure when a device that carries 5 % of the variance or more moves the trip point by fewer than 50 resolutions, when a bisection ends in the outermost interval of its window, when doubling the charge or halving the pulse changes h by 5 % or more on a device of 5 % of the variance or more, and on a missing or garbled netlist, header, temperature or supply or a cell with a resistor. The doubling and halving checks run at the grid point of largest h²S of every device. The checks of devices under 5 % are printed and not judged, because their shift may span too few resolutions to read 5 %.
+
+The next table compares the two benches at tt on the chosen stages, with the gate axis of 1/72 in the counting bench. The impulse runs were started on 2026-12-21 at 23:53 UTC, six of them side by side on the eight-core machine, and took 29 to 56 minutes each. The counting runs were started between 22:06 and 22:51 UTC. On the sky130A schematic the counting bench read its models through the sky130A library file at tt and the impulse script through the header that sign-off writes at tt.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Netlist
+   * - Netlist at tt
      - ``impulse.py`` (µV)
      - ``noise.py`` (µV)
      - Ratio
-   * - before the junction areas of section 11.5
-     - 2219.6 (06:00 UTC)
-     - 2148 (05:55 UTC)
-     - 0.968
-   * - the same, law on the terminal current
-     - 2219.6
-     - 1386.2 (06:40 UTC)
-     - 0.625
-   * - as now written
-     - 1878.7 (06:16 UTC)
-     - 1823.7 (section 15.6)
+   * - sky130A schematic
+     - 304.7
+     - 316.6
+     - 0.962
+   * - sky130A extracted
+     - 280.3
+     - 284.5
+     - 0.985
+   * - ihp-sg13g2 schematic
+     - 856.7
+     - 891.8
+     - 0.961
+   * - ihp-sg13g2 extracted
+     - 634.6
+     - 653.8
      - 0.971
 
-All runs were made on 2026-12-21. The counting bench agrees with the impulse sensitivities within 3.2 %, inside the 15 % asked of it, while the law on the terminal current reads 37.5 % low. On the netlist as now written the integrator pair carries 75.6 % of the variance and the signal pair 18.9 %, followed by the reset devices of lp and lq (2.6 %), the latch NMOS (1.8 %) and the reset devices of p and q (1.1 %).
+The counting bench agrees with the impulse sensitivities within 4 % in all four cases, inside the 15 % asked of it. At ss_hot on the extracted stages the impulse script read 363.3 µV on sky130A and 905.1 µV on ihp-sg13g2, against 342.4 µV and 869.6 µV of the counting bench in the last CI run, with the gate axis of 1/36. In these runs every device of 5 % of the variance or more moved the trip point by 19.5 µV or more at 40 aC, 64 resolutions or more, while 14 steps would have left the sky130A input pairs at 32 resolutions. Doubling the charge and halving the pulse changed h by 0.43 % at most on every device of 5 % or more, and by up to 1.4 % on the smaller ones, apart from the tail switches, whose h is zero within a resolution. Every other grid point gave within 0.1 % of the full grid. Without the separating cycle, the run on the extracted ihp-sg13g2 stage at ss_hot stopped on a doubling check of 0.942 (run started at 22:32 UTC), and with it the same check read 1.000.
 
 16. Tests of the noise bench
 ----------------------------
@@ -1095,7 +1212,8 @@ All runs were made on 2026-12-21. The counting bench agrees with the impulse sen
 ``tests/python/test_noise.py`` runs with pytest on ``build/sky130/spice/comparator.spice`` and on single devices of sky130A with plain ngspice, with fixed seeds. The written raw files, columns and netlists of the script tests are in ``tests/cases/`` under names that start with ``noise_``, and the deliberate test bugs of section 15.6 in ``tests/faults/`` under names that start with ``noise_``. Besides the method checks of section 15.6, the tests show the following:
 
 * the committed deliberate test bugs equal what ``tests/faults/noise_patches.py`` writes from the present bench, because they replace whole functions of it, and the generator refuses a missing file of the earlier law or one that lacks a block (the earlier law is held in ``tests/faults/noise_terminal_law.txt``, so that no test reads the git history),
-* a table written by the bench with axes of 3, 4 and 5 points is read back by ``table3d`` with its axes in order, and levels that do not fill the grid are refused,
+* a table written by the bench with axes of 4, 5 and 6 points is read back by ``table3d`` with its axes in order, and levels that do not fill the grid, an axis of three points (on which ngspice crashed in a transient) and a level that is not a finite number are refused,
+* a grid point whose density is not a number (``tests/cases/noise_nan_point.raw``) fails the characterisation with the device, its kind and the gate, drain and body voltages of the point named, and no table is written,
 * a grid point of a device that is off reads the density floor, and a flicker-only, garbled or missing point fails,
 * the fit recovers a known mean and sigma from exact counts, with the levels in either order,
 * the fit refuses counts in which fewer than two levels gave both decisions,
@@ -1105,9 +1223,27 @@ All runs were made on 2026-12-21. The counting bench agrees with the impulse sen
 * the readers of raw files and columns fail on missing, garbled, truncated and incomplete files, and a spectrum with no flicker generator fails,
 * the command line exits non-zero with an ``Error:`` line and no ``vn_uv`` for a missing netlist, a netlist with no comparator, a comparator that holds a resistor, and a missing or garbled supply.
 
-Two tests are listed misses for the interpolation loss of section 15.5, the static check at 50 fF and the slewing drain at the bench's sample time. Four more are listed misses since the tests run on the chosen sky130A stage, with the figures of section 17: the static check at 1 pF (0.599) and at 200 fF (0.399), the slewing drain at a quarter of the sample time (0.892, at 33 V/ns) and the table off its grid (0.959 to 1.089). Their cause is not measured yet. The half-step check, a listed miss on the first cut (8.0 %), passes on the chosen stage, where halving the largest step moved the counted sigma by 0.72 % in a run of the Python tests started on 2026-12-21 at 19:52 UTC. The quiet devices of the chosen stage also include the four MOS capacitors on p, q, lp and lq, whose drain and source are both on vss.
+Six tests are listed misses, each with its measured figure and cause (sections 15.5 and 15.6):
 
-``tests/python/test_impulse.py`` checks ``benches/impulse.py``: its quadrature against hand values, with two devices of unequal shares in either order, its grid and its charge, an injection on the p side and on the q side that move the trip point in opposite directions, and the refusal with ``Error:`` and no ``vn_uv`` of a missing or garbled netlist, header or supply and of a cell with a resistor. Its cases are in ``tests/cases/`` under names that start with ``impulse_``. The injection test is a listed miss on the chosen sky130A stage, where the 40 aC charge moves the trip point by 39 µV, under five bisection steps of 78 µV.
+* the static check at 50 fF (0.898), for the interpolation and time-step loss at its 455 MHz pole,
+* the first cut's static check in deep triode at 1 pF (0.602) and 200 fF (0.401), whose density lies partly above what samples 30 ps apart carry,
+* the first cut's slewing drain at 33 V/ns, at a quarter of the sample time (0.893) and at the bench's (0.701), for the interpolation loss over a 73.5 ps window,
+* the table at the biases of seed 20 (one point at 1.149), in weak inversion near a drain bias of zero.
+
+The quiet devices of the chosen stage also include the four MOS capacitors on p, q, lp and lq, whose drain and source are both on vss.
+
+``tests/python/test_impulse.py`` checks ``benches/impulse.py`` on the following points:
+
+* its quadrature against hand values, with two devices of unequal shares in either order, its grid and its charge,
+* the bisection with a stand-in for the simulation: a trip point inside the window and just inside either end is found to half a resolution, and a trip point just past or far past either end, or inside the outermost interval, is an error, as is a missing, extra, zero or NaN decision,
+* the split by phase, whose parts add up to the whole variance, and the grouping of the two sides of a pair in either order, with the sides of both kits' schematics paired and a cell whose sides cannot be paired refused,
+* the start of the latch phase on a written trajectory, and a trajectory whose latch nodes never fall,
+* the weighted gm/I and γ against hand values, with unequal weights in either order, a point without current left out and a device without any refused, and the printed currents, with a missing or garbled one refused,
+* the doubling and halving checks just inside and just past 5 % on either side, a NaN ratio, and a device under 5 % of the variance printed and not judged,
+* an injection on the p side and on the q side that move the trip point in opposite directions, on the sky130A schematic,
+* the refusal with ``Error:`` and no ``vn_uv`` of a missing or garbled netlist, header or supply, a header without ``.temp`` and a cell with a resistor.
+
+Its cases are in ``tests/cases/`` under names that start with ``impulse_``.
 
 The tests that share one simulation run on one pytest-xdist worker (``tests/python/conftest.py``), and ``make test`` runs the Python tests on two workers.
 
@@ -1165,7 +1301,7 @@ The tail was measured by ``benches/decision_tail.py``, which runs the noise benc
 
 The tail is 1.38 ns on sky130A and 0.75 ns on ihp-sg13g2, and the evaluation phase of 6.5 ns takes the larger, rounded up. The inputs of the last bisection steps of the offset and gain decks lie closer to the trip point than the noise, so their decisions may take longer still. A trial that is still undecided at the read keeps the sign of its input, because the latch has started to regenerate, and it moves the figure by less than the last interval of the bisection (section 11.2). ``tests/python/test_merge.py`` checks the reading of the decision times on written records: times from the edge, a cycle that never decides, a short or backward record, and the percentile with its values in either order.
 
-The method checks of section 15.6 take their device from the schematic comparator. Run on the input device of the chosen sky130A stage (64 µm by 0.5 µm), the static check read 0.599 of the ``.noise`` integral at 1 pF and 0.399 at 200 fF, the slewing drain 0.892 of its hand value and the table 0.959 to 1.089 of ``.noise`` off its grid, and the 40 aC injection of the impulse test moved the trip point by only 39 µV. Its larger transconductance moves the poles of the static check towards the sample time of the unit sequences, where their linear interpolation loses variance. These figures come from a run of the Python tests with the chosen stages drawn, started on 2026-12-21 at 16:00 UTC. One direct check was made on the comparator itself: with the sample time and the largest step halved from 30 ps to 15 ps, the sky130A schematic of the chosen stage read 289.0 µV at tt against 297.0 µV, a change of −2.7 % within the scatter of about 3 % of independent unit sequences (runs started at 16:06 UTC). The noise figures of the chosen stages are therefore not confirmed by the method checks. Since the chosen stages are the comparator that sign-off lists, the tests run these checks on them, and each miss is listed in the tests with its figure (section 16).
+The method checks of section 15.6 take their device from the schematic comparator. When the chosen stages were first drawn, the first cut's checks read 0.599 at 1 pF and 0.399 at 200 fF (static), 0.892 (slewing drain) and 0.959 to 1.089 (table) on the input device of the chosen sky130A stage (64 µm by 0.5 µm), in a run of the Python tests started on 2026-12-21 at 16:00 UTC. Their causes were measured later and are given in section 15.6. One direct check was made on the comparator itself: with the sample time and the largest step halved from 30 ps to 15 ps, the sky130A schematic of the chosen stage read 289.0 µV at tt against 297.0 µV, a change of −2.7 % within the scatter of about 3 % of independent unit sequences (runs started at 16:06 UTC).
 
 18. Merged decks
 ----------------

@@ -299,14 +299,14 @@ The tail capacitor stops the discharge of p and q once node ct has risen far eno
      - 0.877
      - 3.999
 
-The sky130A sizing is ``cp=30 wt=16 cl=20 wrl=8 wn=32 ln=0.5 wrt=16 wln=8 wlp=8 ct=1600``, run between 14:27 and 14:44 UTC. Against its own plain tail (``ct=0``, 507 µV and 4.06 pJ) it saves 12 % of the energy and 6 % of the noise, with a tail capacitor of 1600 µm² (about 13 pF), which is larger than the whole comparator. Without the capacitors on p and q the energy falls to 2.21 pJ at ``ct=600``, but the noise rises to 668 µV. The noise bench gave no value at ff_cold, because the density table of the tail switch, whose source now sits on ct with forward body bias, holds a point that ngspice reads as not a number. That table point is a listed weakness of the noise bench (section 10).
+The sky130A sizing is ``cp=30 wt=16 cl=20 wrl=8 wn=32 ln=0.5 wrt=16 wln=8 wlp=8 ct=1600``, run between 14:27 and 14:44 UTC. Against its own plain tail (``ct=0``, 507 µV and 4.06 pJ) it saves 12 % of the energy and 6 % of the noise, with a tail capacitor of 1600 µm² (about 13 pF), which is larger than the whole comparator. Without the capacitors on p and q the energy falls to 2.21 pJ at ``ct=600``, but the noise rises to 668 µV. The noise bench gave no value at ff_cold, because the density table of the tail switch, whose source now sits on ct with forward body bias, holds a point that ngspice reads as not a number. That table point is an open item (section 11).
 
 The ihp-sg13g2 sizing is ``cp=0 wt=16 wn=32 ln=1 wr=12 wln=16 lln=0.5 wlp=16 llp=0.25 won=2 wop=1 wrt=16 ct=400``, run between 14:21 and 14:45 UTC. Against its own plain tail (``ct=0``, 1309 µV, 2.91 pJ and 5.16 mV) it saves 43 % of the energy, 16 % of the noise and 12 % of the offset, with a 400 µm² tail capacitor (about 3.3 pF at the ihp-sg13g2 gate oxide). The lowest energy that still decided correctly was 1.84 pJ on sky130A (2.78 ns) and 1.57 pJ on ihp-sg13g2 (with 5.64 mV of offset).
 
 6. Complementary current reuse
 ------------------------------
 
-The floating-inverter preamplifier charges a MOS reservoir across the supply during reset. The NMOS input sources sit on its lower plate, and the PMOS input sources and their own well on its upper plate, so both polarities carry the same charge. Drain switches connect the pairs to the outputs from the clock edge until the latch fires, the outputs are reset to a node held at vdd/2 by two equal PMOS diodes, and the latch is a PMOS-input StrongARM on a delayed clock, because an NMOS-input latch did not resolve with its inputs at 0.5 V to 0.7 V. The netlists come from ``doc/study/fia.py`` with the key strings listed in that file's run record (section 11). The next table gives the final sizings on the schematic, run between 14:25 and 15:15 UTC at the earlier bench clocks.
+The floating-inverter preamplifier charges a MOS reservoir across the supply during reset. The NMOS input sources sit on its lower plate, and the PMOS input sources and their own well on its upper plate, so both polarities carry the same charge. Drain switches connect the pairs to the outputs from the clock edge until the latch fires, the outputs are reset to a node held at vdd/2 by two equal PMOS diodes, and the latch is a PMOS-input StrongARM on a delayed clock, because an NMOS-input latch did not resolve with its inputs at 0.5 V to 0.7 V. The netlists come from ``doc/study/fia.py`` with the key strings listed in that file's run record (section 12). The next table gives the final sizings on the schematic, run between 14:25 and 15:15 UTC at the earlier bench clocks.
 
 .. list-table::
    :header-rows: 1
@@ -501,7 +501,108 @@ The energy row is out of reach at ss_hot on both kits. The floor of section 1 li
 
 The row stays on the pending list, now with the figures of the chosen stages, which sign-off judges ("Comparator", section 7).
 
-10. Open items
+10. Noise split of the chosen stages
+------------------------------------
+
+The split of the variance below is the starting point of the next round. It comes from ``benches/impulse.py`` ("Comparator benches", section 15.8) on the extracted chosen stages at tt and ss_hot, in runs started on 2026-12-21 between 23:53 and 23:58 UTC, six of them side by side with three ngspice processes each. A group is the two sides of one device. The phases are the reset before the rising clock edge, the discharge of p and q from the edge, and the latch, from the moment that the mean of lp and lq has fallen by a tenth of the supply. The next table gives the share of each group in percent of the variance, as the total of the group and, in parentheses, its part in the discharge of p and q and in the latch. The reset phase carries under 0.5 % on every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Group
+     - sky130A, tt
+     - sky130A, ss_hot
+     - ihp-sg13g2, tt
+     - ihp-sg13g2, ss_hot
+   * - Integrator pair (gate on vip and vin)
+     - 69.3 (68.8, 0.6)
+     - 66.8 (66.3, 0.5)
+     - 36.9 (33.9, 3.0)
+     - 31.2 (28.3, 2.9)
+   * - Signal pair (gate on vsp and vsn)
+     - 17.3 (17.2, 0.1)
+     - 16.7 (16.6, 0.1)
+     - 9.2 (8.5, 0.7)
+     - 7.8 (7.1, 0.7)
+   * - Latch NMOS
+     - 7.7 (5.2, 2.4)
+     - 9.9 (6.8, 3.1)
+     - 13.8 (3.7, 10.0)
+     - 15.6 (3.7, 11.8)
+   * - Reset of lp and lq
+     - 4.7 (4.7, 0.0)
+     - 5.5 (5.5, 0.0)
+     - 32.8 (32.4, 0.0)
+     - 36.7 (36.3, 0.0)
+   * - Reset of p and q
+     - 1.0 (0.9, 0.0)
+     - 1.0 (1.0, 0.0)
+     - 4.7 (4.7, 0.0)
+     - 4.8 (4.8, 0.0)
+   * - Latch PMOS
+     - 0.0 (0.0, 0.0)
+     - 0.1 (0.0, 0.1)
+     - 2.6 (0.0, 2.6)
+     - 4.0 (0.0, 4.0)
+   * - Tail switch
+     - 0.0 (0.0, 0.0)
+     - 0.0 (0.0, 0.0)
+     - 0.0 (0.0, 0.0)
+     - 0.0 (0.0, 0.0)
+   * - Phases: reset, p and q, latch
+     - 0.0 / 96.8 / 3.2
+     - 0.0 / 96.1 / 3.8
+     - 0.4 / 83.2 / 16.4
+     - 0.4 / 80.2 / 19.5
+   * - ``vn_uv`` of ``impulse.py`` (µV)
+     - 280.3
+     - 363.3
+     - 634.6
+     - 905.1
+
+On sky130A the input pairs carry 84 to 87 % of the variance, almost all of it while p and q fall. The latch NMOS follow with 8 to 10 %, and the reset devices of lp and lq with 5 %, which they add after the clock edge, while p and q fall. On ihp-sg13g2 the input pairs carry under half. The reset devices of lp and lq carry a third, again while p and q fall, and the latch NMOS 14 to 16 %, mostly in the latch. This points to a low gain from the inputs to lp and lq before the latch at 1.2 V, which was not measured here.
+
+The next table gives gm/I and γ of the input devices over the window that carries their variance. gm/I is weighted by the variance of the device at each grid point, and γ is the integral of h²S over that of h²·4kT·gm, where h is the impulse sensitivity and S the white drain-current density. F = γ / (gm/I) is the factor of the floor of section 1, whose own F takes the weak-inversion γ and gm/I of "pisgen architecture", section 7.2, at 27 °C for tt and at 125 °C for ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Input devices
+     - sky130A, tt
+     - sky130A, ss_hot
+     - ihp-sg13g2, tt
+     - ihp-sg13g2, ss_hot
+   * - gm/I (1/V)
+     - 14.0
+     - 12.4
+     - 11.4
+     - 9.5
+   * - γ
+     - 1.89
+     - 2.06
+     - 0.82
+     - 0.85
+   * - F = γ / (gm/I) (V)
+     - 0.135
+     - 0.166
+     - 0.072
+     - 0.090
+   * - F of the floor (V)
+     - 0.052
+     - 0.070
+     - 0.019
+     - 0.034
+   * - Ratio to the floor
+     - 2.6
+     - 2.4
+     - 3.8
+     - 2.7
+
+On sky130A the input devices integrate in moderate inversion, at gm/I of 14.0 (12.4 at ss_hot) and γ of 1.89 (2.06), where the floor of section 1 takes weak inversion. Their F is 2.6 times that of the floor at tt and 2.4 times at ss_hot, and since the input pairs carry 84 to 87 % of the variance, this is most of the distance between the stage and the floor before its overhead energy is counted. The next round on sky130A therefore aims at the current density of the input units while p and q fall. On ihp-sg13g2 the input devices integrate at gm/I of 11.4 and 9.5, where the floor takes 31 and 20, so their F is 3.8 times that of the floor at tt and 2.7 times at ss_hot. With only 46 % and 39 % of the variance from the input pairs, the two losses multiply to about 8 at tt. The next round there aims first at the reset devices of lp and lq, which carry a third of the variance, and then at the current density of the input units.
+
+11. Open items
 --------------
 
 The following items are open:
@@ -509,12 +610,11 @@ The following items are open:
 * the noise row on both kits, which the plain stage could reach on sky130A only near 14 pJ, and which the complementary stage would need a common-mode loop to approach,
 * the energy row on both kits (section 9),
 * the stacked complementary stage, which was not run,
-* the noise method checks, which do not hold on the input device of the chosen sky130A stage and are listed misses in the tests, so that the noise figures of section 8 are not confirmed by them. Halving the sample time moved the sky130A figure at tt by −2.7 %, within the scatter ("Comparator benches", section 17),
-* the noise bench on a body-biased device: its density table for the capacitor-limited tail switch on sky130A at ff_cold held a point that ngspice reads as not a number, so that run gave no value,
+* the body-biased tail switch of the capacitor-limited stage on sky130A at ff_cold, whose density table held a point that ngspice reads as not a number. That stage is not drawn, and the bench now fails on such a point with the device and its bias named ("Comparator benches", section 15.2),
 * the noise bench's rule for quiet devices counts node ct as a clock net, because every channel on it sits under a clock gate, so MRCT gets no noise source. MRCT is off during evaluation, and the charge it leaves on ct is common to both sides,
 * the wiring balance of the signal inputs vsp and vsn, which differ by 3.2 % on sky130A and 1.5 % on ihp-sg13g2 (5.9 % and 3.4 % on the first cut). p and q, lp and lq, outp and outn and vip and vin are balanced within 0.51 %.
 
-11. Study files
+12. Study files
 ---------------
 
 The netlist generators of the candidates are kept in ``doc/study/``: ``strongarm.py`` writes the plain and capacitor-limited stages from the keys of sections 4 and 5, and ``fia.py`` the complementary stage. The complementary key strings were the following:

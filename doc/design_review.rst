@@ -164,13 +164,13 @@ The findings U1 to U9 of "Design review of the plan", section 6, came from a rea
    * - U2
      - The method checks of the noise bench miss on the chosen sky130A input device, and ``impulse.py`` refused the stage, so its noise figure rests on no passing check.
      - high
-     - ``impulse.py`` with its charge scaled to the stage on both kits, schematic and extracted, and the cause of the static miss measured and mended.
-     - Open, issue 26. The misses are listed in the tests with their figures ("Comparator benches", section 16).
+     - ``impulse.py`` with a small charge and 15 bisection steps on both kits, schematic and extracted, and the cause of every method-check miss measured. The static and slewing checks now put the chosen device at the bias and slew of the cell, and the density table steps the gate by 1/72 of the supply.
+     - The four impulse-against-counting ratios ("Comparator benches", section 15.8), the method checks with their causes (section 15.6), and the first cut's cases kept as listed misses (section 16).
    * - U3
      - The study swept sizes without a split of the variance by device group and phase, so no attempt could aim at a measured loss.
      - medium
      - The split by device group and phase, with gm/I and γ over the window that carries the variance, on both kits at tt and ss_hot.
-     - Open, issue 26.
+     - "Comparator input-stage study", section 10, from ``benches/impulse.py`` on the extracted stages.
    * - U4
      - Sign-off extracts capacitance only, and the resistance of the layout moves the decision time by 5 to 14 % and the trip point by about 1 mV.
      - high
@@ -190,7 +190,7 @@ The findings U1 to U9 of "Design review of the plan", section 6, came from a rea
      - An impulse charge scaled to the least sensitive device drives the others to the edge of the bisection window, where their sensitivity is capped without an error.
      - medium
      - A small charge with more bisection steps, an error for a result in the outermost interval, and the doubling and halving checks at each device's peak.
-     - Open, issue 26.
+     - ``benches/impulse.py`` with 40 aC and 15 steps (0.31 µV), a cycle that separates the experiments, the window tests of ``tests/python/test_impulse.py``, and the impulse runs of the chosen stages ("Comparator benches", section 15.8).
    * - U8
      - The decision deck evaluated for 4.92 ns, under the 5 ns row, and the noise bench read at 2.2 ns, so a stage within the row could be voided or leave decisions unsettled.
      - medium
