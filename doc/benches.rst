@@ -1204,7 +1204,7 @@ The next table compares the two benches at tt on the chosen stages, with the gat
      - 653.8
      - 0.971
 
-The counting bench agrees with the impulse sensitivities within 4 % in all four cases, inside the 15 % asked of it. At ss_hot on the extracted stages the impulse script read 363.3 µV on sky130A and 905.1 µV on ihp-sg13g2, against 342.4 µV and 869.6 µV of the counting bench in the last CI run, with the gate axis of 1/36. In these runs every device of 5 % of the variance or more moved the trip point by 19.5 µV or more at 40 aC, 64 resolutions or more, while 14 steps would have left the sky130A input pairs at 32 resolutions. Doubling the charge and halving the pulse changed h by 0.43 % at most on every device of 5 % or more, and by up to 1.4 % on the smaller ones, apart from the tail switches, whose h is zero within a resolution. Every other grid point gave within 0.1 % of the full grid. Without the separating cycle, the run on the extracted ihp-sg13g2 stage at ss_hot stopped on a doubling check of 0.942 (run started at 22:32 UTC), and with it the same check read 1.000.
+The counting bench agrees with the impulse sensitivities within 4 % in all four cases, inside the 15 % asked of it. At ss_hot on the extracted stages the impulse script read 363.3 µV on sky130A and 905.1 µV on ihp-sg13g2, against 343.9 µV and 870.6 µV of the counting bench in the two-core CI run of commit 603b679 ("CI budget"), ratios of 1.056 and 1.040. In these runs every device of 5 % of the variance or more moved the trip point by 19.5 µV or more at 40 aC, 64 resolutions or more, while 14 steps would have left the sky130A input pairs at 32 resolutions. Doubling the charge and halving the pulse changed h by 0.43 % at most on every device of 5 % or more, and by up to 1.4 % on the smaller ones, apart from the tail switches, whose h is zero within a resolution. Every other grid point gave within 0.1 % of the full grid. Without the separating cycle, the run on the extracted ihp-sg13g2 stage at ss_hot stopped on a doubling check of 0.942 (run started at 22:32 UTC), and with it the same check read 1.000.
 
 16. Tests of the noise bench
 ----------------------------

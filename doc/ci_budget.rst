@@ -11,7 +11,7 @@ CI's hard limit is 120 minutes a run, and the smallest machine that it may run o
 
 ``.ci/run`` prints the time of each of its parts in seconds as the part ends, and ``make test`` prints the time of each of its own parts. ``make test`` runs as ``make -j 2 --output-sync=target test``, so the Python tests run beside sign-off, whose two kits still run one after the other. The Python tests themselves run on two pytest-xdist workers, and the tests that share one simulation stay on one worker. The part times of ``make test`` therefore overlap, and only the total of ``make test`` adds up with the parts of ``.ci/run``.
 
-The next table gives the times of the run on commit 54bc0ea, the first with the chosen comparator stages in sign-off. It was started on 2026-12-21 at 20:45 UTC in a clean clone with a read-only copy of the shared folder beside it, on the eight-core machine of section 4 held to cores 0 and 1, with an empty HOME and nothing else running. It passed with exit status 0.
+The next table gives the times of the run on commit 603b679, whose noise bench steps the gate axis of its density tables by 1/72 of the supply and whose method checks keep the first cut's cases as listed misses. It was started on 2026-12-22 at 01:05 UTC in a clean clone with a read-only copy of the shared folder beside it, on the eight-core machine of section 4 held to cores 0 and 1, with an empty HOME and nothing else running. It passed with exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -28,30 +28,30 @@ The next table gives the times of the run on commit 54bc0ea, the first with the 
      - 0
    * - layout build
      - ``cargo build`` of the crate and its crates.io dependencies, ``pisgen build`` for sky130A and ihp-sg13g2
-     - 23
+     - 27
    * - cargo test
      - Rust integration tests
-     - 4
+     - 5
    * - Python tests
-     - pytest of ``tests/python`` on two workers, beside sign-off (371 passed, 11 listed misses)
-     - 527
+     - pytest of ``tests/python`` on two workers, beside sign-off (422 passed, 10 listed misses)
+     - 753
    * - rings
      - ``checks/rings.py`` on the 16 built layouts, beside the Python tests
      - 1
    * - signoff run sky130
      - ``signoff run signoff/nsq.toml -D kit=sky130``, beside the Python tests
-     - 592
+     - 758
    * - signoff run sg13g2
      - ``signoff run signoff/nsq.toml -D kit=sg13g2``
-     - 444
+     - 580
    * - make test
      - all of the above parts of ``make test``
-     - 1041
+     - 1344
    * - total
      - wall-clock time of the whole of ``.ci/run``
-     - 1066
+     - 1373
 
-The whole run took 17 minutes 46 seconds, within the 80-minute budget. The spec check took 577 seconds on sky130A and 424 seconds on ihp-sg13g2, and the three faults 15 and 19 seconds. A second two-core run in the same way on commit 79acd7f, which changes the error handling of the bench runner and adds tests, started at 21:19 UTC and passed in 1092 seconds (Python tests 556 s with 373 passed, sign-off 606 s and 458 s), with the same figures of every row.
+The whole run took 22 minutes 53 seconds, within the 80-minute budget. The spec check took 740 seconds on sky130A and 554 seconds on ihp-sg13g2, and the three faults 17 and 26 seconds. The earlier run on commit 54bc0ea, with the gate axis of 1/36, started on 2026-12-21 at 20:45 UTC and passed in 1066 seconds (Python tests 527 s with 371 passed, sign-off 592 s and 444 s). The finer gate axis doubles the characterisation of each device kind in the noise bench and in the method checks, and the first cut's method checks add four listed misses that simulate.
 
 3. Benches
 ----------
@@ -68,24 +68,24 @@ The next table gives the sum of the run times of each bench in the run of sectio
      - ihp-sg13g2 (s)
    * - decision
      - 3
-     - 15
-     - 16
+     - 18
+     - 18
    * - energy
      - 3
-     - 37
-     - 23
+     - 39
+     - 40
    * - offset
      - 90
-     - 162
-     - 177
+     - 171
+     - 210
    * - gain
      - 3
      - 12
-     - 11
+     - 12
    * - noise
      - 3
-     - 784
-     - 504
+     - 995
+     - 664
 
 The decks run on the extracted netlist with its parallel fingers merged ("Comparator benches", section 18). At tt, ``signoff sim`` of the decision deck took 12 s unmerged and 7.6 s merged on sky130A, and 20 s and 13 s on ihp-sg13g2, and of the energy deck 22 s and 10 s, and 41 s and 16 s, each with about 3 s of extraction (runs started on 2026-12-21 at 19:50 UTC on an idle eight-core machine, the decision deck with its earlier 10 ns clock). The offset deck keeps the input units unmerged on ihp-sg13g2. The longer evaluation phases of "Comparator benches", section 17, lengthen the periods of the noise, offset and gain benches by 1.8, 1.9 and 1.5 times.
 

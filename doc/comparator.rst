@@ -505,14 +505,14 @@ The stages were first kept out of sign-off. With them drawn, the two-core run of
    * - input_noise (µV)
      - sky130A
      - 284
-     - 342
-     - 222
+     - 344
+     - 224
      - at most 250
    * - input_noise (µV)
      - ihp-sg13g2
      - 654
-     - 870
-     - 493
+     - 871
+     - 490
      - at most 250
    * - energy (pJ)
      - sky130A
@@ -545,6 +545,6 @@ The stages were first kept out of sign-off. With them drawn, the two-core run of
      - 4.000
      - 3.6 to 4.4
 
-The offset, decision-time and gain rows are met at every corner on both kits, and the offset row has left the pending list. The noise row is met only at ff_cold on sky130A, and the energy row nowhere, so both stay on the pending list with these figures. The NTF suppression from the measured gain ratio is 37.2 dB to 37.4 dB on both kits, over the 36 dB stretch row.
+The offset, decision-time and gain rows are met at every corner on both kits, and the offset row has left the pending list. The noise row is met only at ff_cold on sky130A, and the energy row nowhere, so both stay on the pending list with these figures. The noise figures are those of the density tables with the gate axis of 1/72 ("Comparator benches", section 15.2), and impulse sensitivity agrees with them within 4 % at tt on both kits ("Comparator benches", section 15.8). The NTF suppression from the measured gain ratio is 37.2 dB to 37.4 dB on both kits, over the 36 dB stretch row.
 
 Against the figures of section 6, measured with the study's clocks and the unmerged netlists, the offset reads 0.3 mV higher on sky130A and 0.4 mV lower on ihp-sg13g2, and the noise differs by at most 7 % on sky130A and 5 % on ihp-sg13g2, with both signs among the corners. Both the clocks and the netlists differ between the two sets, and the spread of a sigma from 30 samples is about 13 %, so the two sets were not separated further. The decision and energy figures agree within 0.5 %.
