@@ -27,11 +27,11 @@ FREQUENCY    = 1e9
 LINEAR_SHARE = 0.05
 BOLTZMANN    = 1.380649e-23
 
-# The last decision moves the next trip point by a few uV, and no cycle is
-# spent to cancel it. Every device of IMPORTANT percent of the variance or
-# more must therefore move the trip point by LEAST_SHIFT resolutions or more,
-# and its doubling and halving checks are judged. The checks of the other
-# devices are printed only, because their shift may span too few resolutions.
+# Every device of IMPORTANT percent of the variance or more must move the
+# trip point by LEAST_SHIFT resolutions or more, so that the last interval of
+# its bisection stays under 2 % of its shift, and its doubling and halving
+# checks are judged. The checks of the other devices are printed only,
+# because their shift may span too few resolutions.
 IMPORTANT    = 5.0
 LEAST_SHIFT  = 50
 
@@ -107,6 +107,11 @@ def integral(times, values):
     return sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]))
 
 
+def integrand(sensitivity, density):
+    """h^2 S/2 at each point."""
+    return [h * h * s / 2 for h, s in zip(sensitivity, density)]
+
+
 def variances(times, sensitivities, densities):
     """{device: integral of h^2 S/2 over the times}, with h in V/C and the
     one-sided white density S in A^2/Hz."""
@@ -120,7 +125,7 @@ def variances(times, sensitivities, densities):
                                f"for {len(times)} times")
         if any(value < 0 for value in density):
             raise NoiseFailure(f"{name} has a negative density")
-        found[name] = integral(times, [h * h * s / 2 for h, s in zip(sensitivity, density)])
+        found[name] = integral(times, integrand(sensitivity, density))
     return found
 
 
@@ -141,7 +146,7 @@ def split(times, sensitivities, densities, bounds):
     """{device: [variance in each interval between successive bounds]}."""
     found = {}
     for name, sensitivity in sensitivities.items():
-        values = [h * h * s / 2 for h, s in zip(sensitivity, densities[name])]
+        values = integrand(sensitivity, densities[name])
         found[name] = [integral_between(times, values, low, high) for low, high in zip(bounds, bounds[1:])]
     return found
 
@@ -314,6 +319,11 @@ def testbench_nets(merged):
     return dict(zip(ports, outside))
 
 
+def port_names(merged):
+    """{testbench net: cell port}, so that the ports are found by role."""
+    return {outside: inside for inside, outside in testbench_nets(merged).items()}
+
+
 def vector(node, nets):
     """The vector of a cell node in the testbench, None for ground."""
     outside = nets.get(node)
@@ -468,9 +478,10 @@ def roles(merged):
     """{device: group label}, the two sides of the cell sharing a label. The
     label names the polarity, the gate net and the channel nets, with every
     net of the q side written as its p-side twin."""
-    lines, start, _, devices = noise.read_cell(merged)
-    ports = lines[start].split()[2:]
-    signal, integrator, outputs = ports[3:5], ports[5:7], ports[7:9]
+    _, _, _, devices = noise.read_cell(merged)
+    ports = port_names(merged)
+    signal, integrator, outputs = ([ports[net] for net in pair]
+                                   for pair in (("vsp", "vsn"), ("vip", "vin"), ("outp", "outn")))
     twins = {signal[1]: signal[0], integrator[1]: integrator[0], outputs[1]: outputs[0]}
 
     # p and q, then lp and lq
@@ -515,15 +526,16 @@ def temperature(header):
 
 def input_devices(merged, devices):
     """Names of the devices whose gate is a signal or integrator port."""
-    lines, start, _, _ = noise.read_cell(merged)
-    ports = set(lines[start].split()[5:9])
-    return [device.name for device in devices if device.nodes[1] in ports]
+    ports = port_names(merged)
+    gates = {ports[net] for net in ("vsp", "vsn", "vip", "vin")}
+    return [device.name for device in devices if device.nodes[1] in gates]
 
 
 def latch_nodes(merged):
     """The gates of the devices that drive the outputs."""
-    lines, start, _, devices = noise.read_cell(merged)
-    outputs = lines[start].split()[9:11]
+    _, _, _, devices = noise.read_cell(merged)
+    ports = port_names(merged)
+    outputs = (ports["outp"], ports["outn"])
     nodes = sorted({device.nodes[1] for device in devices for output in outputs
                     if output in (device.nodes[0], device.nodes[2])})
     if len(nodes) != 2:

@@ -1212,7 +1212,7 @@ The counting bench agrees with the impulse sensitivities within 4 % in all four 
 ``tests/python/test_noise.py`` runs with pytest on ``build/sky130/spice/comparator.spice`` and on single devices of sky130A with plain ngspice, with fixed seeds. The written raw files, columns and netlists of the script tests are in ``tests/cases/`` under names that start with ``noise_``, and the deliberate test bugs of section 15.6 in ``tests/faults/`` under names that start with ``noise_``. Besides the method checks of section 15.6, the tests show the following:
 
 * the committed deliberate test bugs equal what ``tests/faults/noise_patches.py`` writes from the present bench, because they replace whole functions of it, and the generator refuses a missing file of the earlier law or one that lacks a block (the earlier law is held in ``tests/faults/noise_terminal_law.txt``, so that no test reads the git history),
-* a table written by the bench with axes of 4, 5 and 6 points is read back by ``table3d`` with its axes in order, and levels that do not fill the grid, an axis of three points (on which ngspice crashed in a transient) and a level that is not a finite number are refused,
+* a table written by the bench with axes of 4, 5 and 6 points is read back by ``table3d`` with its axes in order, and levels that do not fill the grid, an axis of three points (on which ngspice crashed in a transient), an axis that does not ascend and a level that is not a finite number are refused,
 * a grid point whose density is not a number (``tests/cases/noise_nan_point.raw``) fails the characterisation with the device, its kind and the gate, drain and body voltages of the point named, and no table is written,
 * a grid point of a device that is off reads the density floor, and a flicker-only, garbled or missing point fails,
 * the fit recovers a known mean and sigma from exact counts, with the levels in either order,

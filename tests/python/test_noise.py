@@ -251,6 +251,15 @@ def test_table_file_refuses_an_axis_of_three_points(tmp_path, axis):
     assert not (tmp_path / "table.txt").exists()
 
 
+@pytest.mark.parametrize("axis", ["gate", "drain", "body"])
+def test_table_file_refuses_an_axis_that_does_not_ascend(tmp_path, axis):
+    axes = {"gate": [0.0, 1.0, 2.0, 3.0], "drain": [0.0, 1.0, 2.0, 3.0], "body": [0.0, 1.0, 2.0, 3.0]}
+    axes[axis] = [0.0, 1.0, 1.0, 3.0]
+    levels = [[[0.0] * 4 for _ in range(4)] for _ in range(4)]
+    with pytest.raises(NoiseFailure, match=f"the {axis} axis does not ascend"):
+        noise.write_table(tmp_path / "table.txt", "flat", axes["gate"], axes["drain"], axes["body"], levels)
+
+
 @pytest.mark.parametrize("value", [math.nan, math.inf], ids=["nan", "inf"])
 def test_table_file_refuses_a_level_that_is_no_finite_number(tmp_path, value):
     axis = [0.0, 1.0, 2.0, 3.0]
@@ -372,13 +381,15 @@ TRIODE_CAUSE = ("the triode channels leave 46 ohm at p, so the poles sit at 1.9 
     pytest.param(200e-15, 5e-6, STAGE_RETURN, id="200fF"),
     pytest.param(50e-15, 5e-6, STAGE_RETURN, id="50fF", marks=pytest.mark.xfail(
         strict=True, raises=AssertionError, reason=(
-            "listed miss: the 50 fF load reads 0.898 of the .noise integral, and 0.889 to 0.918 over six seeds, "
-            "because the linear interpolation of the unit sequences and the 30 ps largest step lose variance at "
-            "its 455 MHz pole: at a quarter of both it reads 0.960"))),
+            "listed miss because the linear interpolation of the unit sequences and the 30 ps largest step lose "
+            "variance at the 455 MHz pole of the 50 fF load: it reads 0.898 of the .noise integral, 0.889 to 0.918 "
+            "over six seeds, and 0.960 at a quarter of both"))),
     pytest.param(1e-12, 5e-6, VDD, id="1pF triode", marks=pytest.mark.xfail(
-        strict=True, raises=AssertionError, reason="listed miss: 0.602 of the .noise integral; " + TRIODE_CAUSE)),
+        strict=True, raises=AssertionError, reason="listed miss because the first cut's loads to vdd hold the input devices in deep triode, a bias "
+               "that the cell never integrates at: 0.602 of the .noise integral; " + TRIODE_CAUSE)),
     pytest.param(200e-15, 1e-6, VDD, id="200fF triode", marks=pytest.mark.xfail(
-        strict=True, raises=AssertionError, reason="listed miss: 0.401 of the .noise integral; " + TRIODE_CAUSE)),
+        strict=True, raises=AssertionError, reason="listed miss because the first cut's loads to vdd hold the input devices in deep triode, a bias "
+               "that the cell never integrates at: 0.401 of the .noise integral; " + TRIODE_CAUSE)),
 ])
 def test_static_stage_matches_noise_analysis(tmp_path, header, capacitance, stop, rail):
     cells = input_stage()
