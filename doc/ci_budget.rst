@@ -51,7 +51,7 @@ The next table gives the times of the run on commit 603b679, whose noise bench s
      - wall-clock time of the whole of ``.ci/run``
      - 1373
 
-The whole run took 22 minutes 53 seconds, within the 80-minute budget. The spec check took 740 seconds on sky130A and 554 seconds on ihp-sg13g2, and the three faults 17 and 26 seconds. The earlier run on commit 54bc0ea, with the gate axis of 1/36, started on 2026-12-21 at 20:45 UTC and passed in 1066 seconds (Python tests 527 s with 371 passed, sign-off 592 s and 444 s). The finer gate axis doubles the characterisation of each device kind in the noise bench and in the method checks, and the first cut's method checks add four listed misses that simulate.
+The whole run took 22 minutes 53 seconds, within the 80-minute budget. The spec check took 740 seconds on sky130A and 554 seconds on ihp-sg13g2, and the three faults 17 and 26 seconds. The earlier run on commit 54bc0ea, with the gate axis of 1/36, started on 2026-12-21 at 20:45 UTC and passed in 1066 seconds (Python tests 527 s with 371 passed, sign-off 592 s and 444 s). The finer gate axis doubles the characterisation of each device kind in the noise bench and in the method checks, and the first cut's method checks add four listed misses that simulate. A second two-core run in the same way on commit 06995a1, which refactors the impulse script and adds tests, started on 2026-12-22 at 01:35 UTC and passed in 1366 seconds (Python tests 819 s with 425 passed and 10 listed misses, sign-off 757 s and 576 s), with the same figures of every row.
 
 3. Benches
 ----------
