@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# bench.py    bench deck on the merged extracted netlist
+# bench.py    bench deck on the reduced and merged extracted netlist
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from deckrun import BenchFailure, execute  # noqa: E402
 from merge import MergeFailure, input_units, merged_cell  # noqa: E402
+from reduce import ReduceFailure, reduced_cell  # noqa: E402
 
 CELL = "comparator"
 
@@ -20,15 +21,21 @@ CELL = "comparator"
 # Deck
 # ============================================================================
 
+# KLU solved the reduced wiring networks of both kits about twice as fast as
+# ngspice's own sparse solver.
+SOLVER = ".option klu"
+
+
 def composed(deck, header, cells):
-    """The deck with the sign-off header and the merged cells in place of
-    its title line. The title line stays first, as ngspice expects."""
+    """The deck with the sign-off header, the solver and the merged cells in
+    place of its title line. The title line stays first, as ngspice
+    expects."""
     deck = Path(deck)
     if not deck.is_file():
         raise BenchFailure(f"no deck at {deck}")
     lines = deck.read_text().split("\n")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join([lines[0], header, cells, *body, ".end"]) + "\n"
+    return "\n".join([lines[0], header, SOLVER, cells, *body, ".end"]) + "\n"
 
 
 def keep_rule(netlist, unmerged_inputs):
@@ -39,9 +46,15 @@ def keep_rule(netlist, unmerged_inputs):
     return lambda finger: False
 
 
+def prepared(netlist, unmerged_inputs=False):
+    """The extracted netlist with its wiring resistors reduced
+    (benches/reduce.py) and its parallel fingers merged (benches/merge.py)."""
+    return merged_cell(reduced_cell(netlist, CELL), CELL, keep_rule(netlist, unmerged_inputs))
+
+
 def simulate(deck, header, netlist, folder, unmerged_inputs=False):
-    """The log of the deck run on the merged netlist in folder."""
-    cells = merged_cell(netlist, CELL, keep_rule(netlist, unmerged_inputs))
+    """The log of the deck run on the reduced and merged netlist in folder."""
+    cells = prepared(netlist, unmerged_inputs)
     Path(folder, "merged.spice").write_text(cells)
     return execute(composed(deck, header, cells), folder)
 
@@ -61,7 +74,7 @@ def post(script, folder):
 # ============================================================================
 
 def main():
-    parser = argparse.ArgumentParser(description="bench deck on the merged extracted netlist")
+    parser = argparse.ArgumentParser(description="bench deck on the reduced and merged extracted netlist")
     parser.add_argument("deck")
     parser.add_argument("--post", help="script run on the finished folder")
     parser.add_argument("--unmerged-inputs", action="store_true",
@@ -82,7 +95,7 @@ def main():
         print(log)
         if arguments.post:
             print(post(arguments.post, folder))
-    except (BenchFailure, MergeFailure) as failure:
+    except (BenchFailure, MergeFailure, ReduceFailure) as failure:
         print(f"Error: {failure}")
         return 1
     return 0

@@ -24,7 +24,7 @@ set numdgt=10
 
 ERROR  = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|^warning from checkvalid|simulation\(s\) aborted|"
                     r"timestep too small|undefined parameter|unable to open|failed!\s*$|"
-                    r"no such vector|could not find a valid modelname", re.I)
+                    r"no such vector|could not find a valid modelname|error occur+ed during reading", re.I)
 VALUE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 

@@ -518,10 +518,7 @@ def sigma(times, table, density):
 
 def temperature(header):
     """The .temp of the model lines, in degrees Celsius."""
-    found = re.findall(r"(?mi)^\s*\.temp\s+(\S+)\s*$", header)
-    if len(found) != 1 or not NUMBER.fullmatch(found[0]):
-        raise NoiseFailure("the header sets no single .temp")
-    return float(found[0])
+    return noise.temperature(header)
 
 
 def input_devices(merged, devices):

@@ -156,5 +156,7 @@ def merged_cell(text, cell="comparator", keep=lambda finger: False):
 
 
 def input_units(ports=("vsp", "vsn", "vip", "vin")):
-    """A keep rule for the fingers whose gate is one of the input ports."""
-    return lambda finger: finger.nodes[1] in ports
+    """A keep rule for the fingers whose gate lies on one of the input ports'
+    nets, also where a reduced wiring network gave the gate a node of its own
+    on the net (NET__...)."""
+    return lambda finger: finger.nodes[1].split("__")[0] in ports

@@ -14,6 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from deckrun import NUMBER, BenchFailure, execute  # noqa: E402
 import merge  # noqa: E402
+import reduce  # noqa: E402
 from merge import joined_lines  # noqa: E402
 
 # ============================================================================
@@ -95,6 +96,18 @@ FLICKER = re.compile(r"onoise[._].*xdev.*[._](1overf|flicker)", re.I)
 # filesource would otherwise cut the truncation tolerance to 1.
 OPTIONS = ".option method=gear xtrtol=7"
 
+# KLU solved the reduced wiring networks about twice as fast as ngspice's own
+# solver. ngspice refuses .noise with it, so only the counting decks use it.
+SOLVER = ".option klu"
+
+
+# Boltzmann's constant, for the thermal noise of the wiring resistors
+BOLTZMANN = 1.380649e-23
+
+# Columns of one noise file. ngspice 45's filesource reported an error while
+# reading lines of 70 columns (546 characters) and none at 64 (508).
+FILE_COLUMNS = 48
+
 
 class NoiseFailure(Exception):
     pass
@@ -119,21 +132,25 @@ class Device:
         return " ".join([self.model, *kept])
 
 
-def read_cell(text, cell=CELL):
-    """Lines of the cell's subcircuit and its transistors."""
+def read_cell(text, cell=CELL, wiring=False):
+    """Lines of the cell's subcircuit and its transistors. With wiring, the
+    resistors of the extracted wiring are let through; their noise sources
+    come from wiring_sources."""
     lines = joined_lines(text)
     try:
         start, end = merge.cell_bounds(lines, cell)
     except merge.MergeFailure as failure:
         raise NoiseFailure(str(failure)) from None
 
-    # A resistor or an unknown device would carry no noise source, so the cell
-    # is refused rather than under-read. Capacitors and voltage sources are
-    # noiseless.
+    # A resistor that no caller gives a source, or an unknown device, would
+    # carry no noise, so the cell is refused rather than under-read.
+    # Capacitors and voltage sources are noiseless.
     devices = []
     for line in lines[start + 1:end]:
         words = line.split()
         if not words or words[0][0] in "*cCvV":
+            continue
+        if wiring and words[0][0] in "rR":
             continue
         if words[0][0] not in "xX" or len(words) < 6 or words[5] not in DEVICES:
             raise NoiseFailure(f"{words[0]} in {cell} is no transistor of a known kind")
@@ -144,12 +161,98 @@ def read_cell(text, cell=CELL):
 
 
 def merged_cell(text, cell=CELL):
-    """The cell with the parallel fingers of each transistor merged by the
-    merge of the decks (benches/merge.py)."""
+    """The cell with its wiring resistors reduced (benches/reduce.py) and the
+    parallel fingers of each transistor merged by the merge of the decks
+    (benches/merge.py). A cell without resistors is only merged."""
     try:
-        return merge.merged_cell(text, cell)
+        return merge.merged_cell(reduce.reduced_cell(text, cell), cell)
+    except (merge.MergeFailure, reduce.ReduceFailure) as failure:
+        raise NoiseFailure(str(failure)) from None
+
+
+def wiring_sources(text, celsius, cell=CELL):
+    """Thermal noise of the wiring resistors of the cell, as current sources
+    into the nodes of each net. A net of n nodes gets n - 1 unit sequences,
+    mixed by the Cholesky factor of its conductance matrix with one node
+    held, so that the node currents have the covariance 4kT G of the
+    resistor network (Nyquist), as a source on every resistor would give.
+    Returns [(node, reference, [(column, weight in A/sqrt(Hz) per unit)])]
+    with columns counted from 0 over all nets."""
+    lines = joined_lines(text)
+    try:
+        start, end = merge.cell_bounds(lines, cell)
     except merge.MergeFailure as failure:
         raise NoiseFailure(str(failure)) from None
+    ports = lines[start].split()[2:]
+    nets = {}
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0][0] not in "rR":
+            continue
+        if len(words) < 4:
+            raise NoiseFailure(f"{words[0]} in {cell} has no value")
+        try:
+            value = merge.number(words[3])
+        except merge.MergeFailure:
+            raise NoiseFailure(f"{words[0]} in {cell}: {words[3]} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise NoiseFailure(f"{words[0]} in {cell} is a resistor of {words[3]}")
+        if reduce.net_of(words[1]) != reduce.net_of(words[2]):
+            raise NoiseFailure(f"{words[0]} in {cell} joins {words[1]} and {words[2]}, which lie on different nets; "
+                               "only wiring resistors are given noise")
+        nets.setdefault(reduce.net_of(words[1]), []).append((words[1], words[2], value))
+    if not math.isfinite(celsius) or celsius < -273.15:
+        raise NoiseFailure(f"a temperature of {celsius} degrees Celsius")
+    kelvin = celsius + 273.15
+    sources = []
+    column = 0
+    for name in sorted(nets):
+        nodes = sorted({node for first, second, _ in nets[name] for node in (first, second)})
+        # The port, where the net has one, is the held node; otherwise the
+        # first node by name.
+        reference = name if name in ports and name in nodes else nodes[0]
+        others = [node for node in nodes if node != reference]
+        index = {node: k for k, node in enumerate(others)}
+        size = len(others)
+        conductance = [[0.0] * size for _ in range(size)]
+        for first, second, value in nets[name]:
+            for node, other in ((first, second), (second, first)):
+                if node in index:
+                    conductance[index[node]][index[node]] += 1.0 / value
+                    if other in index:
+                        conductance[index[node]][index[other]] -= 1.0 / value
+        try:
+            factor = cholesky(conductance)
+        except ValueError:
+            raise NoiseFailure(f"net {name} of {cell} falls into pieces that no resistor joins") from None
+        scale = math.sqrt(4 * BOLTZMANN * kelvin)
+        for k, node in enumerate(others):
+            weights = [(column + j, scale * factor[k][j]) for j in range(k + 1) if factor[k][j] != 0.0]
+            sources.append((node, reference, weights))
+        column += size
+    return sources
+
+
+def cholesky(matrix):
+    """Lower triangular L with L L^T = matrix, for a positive definite matrix;
+    ValueError otherwise."""
+    size = len(matrix)
+    factor = [[0.0] * size for _ in range(size)]
+    for i in range(size):
+        for j in range(i + 1):
+            total = matrix[i][j] - sum(factor[i][k] * factor[j][k] for k in range(j))
+            if i == j:
+                if total <= 1e-12 * max(abs(matrix[i][i]), 1e-300):
+                    raise ValueError("not positive definite")
+                factor[i][i] = math.sqrt(total)
+            else:
+                factor[i][j] = total / factor[j][j]
+    return factor
+
+
+def wiring_columns(sources):
+    """Number of unit sequences that the wiring sources read."""
+    return max((column for _, _, weights in sources for column, _ in weights), default=-1) + 1
 
 
 def quiet_devices(text, cell=CELL):
@@ -158,11 +261,14 @@ def quiet_devices(text, cell=CELL):
     edges of both sides together, reaches the outputs after the latch or
     circulates in the channel, so it moves no decision, and they get no
     source. A clock net is the clock port or a net whose every channel sits
-    under a gate on a clock net."""
-    lines, start, _, devices = read_cell(text, cell)
+    under a gate on a clock net. Nets are judged by name, so that the nodes
+    of a reduced wiring network count with their net (reduce.net_of); a
+    channel is shorted when both its ends are one node."""
+    lines, start, _, devices = read_cell(text, cell, wiring=True)
     ports = lines[start].split()[2:]
     if len(ports) != len(PORTS.split()):
         raise NoiseFailure(f"{cell} has {len(ports)} ports, not {len(PORTS.split())}")
+    net = reduce.net_of
     supplies, clock, outputs = set(ports[:2]), ports[2], set(ports[7:9])
     clocks = {clock}
     while True:
@@ -170,25 +276,27 @@ def quiet_devices(text, cell=CELL):
         for device in devices:
             drain, gate, source, _ = device.nodes
             for node in (drain, source):
-                channels.setdefault(node, []).append(gate)
-        grown = {node for node, gates in channels.items()
-                 if node not in supplies | outputs and all(gate in clocks for gate in gates)} | clocks
+                channels.setdefault(net(node), []).append(net(gate))
+        grown = {name for name, gates in channels.items()
+                 if name not in supplies | outputs and all(gate in clocks for gate in gates)} | clocks
         if grown == clocks:
             break
         clocks = grown
     still = supplies | outputs | clocks
     return {device.name for device in devices
-            if {device.nodes[0], device.nodes[2]} <= still or device.nodes[0] == device.nodes[2]}
+            if {net(device.nodes[0]), net(device.nodes[2])} <= still or device.nodes[0] == device.nodes[2]}
 
 
-def noisy_cell(text, tables, step=None, cell=CELL, source="noise.txt", quiet=()):
+def noisy_cell(text, tables, step=None, cell=CELL, source="noise.txt", quiet=(), wiring=None):
     """The cell with a channel-noise current source across every transistor
     not named in quiet. Each source is a unit white sequence, read from a
     file, times the root of the density that .noise gives the device kind at
     the present gate, drain and body voltages of its channel, looked up in
-    the table of that kind."""
+    the table of that kind. The wiring sources (wiring_sources) read the
+    columns after those of the transistors. Without them, a cell with
+    resistors is refused."""
     step = step or NOISE_STEP
-    lines, start, end, devices = read_cell(text, cell)
+    lines, start, end, devices = read_cell(text, cell, wiring=wiring is not None)
     devices = [device for device in devices if device.name not in quiet]
     by_name = {device.name: device for device in devices}
     scale = -0.5 * math.log(2 * step)
@@ -216,14 +324,23 @@ def noisy_cell(text, tables, step=None, cell=CELL, source="noise.txt", quiet=())
                  f"Bnoise_{index} {drain} {source_node} I = v(noise_unit_{index}) * "
                  f"exp(min(0.5 * v(noise_level_{index}), {largest:.9g}) + {scale:.9g})"]
     count = len(devices)
-    outputs = " ".join(f"noise_unit_{index} 0" for index in range(count))
-    zeros, ones = " ".join(["0"] * count), " ".join(["1"] * count)
+    wiring = wiring or []
+    for number, (node, reference, weights) in enumerate(wiring):
+        terms = " + ".join(f"{weight:.9g} * v(noise_unit_{count + column})" for column, weight in weights)
+        body.append(f"Bwiring_{number} {reference} {node} I = ({terms}) * {math.exp(scale):.9g}")
+    count += wiring_columns(wiring)
     used = sorted({tables[device.kind].number: tables[device.kind] for device in devices}.items())
     body += [f".model noise_kind_{number} table3d (file=\"{table.path}\")" for number, table in used]
-    body += [f"Anoise %vd([{outputs}]) noise_file",
-             f".model noise_file filesource (file=\"{source}\" amploffset=[{zeros}] amplscale=[{ones}] "
-             "timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
+    for part, first in enumerate(range(0, count, FILE_COLUMNS)):
+        columns = range(first, min(count, first + FILE_COLUMNS))
+        outputs = " ".join(f"noise_unit_{index} 0" for index in columns)
+        zeros, ones = " ".join(["0"] * len(columns)), " ".join(["1"] * len(columns))
+        name = "" if part == 0 else f"_{part}"
+        body += [f"Anoise{name} %vd([{outputs}]) noise_file{name}",
+                 f".model noise_file{name} filesource (file=\"{part_name(source, part)}\" amploffset=[{zeros}] "
+                 f"amplscale=[{ones}] timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
     return "\n".join([*lines[:start + 1], *body, *lines[end:]]) + "\n"
+
 
 
 def noise_file(path, sources, windows, seed, step=None):
@@ -231,19 +348,29 @@ def noise_file(path, sources, windows, seed, step=None):
     each (opening, closing) window and zero between windows."""
     step = step or NOISE_STEP
     generator = random.Random(seed)
-    rows = [" ".join(["0"] * (sources + 1))]
+    rows = [["0"] * (sources + 1)]
     last = 0.0
     for opening, closing in windows:
         if not last + step / 2 < opening < closing:
             raise NoiseFailure("the noise windows must open after time zero and neither overlap nor touch")
         points = max(2, round((closing - opening) / step))
         last = opening + points * step
-        rows.append(" ".join([f"{opening:.9e}", *["0"] * sources]))
+        rows.append([f"{opening:.9e}", *["0"] * sources])
         for k in range(1, points):
-            values = (f"{generator.gauss(0, 1):.4f}" for _ in range(sources))
-            rows.append(" ".join([f"{opening + k * step:.9e}", *values]))
-        rows.append(" ".join([f"{opening + points * step:.9e}", *["0"] * sources]))
-    Path(path).write_text("\n".join(rows) + "\n")
+            rows.append([f"{opening + k * step:.9e}", *(f"{generator.gauss(0, 1):.4f}" for _ in range(sources))])
+        rows.append([f"{opening + points * step:.9e}", *["0"] * sources])
+    # ngspice's filesource misreads lines of more than about 512 characters,
+    # so the columns are written FILE_COLUMNS a file (noisy_cell).
+    for part, first in enumerate(range(0, max(sources, 1), FILE_COLUMNS)):
+        Path(part_name(path, part)).write_text(
+            "\n".join(" ".join([row[0], *row[1 + first:1 + first + FILE_COLUMNS]]) for row in rows) + "\n")
+
+
+def part_name(path, part):
+    """File of the given part of the noise columns: the file itself for the
+    first FILE_COLUMNS, then NAME_1.txt and on."""
+    path = Path(path)
+    return str(path) if part == 0 else str(path.with_name(f"{path.stem}_{part}{path.suffix}"))
 
 
 def windows(cycles):
@@ -487,6 +614,7 @@ def testbench(title, header, cells, vdd, levels, tail):
         header,
         cells,
         OPTIONS,
+        SOLVER,
         f"Vsupply vdd 0 {vdd:.6g}",
         f"Vclock clk 0 PULSE(0 {vdd:.6g} {start:.6e} {EDGE:.3e} {EDGE:.3e} {EVALUATION:.6e} {PERIOD:.6e})",
         f"Bsp vsp 0 V = {vcm:.9g} + {signal} / 2",
@@ -680,40 +808,48 @@ def probit(share):
 # Bench
 # ============================================================================
 
-def measure(header, netlist_text, vdd, folder, levels_of=None):
+def measure(header, netlist_text, vdd, folder, levels_of=None, silent_wiring=False):
     """Noise figures of the cell. With levels_of, the result of an earlier
     run, its trip point, memory, step error, pilot and levels are used as
-    they are, so that a second cell is counted at exactly the same inputs."""
+    they are, so that a second cell is counted at exactly the same inputs.
+    With silent_wiring the wiring gets no sources, while the noise file keeps
+    its columns, so that the transistors draw the same sequences as with
+    them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     merged = merged_cell(netlist_text)
-    _, _, _, devices = read_cell(merged)
+    _, _, _, devices = read_cell(merged, wiring=True)
+    wiring = wiring_sources(merged, temperature(header))
     quiet = quiet_devices(merged)
     devices = [device for device in devices if device.name not in quiet]
+    sources = len(devices) + wiring_columns(wiring)
+    if silent_wiring:
+        wiring = []
     # A second cell with the same device kinds reuses the tables of the first.
     if levels_of is not None and all(device.kind in levels_of["tables"] for device in devices):
         tables = levels_of["tables"]
     else:
         tables = characterise(devices, header, vdd, folder / "devices")
-    noisy = noisy_cell(merged, tables, quiet=quiet)
+    noisy = noisy_cell(merged, tables, quiet=quiet, wiring=wiring)
     (folder / "noisy.spice").write_text(noisy)
 
     if levels_of is None:
         trip = trip_point(header, merged, vdd, folder / "trip")
         stepping = trip - trip_point(header, merged, vdd, folder / "trip_half_step", MAX_STEP / 2)
         memory = hysteresis(header, merged, vdd, trip, folder / "memory")
-        sigma, pilot, spread, seed = pilot_sigma(header, noisy, len(devices), vdd, trip, folder / "pilot")
+        sigma, pilot, spread, seed = pilot_sigma(header, noisy, sources, vdd, trip, folder / "pilot")
         offsets = [level * sigma for level in LEVELS]
     else:
         trip, stepping, memory = levels_of["trip"], levels_of["stepping"], levels_of["memory"]
         spread, seed, offsets = levels_of["spread"], levels_of["seed"], levels_of["offsets"]
-        pilot, _ = counted(header, noisy, len(devices), vdd, trip, (-spread, spread), PILOT_CYCLES // 2,
+        pilot, _ = counted(header, noisy, sources, vdd, trip, (-spread, spread), PILOT_CYCLES // 2,
                            folder / "pilot", seed)
-    found, values = counted(header, noisy, len(devices), vdd, trip, offsets, CYCLES, folder / "count", SEED)
+    found, values = counted(header, noisy, sources, vdd, trip, offsets, CYCLES, folder / "count", SEED)
     counts = pilot + found
     mean, sigma = judged([(trip + offset, ones, trials, u) for offset, ones, trials, u in counts], memory, stepping)
     return {"trip": trip, "memory": memory, "stepping": stepping, "spread": spread, "seed": seed,
-            "offsets": offsets, "tables": tables, "noisy": noisy, "sources": len(devices), "pilot": pilot,
+            "offsets": offsets, "tables": tables, "noisy": noisy, "sources": sources,
+            "wiring": wiring_columns(wiring), "pilot": pilot,
             "values": values,
             "counts": counts, "mean": mean, "sigma": sigma,
             "decisions": sum(row[2] for row in counts), "undecided": sum(row[3] for row in counts)}
@@ -737,6 +873,14 @@ def judged(counts, memory, stepping):
         raise NoiseFailure(f"halving the time step moves the trip point by {stepping * 1e6:.1f} uV, "
                            f"more than {STEP_SHARE:g} of the noise")
     return mean, sigma
+
+
+def temperature(header):
+    """The .temp of the model lines, in degrees Celsius."""
+    found = re.findall(r"(?mi)^\s*\.temp\s+(\S+)\s*$", header)
+    if len(found) != 1 or not NUMBER.fullmatch(found[0]):
+        raise NoiseFailure("the header sets no single .temp")
+    return float(found[0])
 
 
 def inputs(description):
@@ -768,6 +912,7 @@ def main():
         print(f"Error: {failure}")
         return 1
     print(f"seed = {SEED}")
+    print(f"sources = {result['sources']}, of which {result['wiring']} for the wiring resistors")
     for offset, ones, trials, undecided in result["counts"]:
         print(f"level {offset * 1e6:+.1f} uV: {ones} ones in {trials} decisions, {undecided} unsettled")
     print(f"trip_uv = {result['trip'] * 1e6:.3f}")

@@ -28,8 +28,15 @@ def farads(text, line):
     return float(match[1]) * SCALE[match[2].lower()]
 
 
+def net_of(node):
+    """The net of a node: an RC netlist names the pieces of a net NET__PIECE."""
+    return node.split("__")[0]
+
+
 def wiring(path):
-    """Total wiring capacitance on each net of an extracted netlist, in F."""
+    """Total wiring capacitance on each net of an extracted netlist, in F. A
+    capacitor between two pieces of one net of an RC netlist holds no charge
+    from other nets and is left out."""
     path = Path(path)
     if not path.is_file():
         raise CheckFailure(f"no extracted netlist at {path}")
@@ -44,7 +51,10 @@ def wiring(path):
         value = farads(words[3], line)
         if value < 0:
             raise CheckFailure(f"negative capacitance in: {line}")
-        for net in set(words[1:3]):
+        nets = {net_of(node) for node in words[1:3]}
+        if len(nets) == 1 and words[1] != words[2]:
+            continue
+        for net in nets:
             total[net] += value
         found += 1
     if not found:

@@ -616,7 +616,7 @@ The figure of MSP exceeds 4 because a 41 mV signal input is compressed. The latc
 
 The schematic netlist gives every transistor the drain and source junctions (ad, as, pd and ps) of its drawn fingers. They are computed from the stack description that the layout is drawn from. A diffusion region between two gates is split equally between its two fingers, and an end region belongs wholly to its finger. Each perimeter includes the gate edge and leaves out the line that splits a shared region, which is how Magic extracts it and how both kits' models read it (permod = 1 on sky130A, swjuncap = 3 on ihp-sg13g2). A device of several units carries the values of one unit. The sky130A lines give them in µm and µm² under the kit's scale option, and the ihp-sg13g2 lines with the suffixes u and p. Before, p and q of the sky130A schematic had no junction capacitance at all.
 
-The written values agree with Magic's extraction on every drain and source net of the matched pair and the comparator on both kits. The one exception is the net of the dummies (s in the pair, tail in the comparator), where Magic writes the whole node area a second time on one dummy terminal (as = 10.35 µm² on sky130A). The extracted netlists that sign-off simulates therefore carry too much junction on the tail. That netlist is sign-off's, and it is left as it is.
+The written values agree with Magic's extraction on every drain and source net of the matched pair and the comparator on both kits. The one exception is the net of the dummies (s in the pair, tail in the comparator), where Magic writes the whole node area a second time on one dummy terminal (as = 10.35 µm² on sky130A). The capacitance-only netlists that sign-off simulated therefore carried too much junction on the tail. The RC netlist that sign-off extracts now (section 19) writes each tail finger's own area, 129.76 µm² on sky130A and 86.40 µm² on ihp-sg13g2 in all, as drawn, so the repetition no longer reaches a figure of sign-off.
 
 On the chosen stages the repeated value is the whole tail diffusion of the net (134.32 µm² and 740.28 µm on sky130A, 64.55 µm² and 460.82 µm on ihp-sg13g2), written as the source of the first dummy on the tail, while the second dummy carries 0 there. It doubles the tail junction of the extracted netlist (264.08 µm² against 129.76 µm² on sky130A, 150.95 µm² against 86.40 µm² on ihp-sg13g2). The decision and energy decks were run as sign-off runs them (``benches/bench.py``) on the extracted netlists and on copies with that one area and perimeter set to 0, at every corner, in runs started on 2026-12-21 at 21:57 UTC. The next table gives the result.
 
@@ -859,7 +859,7 @@ The share of the two benches in the CI time is given in "CI budget".
 
 The bench runs the following steps:
 
-1. The parallel fingers of each transistor are merged into one device with ``m`` set to their number (and ``mult`` on sky130A) and their junction areas averaged, by the merge of the decks (section 18). Magic extracts every finger as a device, and the merged netlist simulates about three times faster.
+1. The wiring resistors of the extracted netlist are reduced (section 19.3), and the parallel fingers of each transistor are merged into one device with ``m`` set to their number (and ``mult`` on sky130A) and their junction areas averaged, by the merge of the decks (section 18). Magic extracts every finger as a device, and the merged netlist simulates about three times faster.
 2. Each device kind is characterised alone with ``.noise`` over a grid of its channel voltages (section 15.2).
 3. A copy of the cell gets the noise sources (section 15.2).
 4. The trip point is found without noise by 16 bisection steps over ±128 mV, after both ends of the range are checked. It is found again with half the largest time step, and the difference is the step error.
@@ -1221,7 +1221,8 @@ The counting bench agrees with the impulse sensitivities within 4 % in all four 
 * the devices left without a source in the schematic comparator are exactly the clock buffer, the output inverters and the tail dummy, the tail switch and the reset devices keep theirs, and a cell with other ports is refused,
 * the noise file is zero outside its windows and refuses windows that start at zero, overlap or touch,
 * the readers of raw files and columns fail on missing, garbled, truncated and incomplete files, and a spectrum with no flicker generator fails,
-* the command line exits non-zero with an ``Error:`` line and no ``vn_uv`` for a missing netlist, a netlist with no comparator, a comparator that holds a resistor, and a missing or garbled supply.
+* the command line exits non-zero with an ``Error:`` line and no ``vn_uv`` for a missing netlist, a netlist with no comparator, a comparator with a resistor between two nets, and a missing or garbled supply,
+* a noise file wider than ngspice's filesource reads (70 columns) fails the run, and 101 sources are written to files of 48, 48 and 5 columns with a filesource each (section 19.4).
 
 Six tests are listed misses, each with its measured figure and cause (sections 15.5 and 15.6):
 
@@ -1241,7 +1242,7 @@ The quiet devices of the chosen stage also include the four MOS capacitors on p,
 * the weighted gm/I and γ against hand values, with unequal weights in either order, a point without current left out and a device without any refused, and the printed currents, with a missing or garbled one refused,
 * the doubling and halving checks just inside and just past 5 % on either side, a NaN ratio, and a device under 5 % of the variance printed and not judged,
 * an injection on the p side and on the q side that move the trip point in opposite directions, on the sky130A schematic,
-* the refusal with ``Error:`` and no ``vn_uv`` of a missing or garbled netlist, header or supply, a header without ``.temp`` and a cell with a resistor.
+* the refusal with ``Error:`` and no ``vn_uv`` of a missing or garbled netlist, header or supply, a header without ``.temp``, a cell with a resistor between two nets and a cell with a wiring resistor, whose noise the script does not count.
 
 Its cases are in ``tests/cases/`` under names that start with ``impulse_``.
 
@@ -1306,7 +1307,7 @@ The method checks of section 15.6 take their device from the schematic comparato
 18. Merged decks
 ----------------
 
-Magic extracts every finger of a transistor as a device of its own. The chosen stages hold 156 fingers on sky130A and 134 on ihp-sg13g2, and sign-off runs the offset deck 90 times a kit, so the decks run on the extracted netlist with its parallel fingers merged. ``benches/bench.py`` is the command of each deck in ``signoff/nsq.toml``. It reads the header and the netlist that sign-off gives, merges the comparator with ``benches/merge.py``, puts the header and the merged cell in place of the deck's title line, runs ngspice in the run folder and prints its log, and runs a post script on the finished folder where one is named (``gain_ntf.py`` for the gain deck). It exits non-zero with an ``Error:`` line on a missing input, a garbled netlist, an ngspice failure or a failed post script.
+Magic extracts every finger of a transistor as a device of its own. The chosen stages hold 156 fingers on sky130A and 134 on ihp-sg13g2, and sign-off runs the offset deck 90 times a kit, so the decks run on the extracted netlist with its parallel fingers merged. ``benches/bench.py`` is the command of each deck in ``signoff/nsq.toml``. It reads the header and the netlist that sign-off gives, reduces the wiring resistors of the comparator with ``benches/reduce.py`` (section 19.3), merges it with ``benches/merge.py``, puts the header and the merged cell in place of the deck's title line, runs ngspice in the run folder and prints its log, and runs a post script on the finished folder where one is named (``gain_ntf.py`` for the gain deck). It exits non-zero with an ``Error:`` line on a missing input, a garbled netlist, an ngspice failure or a failed post script.
 
 The merge follows these rules:
 
@@ -1315,7 +1316,7 @@ The merge follows these rules:
 * The junction areas and perimeters are averaged over the fingers, so that ``m`` times each gives their sum.
 * The ihp-sg13g2 models draw W and L once an instance. In the offset deck, the only deck with mismatch, the input units therefore stay unmerged on ihp-sg13g2 (``--unmerged-inputs``), and the other devices merge.
 
-The next table gives the checks of the merge. The decision and energy figures come from the decks run with plain ngspice at tt on the netlists that ``signoff extract`` wrote for commit 54bc0ea, once as extracted and once merged, started on 2026-12-21 at 21:08 UTC, and ``test_merge_keeps_decision_time_and_energy`` repeats the comparison on every test run. The Pelgrom figures come from ``python3 benches/pelgrom.py KIT`` at 21:07 UTC.
+The next table gives the checks of the merge. The decision and energy figures come from the decks run with plain ngspice at tt on the capacitance-only netlists that ``signoff extract`` wrote for commit 54bc0ea, once as extracted and once merged, started on 2026-12-21 at 21:08 UTC. Since the comparator is extracted with its resistance, the test run compares the full RC netlist with the reduced and merged one instead (section 19.3). The Pelgrom figures come from ``python3 benches/pelgrom.py KIT`` at 21:07 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -1349,3 +1350,308 @@ The next table gives the checks of the merge. The decision and energy figures co
 The Pelgrom check (``benches/pelgrom.py``) draws 300 pairs of diode-connected input units of each kit's chosen stage (8 fingers of 8 µm by 0.5 µm on sky130A, 4 fingers of 8 µm by 1 µm on ihp-sg13g2) under the kit's mismatch-only models, each device once as separate fingers as Magic writes them and once as the line that the merge writes from them. Every pair is its own instance and draws its own mismatch, and the spread of the gate-voltage difference at 50 nA a finger, in weak inversion, is compared with √2 times the threshold constant of the model (3.356 mV µm times the width and length factor of the sky130A nfet_01v8, 3.9 mV µm for sg13_lv_nmos) over the root of the unit area. The tolerance of three standard errors of a sample of 300 tells 1 from √2. A spread below a thousandth of the hand value is refused as no mismatch. ``test_a_merged_line_with_m_alone_is_caught`` writes the merged sky130A lines with ``mult=1`` and reads about √8 of the hand value, which the check refuses.
 
 The tests of the merge code in ``tests/python/test_merge.py`` check the model, W, L, ``m`` and ``mult`` of merged lines on both kits, keep apart two fingers of different length, different drains, body or gate, turn a finger and sum its junctions, sum unequal junctions in either order, keep the input units apart under the keep rule, merge fingers without junctions apart from those with them, and refuse an unknown model, a finger with some but not all of its junctions, a garbled number or parameter, ``m`` and ``mult`` that disagree and a missing or repeated cell.
+
+19. Resistance-and-capacitance netlist
+--------------------------------------
+
+The comparator carries ``parasitics = "rc"`` in ``signoff/nsq.toml``, so Magic extracts the resistance of its wiring as well as its capacitance, and every bench runs on that netlist. The primitives' test cells keep capacitance only. This section gives what the extraction writes, what the supply paths cost, the one layout mend made, how the benches reduce the resistor network, and how the noise bench counts its thermal noise.
+
+19.1 Extraction
+~~~~~~~~~~~~~~~
+
+The next table gives the size of the RC netlist of the chosen stages, from ``signoff extract signoff/nsq.toml comparator -D kit=KIT`` on the layout with four tail tracks (section 19.2), run on 2026-12-22 at 03:02 UTC. A net's resistors join only nodes of that net, and Magic names a device terminal ``NET__SHAPEtN`` and a node inside the net ``NET__SHAPEnN``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - sky130A
+     - ihp-sg13g2
+   * - resistors
+     - 10,549
+     - 2,207
+   * - on vss, vdd and tail
+     - 6,773, 1,272 and 1,199
+     - 964, 261 and 281
+   * - capacitors
+     - 353
+     - 396
+   * - fingers
+     - 156
+     - 134
+   * - resistors above 1 MΩ, largest
+     - 2,564, 3.7·10\ :sup:`14` Ω
+     - 78, 2.0·10\ :sup:`13` Ω
+
+No shape of the cell comes near 1 MΩ. The most resistive layer that the nets use, the p-well at 4.4 kΩ a square, gives well under 1 MΩ across the whole cell. The resistors above 1 MΩ are artefacts of Magic's resistance network, all on the supply nets, the gate nets of the input pairs and a few internal nets, and each lies in parallel with a far lower path. Leaving all of them out changes no conductance between the terminals and port of a net by more than 1.1·10\ :sup:`-4` of the net's largest on sky130A and 2.2·10\ :sup:`-6` on ihp-sg13g2, so they move no figure, no item fails on them, and no pending row is needed. ``test_resistors_above_a_megohm_parallel_far_lower_paths`` holds this on every test run with a bound of 10\ :sup:`-3`, and the reduction drops them (section 19.3).
+
+``doc/study/supply_paths.py KIT --layers`` extracts the same layout again with the resistance of one class of layers set to 1 mΩ a square or a contact, one class at a time, in a copy of the kit's Magic rules. On sky130A the diffusion contacts carry most of every source path, at 185 Ω a contact on n+ and 585 Ω on p+ in the kit's Magic rules. The source and drain columns already hold as many contacts as the contact and Metal1-cut spacing allow (two on a 1 µm finger, five on 2 µm, 22 on 8 µm). The diffusion sheet, the wells and the metal and vias follow. Local interconnect and poly add under 1 Ω. On ihp-sg13g2 the metal and vias carry nearly all of every path, and the contacts, at 17 Ω each, a tenth. The next table gives examples, in ohms joined over the fingers of one device, from runs started on 2026-12-22 at 03:25 UTC on the same layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Path
+     - Kit
+     - As extracted
+     - Contacts at 1 mΩ
+     - Diffusion and wells at 1 mΩ
+     - Metal and vias at 1 mΩ
+   * - vdd to the sources of the reset PMOS of p
+     - sky130A
+     - 31.9
+     - 8.3
+     - 28.8
+     - 26.5
+   * - vdd to the sources of the output PMOS of outp
+     - sky130A
+     - 177.5
+     - 31.3
+     - 155.4
+     - 168.5
+   * - vss to the sources of the tail switch
+     - sky130A
+     - 12.3
+     - 6.1
+     - 10.5
+     - 8.0
+   * - vss to the bodies of the vip units
+     - sky130A
+     - 7.9
+     - 4.7
+     - 6.3
+     - 2.8
+   * - tail switch to the sources of the vip units
+     - sky130A
+     - 18.3
+     - 8.6
+     - 16.5
+     - 11.4
+   * - vdd to the sources of the reset PMOS of p
+     - ihp-sg13g2
+     - 10.4
+     - 9.6
+     - 10.4
+     - 0.7
+   * - vdd to the sources of the output PMOS of outp
+     - ihp-sg13g2
+     - 22.6
+     - 16.9
+     - 22.6
+     - 5.7
+   * - vdd to the n-well
+     - ihp-sg13g2
+     - 16.9
+     - 16.5
+     - 16.9
+     - 0.2
+   * - tail switch to the sources of the vip units
+     - ihp-sg13g2
+     - 12.4
+     - 11.6
+     - 12.4
+     - 0.8
+
+19.2 Supply and tail paths
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The next table gives the resistance of the main paths and what each costs at the comparator's peak currents. The joined resistance is taken from the port (on the tail net, from the drains or sources of the tail switch) to all terminals of one device at once, and the range a finger is that of each finger alone, with every other node floating. The drop is the largest voltage across the path during one decision at tt with 1 mV overdrive, simulated on the reduced netlist, and includes the reset phase. All come from the runs of section 19.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Path
+     - sky130A joined (Ω)
+     - sky130A a finger (Ω)
+     - sky130A drop (mV)
+     - ihp-sg13g2 joined (Ω) and drop (mV)
+   * - vdd to the reset PMOS of p and q
+     - 31.9 and 33.6
+     - 150 to 153
+     - 84.9 and 86.7
+     - 10.4 and 11.9, 32.6 and 34.5
+   * - vdd to the latch PMOS
+     - 77.9 and 78.0
+     - 151
+     - 21.1 and 22.8
+     - 11.4 and 11.6, 27.1 and 28.2
+   * - vdd to the reset PMOS of lp and lq
+     - 51.9 and 52.5
+     - 151
+     - 71.5 and 20.0
+     - 15.0 and 15.8, 27.4 and 30.7
+   * - vdd to the output PMOS
+     - 177.5 and 178.6
+     - 351 to 352
+     - 19.0 and 22.4
+     - 22.6 and 23.7, 27.9 and 29.4
+   * - vss to the output NMOS
+     - 131.0 and 131.9
+     - 131 to 132
+     - 28.5 and 4.7
+     - 10.9 and 11.4, 6.5 and 6.8
+   * - vss to the tail switch (sky130A) or the reset of ct (ihp-sg13g2)
+     - 12.3
+     - 62 to 64
+     - 39.5
+     - 5.0, 10.4
+   * - vss to the first clock inverter
+     - 68.8
+     - 137 to 138
+     - 60.5
+     - 11.8, 9.6
+   * - vss to the bodies of the input units
+     - 7.5 to 16.5
+     - 31 to 79
+     - 13.5 to 14.8
+     - 6.5 to 7.6, 5.9
+   * - tail switch to the sources of the input units
+     - 18.3 to 20.2
+     - 32 to 36
+     - not simulated
+     - 12.3 to 13.1
+
+On sky130A the reset PMOS of p and q lose up to 87 mV while they recharge p and q in the reset phase, which only slows the reset, and the tail switch loses 39.5 mV of its drive in the evaluation phase. Both paths are set by the contact resistance of the fingers, which the densest legal contact column already gives. A second column a diffusion would halve it but widen every diffusion by a contact pitch and add its junction capacitance, which the energy row, already missed, pays for, so it is left for the next round of the stage. On ihp-sg13g2 the paths are a few ohms of Metal1 strip and Metal2 track with one Via1 at 9 Ω where each strip crosses a track. The decision time stays within about half of its row on both kits ("Comparator", section 8).
+
+The tail net was mended. In the first drawing the tail net had one Metal2 track in each row, and the outermost input units of sky130A lay about 29 Ω of Metal2 from the tail column. The sources of two input units were 43 Ω apart at the median on sky130A and 27 Ω on ihp-sg13g2, which puts the units of one side at different source voltages and moves the trip point. ``Cell::widen`` now gives the tail net four parallel tracks in each row (``TAIL_LANES`` in ``src/block/comparator.rs``), and the medians fell to 31 Ω and 9.8 Ω. The next table gives the effect on the full RC netlist at tt, from the decision deck run with plain ngspice on the extractions of 2026-12-22 at 02:29 UTC (one track) and 03:02 UTC (four tracks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - sky130A, one track
+     - sky130A, four tracks
+     - ihp-sg13g2, one track
+     - ihp-sg13g2, four tracks
+   * - trip point (mV)
+     - 0.811
+     - 0.436
+     - 2.361
+     - 1.455
+   * - decision time (ns)
+     - 2.486
+     - 2.415
+     - 1.943
+     - 1.924
+
+Eight tracks were tried too. They left the medians at 29 Ω and 7.3 Ω, and the added capacitance of the tail net made the decision slower on ihp-sg13g2 (1.939 ns on the full netlist), so four were kept.
+
+19.3 Reduction
+~~~~~~~~~~~~~~
+
+``benches/reduce.py`` rewrites the wiring of each net before a bench runs it, and ``benches/bench.py`` and the noise bench call it before the merge of section 18:
+
+1. The kept nodes of a net are its device terminals and its port. The terminals of one finger class and pin form a group, where a finger class is the fingers of one model and size whose four terminals lie on the same four nets. A node that two classes share, such as a diffusion between two fingers, puts both classes in one group. The bodies of every class on the net form one group, because a body carries only the current of its junctions.
+2. A group is joined into one node when the resistances of its terminals to the other kept nodes of the net, each alone with the rest floating, spread by no more than the larger of ``SPREAD`` (10 %) of their mean and ``SPREAD_OHMS`` (50 Ω). Otherwise each terminal stays a node. The port stays a node of its own.
+3. Every other node is eliminated from the conductance matrix of the net, which keeps the resistance between the kept nodes exact. The capacitance of an eliminated node is shared among the kept nodes by its voltage when each of them in turn is held at 1 V and the rest at 0 V. Shares under ``SHARE`` (10 %) go to the others, and the largest share is always kept, so no charge is lost.
+4. A resistor of the reduced network is dropped when its conductance is at most ``DROP`` (1 %) of the smaller total conductance at its two ends.
+
+A resistor across two nets, a resistor under 1 mΩ (a zero-ohm loop), a negative, garbled or missing value and a node that reaches the rest of its net through no resistor are refused. The fingers of a joined group then share their nodes and merge. The reduced netlist holds 29 devices, 252 resistors and 682 capacitors on sky130A and 27, 188 and 762 on ihp-sg13g2, against 156 fingers and 10,549 resistors and 134 and 2,207 in the full netlist. The decks and the noise bench solve it with KLU (``.option klu``), which ran one transient of two decisions in 0.76 s against 1.06 s with ngspice's own solver on sky130A, and in 0.82 s against 1.21 s on ihp-sg13g2, with the same figures. The capacitance-only netlist ran the same transient in about 0.4 s.
+
+The thresholds were chosen from the measured error. The next table gives the decision deck at tt on the reduced netlist with each set of thresholds, run with plain ngspice on 2026-12-22 at 03:34 UTC with the bodies still grouped by class, against the full RC netlist (section 19.2, four tracks). The last row is the reduction as it stands, with the bodies of a net in one group, run at 03:47 UTC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Thresholds (spread, ohms, drop, share)
+     - sky130A trip (mV)
+     - sky130A decision (ns)
+     - ihp-sg13g2 trip (mV)
+     - ihp-sg13g2 decision (ns)
+   * - full RC netlist
+     - 0.436
+     - 2.415
+     - 1.455
+     - 1.924
+   * - 10 %, 50 Ω, 10\ :sup:`-6`, 1 %
+     - 0.342
+     - 2.405
+     - 1.033
+     - 1.919
+   * - 10 %, 50 Ω, 10\ :sup:`-3`, 5 %
+     - 0.334
+     - 2.404
+     - 1.041
+     - 1.919
+   * - 10 %, 50 Ω, 1 %, 10 % (chosen)
+     - 0.357
+     - 2.407
+     - 1.065
+     - 1.920
+   * - 10 %, 50 Ω, 5 %, 20 %
+     - 0.061
+     - 2.452
+     - 1.029
+     - 1.922
+   * - 5 %, 25 Ω, 1 %, 10 %
+     - 0.314
+     - 2.413
+     - 1.065
+     - 1.920
+   * - 20 %, 100 Ω, 1 %, 10 %
+     - 0.357
+     - 2.407
+     - 1.065
+     - 1.920
+   * - 10 %, 50 Ω, 1 %, 10 %, bodies in one group (used)
+     - 0.334
+     - 2.403
+     - 1.064
+     - 1.920
+
+A drop of 5 % moved the sky130A decision time by 1.5 % and its trip point by 0.3 mV, so 1 % was chosen. A tighter spread left 98 devices on sky130A and brought the trip point no closer, and a wider one changed nothing. The smaller drops and shares gave the same figures within 0.5 % with up to three times as many capacitors. One group for the bodies moved the sky130A trip point by 23 µV and its decision time by 0.17 %, left ihp-sg13g2 within 0.02 %, and cut the resistors from 435 to 252 and from 291 to 188.
+
+The trip point of the reduced netlist lies 102 µV from the full one on sky130A and 391 µV on ihp-sg13g2, and within 23 µV of that with any of the thresholds tried. Joining the sources of the input units, whose tracks still hold some ohms between them, removes the small differences of their source voltages that set part of the systematic offset. Keeping the tail net unreduced brought the ihp-sg13g2 trip point to 1.389 mV, and the tail and vdd nets together to 1.498 mV, at 66 and 89 devices. No row reads the trip point itself: the offset and noise rows are spreads, and the decision time and energy are measured from each netlist's own trip point. The reduction therefore misses the 20 µV of its own check, and ``test_reduction_keeps_the_trip_point`` is a listed miss with these figures. The decision time and energy agree within 1 %, as the next table shows, from ``test_reduction_keeps_decision_time_and_energy`` run on 2026-12-22 at 03:59 UTC (654 s on two pytest workers, of which 502 s for sky130A). The energy deck of that test bisects over 0.4 mV about the trip point of the decision deck and counts 16 decisions in place of 64, so that the full netlist runs in minutes. Both netlists run the same deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure at tt
+     - sky130A full
+     - sky130A reduced
+     - ihp-sg13g2 full
+     - ihp-sg13g2 reduced
+   * - trip point (mV)
+     - 0.436
+     - 0.334
+     - 1.455
+     - 1.064
+   * - decision time (ns)
+     - 2.4151
+     - 2.4028 (−0.51 %)
+     - 1.9238
+     - 1.9195 (−0.22 %)
+   * - energy, 16 decisions (pJ)
+     - 7.0070
+     - 6.9931 (−0.20 %)
+     - 2.1289
+     - 2.1262 (−0.13 %)
+
+19.4 Thermal noise of the wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise bench gives the reduced wiring its thermal noise (``wiring_sources`` in ``benches/noise.py``). A net of n nodes gets n − 1 unit white sequences from the noise file. With one node held (the port where the net has one), the conductance matrix G of the net is factored as L·Lᵀ (Cholesky), and the current into each node is the unit sequences weighted by a row of L, times √(4kT) at the corner's temperature, times the same 1/√(2 Δt) as the transistor sources. The node currents then have the covariance 4kT·G that a source on every resistor would give, with fewer sequences than resistors. The elimination of section 19.3 keeps the resistance between the kept nodes, and a network of resistors at one temperature has the noise of its resistance matrix, so the reduced wiring carries the noise of the full one. The chosen stages need 68 sequences on sky130A and 60 on ihp-sg13g2, beside 13 on each for the transistors.
+
+ngspice's filesource reported an error while reading lines of 70 columns (546 characters) and none at 64 (508), and it went on with wrong values. The noise file is therefore written in files of 48 columns, each read by a filesource of its own, and the error line fails every deck run.
+
+The method check puts a wiring net of the comparator's size under the bench's own sources: 100 Ω from the port to n1 and 300 Ω from n1 to n2, with 2 fF on each node, so the time constants lie under 1 ps, and the noise is read as its mean over windows of 300 ps, about as long as the comparator integrates. By hand, n1 sees 100 Ω, n2 sees 400 Ω, and the two share the noise of the first 100 Ω. The mean of a white noise of one-sided density S over T has variance S/2T, and with samples 30 ps apart joined by straight lines the end samples of a window of N steps weigh one half, which multiplies it by (N − 1/2)/N = 0.95. Over 3 µs (9,993 windows) the variances of n1 and n2 and their covariance read 1.000, 1.011 and 1.008 of the hand values (``test_wiring_noise_reads_its_hand_values``, tolerance 10 %).
+
+19.5 Tests
+~~~~~~~~~~
+
+``tests/python/test_reduce.py`` checks the reduction and the wiring noise on written networks:
+
+* a chain of two resistors becomes their sum, a bridge of five resistors its hand value, and a midpoint shares its capacitance by halves,
+* two fingers at equal resistance join and merge, a node that two classes share joins them, and the spread threshold joins a pair just within it and keeps apart a pair just past it, for the ohms and for the share, in either order, with the joined resistance equal to the two in parallel,
+* a bridge just past ``DROP`` is dropped and the resistance between its ends rises to the predicted 20 Ω, and one just within it is kept,
+* a share just under ``SHARE`` goes to the other node and one just over it stays, with the charge whole,
+* an island, a terminal without a resistor, a zero-ohm or negative resistor, a garbled or missing value, an empty capacitor, a resistor across nets, an inductor, a cell without transistors and a missing cell are refused, and the command line writes the reduced netlist and fails on a garbled or missing one,
+* one resistor gets 4kT/R in either order of its nodes, the weights of a three-resistor net give its conductance matrix, the density follows the temperature in either order, a net in two pieces, a garbled, zero or missing value, a resistor across nets and a missing temperature are refused, and a cell without resistors gets no sources,
+* the method check of section 19.4.
+
+``tests/python/test_merge.py`` extracts the comparator of each kit with ``signoff extract`` and compares the full RC netlist with the reduced and merged one (section 19.3), checks that the resistors above 1 MΩ change no conductance between the terminals by a thousandth (section 19.1), and that the reduction leaves under a third of the devices and under a fifth of the resistors. ``checks/symmetry.py`` adds the pieces of a net of an RC netlist together and leaves out a capacitor between two pieces of one net, which ``test_pieces_of_a_net_add_up`` checks.

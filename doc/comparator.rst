@@ -105,7 +105,9 @@ The cell is drawn in three rows, each inside its own guard ring: the matched pai
 
 Each row has horizontal Metal2 lanes above the gate contacts and below the diffusions, reached by Metal1 strips, and vertical Metal3 columns above the rows join the lanes of different rows. The two nets of a differential pair (p and q, lp and lq, outp and outn, vsp and vsn, vip and vin) have mirrored columns. Where their pins lie on opposite halves of a row they share a lane. Where their pins interleave, as on the matched pair, each net takes two lanes in the order A B shield B A, both lanes run the same length, and every strip of either net reaches the farthest of the four lanes. A supply shield lies between every two columns.
 
-The balance is guarded by ``checks/symmetry.py``, which the Python tests run on a fresh extraction. It fails when the wiring capacitance of p and q, lp and lq, or outp and outn differs by more than 1 %. On the layout now drawn the differences are 0.334 %, 0.103 % and 0.001 % on sky130A and 0.221 %, 0.059 % and 0.001 % on ihp-sg13g2, and vip and vin differ by 0.611 % and 0.163 %, from ``python3 checks/symmetry.py`` after ``signoff extract`` on 2026-12-21 at 17:07 UTC. The signal inputs vsp and vsn differ by 5.89 % and 3.42 %, which a listed miss of the Python tests records.
+The tail net carries the whole tail current across the matched pair, so it has four parallel lanes in each row where the other single nets have one (``Cell::widen``). With one lane the outermost input units of sky130A lay about 29 Ω of Metal2 from the tail column, and the extracted resistance moved the trip point and the decision time ("Comparator benches", section 19.2).
+
+The balance is guarded by ``checks/symmetry.py``, which the Python tests run on a fresh extraction. It fails when the wiring capacitance of p and q, lp and lq, or outp and outn differs by more than 1 %. On the layout now drawn the differences are 0.010 %, 0.096 % and 0.011 % on sky130A and 0.175 %, 0.049 % and 0.000 % on ihp-sg13g2, and vip and vin differ by 0.508 % and 0.211 %, from ``python3 checks/symmetry.py`` on the RC netlists that ``signoff extract`` wrote on 2026-12-22 at 03:02 UTC, with the pieces of each net added together. The signal inputs vsp and vsn differ by 3.23 % and 1.54 %, which a listed miss of the Python tests records.
 
 The symmetry was needed. The first extraction of a layout routed without it, on one channel to the right of the rows, found a trip point of −32.9 mV, and a later mirrored layout whose overlapping lanes were one net longer than the other still found 14.9 mV. Both were measured at tt with ``signoff sim signoff/nsq.toml decision -D kit=sky130 --corner tt`` on 2026-12-20. The schematic trip point is below 0.01 mV.
 
@@ -297,8 +299,10 @@ The gain ratio is met on both kits. The offset is missed by a factor of 3.5 to 5
 
 The following items are open:
 
-* the noise and energy rows on both kits, which the chosen stages miss (section 7),
-* the wiring balance of the signal inputs vsp and vsn (section 3), 3.2 % on sky130A and 1.5 % on ihp-sg13g2 on the chosen stages.
+* the noise and energy rows on both kits, which the chosen stages miss (section 8),
+* the wiring balance of the signal inputs vsp and vsn (section 3), 3.2 % on sky130A and 1.5 % on ihp-sg13g2 on the chosen stages,
+* the trip point of the reduced RC netlist, 78 µV from the full one on sky130A and 391 µV on ihp-sg13g2, against the 20 µV of its check ("Comparator benches", section 19.3),
+* the contact-limited supply paths of sky130A, whose drops reach 87 mV in the reset phase and 40 mV at the tail switch ("Comparator benches", section 19.2).
 
 6. Stages of the input-stage study
 ----------------------------------

@@ -175,7 +175,7 @@ The findings U1 to U9 of "Design review of the plan", section 6, came from a rea
      - Sign-off extracts capacitance only, and the resistance of the layout moves the decision time by 5 to 14 % and the trip point by about 1 mV.
      - high
      - ``parasitics = "rc"`` for the comparator and every later analog cell, with the supply paths mended and the resistor network reduced in the benches.
-     - Open, issue 27.
+     - ``signoff/nsq.toml`` extracts the comparator with its resistance, and every comparator row is measured on that netlist at every corner ("Comparator", section 8). The supply and tail paths are read layer by layer and their drops simulated, and the tail net got four tracks ("Comparator benches", sections 19.1 and 19.2). ``benches/reduce.py`` reduces the network with thresholds chosen from measured errors, the decision time and energy of the reduced netlist agree with the full one within 1 %, and its trip point misses the 20 µV of its check, a listed miss (section 19.3). The noise bench gives the reduced wiring its thermal noise, with a method check at the bench's own step (section 19.4). The contact-limited supply paths of sky130A stay open.
    * - U5
      - A merge that writes only ``m`` leaves each merged sky130A device at the mismatch of one finger, and the offset would read about four times too high.
      - high

@@ -92,6 +92,7 @@ pub struct Cell {
     pub devices: Vec<Mos>,
     pub capacitors: Vec<Capacitor>,
     pub pairs: Vec<(String, String)>,
+    pub lanes: Vec<(String, usize)>,
 }
 
 impl Cell {
@@ -102,6 +103,12 @@ impl Cell {
     // Nets of a differential pair get mirrored columns and equal tracks.
     pub fn pair(&mut self, left: &str, right: &str) {
         self.pairs.push((left.to_string(), right.to_string()));
+    }
+
+    // A net that carries a large current gets this many parallel tracks in
+    // each row where it is not one of a pair.
+    pub fn widen(&mut self, net: &str, lanes: usize) {
+        self.lanes.push((net.to_string(), lanes));
     }
 
     pub fn port(&mut self, net: &str, direction: Direction) {

@@ -62,6 +62,7 @@ struct DrawnRow {
 struct Plan {
     columns: Vec<(i64, String)>,
     pairs: Vec<(String, String)>,
+    lanes: Vec<(String, usize)>,
 }
 
 impl Plan {
@@ -131,7 +132,12 @@ fn lanes(plan: &Plan, contacts: &[mos::Contact]) -> Vec<Item> {
                     items.push(Item::Shield);
                 }
             }
-            None => items.push(Item::Lane(vec![net.clone()])),
+            None => {
+                let count = plan.lanes.iter().find(|(wide, _)| wide == net).map_or(1, |(_, count)| (*count).max(1));
+                for _ in 0..count {
+                    items.push(Item::Lane(vec![net.clone()]));
+                }
+            }
         }
     }
     items
@@ -374,7 +380,7 @@ pub fn assemble(cell: &mut Cell, kit: &dyn Kit, rows: &[Row]) -> Result<()> {
         .collect();
     let columns: Vec<(i64, String)> =
         slots(cell, &signals, &supplies).into_iter().map(|(slot, net)| (slot * COLUMN_PITCH, net)).collect();
-    let plan = Plan { columns: columns.clone(), pairs: cell.pairs.clone() };
+    let plan = Plan { columns: columns.clone(), pairs: cell.pairs.clone(), lanes: cell.lanes.clone() };
 
     // rows
     let mut tracks = Vec::new();

@@ -120,6 +120,11 @@ pub fn sized(kit: &dyn Kit) -> Sizes {
 // Description
 // ============================================================================
 
+// Parallel Metal2 tracks of the tail net in each row. One track of the
+// first drawing put the outermost input fingers of sky130A about 29 ohm of
+// Metal2 from the tail column ("Comparator benches", section 19).
+const TAIL_LANES: usize = 4;
+
 struct Part {
     device: Mos,
     stack: Stack,
@@ -210,6 +215,8 @@ pub fn comparator(kit: &dyn Kit, sizes: &Sizes) -> Result<Cell> {
     for (left, right) in [("p", "q"), ("lp", "lq"), ("outp", "outn"), ("vsp", "vsn"), ("vip", "vin")] {
         cell.pair(left, right);
     }
+    // The tail current crosses the whole input row on its tail tracks.
+    cell.widen("tail", TAIL_LANES);
     use MosKind::{N, P};
 
     // The clock buffer is split in halves at the two ends of each row, so

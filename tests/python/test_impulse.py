@@ -354,14 +354,16 @@ def command(tmp_path, arguments, environment=None):
 @pytest.mark.parametrize("header, netlist, supply, message", [
     ("header.spice",                 "absent.spice",           ["--vdd", "1.8"], "no netlist at"),
     ("header.spice",                 "impulse_garbled.spice",  ["--vdd", "1.8"], "XMFP in comparator is no"),
-    ("header.spice",                 "impulse_resistor.spice", ["--vdd", "1.8"], "Rtail in comparator is no"),
+    ("header.spice",                 "impulse_resistor.spice", ["--vdd", "1.8"], "which lie on different nets"),
+    ("header.spice",                 "impulse_wiring.spice",   ["--vdd", "1.8"], "Rr0 in comparator is no"),
     ("absent_header.spice",          str(NETLIST),             ["--vdd", "1.8"], "no header at"),
     ("impulse_garbled_header.spice", str(NETLIST),             ["--vdd", "1.8"], "ngspice failed"),
     ("impulse_no_temperature.spice", str(NETLIST),             ["--vdd", "1.8"], "no single .temp"),
     ("header.spice",                 str(NETLIST),             [],               "no supply voltage"),
     ("header.spice",                 str(NETLIST),             ["--vdd", "1.8V"], "no supply voltage"),
     ("header.spice",                 str(NETLIST),             ["--vdd", "-1.8"], "no supply voltage"),
-], ids=["missing netlist", "garbled netlist", "resistor", "missing header", "garbled header", "header without temperature",
+], ids=["missing netlist", "garbled netlist", "resistor", "wiring", "missing header", "garbled header",
+        "header without temperature",
         "missing supply", "garbled supply", "negative supply"])
 def test_command_line_refuses_bad_input(tmp_path, header, netlist, supply, message):
     paths = [CASES / name if name.startswith("impulse_") else tmp_path / name for name in (header, netlist)]

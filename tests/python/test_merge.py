@@ -19,6 +19,7 @@ CASES   = ROOT / "tests" / "cases"
 sys.path.insert(0, str(BENCHES))
 
 import bench  # noqa: E402
+import reduce  # noqa: E402
 import decision_tail as tail  # noqa: E402
 import pelgrom  # noqa: E402
 from deckrun import BenchFailure, execute, figure, kit_header  # noqa: E402
@@ -239,7 +240,7 @@ def test_a_missing_difference_is_refused():
 
 
 # ============================================================================
-# Merged decks on the extracted comparator
+# Reduced decks on the extracted RC comparator
 # ============================================================================
 
 def extracted(kit, folder):
@@ -258,28 +259,90 @@ def header(kit):
     return f"{kit_header(kit)}\n.temp 27\n.param vdd={VDD[kit]}"
 
 
+def short_energy(trip_mv):
+    """energy.sp bisecting over 0.4 mV about the trip point of the decision
+    deck, whose longer clock period moves it by some microvolts, and
+    counting 16 decisions in place of 64, so that the full RC netlist runs in
+    minutes. Both arms of the comparison run it alike."""
+    text = (BENCHES / "energy.sp").read_text()
+    changes = [("let low    = -64m", f"let low    = {(trip_mv - 0.2) * 1e-3:.9g}"),
+               ("let high   = 64m", f"let high   = {(trip_mv + 0.2) * 1e-3:.9g}"),
+               ("repeat 15", "repeat 7"),
+               ("let window_end   = 66.25*period", "let window_end   = 18.25*period"),
+               ("let long_stop    = 67*period", "let long_stop    = 19*period"),
+               ("/64*", "/16*")]
+    for old, new in changes:
+        if old not in text:
+            pytest.fail(f"energy.sp no longer holds '{old}'")
+        text = text.replace(old, new)
+    return text
+
+
 @pytest.fixture(scope="module", params=KITS)
-def merged_runs(request, tmp_path_factory):
+def reduced_runs(request, tmp_path_factory):
+    """Trip point, decision time and energy of the full RC netlist and of
+    the reduced and merged one that the benches run, at tt."""
     kit = request.param
-    folder = tmp_path_factory.mktemp(f"merged_{kit}")
+    folder = tmp_path_factory.mktemp(f"reduced_{kit}")
     netlist = extracted(kit, folder / "extract")
     found = {}
-    for deck, name in (("decision.sp", "tdec_ns"), ("energy.sp", "e_pj")):
-        for arm, cells in (("fingers", netlist), ("merged", merged_cell(netlist))):
-            log = execute(bench.composed(BENCHES / deck, header(kit), cells), folder / f"{deck}_{arm}")
-            found[(name, arm)] = figure(log, name)
+    for arm, cells in (("full", netlist), ("reduced", bench.prepared(netlist))):
+        log = execute(bench.composed(BENCHES / "decision.sp", header(kit), cells), folder / f"decision_{arm}")
+        found[("trip_mv", arm)] = figure(log, "trip_mv")
+        found[("tdec_ns", arm)] = figure(log, "tdec_ns")
+        deck = folder / f"energy_{arm}.sp"
+        deck.write_text(short_energy(found[("trip_mv", arm)]))
+        log = execute(bench.composed(deck, header(kit), cells), folder / f"energy_{arm}")
+        found[("e_pj", arm)] = figure(log, "e_pj")
     return kit, netlist, found
 
 
 @pytest.mark.parametrize("name", ["tdec_ns", "e_pj"])
-def test_merge_keeps_decision_time_and_energy(merged_runs, name):
-    _, _, found = merged_runs
-    assert found[(name, "merged")] == pytest.approx(found[(name, "fingers")], rel=0.01)
+def test_reduction_keeps_decision_time_and_energy(reduced_runs, name):
+    _, _, found = reduced_runs
+    assert found[(name, "reduced")] == pytest.approx(found[(name, "full")], rel=0.01)
 
 
-def test_merge_shortens_the_netlist(merged_runs):
-    _, netlist, _ = merged_runs
-    assert len(devices(merged_cell(netlist))) < len(devices(netlist)) / 3
+# The reduction joins the sources of the input fingers, which the tail
+# tracks join only through some ohms each, so the systematic trip point
+# moves; no row reads it, as offset and noise are spreads and decision time
+# and energy are taken from each netlist's own trip point.
+@pytest.mark.xfail(strict=True, reason="listed miss: the reduced trip point lies 102 uV from the full one on sky130A "
+                                       "and 391 uV on ihp-sg13g2")
+def test_reduction_keeps_the_trip_point(reduced_runs):
+    _, _, found = reduced_runs
+    assert abs(found[("trip_mv", "reduced")] - found[("trip_mv", "full")]) <= 0.020
+
+
+# Magic writes thousands of resistors above 1 Mohm on sky130A, up to about
+# 1e14 ohm, which no shape of the cell can be. Each must parallel a far lower
+# path, so that leaving them all out changes no conductance between the
+# device terminals and port of a net by a thousandth of the net's largest.
+def test_resistors_above_a_megohm_parallel_far_lower_paths(reduced_runs):
+    _, netlist, _ = reduced_runs
+    cell = reduce.Cell(netlist)
+    terminals = cell.terminals()
+    nets = {}
+    for resistor in cell.resistors:
+        nets.setdefault(reduce.net_of(resistor[1]), []).append(resistor)
+    for name, resistors in nets.items():
+        kept = sorted({node for node in terminals if reduce.net_of(node) == name} | ({name} & set(cell.ports)))
+        lower = [resistor for resistor in resistors if resistor[3] <= 1e6]
+        if len(lower) == len(resistors):
+            continue
+        whole = reduce.Net(name, resistors, kept).reduced([[node] for node in kept])[0]
+        without = reduce.Net(name, lower, kept).reduced([[node] for node in kept])[0]
+        assert abs(whole - without).max() <= 1e-3 * abs(whole).max(), name
+
+
+def test_reduction_and_merge_shorten_the_netlist(reduced_runs):
+    _, netlist, _ = reduced_runs
+    def resistors(text):
+        return sum(1 for line in text.split("\n") if line[:1] in "rR")
+
+    prepared = bench.prepared(netlist)
+    assert len(devices(prepared)) < len(devices(netlist)) / 3
+    assert 0 < resistors(prepared) < resistors(netlist) / 5
 
 
 # ============================================================================

@@ -25,7 +25,7 @@ sys.path.insert(0, str(BENCHES))
 
 import noise  # noqa: E402
 import scripts  # noqa: E402
-from deckrun import NETLIST, library_lines  # noqa: E402
+from deckrun import NETLIST, BenchFailure, execute, library_lines  # noqa: E402
 from noise import NoiseFailure  # noqa: E402
 
 VDD         = 1.8
@@ -1028,6 +1028,39 @@ def test_noise_file_refuses_bad_windows(tmp_path, windows):
         noise.noise_file(tmp_path / "noise.txt", 2, windows, 1)
 
 
+# ngspice's filesource misreads long lines and only warns, so the bench
+# writes at most FILE_COLUMNS columns a file, and the warning fails a run.
+def test_a_noise_file_too_wide_for_ngspice_fails_the_run(tmp_path):
+    count = 70
+    rows = [" ".join(["0"] * (count + 1))]
+    rows += [" ".join([f"{k * 1e-10:.9e}", *["-0.5000"] * count]) for k in range(1, 20)]
+    (tmp_path / "wide.txt").write_text("\n".join(rows) + "\n")
+    outputs = " ".join(f"u{k} 0" for k in range(count))
+    deck = "\n".join(["* wide noise file", f"Awide %vd([{outputs}]) wide",
+                       f".model wide filesource (file=\"wide.txt\" amploffset=[{' '.join(['0'] * count)}] "
+                       f"amplscale=[{' '.join(['1'] * count)}] timeoffset=0 timescale=1 timerelative=false "
+                       "amplstep=false)", *(f"R{k} u{k} 0 1k" for k in range(count)),
+                       ".control", "tran 10p 1.5n", ".endc", ".end"])
+    with pytest.raises(BenchFailure, match="error occured during reading"):
+        execute(deck, tmp_path)
+
+
+def test_many_sources_are_split_over_files_that_ngspice_reads(tmp_path):
+    count = 2 * noise.FILE_COLUMNS + 5
+    noise.noise_file(tmp_path / "noise.txt", count, [(1e-9, 2e-9)], 7)
+    widths = [len(noise.read_columns(Path(noise.part_name(tmp_path / "noise.txt", part)), columns + 1)[0]) - 1
+              for part, columns in enumerate((noise.FILE_COLUMNS, noise.FILE_COLUMNS, 5))]
+    assert widths == [noise.FILE_COLUMNS, noise.FILE_COLUMNS, 5]
+    assert not Path(noise.part_name(tmp_path / "noise.txt", 3)).exists()
+    sources = [(f"vss__n{k}", "vss", [(k, 1e-12)]) for k in range(count)]
+    text = "\n".join([".subckt comparator vss", "X0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                      *(f"R{k} vss vss__n{k} 100" for k in range(count)), ".ends comparator"]) + "\n"
+    noisy = noise.noisy_cell(text, {}, quiet={"X0"}, wiring=sources)
+    assert [line.split()[0] for line in noisy.split("\n") if line.startswith("Anoise")] == ["Anoise", "Anoise_1",
+                                                                                          "Anoise_2"]
+    assert 'file="noise_2.txt"' in noisy
+
+
 # ============================================================================
 # Output files
 # ============================================================================
@@ -1100,7 +1133,7 @@ def command(tmp_path, arguments, environment=None):
 @pytest.mark.parametrize("netlist, supply, message", [
     ("absent.spice",             ["--vdd", "1.8"], "no netlist at"),
     ("noise_no_comparator.spice", ["--vdd", "1.8"], "defines comparator 0 times"),
-    ("noise_resistor.spice",     ["--vdd", "1.8"], "Rtail in comparator is no transistor"),
+    ("noise_resistor.spice",     ["--vdd", "1.8"], "which lie on different nets"),
     (str(NETLIST),               [],               "no supply voltage"),
 ], ids=["missing netlist", "no comparator", "resistor", "missing supply"])
 def test_command_line_refuses_bad_input(tmp_path, netlist, supply, message):

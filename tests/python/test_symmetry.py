@@ -36,6 +36,14 @@ def test_hand_value(tmp_path):
     assert mismatch(total, "p", "q") == pytest.approx(0.1 / 10.95 * 100)
 
 
+def test_pieces_of_a_net_add_up(tmp_path):
+    path = netlist(tmp_path, ["C1 p__a1n0 vss 4f", "C2 p__a1t3 vss__b2n1 6f", "C3 p__a1n0 p__a1t3 5f", "C4 q vss 10f"])
+    total = wiring(path)
+    assert total["p"] == pytest.approx(10e-15)
+    assert total["vss"] == pytest.approx(20e-15)
+    assert mismatch(total, "p", "q") == pytest.approx(0.0)
+
+
 @pytest.mark.parametrize("left, right", [("10.099f", "10f"), ("10f", "10.099f")])
 def test_just_inside_the_limit_in_both_orders(tmp_path, left, right):
     check(netlist(tmp_path, [f"C1 p vss {left}", f"C2 q vss {right}"]), [("p", "q")], LIMIT)
