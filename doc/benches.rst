@@ -1456,7 +1456,7 @@ No shape of the cell comes near 1 MΩ. The most resistive layer that the nets us
 19.2 Supply and tail paths
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The next table gives the resistance of the main paths and what each costs at the comparator's peak currents. The joined resistance is taken from the port (on the tail net, from the drains or sources of the tail switch) to all terminals of one device at once, and the range a finger is that of each finger alone, with every other node floating. The drop is the largest voltage across the path during one decision at tt with 1 mV overdrive, simulated on the reduced netlist, and includes the reset phase. All come from the runs of section 19.1.
+The next table gives the resistance of the main paths and what each costs at the comparator's peak currents. The joined resistance is taken from the port (on the tail net, from the drains or sources of the tail switch) to all terminals of one device at once, and the range a finger is that of each finger alone, with every other node floating. The drop is the largest voltage across the path during one decision at tt with 1 mV overdrive, simulated on the reduced netlist, and includes the reset phase. All come from the runs of section 19.1, whose reduction still gave the bodies of each class a group of their own (section 19.3).
 
 .. list-table::
    :header-rows: 1
@@ -1605,7 +1605,7 @@ The thresholds were chosen from the measured error. The next table gives the dec
 
 A drop of 5 % moved the sky130A decision time by 1.5 % and its trip point by 0.3 mV, so 1 % was chosen. A tighter spread left 98 devices on sky130A and brought the trip point no closer, and a wider one changed nothing. The smaller drops and shares gave the same figures within 0.5 % with up to three times as many capacitors. One group for the bodies moved the sky130A trip point by 23 µV and its decision time by 0.17 %, left ihp-sg13g2 within 0.02 %, and cut the resistors from 435 to 252 and from 291 to 188.
 
-The trip point of the reduced netlist lies 102 µV from the full one on sky130A and 391 µV on ihp-sg13g2, and within 23 µV of that with any of the thresholds tried. Joining the sources of the input units, whose tracks still hold some ohms between them, removes the small differences of their source voltages that set part of the systematic offset. Keeping the tail net unreduced brought the ihp-sg13g2 trip point to 1.389 mV, and the tail and vdd nets together to 1.498 mV, at 66 and 89 devices. No row reads the trip point itself: the offset and noise rows are spreads, and the decision time and energy are measured from each netlist's own trip point. The reduction therefore misses the 20 µV of its own check, and ``test_reduction_keeps_the_trip_point`` is a listed miss with these figures. The decision time and energy agree within 1 %, as the next table shows, from ``test_reduction_keeps_decision_time_and_energy`` run on 2026-12-22 at 03:59 UTC (654 s on two pytest workers, of which 502 s for sky130A). The energy deck of that test bisects over 0.4 mV about the trip point of the decision deck and counts 16 decisions in place of 64, so that the full netlist runs in minutes. Both netlists run the same deck.
+The trip point of the reduced netlist lies 102 µV from the full one on sky130A and 391 µV on ihp-sg13g2, and moves by at most 43 µV among the thresholds tried, but for the drop of 5 %. Joining the sources of the input units, whose tracks still hold some ohms between them, removes the small differences of their source voltages that set part of the systematic offset. Keeping the tail net unreduced brought the ihp-sg13g2 trip point to 1.389 mV, and the tail and vdd nets together to 1.498 mV, at 66 and 89 devices. No row reads the trip point itself: the offset and noise rows are spreads, and the decision time and energy are measured from each netlist's own trip point. The reduction therefore misses the 20 µV of its own check, and ``test_reduction_keeps_the_trip_point`` is a listed miss with these figures. The decision time and energy agree within 1 %, as the next table shows, from ``test_reduction_keeps_decision_time_and_energy`` run on 2026-12-22 at 03:59 UTC beside a sign-off run (654 s on two pytest workers, of which 502 s for sky130A). The energy deck of that test bisects over 0.4 mV about the trip point of the decision deck and counts 16 decisions in place of 64, so that the full netlist runs in minutes. Both netlists run the same deck.
 
 .. list-table::
    :header-rows: 1
@@ -1641,13 +1641,47 @@ ngspice's filesource reported an error while reading lines of 70 columns (546 ch
 
 The method check puts a wiring net of the comparator's size under the bench's own sources: 100 Ω from the port to n1 and 300 Ω from n1 to n2, with 2 fF on each node, so the time constants lie under 1 ps, and the noise is read as its mean over windows of 300 ps, about as long as the comparator integrates. By hand, n1 sees 100 Ω, n2 sees 400 Ω, and the two share the noise of the first 100 Ω. The mean of a white noise of one-sided density S over T has variance S/2T, and with samples 30 ps apart joined by straight lines the end samples of a window of N steps weigh one half, which multiplies it by (N − 1/2)/N = 0.95. Over 3 µs (9,993 windows) the variances of n1 and n2 and their covariance read 1.000, 1.011 and 1.008 of the hand values (``test_wiring_noise_reads_its_hand_values``, tolerance 10 %).
 
+``doc/study/wiring_share.py`` runs the noise bench on the header and RC netlist of a sign-off noise run twice, at the same trip point, pilot and levels and with the same sequences for the transistors, once with the wiring sources and once without. The next table gives the wiring's share of the variance, from runs started on 2026-12-22 at 04:25 UTC (tt) and 05:55 UTC (ss_hot) on the netlists of section 19.1, with the headers of the sign-off runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Kit
+     - With the wiring (µV)
+     - Without (µV)
+     - Wiring share
+   * - tt
+     - sky130A
+     - 279.8
+     - 257.6
+     - 15.2 %
+   * - tt
+     - ihp-sg13g2
+     - 576.2
+     - 565.5
+     - 3.7 %
+   * - ss_hot
+     - sky130A
+     - 342.0
+     - 337.5
+     - 2.6 %
+   * - ss_hot
+     - ihp-sg13g2
+     - 881.9
+     - 863.5
+     - 4.1 %
+
+The wiring carries more than 1 % of the variance at both corners on both kits, so its sources stay in the bench. How the share divides among the nets, and why it is six times larger at tt than at ss_hot on sky130A, was not measured.
+
 19.5 Tests
 ~~~~~~~~~~
 
 ``tests/python/test_reduce.py`` checks the reduction and the wiring noise on written networks:
 
 * a chain of two resistors becomes their sum, a bridge of five resistors its hand value, and a midpoint shares its capacitance by halves,
-* two fingers at equal resistance join and merge, a node that two classes share joins them, and the spread threshold joins a pair just within it and keeps apart a pair just past it, for the ohms and for the share, in either order, with the joined resistance equal to the two in parallel,
+* two fingers at equal resistance join and merge, a node that two classes share joins them, the bodies of two classes form one group while their sources stay apart, and the spread threshold joins a pair just within it and keeps apart a pair just past it, for the ohms and for the share, in either order, with the joined resistance equal to the two in parallel,
 * a bridge just past ``DROP`` is dropped and the resistance between its ends rises to the predicted 20 Ω, and one just within it is kept,
 * a share just under ``SHARE`` goes to the other node and one just over it stays, with the charge whole,
 * an island, a terminal without a resistor, a zero-ohm or negative resistor, a garbled or missing value, an empty capacitor, a resistor across nets, an inductor, a cell without transistors and a missing cell are refused, and the command line writes the reduced netlist and fails on a garbled or missing one,

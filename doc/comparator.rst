@@ -301,7 +301,7 @@ The following items are open:
 
 * the noise and energy rows on both kits, which the chosen stages miss (section 8),
 * the wiring balance of the signal inputs vsp and vsn (section 3), 3.2 % on sky130A and 1.5 % on ihp-sg13g2 on the chosen stages,
-* the trip point of the reduced RC netlist, 78 µV from the full one on sky130A and 391 µV on ihp-sg13g2, against the 20 µV of its check ("Comparator benches", section 19.3),
+* the trip point of the reduced RC netlist, 102 µV from the full one on sky130A and 391 µV on ihp-sg13g2, against the 20 µV of its check ("Comparator benches", section 19.3),
 * the contact-limited supply paths of sky130A, whose drops reach 87 mV in the reset phase and 40 mV at the tail switch ("Comparator benches", section 19.2).
 
 6. Stages of the input-stage study
@@ -482,7 +482,7 @@ The stages were first kept out of sign-off. With them drawn, the two-core run of
 7. Sign-off of the chosen stages
 --------------------------------
 
-``block::all`` draws ``sized()`` on both kits, so sign-off judges the chosen stages. The benches run with the clocks set by the rows ("Comparator benches", section 17) on the extracted netlists with their parallel fingers merged ("Comparator benches", section 18), capacitance only. The figures below come from the two-core run of ``.ci/run`` recorded in "CI budget", section 2. DRC, LVS, extraction and LEF passed for every cell on both kits, and the three faults were caught on both kits. The next table gives the rows of the comparator.
+``block::all`` draws ``sized()`` on both kits, so sign-off judges the chosen stages. In the run of this section the benches ran with the clocks set by the rows ("Comparator benches", section 17) on the extracted netlists with their parallel fingers merged ("Comparator benches", section 18), capacitance only, and the tail net had one track a row. Section 8 gives the figures that sign-off now measures. The figures below come from the two-core run of ``.ci/run`` recorded in "CI budget", section 2. DRC, LVS, extraction and LEF passed for every cell on both kits, and the three faults were caught on both kits. The next table gives the rows of the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -552,3 +552,71 @@ The stages were first kept out of sign-off. With them drawn, the two-core run of
 The offset, decision-time and gain rows are met at every corner on both kits, and the offset row has left the pending list. The noise row is met only at ff_cold on sky130A, and the energy row nowhere, so both stay on the pending list with these figures. The noise figures are those of the density tables with the gate axis of 1/72 ("Comparator benches", section 15.2), and impulse sensitivity agrees with them within 4 % at tt on both kits ("Comparator benches", section 15.8). The NTF suppression from the measured gain ratio is 37.2 dB to 37.4 dB on both kits, over the 36 dB stretch row.
 
 Against the figures of section 6, measured with the study's clocks and the unmerged netlists, the offset reads 0.3 mV higher on sky130A and 0.4 mV lower on ihp-sg13g2, and the noise differs by at most 7 % on sky130A and 5 % on ihp-sg13g2, with both signs among the corners. Both the clocks and the netlists differ between the two sets, and the spread of a sigma from 30 samples is about 13 %, so the two sets were not separated further. The decision and energy figures agree within 0.5 %.
+
+8. Sign-off on the RC netlist
+-----------------------------
+
+Sign-off now extracts the comparator with its wiring resistance (``parasitics = "rc"``), and every row of the comparator is measured on that netlist at every corner. The benches reduce the resistor network and merge the fingers before they simulate it, and the noise bench counts the thermal noise of the wiring ("Comparator benches", section 19). The layout has four tail tracks a row (section 3). The next table gives the rows on the RC netlist beside those on the capacitance-only netlist of the same layout. The RC figures come from the two-core run of ``.ci/run`` on commit 228e40c recorded in "CI budget", section 2, and the capacitance-only figures, in parentheses, from ``signoff run signoff/nsq.toml`` of each kit in a copy of the working tree with ``parasitics = "c"``, started on 2026-12-22 at 03:17 UTC on sky130A and 03:26 UTC on ihp-sg13g2. DRC, LVS, extraction and LEF passed for every cell on both kits, and the three faults were caught on both kits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 20 20 20
+
+   * - Row
+     - Kit
+     - tt, RC (C)
+     - ss_hot, RC (C)
+     - ff_cold, RC (C)
+   * - offset_sigma (mV)
+     - sky130A
+     - 2.21 (2.39)
+     - 2.52 (2.70)
+     - 2.03 (2.20)
+   * - offset_sigma (mV)
+     - ihp-sg13g2
+     - 2.91 (3.11)
+     - 3.34 (3.54)
+     - 2.72 (2.93)
+   * - input_noise (µV)
+     - sky130A
+     - 280 (286)
+     - 342 (346)
+     - 226 (229)
+   * - input_noise (µV)
+     - ihp-sg13g2
+     - 576 (627)
+     - 882 (904)
+     - 429 (459)
+   * - energy (pJ)
+     - sky130A
+     - 6.99 (7.17)
+     - 7.54 (7.77)
+     - 6.62 (6.77)
+   * - energy (pJ)
+     - ihp-sg13g2
+     - 2.13 (2.10)
+     - 2.17 (2.15)
+     - 2.16 (2.13)
+   * - decision_time (ns)
+     - sky130A
+     - 2.40 (2.05)
+     - 2.82 (2.51)
+     - 2.08 (1.71)
+   * - decision_time (ns)
+     - ihp-sg13g2
+     - 1.92 (1.76)
+     - 2.59 (2.45)
+     - 1.47 (1.31)
+   * - gain_ratio
+     - sky130A
+     - 3.969 (4.000)
+     - 3.976 (4.000)
+     - 3.962 (4.000)
+   * - gain_ratio
+     - ihp-sg13g2
+     - 3.941 (3.999)
+     - 3.958 (4.000)
+     - 3.921 (4.000)
+
+The offset, decision-time and gain rows are met at every corner on both kits. The noise row is met only at ff_cold on sky130A, and the energy row nowhere, so both stay on the pending list with the RC figures. Against the capacitance-only netlist, the resistance slows the decision by 13 % to 21 % on sky130A and by 6 % to 13 % on ihp-sg13g2, lowers the gain ratio by 0.6 % to 2.0 %, and lowers the offset sigma by 6 % to 8 % on both kits. The noise falls by 1 % to 2 % on sky130A and by 3 % to 8 % on ihp-sg13g2, although the wiring now adds its own noise ("Comparator benches", section 19.4). The energy falls by 2 % to 3 % on sky130A, where the RC netlist no longer repeats the tail junction ("Comparator benches", section 11.6), and rises by 1 % to 2 % on ihp-sg13g2. The causes of the gain, offset and noise changes were not separated.
+
