@@ -14,7 +14,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from deckrun import NUMBER, BenchFailure, execute  # noqa: E402
 import merge  # noqa: E402
-import numpy as np  # noqa: E402
 import reduce  # noqa: E402
 from merge import joined_lines  # noqa: E402
 
@@ -179,29 +178,76 @@ def wiring_sources(text, celsius, cell=CELL):
     resistor network (Nyquist), as a source on every resistor would give.
     Returns [(node, reference, [(column, weight in A/sqrt(Hz) per unit)])]
     with columns counted from 0 over all nets."""
+    lines = joined_lines(text)
+    try:
+        start, end = merge.cell_bounds(lines, cell)
+    except merge.MergeFailure as failure:
+        raise NoiseFailure(str(failure)) from None
+    ports = lines[start].split()[2:]
+    nets = {}
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0][0] not in "rR":
+            continue
+        if len(words) < 4:
+            raise NoiseFailure(f"{words[0]} in {cell} has no value")
+        try:
+            value = merge.number(words[3])
+        except merge.MergeFailure:
+            raise NoiseFailure(f"{words[0]} in {cell}: {words[3]} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise NoiseFailure(f"{words[0]} in {cell} is a resistor of {words[3]}")
+        if reduce.net_of(words[1]) != reduce.net_of(words[2]):
+            raise NoiseFailure(f"{words[0]} in {cell} joins {words[1]} and {words[2]}, which lie on different nets; "
+                               "only wiring resistors are given noise")
+        nets.setdefault(reduce.net_of(words[1]), []).append((words[1], words[2], value))
     if not math.isfinite(celsius) or celsius < -273.15:
         raise NoiseFailure(f"a temperature of {celsius} degrees Celsius")
-    scale = math.sqrt(4 * BOLTZMANN * (celsius + 273.15))
-    try:
-        parsed = reduce.Cell(text, cell)
-        nets = {}
-        for resistor in parsed.resistors:
-            nets.setdefault(reduce.net_of(resistor[1]), []).append(resistor)
-        sources = []
-        column = 0
-        for name in sorted(nets):
-            network = reduce.Net(name, nets[name], [])
-            # the port is the held node where the net has one
-            held = network.index.get(name, 0) if name in parsed.ports else 0
-            others = [k for k in range(len(network.nodes)) if k != held]
-            factor = np.linalg.cholesky(network.laplacian[np.ix_(others, others)])
-            for row, k in enumerate(others):
-                weights = [(column + j, scale * factor[row, j]) for j in range(row + 1) if factor[row, j] != 0.0]
-                sources.append((network.nodes[k], network.nodes[held], weights))
-            column += len(others)
-    except reduce.ReduceFailure as failure:
-        raise NoiseFailure(str(failure)) from None
+    kelvin = celsius + 273.15
+    sources = []
+    column = 0
+    for name in sorted(nets):
+        nodes = sorted({node for first, second, _ in nets[name] for node in (first, second)})
+        # The port, where the net has one, is the held node; otherwise the
+        # first node by name.
+        reference = name if name in ports and name in nodes else nodes[0]
+        others = [node for node in nodes if node != reference]
+        index = {node: k for k, node in enumerate(others)}
+        size = len(others)
+        conductance = [[0.0] * size for _ in range(size)]
+        for first, second, value in nets[name]:
+            for node, other in ((first, second), (second, first)):
+                if node in index:
+                    conductance[index[node]][index[node]] += 1.0 / value
+                    if other in index:
+                        conductance[index[node]][index[other]] -= 1.0 / value
+        try:
+            factor = cholesky(conductance)
+        except ValueError:
+            raise NoiseFailure(f"net {name} of {cell} falls into pieces that no resistor joins") from None
+        scale = math.sqrt(4 * BOLTZMANN * kelvin)
+        for k, node in enumerate(others):
+            weights = [(column + j, scale * factor[k][j]) for j in range(k + 1) if factor[k][j] != 0.0]
+            sources.append((node, reference, weights))
+        column += size
     return sources
+
+
+def cholesky(matrix):
+    """Lower triangular L with L L^T = matrix, for a positive definite matrix;
+    ValueError otherwise."""
+    size = len(matrix)
+    factor = [[0.0] * size for _ in range(size)]
+    for i in range(size):
+        for j in range(i + 1):
+            total = matrix[i][j] - sum(factor[i][k] * factor[j][k] for k in range(j))
+            if i == j:
+                if total <= 1e-12 * max(abs(matrix[i][i]), 1e-300):
+                    raise ValueError("not positive definite")
+                factor[i][i] = math.sqrt(total)
+            else:
+                factor[i][j] = total / factor[j][j]
+    return factor
 
 
 def wiring_columns(sources):

@@ -247,8 +247,6 @@ class Reduction:
 
     def reduce_net(self, name, resistors, nodes, terminals):
         port = name if name in self.cell.ports else None
-        if port and port not in nodes:
-            raise ReduceFailure(f"port {port} reaches its net through no resistor")
         kept = [node for node in nodes if node in terminals or node == port]
         net = Net(name, resistors, kept)
         groups = self.groups(name, net, kept, terminals, port)

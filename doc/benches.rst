@@ -1549,7 +1549,7 @@ Eight tracks were tried too. They left the medians at 29 Ω and 7.3 Ω, and the 
 3. Every other node is eliminated from the conductance matrix of the net, which keeps the resistance between the kept nodes exact. The capacitance of an eliminated node is shared among the kept nodes by its voltage when each of them in turn is held at 1 V and the rest at 0 V. Shares under ``SHARE`` (10 %) go to the others, and the largest share is always kept, so no charge is lost.
 4. A resistor of the reduced network is dropped when its conductance is at most ``DROP`` (1 %) of the smaller total conductance at its two ends.
 
-A resistor across two nets, a resistor under 1 mΩ (a zero-ohm loop), a negative, garbled or missing value, a node that reaches the rest of its net through no resistor and a port that reaches its net through none are refused. The fingers of a joined group then share their nodes and merge. The reduced netlist holds 29 devices, 252 resistors and 682 capacitors on sky130A and 27, 188 and 762 on ihp-sg13g2, against 156 fingers and 10,549 resistors and 134 and 2,207 in the full netlist. The decks and the noise bench solve it with KLU (``.option klu``), which ran one transient of two decisions in 0.76 s against 1.06 s with ngspice's own solver on sky130A, and in 0.82 s against 1.21 s on ihp-sg13g2, with the same figures. The capacitance-only netlist ran the same transient in about 0.4 s.
+A resistor across two nets, a resistor under 1 mΩ (a zero-ohm loop), a negative, garbled or missing value and a node that reaches the rest of its net through no resistor are refused. The fingers of a joined group then share their nodes and merge. The reduced netlist holds 29 devices, 252 resistors and 682 capacitors on sky130A and 27, 188 and 762 on ihp-sg13g2, against 156 fingers and 10,549 resistors and 134 and 2,207 in the full netlist. The decks and the noise bench solve it with KLU (``.option klu``), which ran one transient of two decisions in 0.76 s against 1.06 s with ngspice's own solver on sky130A, and in 0.82 s against 1.21 s on ihp-sg13g2, with the same figures. The capacitance-only netlist ran the same transient in about 0.4 s.
 
 The thresholds were chosen from the measured error. The next table gives the decision deck at tt on the reduced netlist with each set of thresholds, run with plain ngspice on 2026-12-22 at 03:34 UTC with the bodies still grouped by class, against the full RC netlist (section 19.2, four tracks). The last row is the reduction as it stands, with the bodies of a net in one group, run at 03:47 UTC.
 
@@ -1639,7 +1639,7 @@ The noise bench gives the reduced wiring its thermal noise (``wiring_sources`` i
 
 ngspice's filesource reported an error while reading lines of 70 columns (546 characters) and none at 64 (508), and it went on with wrong values. The noise file is therefore written in files of 48 columns, each read by a filesource of its own, and the error line fails every deck run.
 
-The method check puts a wiring net of the comparator's size under the bench's own sources: 100 Ω from the port to n1 and 300 Ω from n1 to n2, with 2 fF on each node, so the time constants lie under 1 ps, and the noise is read as its mean over windows of 300 ps, about as long as the comparator integrates. The hand values follow from the network: n1 sees 100 Ω, n2 sees 400 Ω, and the two share the noise of the first 100 Ω. The mean of a white noise of one-sided density S over T has variance S/2T, and with samples 30 ps apart joined by straight lines the end samples of a window of N steps weigh one half, which multiplies it by (N − 1/2)/N = 0.95. Over 3 µs (9,993 windows) the variances of n1 and n2 and their covariance read 1.000, 1.011 and 1.008 of the hand values (``test_wiring_noise_reads_its_hand_values``, tolerance 10 %).
+The method check puts a wiring net of the comparator's size under the bench's own sources: 100 Ω from the port to n1 and 300 Ω from n1 to n2, with 2 fF on each node, so the time constants lie under 1 ps, and the noise is read as its mean over windows of 300 ps, about as long as the comparator integrates. By hand, n1 sees 100 Ω, n2 sees 400 Ω, and the two share the noise of the first 100 Ω. The mean of a white noise of one-sided density S over T has variance S/2T, and with samples 30 ps apart joined by straight lines the end samples of a window of N steps weigh one half, which multiplies it by (N − 1/2)/N = 0.95. Over 3 µs (9,993 windows) the variances of n1 and n2 and their covariance read 1.000, 1.011 and 1.008 of the hand values (``test_wiring_noise_reads_its_hand_values``, tolerance 10 %).
 
 ``doc/study/wiring_share.py`` runs the noise bench on the header and RC netlist of a sign-off noise run twice, at the same trip point, pilot and levels and with the same sequences for the transistors, once with the wiring sources and once without. The next table gives the wiring's share of the variance, from runs started on 2026-12-22 at 04:25 UTC (tt) and 05:55 UTC (ss_hot) on the netlists of section 19.1, with the headers of the sign-off runs.
 
@@ -1684,7 +1684,7 @@ The wiring carries more than 1 % of the variance at both corners on both kits, s
 * two fingers at equal resistance join and merge, a node that two classes share joins them, the bodies of two classes form one group while their sources stay apart, and the spread threshold joins a pair just within it and keeps apart a pair just past it, for the ohms and for the share, in either order, with the joined resistance equal to the two in parallel,
 * a bridge just past ``DROP`` is dropped and the resistance between its ends rises to the predicted 20 Ω, and one just within it is kept,
 * a share just under ``SHARE`` goes to the other node and one just over it stays, with the charge whole,
-* an island, a terminal without a resistor, a port without a resistor, a zero-ohm or negative resistor, a garbled or missing value, an empty capacitor, a resistor across nets, an inductor, a cell without transistors and a missing cell are refused, and the command line writes the reduced netlist and fails on a garbled or missing one,
+* an island, a terminal without a resistor, a zero-ohm or negative resistor, a garbled or missing value, an empty capacitor, a resistor across nets, an inductor, a cell without transistors and a missing cell are refused, and the command line writes the reduced netlist and fails on a garbled or missing one,
 * one resistor gets 4kT/R in either order of its nodes, the weights of a three-resistor net give its conductance matrix, the density follows the temperature in either order, a net in two pieces, a garbled, zero or missing value, a resistor across nets and a missing temperature are refused, and a cell without resistors gets no sources,
 * the method check of section 19.4.
 

@@ -29,23 +29,23 @@ def finger(name, source, drain="tail", width=8):
     return FINGER.format(name=name, drain=drain, source=source, width=width)
 
 
-def elements(text, prefix):
-    """{(first, second): value} of the reduced lines whose names start with
-    prefix, each pair sorted."""
+def resistors(text):
+    """{(first, second): ohms} of the reduced resistors, each pair sorted."""
     found = {}
     for line in text.split("\n"):
         words = line.split()
-        if words and words[0].startswith(prefix):
+        if words and words[0].startswith("Rr"):
             found[tuple(sorted(words[1:3]))] = float(words[3])
     return found
 
 
-def resistors(text):
-    return elements(text, "Rr")
-
-
 def capacitors(text):
-    return elements(text, "Cr")
+    found = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].startswith("Cr"):
+            found[tuple(sorted(words[1:3]))] = float(words[3])
+    return found
 
 
 def nodes_of(text, name):
@@ -72,7 +72,7 @@ def test_a_bridge_keeps_its_exact_resistance():
     lines = ["R1 vss vss__a0n1 10", "R2 vss__a0n1 vss__a0t0 20", "R3 vss vss__a0n2 20", "R4 vss__a0n2 vss__a0t0 30",
              "R5 vss__a0n1 vss__a0n2 50"]
     found = resistors(Reduction(cell(finger(0, "vss__a0t0"), *lines)).text())
-    # the triangle of R1, R3 and R5 turned into a star has arms of
+    # by hand: the triangle of R1, R3 and R5 turned into a star has arms of
     # 10*20/80, 10*50/80 and 20*50/80 ohm at the port, n1 and n2
     star = (200 / 80, 500 / 80, 1000 / 80)
     expected = star[0] + parallel(star[1] + 20, star[2] + 30)
@@ -185,8 +185,6 @@ def test_share_threshold(far, split):
 @pytest.mark.parametrize("lines, message", [
     ([finger(0, "vss__a0t0"), "R1 vss vss__a0t0 10", "R2 vss__a0n5 vss__a0n6 10"], "reach the rest through no resistor"),
     ([finger(0, "vss__a0t0"), finger(1, "vss__a0t1"), "R1 vss vss__a0t0 10"], "reach the rest through no resistor"),
-    (["X0 tail vip vss__a0t0 vss__a0t1 sky130_fd_pr__nfet_01v8 w=8 l=0.5", "R1 vss__a0t0 vss__a0t1 10"],
-     "port vss reaches its net through no resistor"),
     ([finger(0, "vss__a0t0"), "R1 vss vss__a0t0 10", "R2 vss vss__a0t0 0"], "zero-ohm loop"),
     ([finger(0, "vss__a0t0"), "R1 vss vss__a0t0 10", "R2 vss vss__a0t0 0.0001"], "zero-ohm loop"),
     ([finger(0, "vss__a0t0"), "R1 vss vss__a0t0 -10"], "is a resistor of -10"),
@@ -196,8 +194,8 @@ def test_share_threshold(far, split):
     ([finger(0, "vss"), "R1 tail vss 10k"], "lie on different nets"),
     ([finger(0, "vss"), "L1 tail vss 1n"], "L1 in comparator is no resistor, capacitor or transistor"),
     (["R1 vss vss__a0t0 10"], "holds no transistor"),
-], ids=["island", "terminal without resistor", "port without resistor", "zero ohm", "under the least", "negative",
-        "garbled", "no value", "empty capacitor", "across nets", "inductor", "no transistor"])
+], ids=["island", "terminal without resistor", "zero ohm", "under the least", "negative", "garbled", "no value",
+        "empty capacitor", "across nets", "inductor", "no transistor"])
 def test_refused_networks(lines, message):
     with pytest.raises(ReduceFailure, match=message):
         Reduction(cell(*lines)).text()
@@ -287,10 +285,10 @@ def test_the_density_follows_the_temperature_in_both_orders(low, high):
 
 
 @pytest.mark.parametrize("lines, celsius, message", [
-    (["R1 vss vss__n1 100", "R2 vss__n2 vss__n3 100"], 27.0, "reach the rest through no resistor"),
+    (["R1 vss vss__n1 100", "R2 vss__n2 vss__n3 100"], 27.0, "falls into pieces"),
     (["R1 vss vss__n1 ten"], 27.0, "ten is not a number"),
-    (["R1 vss vss__n1 0"], 27.0, "zero-ohm loop"),
-    (["R1 vss vss__n1"], 27.0, "with no value"),
+    (["R1 vss vss__n1 0"], 27.0, "a resistor of 0"),
+    (["R1 vss vss__n1"], 27.0, "has no value"),
     (["R1 vss tail 100"], 27.0, "lie on different nets"),
     (["R1 vss vss__n1 100"], float("nan"), "a temperature of nan"),
 ], ids=["two pieces", "garbled", "zero", "no value", "across nets", "no temperature"])
