@@ -1639,7 +1639,7 @@ The noise bench gives the reduced wiring its thermal noise (``wiring_sources`` i
 
 ngspice's filesource reported an error while reading lines of 70 columns (546 characters) and none at 64 (508), and it went on with wrong values. The noise file is therefore written in files of 48 columns, each read by a filesource of its own, and the error line fails every deck run.
 
-The method check puts a wiring net of the comparator's size under the bench's own sources: 100 Ω from the port to n1 and 300 Ω from n1 to n2, with 2 fF on each node, so the time constants lie under 1 ps, and the noise is read as its mean over windows of 300 ps, about as long as the comparator integrates. By hand, n1 sees 100 Ω, n2 sees 400 Ω, and the two share the noise of the first 100 Ω. The mean of a white noise of one-sided density S over T has variance S/2T, and with samples 30 ps apart joined by straight lines the end samples of a window of N steps weigh one half, which multiplies it by (N − 1/2)/N = 0.95. Over 3 µs (9,993 windows) the variances of n1 and n2 and their covariance read 1.000, 1.011 and 1.008 of the hand values (``test_wiring_noise_reads_its_hand_values``, tolerance 10 %).
+The method check puts a wiring net of the comparator's size under the bench's own sources: 100 Ω from the port to n1 and 300 Ω from n1 to n2, with 2 fF on each node, so the time constants lie under 1 ps, and the noise is read as its mean over windows of 300 ps, about as long as the comparator integrates. The hand values follow from the network: n1 sees 100 Ω, n2 sees 400 Ω, and the two share the noise of the first 100 Ω. The mean of a white noise of one-sided density S over T has variance S/2T, and with samples 30 ps apart joined by straight lines the end samples of a window of N steps weigh one half, which multiplies it by (N − 1/2)/N = 0.95. Over 3 µs (9,993 windows) the variances of n1 and n2 and their covariance read 1.000, 1.011 and 1.008 of the hand values (``test_wiring_noise_reads_its_hand_values``, tolerance 10 %).
 
 ``doc/study/wiring_share.py`` runs the noise bench on the header and RC netlist of a sign-off noise run twice, at the same trip point, pilot and levels and with the same sequences for the transistors, once with the wiring sources and once without. The next table gives the wiring's share of the variance, from runs started on 2026-12-22 at 04:25 UTC (tt) and 05:55 UTC (ss_hot) on the netlists of section 19.1, with the headers of the sign-off runs.
 

@@ -72,7 +72,7 @@ def test_a_bridge_keeps_its_exact_resistance():
     lines = ["R1 vss vss__a0n1 10", "R2 vss__a0n1 vss__a0t0 20", "R3 vss vss__a0n2 20", "R4 vss__a0n2 vss__a0t0 30",
              "R5 vss__a0n1 vss__a0n2 50"]
     found = resistors(Reduction(cell(finger(0, "vss__a0t0"), *lines)).text())
-    # by hand: the triangle of R1, R3 and R5 turned into a star has arms of
+    # the triangle of R1, R3 and R5 turned into a star has arms of
     # 10*20/80, 10*50/80 and 20*50/80 ohm at the port, n1 and n2
     star = (200 / 80, 500 / 80, 1000 / 80)
     expected = star[0] + parallel(star[1] + 20, star[2] + 30)
