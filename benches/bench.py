@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from deckrun import BenchFailure, execute  # noqa: E402
+from inputs import MODES, capacitor_cells, kit_of  # noqa: E402
 from merge import MergeFailure, input_units, merged_cell  # noqa: E402
 from reduce import ReduceFailure, reduced_cell  # noqa: E402
 
@@ -52,10 +53,13 @@ def prepared(netlist, unmerged_inputs=False):
     return merged_cell(reduced_cell(netlist, CELL), CELL, keep_rule(netlist, unmerged_inputs))
 
 
-def simulate(deck, header, netlist, folder, unmerged_inputs=False):
-    """The log of the deck run on the reduced and merged netlist in folder."""
+def simulate(deck, header, netlist, folder, unmerged_inputs=False, inputs=None):
+    """The log of the deck run on the reduced and merged netlist in folder.
+    With inputs, the cells of the comparator's input capacitors follow."""
     cells = prepared(netlist, unmerged_inputs)
     Path(folder, "merged.spice").write_text(cells)
+    if inputs:
+        cells += "\n" + capacitor_cells(kit_of(header, "the sign-off header"), inputs)
     return execute(composed(deck, header, cells), folder)
 
 
@@ -79,6 +83,8 @@ def main():
     parser.add_argument("--post", help="script run on the finished folder")
     parser.add_argument("--unmerged-inputs", action="store_true",
                         help="keep the input units apart on ihp-sg13g2, for mismatch")
+    parser.add_argument("--inputs", choices=MODES,
+                        help="the quantiser's capacitors or plain sources on the inputs (benches/inputs.py)")
     arguments = parser.parse_args()
 
     try:
@@ -91,7 +97,7 @@ def main():
         folder = Path(paths["dir"])
         folder.mkdir(parents=True, exist_ok=True)
         log = simulate(arguments.deck, Path(paths["header"]).read_text(), Path(paths["netlist"]).read_text(),
-                       folder, arguments.unmerged_inputs)
+                       folder, arguments.unmerged_inputs, arguments.inputs)
         print(log)
         if arguments.post:
             print(post(arguments.post, folder))

@@ -4,19 +4,12 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from deckrun import BenchFailure, figure  # noqa: E402
-
-ROOT   = Path(__file__).resolve().parent.parent
-PISGEN = ROOT / "target" / "debug" / "pisgen"
-KITS   = ("sky130A", "ihp-sg13g2")
-
-MODEL  = re.compile(r"^\s*\.(lib|include|inc)\s+(\S+)", re.I)
+from inputs import PISGEN, kit_of, ntf  # noqa: E402
 
 CORNERS = {"high": "high", "wcs": "high", "low": "low", "bcs": "low"}
 
@@ -49,14 +42,10 @@ def kit(folder):
     path = folder / "run.sp"
     if not path.is_file():
         raise Failure(f"no deck at {path}")
-    found = set()
-    for line in path.read_text(errors="replace").split("\n"):
-        if match := MODEL.match(line):
-            found |= set(Path(match[2]).parts) & set(KITS)
-    if len(found) != 1:
-        named = ", ".join(sorted(found)) or "none"
-        raise Failure(f"the model paths of {path} name one of {', '.join(KITS)} exactly once (found {named})")
-    return found.pop()
+    try:
+        return kit_of(path.read_text(errors="replace"), path)
+    except BenchFailure as failure:
+        raise Failure(str(failure)) from None
 
 
 def corner():
@@ -68,15 +57,11 @@ def corner():
 # ============================================================================
 
 def suppression(kit_name, gain, capacitor_corner, program):
-    command = [str(program), "ntf", "--kit", kit_name, "--corner", capacitor_corner, "--g", repr(gain)]
     try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise Failure(f"{program} did not run: {error}") from None
-    if done.returncode != 0:
-        message = (done.stderr.strip() or done.stdout.strip() or "no message").split("\n")[-1]
-        raise Failure(f"pisgen ntf exited with {done.returncode}: {message}")
-    return printed(done.stdout, "suppression_db")
+        output = ntf(["--kit", kit_name, "--corner", capacitor_corner, "--g", repr(gain)], program)
+    except BenchFailure as failure:
+        raise Failure(str(failure)) from None
+    return printed(output, "suppression_db")
 
 
 def main():

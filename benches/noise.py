@@ -260,20 +260,24 @@ def quiet_devices(text, cell=CELL):
     outputs and the clock nets, or is shorted. Their noise moves the clock
     edges of both sides together, reaches the outputs after the latch or
     circulates in the channel, so it moves no decision, and they get no
-    source. A clock net is the clock port or a net whose every channel sits
-    under a gate on a clock net. Nets are judged by name, so that the nodes
-    of a reduced wiring network count with their net (reduce.net_of); a
-    channel is shorted when both its ends are one node."""
+    source. A clock net is the clock port or a net whose every channel that
+    is not shorted sits under a gate on a clock net. Nets are judged by
+    name, so that the nodes of a reduced wiring network count with their net
+    (reduce.net_of), and a channel is shorted when both its ends are on one
+    net."""
     lines, start, _, devices = read_cell(text, cell, wiring=True)
     ports = lines[start].split()[2:]
     if len(ports) != len(PORTS.split()):
         raise NoiseFailure(f"{cell} has {len(ports)} ports, not {len(PORTS.split())}")
     net = reduce.net_of
     supplies, clock, outputs = set(ports[:2]), ports[2], set(ports[7:9])
+    shorted = {device.name for device in devices if net(device.nodes[0]) == net(device.nodes[2])}
     clocks = {clock}
     while True:
         channels = {}
         for device in devices:
+            if device.name in shorted:
+                continue
             drain, gate, source, _ = device.nodes
             for node in (drain, source):
                 channels.setdefault(net(node), []).append(net(gate))
@@ -283,8 +287,7 @@ def quiet_devices(text, cell=CELL):
             break
         clocks = grown
     still = supplies | outputs | clocks
-    return {device.name for device in devices
-            if {net(device.nodes[0]), net(device.nodes[2])} <= still or device.nodes[0] == device.nodes[2]}
+    return {device.name for device in devices if {net(device.nodes[0]), net(device.nodes[2])} <= still} | shorted
 
 
 def noisy_cell(text, tables, step=None, cell=CELL, source="noise.txt", quiet=(), wiring=None):

@@ -276,7 +276,8 @@ class Reduction:
         every class and pin that shares a node with them, form one group
         when their resistances to the other kept nodes of the net spread by
         no more than the larger of SPREAD of their mean and SPREAD_OHMS;
-        otherwise each stays a group of its own. The port stays alone."""
+        otherwise each stays a group of its own. The bodies of the net form
+        one group. The port stays alone."""
         parent = {}
 
         def find(label):
@@ -309,7 +310,10 @@ class Reduction:
                 continue
             values = net.resistances(members, rest)
             mean = sum(values) / len(values)
-            joined = max(values) - min(values) <= max(self.spread * mean, self.spread_ohms)
+            # The bodies join whatever their spread, as their current is
+            # that of their junctions alone. The input row of sky130A puts
+            # its bodies 23 to 74 ohm from the rest of vss.
+            joined = label == bodies or max(values) - min(values) <= max(self.spread * mean, self.spread_ohms)
             groups.extend([members] if joined else [[member] for member in members])
             self.report.append((name, label, members, values, joined))
         return groups

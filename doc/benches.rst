@@ -29,7 +29,7 @@ Five benches judge the comparator cell, as listed in the next table. The four de
      - ``vn_uv``
      - 15
 
-The cell is driven from ideal sources. The next table gives the conditions that the decision and energy decks share.
+The cell is driven from ideal sources, but for the gain deck, whose inputs sit on the quantiser's capacitors (section 12). The next table gives the conditions that the decision and energy decks share.
 
 .. list-table::
    :header-rows: 1
@@ -684,11 +684,13 @@ The sky130A energy moves by more than 1 %, so the energy row carries a second pe
 12.1 Method
 ~~~~~~~~~~~
 
-``benches/gain.sp`` prints the ratio ``ratio`` of the gain of the integrator inputs to that of the signal inputs. Two bisections find the signal input that cancels an integrator input (vip − vin) of +2 mV and of −2 mV, and the ratio is the difference of the two cancelling inputs divided by 4 mV. The sign is kept, so crossed integrator inputs read about −4. The offset of the comparator cancels in the difference, and the small step keeps the signal pair linear.
+``benches/gain.sp`` prints the ratio ``ratio`` of the gain of the integrator inputs to that of the signal inputs, with each input on its own floating capacitor as in the quantiser. The signal inputs vsp and vsn sit on the top plates of two capacitors ``signal_input`` of the plan's C_DAC, and the integrator inputs vip and vin on two capacitors ``integrator_input`` of the plan's C_int (section 12.2). The deck drives the bottom plates. A switch ties each top plate to its bottom plate in the operating point and opens a quarter into the first reset phase, so every input starts at the common mode vdd/2 and floats from then on.
 
-The deck uses the load of the offset deck (section 11.1) with a 4 ns reset phase, a 3 ns evaluation phase and a largest time step of 20 ps, in one transient of 35 periods. The first period is a warm-up. For each integrator input, the two ends of the range are checked as in the offset deck, and 15 bisection steps follow. The range is ±64 mV, so each last interval is 3.9 µV and the ratio is resolved to 0.001 (0.024 %).
+Two bisections find the signal difference that cancels an integrator difference of +2 mV and of −2 mV on the bottom plates. Every level is read on the input nodes themselves, two largest time steps before the clock rises, at the end of the reset phase that precedes its decision. There the gate charge of the last evaluation has returned to the inputs, and the nodes hold what the quantiser's top plates and C_int would hold. The cancelling signal difference of a side is the mean of the node readings at the last low and the last high level, and the integrator difference of a side is the mean of its own two readings there. The ratio is the difference of the two cancelling signal differences divided by the difference of the two integrator differences. The sign is kept, so crossed integrator inputs read about −4. The offset of the comparator cancels in the difference, and the small step keeps the signal pair linear. A run in which the signal readings do not rise with their bottom plates prints an error line and no figure.
 
-The next table lists the printed figures. Sign-off judges ``ratio`` against the row ``gain_ratio`` (3.6 to 4.4) and ``suppression_db`` against the stretch row ``ntf_suppression`` (at least 36 dB).
+The deck uses the load of the offset deck (section 11.1) with a 4 ns reset phase, a 6.5 ns evaluation phase and a largest time step of 20 ps, in one transient of 35 periods. The first period is a warm-up. For each integrator step, the two ends of the range are checked as in the offset deck, and 15 bisection steps follow. The range is ±64 mV on the bottom plates, so each last interval is 3.9 µV there, about 3.6 µV on the nodes, and the ratio is resolved to about 0.001.
+
+The same deck with ``--inputs sources`` in place of ``--inputs capacitors`` is the bench ``gain_sources``. There each top plate is its bottom plate's source, so the ratio is that of the transconductances of the two pairs alone. It is printed and judged by no row. The next table lists the printed figures. Sign-off judges ``ratio`` of the bench ``gain`` against the row ``gain_ratio`` (3.6 to 4.4) and ``suppression_db`` against the stretch row ``ntf_suppression`` (at least 36 dB).
 
 .. list-table::
    :header-rows: 1
@@ -699,21 +701,61 @@ The next table lists the printed figures. Sign-off judges ``ratio`` against the 
      - Meaning
    * - ``cancel_pos_mv``
      - mV
-     - signal input that cancels +2 mV at the integrator input
+     - signal difference on the nodes that cancels the positive integrator step
    * - ``cancel_neg_mv``
      - mV
-     - signal input that cancels −2 mV at the integrator input
+     - signal difference on the nodes that cancels the negative integrator step
+   * - ``step_pos_mv``, ``step_neg_mv``
+     - mV
+     - integrator difference on the nodes for the two steps
    * - ``ratio``
      -
-     - (``cancel_neg_mv`` − ``cancel_pos_mv``) / 4 mV
+     - (``cancel_neg_mv`` − ``cancel_pos_mv``) / (``step_pos_mv`` − ``step_neg_mv``)
    * - ``suppression_db``
      - dB
-     - in-band NTF suppression at OSR 8 for that ratio, from the post script
+     - in-band NTF suppression at OSR 8 for that ratio, from the post script (bench ``gain`` only)
 
-12.2 NTF suppression
+12.2 Input capacitors
+~~~~~~~~~~~~~~~~~~~~~
+
+``benches/inputs.py`` writes the two capacitor cells, and ``benches/bench.py --inputs MODE`` adds them to the deck. The kit is read from the model paths of the sign-off header, and the counts and unit sizes from ``target/debug/pisgen ntf --kit KIT``, so the cells follow the drawn plan of "NTF sizing". ``signal_input`` holds 274 units that face the top plate, and the bridge unit in series with the three units of bits 1 and 0, which is 274.75 units seen from the top plate. ``integrator_input`` holds the units of C_int. Every unit is the kit's MIM device at the corner that sign-off loads. Each unit that faces the top plate adds the wiring of "Primitives", section 8 (group b3 of ``cap_array`` and the units of ``cint_array``), as a capacitor from the top plate to vss. The next table gives the cells at the nominal capacitor corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Kit and cell
+     - Units
+     - Unit (µm)
+     - Wiring a unit (fF)
+     - Capacitance (pF)
+   * - sky130A, signal_input
+     - 274.75
+     - 2 × 2
+     - 0.584
+     - 2.701
+   * - sky130A, integrator_input
+     - 185
+     - 4 × 4
+     - 1.707
+     - 6.688
+   * - ihp-sg13g2, signal_input
+     - 274.75
+     - 2.43 × 2.43
+     - 0.616
+     - 2.710
+   * - ihp-sg13g2, integrator_input
+     - 259
+     - 4 × 4
+     - 0.860
+     - 6.605
+
+The script refuses an unknown kit or mode, a pisgen that cannot run or exits non-zero, and a plan in which a count or size is missing, printed twice, not positive, or a count that is not whole. The operating point does not use a fixed resistor to set the floating nodes, because the gate current of the ihp-sg13g2 input pairs moved a node by 0.74 V through 1 TΩ and by 7.6 mV through 1 GΩ, where the switch leaves it at its bottom plate.
+
+12.3 NTF suppression
 ~~~~~~~~~~~~~~~~~~~~
 
-``benches/gain_ntf.py`` runs after each gain run (``post`` of the bench). It reads the one ``ratio`` line of ``$SIGNOFF_DIR/run.log``, takes the kit from the model paths of ``$SIGNOFF_DIR/run.sp``, and runs ``target/debug/pisgen ntf --kit KIT --corner CORNER --g RATIO``, which computes the suppression from the drawn capacitor plan of that kit. The environment variable ``PISGEN`` names another binary. The capacitor corner is taken from ``SIGNOFF_CAP`` as given in the next table.
+``benches/gain_ntf.py`` runs after each run of the bench ``gain`` (``post`` of the bench). It reads the one ``ratio`` line of ``$SIGNOFF_DIR/run.log``, takes the kit from the model paths of ``$SIGNOFF_DIR/run.sp``, and runs ``target/debug/pisgen ntf --kit KIT --corner CORNER --g RATIO``, which computes the suppression from the drawn capacitor plan of that kit. The environment variable ``PISGEN`` names another binary. The capacitor corner is taken from ``SIGNOFF_CAP`` as given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -730,86 +772,96 @@ The next table lists the printed figures. Sign-off judges ``ratio`` against the 
 
 The script prints ``suppression_db`` once. It reads the ratio with ``deckrun.figure``, so it exits with a non-zero code and prints no figure when run.log is missing, holds an ngspice error line, holds no ratio, holds it twice or holds one that is not a finite number, when run.sp is missing or its model paths name neither kit or both, and when pisgen cannot be run, fails (as it does for a ratio that is not positive) or prints no single suppression.
 
-12.3 Results
+12.4 Results
 ~~~~~~~~~~~~
 
-The figures below were measured on the extracted layouts of section 11.3. The sky130A figures come from ``signoff sim signoff/nsq.toml gain -D kit=sky130 -j 3``, started on 2026-12-20 at 23:55 UTC (17 s), and the ihp-sg13g2 figures from the same command with ``-D kit=sg13g2``, started at 23:56 UTC (23 s). The next table gives them.
+The figures below were measured on the extracted RC layouts with their charge return devices ("Comparator", section 9). The bench ``gain`` was run by ``signoff run signoff/nsq.toml -D kit=sky130``, started on 2026-12-22 at 20:02 UTC, and by the same command with ``-D kit=sg13g2``, started at 19:06 UTC. Sign-off runs no bench that no row reads, so ``gain_sources`` was run by ``signoff sim signoff/nsq.toml gain_sources -D kit=KIT`` at 20:47 UTC. The next table gives them, with the cancelling and integrator differences read on the nodes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 19 19 19 19
+   :widths: 20 11 11 11 11 11 11 14
 
    * - Kit and corner
      - ``cancel_pos_mv``
      - ``cancel_neg_mv``
+     - ``step_pos_mv``
+     - ``step_neg_mv``
      - ``ratio``
      - ``suppression_db``
+     - ``gain_sources`` ratio
    * - sky130A, tt
-     - −6.4512
-     - 9.5488
-     - 4.000
-     - 37.308
+     - −7.4731
+     - 6.0746
+     - 1.9507
+     - −1.4726
+     - 3.957
+     - 37.24
+     - 3.963
+
    * - sky130A, ss_hot
-     - −6.4121
-     - 9.5879
-     - 4.000
-     - 37.381
+     - −7.3914
+     - 6.3894
+     - 1.9550
+     - −1.5426
+     - 3.940
+     - 37.28
+     - 3.969
+
    * - sky130A, ff_cold
-     - −6.5254
-     - 9.4746
-     - 4.000
-     - 37.226
+     - −7.6428
+     - 5.7001
+     - 1.9631
+     - −1.3667
+     - 4.007
+     - 37.24
+     - 3.953
+
    * - ihp-sg13g2, tt
-     - −7.3613
-     - 8.6387
-     - 4.000
-     - 37.314
+     - −6.9342
+     - 6.9291
+     - 1.9984
+     - −1.6092
+     - 3.843
+     - 37.05
+     - 3.912
+
    * - ihp-sg13g2, ss_hot
-     - −7.6855
-     - 8.3145
-     - 4.000
-     - 37.311
+     - −6.9477
+     - 7.1309
+     - 1.9991
+     - −1.6313
+     - 3.878
+     - 37.10
+     - 3.936
+
    * - ihp-sg13g2, ff_cold
-     - −7.2520
-     - 8.7441
-     - 3.999
-     - 37.315
+     - −6.7986
+     - 6.7095
+     - 1.9777
+     - −1.5633
+     - 3.815
+     - 37.00
+     - 3.880
 
-Both rows are met at every corner. The schematics, run with ``--schematic`` added on 2026-12-21 at 00:20 UTC, gave 4.001 on sky130A and 3.999 on ihp-sg13g2 at all three corners.
+Both rows are met at every corner. The integrator differences on the nodes are not the ±2 mV of the bottom plates. The first side starts from the operating point, where the top plate equals its bottom plate, and the second side moves by the divider of C_int against the gate and wiring capacitance of the node. That is why the ratio is read on the nodes.
 
-12.4 Method checks
+12.5 Method checks
 ~~~~~~~~~~~~~~~~~~
 
-The ratio was compared with the transconductances of the two pairs on the sky130A schematic at tt. A transient was stopped 50 ps after the rising clock edge with all four inputs at vcm, where the tail had fallen to 0.138 V and p stood at 2.40 V, so both pairs integrated in saturation. There ngspice gave 199.09 µS for MFP and 796.36 µS for MSP, a ratio of 4.0000. The gain deck gave 4.0010 on the same netlist, and −4.0010 with vip and vin exchanged at the cell. Both pairs see the same gate, source and drain voltages at vcm, so their transconductance ratio is the unit ratio at every corner, and the check shows the scaling and sign of the deck rather than a property of the sizing.
+The ratio on plain sources was compared with the transconductances of the two pairs on the sky130A schematic of the first cut at tt. A transient was stopped 50 ps after the rising clock edge with all four inputs at vcm, where the tail had fallen to 0.138 V and p stood at 2.40 V, so both pairs integrated in saturation. There ngspice gave 199.09 µS for MFP and 796.36 µS for MSP, a ratio of 4.0000. The gain deck gave 4.0010 on the same netlist, and −4.0010 with vip and vin exchanged at the cell. ``test_gain_ratio_agrees_with_transconductance`` repeats the comparison on every test run.
 
-12.5 Planted fault
+The reading on floating nodes is checked against a hand value with the comparator model of ``tests/cases/gain_charge_loss.spice``. The model decides on (vsp − vsn) + 4 (vip − vin) at the bench's clock and edges, and each of its integrator inputs carries a capacitor closs to a node that follows the input during reset and steps to vdd/2 at each evaluation. The input of capacitance C then keeps C / (C + closs) of its difference while the model decides, and hands the charge back at each reset, as a gate does. With closs = C / 4 on the sky130A C_int of section 12.2, the hand ratio is 3.2. The bench read 3.2006 on the capacitors and 4.0000 on plain sources (the cases of ``tests/python/test_inputs.py``, run on 2026-12-22 at 18:57 UTC). With closs doubled the hand ratio would be 2.67, and with C doubled 3.56.
+
+Before the charge return devices were drawn, the same bench read 3.504, 3.570 and 3.472 on sky130A at tt, ss_hot and ff_cold (``signoff sim signoff/nsq.toml gain -D kit=sky130``, started on 2026-12-22 at 18:27 UTC, on the layout of commit 8a71fbb). A measurement made outside the project on that layout, with ±2.5 mV on the integrator inputs in place of ±2 mV, had read 3.506, 3.570 and 3.439. The two agree within 1 % at every corner.
+
+12.6 Planted fault
 ~~~~~~~~~~~~~~~~~~
 
-The fault ``gain_pair_shrunk`` applies ``tests/faults/gain_pair_shrunk.patch``, which sets the ratio of ``first_cut()`` in ``src/block/comparator.rs`` to 3, remakes the views with ``make views`` and runs the row ``gain_ratio`` on the extracted layout. The next table gives the runs of ``signoff run signoff/nsq.toml -D kit=sky130 --only faults -j 3`` and of the same command with ``-D kit=sg13g2``, started on 2026-12-21 at 00:01 UTC (sky130A) and 00:07 UTC (ihp-sg13g2).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Kit
-     - Clean ratio
-     - Planted ratio
-     - Time
-   * - sky130A
-     - 4.000 at every corner
-     - 3.000 at every corner
-     - 320 s
-   * - ihp-sg13g2
-     - 3.999 to 4.000
-     - 3.000 at every corner
-     - 654 s
-
-The fault was caught by ``spec:gain_ratio`` on both kits. Most of the time is the clean run of every row, which includes the 90 offset runs.
-
+The fault ``gain_pair_shrunk`` applies ``tests/faults/gain_pair_shrunk.patch``, which sets the ratio of ``sized()`` in ``src/block/comparator.rs`` to 3, remakes the views with ``make views`` and runs the row ``gain_ratio`` on the extracted layout. In the sign-off runs of section 12.4 the planted ratio read 3.157 to 3.317 on sky130A and 3.018 to 3.034 on ihp-sg13g2, and ``spec:gain_ratio`` caught the fault on both kits. The faults took 45 s and 58 s.
 13. Tests of the offset and gain benches
 ----------------------------------------
 
-``tests/python/test_offset_gain.py`` runs with pytest on ``build/sky130/spice/comparator.spice`` with plain ngspice, three simulations at a time. Each deck is composed by ``benches/deckrun.py`` (section 6). Every random run has a fixed seed. The netlist wrappers, the transconductance deck and the written logs and model headers of the post-script tests are in ``tests/cases/`` under names that start with ``offset_`` and ``gain_``. The next table lists what the tests show.
+``tests/python/test_offset_gain.py`` and ``tests/python/test_inputs.py`` run with pytest on ``build/sky130/spice/comparator.spice`` with plain ngspice, three simulations at a time. Each deck is composed by ``benches/deckrun.py`` (section 6). Every random run has a fixed seed. The netlist wrappers, the transconductance deck and the written logs and model headers of the post-script tests are in ``tests/cases/`` under names that start with ``offset_`` and ``gain_``. The next table lists what the tests show.
 
 .. list-table::
    :header-rows: 1
@@ -826,11 +878,17 @@ The fault was caught by ``spec:gain_ratio`` on both kits. Most of the time is th
    * - Pelgrom, as written
      - the same check on the netlist as written, with ``mult`` equal to ``m`` on every sky130A line
    * - Transconductance
-     - the gain ratio lies within 2 % of the transconductance ratio of the two pairs
+     - with plain sources on the inputs, the gain ratio lies within 2 % of the transconductance ratio of the two pairs
    * - Resolution
      - the ratio equals the difference of the cancelling inputs divided by 4 mV, and its last interval is below 0.2 % of it
    * - Crossed inputs
      - with vip and vin exchanged, the ratio lies within 2 % of minus the transconductance ratio
+   * - Input capacitors
+     - each cell of ``benches/inputs.py`` measures in ngspice within 0.2 % of the hand value from the plan's counts, the model formula of the unit and the wiring, on both kits (``tests/python/test_inputs.py``)
+   * - Charge loss
+     - a comparator model that keeps C / (C + closs) of the integrator difference while it decides, with closs = C / 4, reads 3.2 within 0.5 % on the capacitors and 4 within 0.2 % on plain sources (``tests/cases/gain_charge_loss.spice``)
+   * - Bad capacitor input
+     - a pisgen that exits with 1 or cannot run, a plan with a count or size missing, garbled, repeated, not positive or not whole, the kit nokit, an unknown mode, a header that names no kit or both, and a deck without the capacitor cells all fail
    * - Post script
      - a written log with a ratio of 3.8994 gives the suppression that ``pisgen ntf`` gives, for both kits and every capacitor corner of section 12.2
    * - Bad post input
@@ -845,6 +903,7 @@ The following were not run:
 
 * the Pelgrom check on ihp-sg13g2, whose mismatch models were not read,
 * the gain bench on a weak-inversion sizing at ss_hot and ff_cold,
+* the gain bench under mismatch, which would show the offset that the charge return devices add on floating inputs,
 * the supply ranges of either kit.
 
 The share of the two benches in the CI time is given in "CI budget".
@@ -1545,11 +1604,11 @@ Eight tracks were tried too. They left the medians at 29 Ω and 7.3 Ω, and the 
 ``benches/reduce.py`` rewrites the wiring of each net before a bench runs it, and ``benches/bench.py`` and the noise bench call it before the merge of section 18:
 
 1. The kept nodes of a net are its device terminals and its port. The terminals of one finger class and pin form a group, where a finger class is the fingers of one model and size whose four terminals lie on the same four nets. A node that two classes share, such as a diffusion between two fingers, puts both classes in one group. The bodies of every class on the net form one group, because a body carries only the current of its junctions.
-2. A group is joined into one node when the resistances of its terminals to the other kept nodes of the net, each alone with the rest floating, spread by no more than the larger of ``SPREAD`` (10 %) of their mean and ``SPREAD_OHMS`` (50 Ω). Otherwise each terminal stays a node. The port stays a node of its own.
+2. A group is joined into one node when the resistances of its terminals to the other kept nodes of the net, each alone with the rest floating, spread by no more than the larger of ``SPREAD`` (10 %) of their mean and ``SPREAD_OHMS`` (50 Ω). Otherwise each terminal stays a node. The group of the bodies is joined whatever its spread. The port stays a node of its own.
 3. Every other node is eliminated from the conductance matrix of the net, which keeps the resistance between the kept nodes exact. The capacitance of an eliminated node is shared among the kept nodes by its voltage when each of them in turn is held at 1 V and the rest at 0 V. Shares under ``SHARE`` (10 %) go to the others, and the largest share is always kept, so no charge is lost.
 4. A resistor of the reduced network is dropped when its conductance is at most ``DROP`` (1 %) of the smaller total conductance at its two ends.
 
-A resistor across two nets, a resistor under 1 mΩ (a zero-ohm loop), a negative, garbled or missing value and a node that reaches the rest of its net through no resistor are refused. The fingers of a joined group then share their nodes and merge. The reduced netlist holds 29 devices, 252 resistors and 682 capacitors on sky130A and 27, 188 and 762 on ihp-sg13g2, against 156 fingers and 10,549 resistors and 134 and 2,207 in the full netlist. The decks and the noise bench solve it with KLU (``.option klu``), which ran one transient of two decisions in 0.76 s against 1.06 s with ngspice's own solver on sky130A, and in 0.82 s against 1.21 s on ihp-sg13g2, with the same figures. The capacitance-only netlist ran the same transient in about 0.4 s.
+A resistor across two nets, a resistor under 1 mΩ (a zero-ohm loop), a negative, garbled or missing value and a node that reaches the rest of its net through no resistor are refused. The fingers of a joined group then share their nodes and merge. On the layout with the charge return devices, the reduced netlist holds 28 devices, 269 resistors and 760 capacitors on sky130A and 26, 211 and 932 on ihp-sg13g2, against 164 fingers and 10,725 resistors and 136 and 2,139 in the full netlist. The decks and the noise bench solve it with KLU (``.option klu``), which ran one transient of two decisions in 0.76 s against 1.06 s with ngspice's own solver on sky130A, and in 0.82 s against 1.21 s on ihp-sg13g2, with the same figures. The capacitance-only netlist ran the same transient in about 0.4 s.
 
 The thresholds were chosen from the measured error. The next table gives the decision deck at tt on the reduced netlist with each set of thresholds, run with plain ngspice on 2026-12-22 at 03:34 UTC with the bodies still grouped by class, against the full RC netlist (section 19.2, four tracks). The last row is the reduction as it stands, with the bodies of a net in one group, run at 03:47 UTC.
 
@@ -1605,7 +1664,9 @@ The thresholds were chosen from the measured error. The next table gives the dec
 
 A drop of 5 % moved the sky130A decision time by 1.5 % and its trip point by 0.3 mV, so 1 % was chosen. A tighter spread left 98 devices on sky130A and brought the trip point no closer, and a wider one changed nothing. The smaller drops and shares gave the same figures within 0.5 % with up to three times as many capacitors. One group for the bodies moved the sky130A trip point by 23 µV and its decision time by 0.17 %, left ihp-sg13g2 within 0.02 %, and cut the resistors from 435 to 252 and from 291 to 188.
 
-The trip point of the reduced netlist lies 102 µV from the full one on sky130A and 391 µV on ihp-sg13g2, and moves by at most 43 µV among the thresholds tried, but for the drop of 5 %. Joining the sources of the input units, whose tracks still hold some ohms between them, removes the small differences of their source voltages that set part of the systematic offset. Keeping the tail net unreduced brought the ihp-sg13g2 trip point to 1.389 mV, and the tail and vdd nets together to 1.498 mV, at 66 and 89 devices. No row reads the trip point itself: the offset and noise rows are spreads, and the decision time and energy are measured from each netlist's own trip point. The reduction therefore misses the 20 µV of its own check, and ``test_reduction_keeps_the_trip_point`` is a listed miss with these figures. The decision time and energy agree within 1 %, as the next table shows, from ``test_reduction_keeps_decision_time_and_energy`` run on 2026-12-22 at 03:59 UTC beside a sign-off run (654 s on two pytest workers, of which 502 s for sky130A). The energy deck of that test bisects over 0.4 mV about the trip point of the decision deck and counts 16 decisions in place of 64, so that the full netlist runs in minutes. Both netlists run the same deck.
+The bodies of the sky130A input row lie 23 to 74 Ω from the rest of vss on the layout with the charge return devices ("Comparator", section 9), 51 Ω apart, and 31 to 79 Ω before them. Under the spread test they would have stayed apart, no finger would have merged, and the noise bench ran past its 30 minutes. They are therefore joined without the test.
+
+The trip point of the reduced netlist lies 35 µV from the full one on sky130A and 465 µV on ihp-sg13g2. Before the charge return devices it lay 102 µV and 391 µV away, and it moved by at most 43 µV among the thresholds tried, but for the drop of 5 %. Joining the sources of the input units, whose tracks still hold some ohms between them, removes the small differences of their source voltages that set part of the systematic offset. Keeping the tail net unreduced brought the ihp-sg13g2 trip point to 1.389 mV, and the tail and vdd nets together to 1.498 mV, at 66 and 89 devices, on the layout before the charge return devices. No row reads the trip point itself: the offset and noise rows are spreads, and the decision time and energy are measured from each netlist's own trip point. The reduction therefore misses the 20 µV of its own check, and ``test_reduction_keeps_the_trip_point`` is a listed miss with these figures. The decision time and energy agree within 1 %, as the next table shows, from ``test_reduction_keeps_decision_time_and_energy`` run on 2026-12-22 at 20:09 UTC beside a sign-off run (1576 s on two pytest workers). The energy deck of that test bisects over 0.4 mV about the trip point of the decision deck and counts 16 decisions in place of 64, so that the full netlist runs in minutes. Both netlists run the same deck.
 
 .. list-table::
    :header-rows: 1
@@ -1617,20 +1678,20 @@ The trip point of the reduced netlist lies 102 µV from the full one on sky130A 
      - ihp-sg13g2 full
      - ihp-sg13g2 reduced
    * - trip point (mV)
-     - 0.436
-     - 0.334
-     - 1.455
-     - 1.064
+     - 0.416
+     - 0.381
+     - 1.229
+     - 0.764
    * - decision time (ns)
-     - 2.4151
-     - 2.4028 (−0.51 %)
-     - 1.9238
-     - 1.9195 (−0.22 %)
+     - 2.6546
+     - 2.6409 (−0.52 %)
+     - 2.0467
+     - 2.0408 (−0.29 %)
    * - energy, 16 decisions (pJ)
-     - 7.0070
-     - 6.9931 (−0.20 %)
-     - 2.1289
-     - 2.1262 (−0.13 %)
+     - 7.5202
+     - 7.5054 (−0.20 %)
+     - 2.2925
+     - 2.2877 (−0.21 %)
 
 19.4 Thermal noise of the wiring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -33,6 +33,8 @@ The ports are listed in the next table.
 
 Node lp lies on the side of p. A positive input discharges p first, lp follows, and the inverter on lp raises outp.
 
+In the quantiser the signal inputs sit on the DAC top plates (C_DAC) and the integrator inputs on C_int, which is 2.51 times C_DAC, while the integrator pair has four times the gate charge of the signal pair. Two charge return devices (MRTP on vip, MRTN on vin) hand back the excess at each evaluation, so that the gain ratio holds on those floating capacitors (section 9).
+
 2. Devices
 ----------
 
@@ -101,13 +103,13 @@ The sizes of the first cut live in ``first_cut()`` of ``src/block/comparator.rs`
 3. Layout
 ---------
 
-The cell is drawn in three rows, each inside its own guard ring: the matched pair at the bottom in a p-tap ring, the NMOS row above it, and the PMOS devices at the top in an n-tap ring inside an n-well. The matched pair is one ABBA row in which each device is mirrored about the centre of the row, with one dummy finger at each end. The other two rows are mirror images about the same centre line with the nets of each pair exchanged. The cross-coupled latch devices lie at the centre of both rows, so that the tracks of lp and lq stay short. The output inverters and the resets of p and q lie further out, and the tail and each clock-buffer device are split into two units at the two ends of their row, so that their wiring passes both halves of the latch alike. This order was taken for the stages of the input-stage study, and the first cut is drawn with it too. Before, the tail sat whole at the centre of its row and the latch devices on either side of it.
+The cell is drawn in three rows, each inside its own guard ring: the matched pair at the bottom in a p-tap ring, the NMOS row above it, and the PMOS devices at the top in an n-tap ring inside an n-well. The matched pair is one ABBA row in which each device is mirrored about the centre of the row, with one dummy finger at each end. The other two rows are mirror images about the same centre line with the nets of each pair exchanged. The cross-coupled latch devices lie at the centre of both rows, so that the tracks of lp and lq stay short. The output inverters and the resets of p and q lie further out, and the tail and each clock-buffer device are split into two units at the two ends of their row, so that their wiring passes both halves of the latch alike. In the NMOS row the charge return devices lie between the tail halves and the rest of the row. This order was taken for the stages of the input-stage study, and the first cut is drawn with it too. Before, the tail sat whole at the centre of its row and the latch devices on either side of it.
 
 Each row has horizontal Metal2 lanes above the gate contacts and below the diffusions, reached by Metal1 strips, and vertical Metal3 columns above the rows join the lanes of different rows. The two nets of a differential pair (p and q, lp and lq, outp and outn, vsp and vsn, vip and vin) have mirrored columns. Where their pins lie on opposite halves of a row they share a lane. Where their pins interleave, as on the matched pair, each net takes two lanes in the order A B shield B A, both lanes run the same length, and every strip of either net reaches the farthest of the four lanes. A supply shield lies between every two columns.
 
 The tail net carries the whole tail current across the matched pair, so it has four parallel lanes in each row where the other single nets have one (``Cell::widen``). With one lane the outermost input units of sky130A lay about 29 Ω of Metal2 from the tail column, and the extracted resistance moved the trip point and the decision time ("Comparator benches", section 19.2).
 
-The balance is guarded by ``checks/symmetry.py``, which the Python tests run on a fresh extraction. It fails when the wiring capacitance of p and q, lp and lq, or outp and outn differs by more than 1 %. On the layout now drawn the differences are 0.010 %, 0.096 % and 0.011 % on sky130A and 0.175 %, 0.049 % and 0.000 % on ihp-sg13g2, and vip and vin differ by 0.508 % and 0.211 %, from ``python3 checks/symmetry.py`` on the RC netlists that ``signoff extract`` wrote on 2026-12-22 at 03:02 UTC, with the pieces of each net added together. The signal inputs vsp and vsn differ by 3.23 % and 1.54 %, which a listed miss of the Python tests records.
+The balance is guarded by ``checks/symmetry.py``, which the Python tests run on a fresh extraction. It fails when the wiring capacitance of p and q, lp and lq, or outp and outn differs by more than 1 %. On the layout now drawn the differences are 0.013 %, 0.085 % and 0.010 % on sky130A and 0.173 %, 0.046 % and 0.002 % on ihp-sg13g2, and vip and vin differ by 0.440 % and 0.193 %, from ``python3 checks/symmetry.py`` on the RC netlists of the sign-off runs of section 8, with the pieces of each net added together. The signal inputs vsp and vsn differ by 3.28 % and 1.55 %, which a listed miss of the Python tests records.
 
 The symmetry was needed. The first extraction of a layout routed without it, on one channel to the right of the rows, found a trip point of −32.9 mV, and a later mirrored layout whose overlapping lanes were one net longer than the other still found 14.9 mV. Both were measured at tt with ``signoff sim signoff/nsq.toml decision -D kit=sky130 --corner tt`` on 2026-12-20. The schematic trip point is below 0.01 mV.
 
@@ -300,8 +302,9 @@ The gain ratio is met on both kits. The offset is missed by a factor of 3.5 to 5
 The following items are open:
 
 * the noise and energy rows on both kits, which the chosen stages miss (section 8),
-* the wiring balance of the signal inputs vsp and vsn (section 3), 3.2 % on sky130A and 1.5 % on ihp-sg13g2 on the chosen stages,
-* the trip point of the reduced RC netlist, 102 µV from the full one on sky130A and 391 µV on ihp-sg13g2, against the 20 µV of its check ("Comparator benches", section 19.3),
+* the wiring balance of the signal inputs vsp and vsn (section 3), 3.3 % on sky130A and 1.6 % on ihp-sg13g2 on the chosen stages,
+* the offset from the mismatch of the charge return devices and the noise that they leave on C_int, which no bench measures (section 9),
+* the trip point of the reduced RC netlist, 35 µV from the full one on sky130A and 465 µV on ihp-sg13g2, against the 20 µV of its check ("Comparator benches", section 19.3),
 * the contact-limited supply paths of sky130A, whose drops reach 87 mV in the reset phase and 40 mV at the tail switch ("Comparator benches", section 19.2).
 
 6. Stages of the input-stage study
@@ -329,6 +332,10 @@ The following items are open:
      - 2
      - 8 / 0.5
      - 8 / 1
+   * - charge return (MRTP, MRTN), drain and source on clki
+     - 1 each
+     - 32 / 0.5, 4 fingers
+     - 8 / 1, 1 finger
    * - tail (MTAIL)
      - 2 halves
      - 8 / 0.15 each
@@ -556,67 +563,153 @@ Against the figures of section 6, measured with the study's clocks and the unmer
 8. Sign-off on the RC netlist
 -----------------------------
 
-Sign-off now extracts the comparator with its wiring resistance (``parasitics = "rc"``), and every row of the comparator is measured on that netlist at every corner. The benches reduce the resistor network and merge the fingers before they simulate it, and the noise bench counts the thermal noise of the wiring ("Comparator benches", section 19). The layout has four tail tracks a row (section 3). The next table gives the rows on the RC netlist beside those on the capacitance-only netlist of the same layout. The RC figures come from the two-core run of ``.ci/run`` on commit 228e40c recorded in "CI budget", section 2, and the capacitance-only figures, in parentheses, from ``signoff run signoff/nsq.toml`` of each kit in a copy of the working tree with ``parasitics = "c"``, started on 2026-12-22 at 03:17 UTC on sky130A and 03:26 UTC on ihp-sg13g2. DRC, LVS, extraction and LEF passed for every cell on both kits, and the three faults were caught on both kits.
+Sign-off extracts the comparator with its wiring resistance (``parasitics = "rc"``), and every row of the comparator is measured on that netlist at every corner. The benches reduce the resistor network and merge the fingers before they simulate it, and the noise bench counts the thermal noise of the wiring ("Comparator benches", section 19). The layout has four tail tracks a row (section 3) and the charge return devices (section 9). The figures below come from ``signoff run signoff/nsq.toml -D kit=sky130``, started on 2026-12-22 at 20:02 UTC, and ``-D kit=sg13g2``, started at 19:06 UTC. DRC, LVS, extraction and LEF passed for every cell on both kits, and the three faults were caught on both kits. The next table gives the rows of the comparator.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 20 20 20
+   :widths: 24 14 14 14 14 20
 
    * - Row
      - Kit
-     - tt, RC (C)
-     - ss_hot, RC (C)
-     - ff_cold, RC (C)
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
    * - offset_sigma (mV)
      - sky130A
-     - 2.21 (2.39)
-     - 2.52 (2.70)
-     - 2.03 (2.20)
+     - 2.20
+     - 2.47
+     - 2.05
+     - at most 5
+
    * - offset_sigma (mV)
      - ihp-sg13g2
-     - 2.91 (3.11)
-     - 3.34 (3.54)
-     - 2.72 (2.93)
+     - 2.71
+     - 3.24
+     - 2.45
+     - at most 5
+
    * - input_noise (µV)
      - sky130A
-     - 280 (286)
-     - 342 (346)
-     - 226 (229)
+     - 279
+     - 371
+     - 224
+     - at most 250
+
    * - input_noise (µV)
      - ihp-sg13g2
-     - 576 (627)
-     - 882 (904)
-     - 429 (459)
+     - 581
+     - 827
+     - 468
+     - at most 250
+
    * - energy (pJ)
      - sky130A
-     - 6.99 (7.17)
-     - 7.54 (7.77)
-     - 6.62 (6.77)
+     - 7.51
+     - 8.09
+     - 7.10
+     - at most 0.5
+
    * - energy (pJ)
      - ihp-sg13g2
-     - 2.13 (2.10)
-     - 2.17 (2.15)
-     - 2.16 (2.13)
+     - 2.29
+     - 2.33
+     - 2.34
+     - at most 0.5
+
    * - decision_time (ns)
      - sky130A
-     - 2.40 (2.05)
-     - 2.82 (2.51)
-     - 2.08 (1.71)
+     - 2.64
+     - 3.10
+     - 2.29
+     - at most 5
+
    * - decision_time (ns)
      - ihp-sg13g2
-     - 1.92 (1.76)
-     - 2.59 (2.45)
-     - 1.47 (1.31)
+     - 2.04
+     - 2.75
+     - 1.57
+     - at most 5
+
    * - gain_ratio
      - sky130A
-     - 3.969 (4.000)
-     - 3.976 (4.000)
-     - 3.962 (4.000)
+     - 3.957
+     - 3.940
+     - 4.007
+     - 3.6 to 4.4
+
    * - gain_ratio
      - ihp-sg13g2
-     - 3.941 (3.999)
-     - 3.958 (4.000)
-     - 3.921 (4.000)
+     - 3.843
+     - 3.878
+     - 3.815
+     - 3.6 to 4.4
 
-The offset, decision-time and gain rows are met at every corner on both kits. The noise row is met only at ff_cold on sky130A, and the energy row nowhere, so both stay on the pending list with the RC figures. Against the capacitance-only netlist, the resistance slows the decision by 13 % to 21 % on sky130A and by 6 % to 13 % on ihp-sg13g2, lowers the gain ratio by 0.6 % to 2.0 %, and lowers the offset sigma by 6 % to 8 % on both kits. The noise falls by 1 % to 2 % on sky130A and by 3 % to 8 % on ihp-sg13g2, although the wiring now adds its own noise ("Comparator benches", section 19.4). The energy falls by 2 % to 3 % on sky130A, where the RC netlist no longer repeats the tail junction ("Comparator benches", section 11.6), and rises by 1 % to 2 % on ihp-sg13g2. The causes of the gain, offset and noise changes were not separated.
+   * - ntf_suppression (dB)
+     - sky130A
+     - 37.24
+     - 37.28
+     - 37.24
+     - at least 36 (stretch)
 
+   * - ntf_suppression (dB)
+     - ihp-sg13g2
+     - 37.05
+     - 37.10
+     - 37.00
+     - at least 36 (stretch)
+
+The offset, decision-time and gain rows are met at every corner on both kits. The noise row is met only at ff_cold on sky130A, and the energy row nowhere, so both stay on the pending list with these figures. The comparator occupies 4706 µm² on sky130A and 6565 µm² on ihp-sg13g2 (sign-off figure ``comparator.area_um2``).
+
+On the layout before the charge return devices (commit 228e40c), the capacitance-only netlist was signed off beside the RC one. There the resistance slowed the decision by 13 % to 21 % on sky130A and by 6 % to 13 % on ihp-sg13g2, lowered the ratio on plain sources by 0.6 % to 2.0 %, and lowered the offset sigma by 6 % to 8 % on both kits. The noise fell by 1 % to 2 % on sky130A and by 3 % to 8 % on ihp-sg13g2, although the wiring adds its own noise ("Comparator benches", section 19.4), and the energy moved by 3 % or less. The causes of the gain, offset and noise changes were not separated.
+
+9. Gain ratio on the quantiser's capacitors
+-------------------------------------------
+
+In the quantiser the signal inputs sit on the floating DAC top plates (C_DAC) and the integrator inputs on C_int, which is 2.51 times C_DAC, and the gain row is measured in that condition ("Comparator benches", section 12). At each evaluation the channels of both input pairs form and draw their gate charge from those floating nodes, while p and q pull them down through the drain overlap as they fall. The integrator pair draws four times the charge of the signal pair from a capacitor only 2.51 times larger, so the common mode of vip and vin falls further than that of vsp and vsn. The two pairs share the tail, so the integrator pair then carries less than four fifths of the current, and the ratio falls below that of the transconductances. Without the charge return devices the bench read the ratios of the next table (``signoff sim signoff/nsq.toml gain -D kit=KIT``, started on 2026-12-22 at 18:27 UTC, on the layout of commit 8a71fbb).
+
+The charge return devices MRTP and MRTN are NMOS devices of the input unit's finger width and length, with the gate on vip or vin and the drain and source on clki. While clki is low their channels are formed, and when clki rises at the start of evaluation the channels vanish and hand their charge back to vip and vin. That lifts the common mode of the integrator inputs by about the excess that the integrator pair draws, and returns some of its difference. The devices carry no current into p or q, and with plain sources on the inputs they change nothing. Their channel charge follows the oxide and threshold of the input units over process and temperature, because they are the same device. Four fingers (half a unit) on sky130A and one finger (a quarter of a unit) on ihp-sg13g2 bring the ratio nearest to 4. The next table gives the ratio on the capacitors with and without the devices, the ratio on plain sources (bench ``gain_sources``, run at 20:47 UTC) and the NTF suppression from the measured ratio ("Comparator benches", section 12.3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Kit and corner
+     - Ratio without the devices
+     - Ratio with the devices
+     - Ratio on plain sources
+     - Suppression (dB)
+   * - sky130A, tt
+     - 3.504
+     - 3.957
+     - 3.963
+     - 37.24
+   * - sky130A, ss_hot
+     - 3.570
+     - 3.940
+     - 3.969
+     - 37.28
+   * - sky130A, ff_cold
+     - 3.472
+     - 4.007
+     - 3.953
+     - 37.24
+   * - ihp-sg13g2, tt
+     - 3.678
+     - 3.843
+     - 3.912
+     - 37.05
+   * - ihp-sg13g2, ss_hot
+     - 3.742
+     - 3.878
+     - 3.936
+     - 37.10
+   * - ihp-sg13g2, ff_cold
+     - 3.606
+     - 3.815
+     - 3.880
+     - 37.00
+
+The devices cost energy and time, because clki now also drives their channels and junctions. Against the sign-off of commit 228e40c, the energy rose by 7.2 % to 7.4 % on sky130A and by 7.4 % to 7.9 % on ihp-sg13g2, and the decision time by 10 % on sky130A and by 6 % to 7 % on ihp-sg13g2. The noise changed by −0.3 %, +8.3 % and −0.7 % on sky130A and by +0.9 %, −6.2 % and +9.1 % on ihp-sg13g2 at tt, ss_hot and ff_cold. The fitted sigma of 2,000 decisions scatters by a few per cent, and the changes were not separated into scatter and design. No figure of a listed row worsened by more than a tenth.
+
+The offset, noise, decision and energy benches drive the inputs from sources, so two effects of the devices are not in their figures: the mismatch of MRTP against MRTN, which hands C_int a differential charge at each evaluation and acts as an offset, and the channel noise that the devices leave on C_int when their channels vanish. Neither was measured.

@@ -201,3 +201,17 @@ The findings U1 to U9 of "Design review of the plan", section 6, came from a rea
      - medium
      - An out-of-reach record for noise includes a run at that charge and names the row that it breaks.
      - Open, issue 28.
+
+5. Repairs
+----------
+
+The next table gives the repairs made after sign-off, one row each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Repair
+     - Case and fix
+   * - Gain ratio
+     - On floating C_DAC and C_int the ratio read 3.47 to 3.74. Charge return devices on vip and vin restore it, and the gain row now holds each input on its quantiser capacitor ("Comparator", section 9).

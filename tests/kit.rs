@@ -478,3 +478,21 @@ fn sized_comparator_keeps_the_four_to_one_pair_and_differs_by_kit() {
     assert!(low.cap_latch.is_some() && high.cap_latch.is_none());
     assert!(low.tail_cap.is_none() && high.tail_cap.is_some());
 }
+
+#[test]
+fn sized_comparator_returns_the_integrator_charge_from_clki() {
+    use pisgen::block::comparator;
+    for (kit, fingers) in [(sky130(), 4), (sg13g2(), 1)] {
+        let sizes = comparator::sized(kit.as_ref());
+        let cell = comparator::comparator(kit.as_ref(), &sizes).unwrap();
+        for (name, gate) in [("MRTP", "vip"), ("MRTN", "vin")] {
+            let device = cell.devices.iter().find(|device| device.name == name).unwrap();
+            assert_eq!((device.drain.as_str(), device.gate.as_str(), device.source.as_str()), ("clki", gate, "clki"));
+            assert_eq!(device.kind, MosKind::N);
+            assert_eq!((device.finger_width, device.length), (sizes.input_finger, sizes.input_length), "{name}");
+            assert_eq!(device.fingers * device.units, fingers, "{name} on {}", kit.name());
+        }
+    }
+    let first = comparator::comparator(sky130().as_ref(), &comparator::first_cut()).unwrap();
+    assert!(first.devices.iter().all(|device| !device.name.starts_with("MRT")));
+}

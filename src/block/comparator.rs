@@ -24,7 +24,8 @@ pub struct TailCap {
 // Every size of the comparator lives here, in nanometres. A device is
 // (finger width, length, fingers). A capacitor on a signal node is an NMOS
 // device whose gate is the node and whose drain, source and body are on vss,
-// and None draws none.
+// and None draws none. The charge return devices are fingers of the input
+// unit's width and length.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Sizes {
     pub input_finger:  i64,
@@ -39,6 +40,7 @@ pub struct Sizes {
     pub cap_pq:        Option<(i64, i64, u32)>,
     pub cap_latch:     Option<(i64, i64, u32)>,
     pub tail_cap:      Option<TailCap>,
+    pub charge_return: Option<u32>,
     pub output_n:      (i64, i64, u32),
     pub output_p:      (i64, i64, u32),
     pub clock_n:       (i64, i64, u32),
@@ -62,6 +64,7 @@ pub fn first_cut() -> Sizes {
         cap_pq:        None,
         cap_latch:     None,
         tail_cap:      None,
+        charge_return: None,
         output_n:      (1000, 150, 1),
         output_p:      (1000, 150, 2),
         clock_n:       (1000, 150, 2),
@@ -71,7 +74,8 @@ pub fn first_cut() -> Sizes {
     }
 }
 
-// The sizes chosen in the input-stage study, per kit. The input units are
+// The sizes chosen in the input-stage study, per kit, with the charge return
+// devices sized on the quantiser's C_DAC and C_int. The input units are
 // large for the offset row. On sky130A p, q, lp and lq carry capacitors that
 // set the integration charge. On ihp-sg13g2 the tail is capacitor-limited,
 // which halved the energy there, and the latch devices are large, because
@@ -90,6 +94,7 @@ pub fn sized(kit: &dyn Kit) -> Sizes {
         cap_pq:        Some((5000, 2000, 3)),
         cap_latch:     Some((5000, 2000, 2)),
         tail_cap:      None,
+        charge_return: Some(4),
         output_n:      (1000, 150, 1),
         output_p:      (1000, 150, 2),
         clock_n:       (1000, 150, 2),
@@ -108,6 +113,7 @@ pub fn sized(kit: &dyn Kit) -> Sizes {
             cap_pq:        None,
             cap_latch:     None,
             tail_cap:      Some(TailCap { capacitor: (10000, 2000, 20), reset: (2000, 150, 8) }),
+            charge_return: Some(1),
             output_n:      (1000, 150, 2),
             output_p:      (1000, 150, 1),
             ..common
@@ -237,8 +243,16 @@ pub fn comparator(kit: &dyn Kit, sizes: &Sizes) -> Result<Cell> {
         upper_ends.push(part("MCT", P, "vdd", "ct", "vdd", tail_cap.capacitor).halved()?);
     }
 
-    // lower row: tail, capacitors, output inverters and NMOS latch
+    // The integrator inputs sit on C_int, which is only 2.51 times C_DAC
+    // while their pair has four times the gate charge of the signal pair. At
+    // each evaluation the channels of the charge return devices, whose drain
+    // and source follow clki, hand back the excess, so that the common mode
+    // of both input pairs falls alike and their currents keep the 4:1 split.
+    let charge_return = sizes.charge_return.map(|fingers| (sizes.input_finger, sizes.input_length, fingers));
+
+    // lower row: tail, charge return, capacitors, output inverters and NMOS latch
     let mut lower = Vec::new();
+    lower.extend(charge_return.map(|size| part("MRTP", N, "clki", "vip", "clki", size)));
     lower.extend(sizes.cap_pq.map(|size| part("MCP", N, "vss", "p", "vss", size)));
     lower.push(part("MOUTNP", N, "outp", "lp", "vss", sizes.output_n));
     lower.extend(sizes.cap_latch.map(|size| part("MCLP", N, "vss", "lp", "vss", size)));
@@ -247,6 +261,7 @@ pub fn comparator(kit: &dyn Kit, sizes: &Sizes) -> Result<Cell> {
     lower.extend(sizes.cap_latch.map(|size| part("MCLQ", N, "vss", "lq", "vss", size).mirrored()));
     lower.push(part("MOUTNQ", N, "outn", "lq", "vss", sizes.output_n).mirrored());
     lower.extend(sizes.cap_pq.map(|size| part("MCQ", N, "vss", "q", "vss", size).mirrored()));
+    lower.extend(charge_return.map(|size| part("MRTN", N, "clki", "vin", "clki", size).mirrored()));
 
     // upper row: resets, output inverters and PMOS latch
     let upper = vec![

@@ -6,7 +6,7 @@ import pytest
 
 # module fixtures that run simulations
 SHARED = ("nominal", "energy_run", "charge_run", "integrator", "slewing", "fast_slewing", "separated", "offsets",
-          "gains", "schematic_runs", "reduced_runs", "pelgrom_arms", "input_table")
+          "gains", "loss_runs", "schematic_runs", "reduced_runs", "pelgrom_arms", "input_table")
 
 
 # Tests that read one of these fixtures run on the same worker, so that

@@ -307,8 +307,8 @@ def test_reduction_keeps_decision_time_and_energy(reduced_runs, name):
 # tracks join only through some ohms each, so the systematic trip point
 # moves; no row reads it, as offset and noise are spreads and decision time
 # and energy are taken from each netlist's own trip point.
-@pytest.mark.xfail(strict=True, reason="listed miss: the reduced trip point lies 102 uV from the full one on sky130A "
-                                       "and 391 uV on ihp-sg13g2")
+@pytest.mark.xfail(strict=True, reason="listed miss: the reduced trip point lies 35 uV from the full one on sky130A "
+                                       "and 465 uV on ihp-sg13g2")
 def test_reduction_keeps_the_trip_point(reduced_runs):
     _, _, found = reduced_runs
     assert abs(found[("trip_mv", "reduced")] - found[("trip_mv", "full")]) <= 0.020

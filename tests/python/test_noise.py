@@ -903,11 +903,23 @@ def test_half_the_largest_step_moves_the_noise_little(separated):
     assert abs(change) <= STEP_CHANGE, f"halving the largest step moved sigma by {change * 100:.1f} %"
 
 
-# The MOS capacitors on p, q, lp and lq have their channel shorted to vss.
+# The MOS capacitors on p, q, lp and lq have their channel shorted to vss,
+# and the charge return devices theirs to clki.
 def test_quiet_devices_are_the_clock_buffer_outputs_capacitors_and_dummy():
     quiet = noise.quiet_devices(NETLIST.read_text())
     assert quiet == {"XMCLKN", "XMCLKP", "XMDRVN", "XMDRVP", "XMOUTNP", "XMOUTNQ", "XMOUTPP", "XMOUTPQ", "XMDUMMY",
-                     "XMCP", "XMCQ", "XMCLP", "XMCLQ"}
+                     "XMCP", "XMCQ", "XMCLP", "XMCLQ", "XMRTP", "XMRTN"}
+
+
+# A shorted channel on clki, under a gate on a signal net, leaves clki a
+# clock net, so the clock driver stays quiet.
+def test_a_shorted_channel_keeps_a_clock_net():
+    text = NETLIST.read_text()
+    assert "XMRTP clki vip clki " in text
+    quiet = noise.quiet_devices(text)
+    assert {"XMDRVN", "XMDRVP"} <= quiet
+    opened = text.replace("XMRTP clki vip clki ", "XMRTP clki vip p ")
+    assert {"XMDRVN", "XMDRVP", "XMRTP"}.isdisjoint(noise.quiet_devices(opened))
 
 
 def test_a_clocked_device_on_a_decision_node_keeps_its_source():

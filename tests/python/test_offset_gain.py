@@ -22,6 +22,7 @@ PISGEN  = ROOT / "target" / "debug" / "pisgen"
 sys.path.insert(0, str(BENCHES))
 
 import pelgrom  # noqa: E402
+from inputs import capacitor_cells  # noqa: E402
 from deckrun import NETLIST, BenchFailure, compose, figure, figures, model_library, run  # noqa: E402
 
 OFFSET = BENCHES / "offset.sp"
@@ -75,6 +76,10 @@ def wrapper(name, *overrides):
 
 
 def deck(path, **options):
+    """The deck as ngspice runs it. The gain deck takes plain sources on its
+    inputs, where the ratio is the transconductance ratio of the pairs."""
+    if path == GAIN:
+        options["extra"] = [*options.get("extra", []), capacitor_cells("sky130A", "sources")]
     return compose(path, **options)
 
 

@@ -144,6 +144,17 @@ def test_bodies_of_two_classes_form_one_group():
     assert resistors(text)[tuple(sorted(("vss", nodes_of(text, 0)[3])))] == pytest.approx(parallel(30, 60))
 
 
+# The bodies lie 10 and 80 ohm from the port, past the 50-ohm spread, and
+# still join, while two sources at the same two resistances stay apart.
+def test_bodies_join_past_the_spread():
+    lines = ["X0 tail vip vss__a0t0 vss__a0t1 sky130_fd_pr__nfet_01v8 w=8 l=0.5",
+             "X1 tail vip vss__a0t2 vss__a0t3 sky130_fd_pr__nfet_01v8 w=8 l=0.5",
+             "R1 vss vss__a0t0 10", "R2 vss vss__a0t1 10", "R3 vss vss__a0t2 80", "R4 vss vss__a0t3 80"]
+    text = Reduction(cell(*lines)).text()
+    assert nodes_of(text, 0)[3] == nodes_of(text, 1)[3]
+    assert nodes_of(text, 0)[2] != nodes_of(text, 1)[2]
+
+
 # ============================================================================
 # Dropped resistors and shared capacitance
 # ============================================================================

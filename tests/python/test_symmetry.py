@@ -92,7 +92,7 @@ def test_extracted_comparator_is_balanced(tmp_path, kit):
 
 # The lanes and columns next to vsp carry more vdd and vin than those next to
 # vsn carry vdd and vip, and the cause in the router is not found yet.
-@pytest.mark.xfail(strict=True, reason="listed miss: vsp and vsn differ by 3.2 % on sky130A and 1.5 % on ihp-sg13g2")
+@pytest.mark.xfail(strict=True, reason="listed miss: vsp and vsn differ by 3.3 % on sky130A and 1.6 % on ihp-sg13g2")
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_extracted_comparator_inputs_are_balanced(tmp_path, kit):
     for left, right, share in check(extracted(tmp_path / "extracted", kit), [("vsp", "vsn"), ("vip", "vin")], LIMIT):

@@ -58,7 +58,7 @@ The folders follow the flow from description to sign-off.
 | `src/netlist.rs`    | SPICE writer |
 | `src/export/`       | GDS, LEF and xschem symbol writers |
 | `src/bin/pisgen.rs` | command line |
-| `benches/`          | ngspice decks of the sign-off benches, the runner that merges the extracted fingers, the cross-check scripts and the behavioural loop run |
+| `benches/`          | ngspice decks of the sign-off benches, the runner that reduces and merges the extracted netlist, the quantiser's input capacitors of the gain bench, the cross-check scripts and the behavioural loop run |
 | `checks/`           | own layout checks (wiring balance of differential pairs, guard rings and dummy rings) |
 | `signoff/`          | sign-off configuration, copies of the locked limits, pending list |
 | `doc/`              | primitives report with its layout pictures and their generator, comparator report, comparator input-stage study with its netlist generators (`doc/study/`), bench report, NTF sizing report and its generator, design review findings and CI budget |
