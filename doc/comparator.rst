@@ -23,13 +23,15 @@ The ports are listed in the next table.
      - clock, evaluation while high, reset while low
    * - vsp, vsn
      - input
-     - signal inputs
+     - signal inputs, at a common mode of vdd/2
    * - vip, vin
      - input
-     - integrator inputs, four times the gain of the signal inputs
+     - integrator inputs, four times the gain of the signal inputs, at a common mode of vdd/2
    * - outp, outn
      - output
      - decision, with outp high when the weighted input is positive and both low during reset
+
+All four inputs are to sit at a common mode of vdd/2, the only one characterised. A lower common mode slows the decision, and with slow transistors at a low temperature and a low supply the cell fails to decide.
 
 Node lp lies on the side of p. A positive input discharges p first, lp follows, and the inverter on lp raises outp.
 

@@ -202,16 +202,18 @@ The findings U1 to U9 of "Design review of the plan", section 6, came from a rea
      - An out-of-reach record for noise includes a run at that charge and names the row that it breaks.
      - Open, issue 28.
 
-5. Repairs
-----------
+5. Findings after sign-off
+--------------------------
 
-The next table gives the repairs made after sign-off, one row each.
+The next table gives the findings made after sign-off and what each changed, one row each.
 
 .. list-table::
    :header-rows: 1
    :widths: 14 86
 
-   * - Repair
-     - Case and fix
+   * - Finding
+     - Case and change
    * - Gain ratio
      - On floating C_DAC and C_int the ratio read 3.47 to 3.74. Charge return devices on vip and vin restore it, and the gain row now holds each input on its quantiser capacitor ("Comparator", section 9).
+   * - Input common mode
+     - The documents gave no input common mode, while the cell slows and can fail to decide below mid-supply. The port table now names vdd/2 as the only common mode characterised ("Comparator", section 1).
