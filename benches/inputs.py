@@ -33,7 +33,7 @@ KITS = {
     "ihp-sg13g2": {
         "device":  "cap_cmim",
         "suffix":  "u",
-        "wiring":  {"signal": 9.862 - 9.246, "integrator": 25.500 - 24.640},
+        "wiring":  {"signal": 9.863 - 9.246, "integrator": 25.500 - 24.640},
     },
 }
 

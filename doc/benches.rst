@@ -742,7 +742,7 @@ The same deck with ``--inputs sources`` in place of ``--inputs capacitors`` is t
    * - ihp-sg13g2, signal_input
      - 274.75
      - 2.43 × 2.43
-     - 0.616
+     - 0.617
      - 2.710
    * - ihp-sg13g2, integrator_input
      - 259

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 
 use pisgen::cell::Cell;
+use pisgen::geom::Rect;
 use pisgen::device::mim;
 use pisgen::kit::{self, Kit, Layer};
 use pisgen::netlist;
@@ -223,5 +224,53 @@ fn the_plate_is_drawn_on_the_kits_bottom_plate_layer() {
         assert_eq!(kit.rules().mim.plate.layer, kit.mim_bottom_plate(), "{}", kit.name());
         let cell = cap_array::cell(kit.as_ref(), "array", &cap_array::test_array(kit.as_ref())).unwrap();
         assert_eq!(count(&cell, kit.mim_bottom_plate()), 36, "{}", kit.name());
+    }
+}
+
+// The least space between two plates that face each other over more than
+// 1 um, where one of them is wider than 0.39 um: the run and the width of
+// ihp-sg13g2's M5.e. Plates that overlap are one shape and are skipped.
+fn least_wide_space(plates: &[Rect]) -> Option<i64> {
+    let mut least: Option<i64> = None;
+    for (index, first) in plates.iter().enumerate() {
+        for second in &plates[index + 1..] {
+            let wide = first.width().min(first.height()) > 390 || second.width().min(second.height()) > 390;
+            let run_y = first.y1.min(second.y1) - first.y0.max(second.y0);
+            let run_x = first.x1.min(second.x1) - first.x0.max(second.x0);
+            let gap_x = (second.x0 - first.x1).max(first.x0 - second.x1);
+            let gap_y = (second.y0 - first.y1).max(first.y0 - second.y1);
+            let facing = [(run_y, gap_x), (run_x, gap_y)];
+            for (run, gap) in facing {
+                if wide && run > 1000 && gap > 0 {
+                    least = Some(least.map_or(gap, |old| old.min(gap)));
+                }
+            }
+        }
+    }
+    least
+}
+
+#[test]
+fn the_space_finder_sees_a_gap_just_under_the_wide_rule_in_either_order() {
+    let left = Rect::new(0, 0, 3000, 3000);
+    let right = Rect::new(3230, 0, 6000, 3000);
+    let above = Rect::new(0, 3500, 3000, 6000);
+    assert_eq!(least_wide_space(&[left, right, above]), Some(230));
+    assert_eq!(least_wide_space(&[above, right, left]), Some(230));
+    assert_eq!(least_wide_space(&[Rect::new(0, 0, 300, 3000), Rect::new(530, 0, 830, 3000)]), None);
+}
+
+// Neighbouring bottom plates keep the wide-metal space of the plate layer:
+// M5.e (0.24 um) on ihp-sg13g2 and m3.3cd (0.4 um) on sky130A, as the kits'
+// rule tables give them.
+#[test]
+fn neighbouring_bottom_plates_keep_the_wide_metal_space() {
+    for (kit, least) in [(kit::by_name("sky130").unwrap(), 400), (kit::by_name("sg13g2").unwrap(), 240)] {
+        for description in [cap_array::test_array(kit.as_ref()), cap_array::test_int_array()] {
+            let cell = cap_array::cell(kit.as_ref(), "array", &description).unwrap();
+            let plates: Vec<Rect> = cell.shapes_on(kit.mim_bottom_plate()).copied().collect();
+            let space = least_wide_space(&plates).expect("neighbouring plates face each other");
+            assert!(space >= least, "{}: plates {} nm apart, under {} nm", kit.name(), space, least);
+        }
     }
 }

@@ -66,19 +66,21 @@ pub const RULES: Rules = Rules {
 
 // Via4 keeps 0.81 um from the MIM, and a TopVia1 off the MIM keeps clear of
 // the one on it, as Magic's rule deck for the kit asks (MIM.i and its
-// TopVia1 spacing). The KLayout deck does not check either.
+// TopVia1 spacing). The KLayout deck does not check either. Every Metal5
+// bottom plate is wider than 0.39 um and faces its neighbour over more than
+// 1.0 um, so the plates keep the 0.24 um of M5.e, not the 0.21 um of M5.b.
 const MIM: MimRules = MimRules {
     top_width:        rule(1140,    "MIM.a"),
     top_space:        rule(600,     "MIM.b"),
     top_area:         rule(1300000, "MIM.f"),
     bottom_enclosure: rule(600,     "MIM.c"),
-    plate_space:      rule(210,     "M5.b"),
+    plate_space:      rule(240,     "M5.e"),
     unrelated_space:  rule(600,     "MIM.c"),
     via_enclosure:    rule(360,     "MIM.d"),
     via_off_space:    rule(1170,    "MIM.c + MIM.d + M5.b"),
     plate_cut_space:  rule(810,     "MIM.i"),
     metal_plate_space: rule(600,    "MIM.e"),
-    plate:     Metal { layer: Layer::Met5, width: rule(200, "M5.a"), space: rule(210, "M5.b"), area: rule(144000, "M5.d") },
+    plate:     Metal { layer: Layer::Met5, width: rule(200, "M5.a"), space: rule(240, "M5.e"), area: rule(144000, "M5.d") },
     top_cut:   Cut { layer: Layer::TopVia1, size: rule(420, "TV1.a"), space: rule(420, "TV1.b"), below: rule(100, "TV1.c"), above: rule(420, "TV1.d") },
     top_metal: Metal { layer: Layer::TopMetal1, width: rule(1640, "TM1.a"), space: rule(1640, "TM1.b"), area: rule(2689600, "TM1.a") },
     plate_cut: Cut { layer: Layer::Via4, size: rule(190, "V4.a"), space: rule(220, "V4.b"), below: rule(50, "V4.c1"), above: rule(50, "M5.c1") },
