@@ -775,7 +775,7 @@ The script prints ``suppression_db`` once. It reads the ratio with ``deckrun.fig
 12.4 Results
 ~~~~~~~~~~~~
 
-The figures below were measured on the extracted RC layouts with their charge return devices ("Comparator", section 9). The bench ``gain`` was run by ``signoff run signoff/nsq.toml -D kit=sky130``, started on 2026-12-22 at 20:02 UTC, and by the same command with ``-D kit=sg13g2``, started at 19:06 UTC. Sign-off runs no bench that no row reads, so ``gain_sources`` was run by ``signoff sim signoff/nsq.toml gain_sources -D kit=KIT`` at 20:47 UTC. The next table gives them, with the cancelling and integrator differences read on the nodes.
+The figures below were measured on the extracted RC layouts with their charge return devices ("Comparator", section 9). The bench ``gain`` was run by ``signoff run signoff/nsq.toml -D kit=sky130``, started on 2026-12-22 at 20:02 UTC, and by the same command with ``-D kit=sg13g2``, started on 2026-12-24 at 05:19 UTC on commit aec0a43. Sign-off runs no bench that no row reads, so ``gain_sources`` was run by ``signoff sim signoff/nsq.toml gain_sources -D kit=KIT`` at 20:47 UTC. The next table gives them, with the cancelling and integrator differences read on the nodes.
 
 .. list-table::
    :header-rows: 1
@@ -817,29 +817,29 @@ The figures below were measured on the extracted RC layouts with their charge re
      - 3.953
 
    * - ihp-sg13g2, tt
-     - −6.9342
-     - 6.9291
-     - 1.9984
-     - −1.6092
-     - 3.843
+     - −6.9330
+     - 6.9294
+     - 1.9981
+     - −1.6096
+     - 3.842
      - 37.05
      - 3.912
 
    * - ihp-sg13g2, ss_hot
-     - −6.9477
-     - 7.1309
-     - 1.9991
-     - −1.6313
-     - 3.878
+     - −6.9487
+     - 7.1265
+     - 1.9999
+     - −1.6301
+     - 3.877
      - 37.10
      - 3.936
 
    * - ihp-sg13g2, ff_cold
-     - −6.7986
-     - 6.7095
-     - 1.9777
-     - −1.5633
-     - 3.815
+     - −6.8045
+     - 6.7031
+     - 1.9779
+     - −1.5618
+     - 3.816
      - 37.00
      - 3.880
 

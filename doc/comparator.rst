@@ -565,7 +565,7 @@ Against the figures of section 6, measured with the study's clocks and the unmer
 8. Sign-off on the RC netlist
 -----------------------------
 
-Sign-off extracts the comparator with its wiring resistance (``parasitics = "rc"``), and every row of the comparator is measured on that netlist at every corner. The benches reduce the resistor network and merge the fingers before they simulate it, and the noise bench counts the thermal noise of the wiring ("Comparator benches", section 19). The layout has four tail tracks a row (section 3) and the charge return devices (section 9). The figures below come from ``signoff run signoff/nsq.toml -D kit=sky130``, started on 2026-12-22 at 20:02 UTC, and ``-D kit=sg13g2``, started at 19:06 UTC. DRC, LVS, extraction and LEF passed for every cell on both kits, and the three faults were caught on both kits. The next table gives the rows of the comparator.
+Sign-off extracts the comparator with its wiring resistance (``parasitics = "rc"``), and every row of the comparator is measured on that netlist at every corner. The benches reduce the resistor network and merge the fingers before they simulate it, and the noise bench counts the thermal noise of the wiring ("Comparator benches", section 19). The layout has four tail tracks a row (section 3) and the charge return devices (section 9). The figures below come from ``signoff run signoff/nsq.toml -D kit=sky130``, started on 2026-12-22 at 20:02 UTC, and ``-D kit=sg13g2``, started on 2026-12-24 at 05:19 UTC on commit aec0a43. That commit set the bottom plates of the ihp-sg13g2 capacitor arrays 0.24 µm apart ("Primitives", section 3), and of the comparator's figures on that kit only the gain ratios moved, in the third decimal, against the run of 2026-12-22 at 19:06 UTC. DRC, LVS, extraction and LEF passed for every cell on both kits, and the three faults were caught on both kits. The next table gives the rows of the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -642,9 +642,9 @@ Sign-off extracts the comparator with its wiring resistance (``parasitics = "rc"
 
    * - gain_ratio
      - ihp-sg13g2
-     - 3.843
-     - 3.878
-     - 3.815
+     - 3.842
+     - 3.877
+     - 3.816
      - 3.6 to 4.4
 
    * - ntf_suppression (dB)
@@ -698,17 +698,17 @@ The charge return devices MRTP and MRTN are NMOS devices of the input unit's fin
      - 37.24
    * - ihp-sg13g2, tt
      - 3.678
-     - 3.843
+     - 3.842
      - 3.912
      - 37.05
    * - ihp-sg13g2, ss_hot
      - 3.742
-     - 3.878
+     - 3.877
      - 3.936
      - 37.10
    * - ihp-sg13g2, ff_cold
      - 3.606
-     - 3.815
+     - 3.816
      - 3.880
      - 37.00
 

@@ -217,3 +217,5 @@ The next table gives the findings made after sign-off and what each changed, one
      - On floating C_DAC and C_int the ratio read 3.47 to 3.74. Charge return devices on vip and vin restore it, and the gain row now holds each input on its quantiser capacitor ("Comparator", section 9).
    * - Input common mode
      - The documents gave no input common mode, while the cell slows and can fail to decide below mid-supply. The port table now names vdd/2 as the only common mode characterised ("Comparator", section 1).
+   * - Metal5 plate space
+     - On ihp-sg13g2 the bottom plates of both capacitor arrays stood 0.21 µm apart, under the 0.24 µm of M5.e for wide lines. Neither sign-off nor the kit's KLayout deck reported it. The plates now keep M5.e ("Primitives", section 3).

@@ -96,6 +96,9 @@ The top plate carries an array of top cuts and a square of top metal. The bottom
    * - top-plate enclosure of a top cut
      - 0.14 µm (capm.4)
      - 0.36 µm (MIM.d)
+   * - bottom plate to a neighbouring bottom plate
+     - 1.20 µm (capm.2b)
+     - 0.24 µm (M5.e)
    * - bottom plate to an unrelated top plate
      - 1.34 µm (capm.11, Magic)
      - 0.60 µm (the MIM.c enclosure, kept as a space)
@@ -109,7 +112,7 @@ The top plate carries an array of top cuts and a square of top metal. The bottom
      - 0.30 and 0.40 µm (m4.1, m4.5ab)
      - 1.64 and 1.64 µm (TM1.a, TM1.b)
 
-Three of these rules come from Magic's rule deck of the kit and are wider than the KLayout deck asks, so that the units stay clean in both: capm.11 is 0.5 µm in the KLayout deck of sky130A, and the KLayout deck of ihp-sg13g2 checks neither the Via4 space nor the TopVia1 space. The pitch that follows from the rules and from the bottom-plate tracks is 3.48 × 3.78 µm for the sky130A DAC unit, 5.48 × 5.78 µm for its C_int unit, 3.84 × 5.92 µm for the ihp-sg13g2 DAC unit and 5.42 × 7.54 µm for its C_int unit. The long vertical pitch on ihp-sg13g2 comes from the 1.17 µm space of the tie cut.
+Three of these rules come from Magic's rule deck of the kit and are wider than the KLayout deck asks, so that the units stay clean in both: capm.11 is 0.5 µm in the KLayout deck of sky130A, and the KLayout deck of ihp-sg13g2 checks neither the Via4 space nor the TopVia1 space. M5.e asks for 0.24 µm beside a Metal5 line wider than 0.39 µm over a run of more than 1.0 µm, and every bottom plate of ihp-sg13g2 is that wide and faces its neighbour over its whole side. A run of the kit's KLayout deck (``run_drc.py`` with its default tables, 2026-12-24) reported no error on arrays whose plates stood 0.21 µm apart, so the space is held by a test of the drawn arrays in ``tests/cap_array.rs``. The pitch that follows from the rules and from the bottom-plate tracks is 3.48 × 3.78 µm for the sky130A DAC unit, 5.48 × 5.78 µm for its C_int unit, 3.88 × 5.92 µm for the ihp-sg13g2 DAC unit and 5.44 × 7.54 µm for its C_int unit. The long vertical pitch on ihp-sg13g2 comes from the 1.17 µm space of the tie cut.
 
 4. Unit-capacitor array
 -----------------------
@@ -196,7 +199,7 @@ Both faults were caught on both kits in the CI run on commit be439b1, and before
 7. Sign-off of the primitives
 -----------------------------
 
-Every test cell of the primitives passes drc, lvs, pex and lef on both kits in the CI run on commit be439b1 (2026-12-21, 12:01 UTC). LVS matched the 36 MIM units of each array and the three devices of each mirror. The next table gives the area and the extracted wiring capacitance that sign-off printed for each cell in that run.
+Every test cell of the primitives passes drc, lvs, pex and lef on both kits in the CI run on commit be439b1 (2026-12-21, 12:01 UTC). LVS matched the 36 MIM units of each array and the three devices of each mirror. The next table gives the area and the extracted wiring capacitance that sign-off printed for each cell in that run, except for the ihp-sg13g2 figures of ``cap_array`` and ``cint_array``, which come from ``signoff run signoff/nsq.toml -D kit=sg13g2``, started on 2026-12-24 at 05:19 UTC on commit aec0a43, after their bottom plates were set 0.24 µm apart (section 3). That run passed drc, lvs, pex and lef for every cell, and printed the figures of the other ihp-sg13g2 cells as in the table.
 
 .. list-table::
    :header-rows: 1
@@ -235,20 +238,20 @@ Every test cell of the primitives passes drc, lvs, pex and lef on both kits in t
    * - cap_array
      - 503.7
      - 56.2
-     - 914.5
-     - 87.7
+     - 921.4
+     - 85.6
    * - cint_array
      - 1114.6
      - 90.1
-     - 1499.0
-     - 92.5
+     - 1503.4
+     - 91.8
 
 The wiring of ``current_mirror_p`` on sky130A is twice that of ``current_mirror``, while the two are close on ihp-sg13g2. The cause was not examined. The wiring figure of the arrays holds every coupling capacitor of the cell, including those from the top plate to the bottom plates of section 8.
 
 8. Measured unit capacitance
 ----------------------------
 
-The unit capacitance was measured on the extracted test arrays by ``benches/unit_capacitance.py``. It drives the top plate with 1 V at 1 MHz in ngspice, holds every other port and the substrate node at 0 V, and reads the capacitance from the top plate to each group as the imaginary part of that group's current over ω. The kit's models are loaded at the nominal capacitor corner. The extracted netlists were written by ``signoff extract signoff/nsq.toml cap_array cint_array -D kit=KIT`` at commit c1228d9, and the bench was run as ``python3 benches/unit_capacitance.py --kit KIT --netlist FILE --cell CELL --corner nominal``. On the schematic netlists the same bench gives exactly the model's unit capacitance per unit (within 0.1 %, in ``tests/python/test_unit_capacitance.py``), and the model is checked there against a hand calculation at one point (9.245 fF for the 2 µm sky130A unit).
+The unit capacitance was measured on the extracted test arrays by ``benches/unit_capacitance.py``. It drives the top plate with 1 V at 1 MHz in ngspice, holds every other port and the substrate node at 0 V, and reads the capacitance from the top plate to each group as the imaginary part of that group's current over ω. The kit's models are loaded at the nominal capacitor corner. The extracted netlists were written by ``signoff extract signoff/nsq.toml cap_array cint_array -D kit=KIT``, at commit c1228d9 for sky130A and at commit aec0a43 for ihp-sg13g2, and the bench was run as ``python3 benches/unit_capacitance.py --kit KIT --netlist FILE --cell CELL --corner nominal``. On the schematic netlists the same bench gives exactly the model's unit capacitance per unit (within 0.1 %, in ``tests/python/test_unit_capacitance.py``), and the model is checked there against a hand calculation at one point (9.245 fF for the 2 µm sky130A unit).
 
 The next table gives each group's capacitance per unit, beside the unit of the kit's model and the unit from the kit's density figure alone (2.0 fF/µm² on sky130A and 1.5 fF/µm² on ihp-sg13g2, times the drawn area). The wiring share is the part of the extracted unit that the model does not hold.
 
@@ -316,15 +319,15 @@ The next table gives each group's capacitance per unit, beside the unit of the k
      - cap_array
      - b3
      - 8
-     - 9.862
+     - 9.863
      - 9.246
      - 8.857
-     - 6.2 %
+     - 6.3 %
    * -
      -
      - b2
      - 4
-     - 9.831
+     - 9.832
      -
      -
      - 6.0 %
@@ -340,7 +343,7 @@ The next table gives each group's capacitance per unit, beside the unit of the k
      -
      - b0
      - 1
-     - 9.958
+     - 9.959
      -
      -
      - 7.2 %
@@ -348,7 +351,7 @@ The next table gives each group's capacitance per unit, beside the unit of the k
      -
      - bd
      - 1
-     - 9.965
+     - 9.967
      -
      -
      - 7.2 %
@@ -361,6 +364,6 @@ The next table gives each group's capacitance per unit, beside the unit of the k
      - 24.000
      - 3.4 %
 
-The model unit is larger than the density unit on both kits: the sky130A model adds 0.15 µm to the width and to the length of the plate, and the ihp-sg13g2 model adds 0.04 fF for each µm of perimeter. The wiring adds about 6 % to a DAC unit and 3 to 5 % to a C_int unit. It is almost the same for every unit, so it scales the groups together, but the single units b0 and bd carry 0.5 to 1.0 % more than b3, which puts the group ratios slightly off 8:4:2:1:1. The DAC's own DNL figure is computed from the extracted weights with the DAC.
+The model unit is larger than the density unit on both kits: the sky130A model adds 0.15 µm to the width and to the length of the plate, and the ihp-sg13g2 model adds 0.04 fF for each µm of perimeter. The wiring adds about 6 % to a DAC unit and 3 to 5 % to a C_int unit. It is almost the same for every unit, so it scales the groups together, but the single units b0 and bd carry 0.5 to 1.1 % more than b3, which puts the group ratios slightly off 8:4:2:1:1. The DAC's own DNL figure is computed from the extracted weights with the DAC.
 
 The largest wiring capacitors run from the top plate to the bottom plates. On sky130A, Magic counts the Metal4 top metal over the capm against the Metal3 bottom plate in full (84 aF/µm² of overlap), because the capm lies on a plane that its extraction does not take as a shield between Metal3 and Metal4. That part is 1.74 fF of the 4.67 fF from the top plate to b3, and is most likely a double count of field that ends on the capm. On ihp-sg13g2 the MIM layer does shield its TopMetal1 from Metal5, and the overlap there comes only from TopMetal1 outside the MIM (the patch down to the tie cut and the mesh strips). On both kits the fringe rules give the larger part of the remainder. This split was found by extracting copies of the kits' Magic technology files with the overlap lines removed; those copies are not part of the project.

@@ -227,9 +227,9 @@ fn the_plate_is_drawn_on_the_kits_bottom_plate_layer() {
     }
 }
 
-// The least space between two plates that face each other over more than
-// 1 um, where one of them is wider than 0.39 um: the run and the width of
-// ihp-sg13g2's M5.e. Plates that overlap are one shape and are skipped.
+// Least space between plates that face each other over more than 1 um where
+// one of them is wider than 0.39 um, the run and width of M5.e on
+// ihp-sg13g2. Plates that touch or overlap are skipped.
 fn least_wide_space(plates: &[Rect]) -> Option<i64> {
     let mut least: Option<i64> = None;
     for (index, first) in plates.iter().enumerate() {
@@ -260,9 +260,8 @@ fn the_space_finder_sees_a_gap_just_under_the_wide_rule_in_either_order() {
     assert_eq!(least_wide_space(&[Rect::new(0, 0, 300, 3000), Rect::new(530, 0, 830, 3000)]), None);
 }
 
-// Neighbouring bottom plates keep the wide-metal space of the plate layer:
-// M5.e (0.24 um) on ihp-sg13g2 and m3.3cd (0.4 um) on sky130A, as the kits'
-// rule tables give them.
+// The kits' wide-metal spaces of the plate layer are M5.e (0.24 um) on
+// ihp-sg13g2 and m3.3cd (0.4 um) on sky130A.
 #[test]
 fn neighbouring_bottom_plates_keep_the_wide_metal_space() {
     for (kit, least) in [(kit::by_name("sky130").unwrap(), 400), (kit::by_name("sg13g2").unwrap(), 240)] {
