@@ -229,7 +229,8 @@ fn the_plate_is_drawn_on_the_kits_bottom_plate_layer() {
 
 // Least space between plates that face each other over more than 1 um where
 // one of them is wider than 0.39 um, the run and width of M5.e on
-// ihp-sg13g2. Plates that touch or overlap are skipped.
+// ihp-sg13g2. Plates that touch or overlap are left out, because they merge
+// into one shape with no space between them.
 fn least_wide_space(plates: &[Rect]) -> Option<i64> {
     let mut least: Option<i64> = None;
     for (index, first) in plates.iter().enumerate() {
